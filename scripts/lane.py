@@ -1,0 +1,411 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# lane.py   whole transistor lane: training search, PRBS and checks
+# ==============================================================================
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import cphy      # noqa: E402
+import measure   # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ["serializer", "delay_line", "driver", "pad", "rx_term",
+         "comparator", "cdr", "deserializer", "phase_detector"]
+NAMED_CHANNELS = {"matched", "b_long", "ac_long", "b_long_2cm"}
+
+# ------------------------------------------------------------------------------
+# Timing of the bench
+# ------------------------------------------------------------------------------
+
+UI        = 800e-12
+FRAME     = 4 * UI
+EDGE      = 50e-12           # bench clock and data edges
+CLOCK_AT  = 400e-12          # first rising edge of ck0
+FIRST_TX  = CLOCK_AT + FRAME # slot 0 of word 0 opens on this ck0 edge
+DATA_LEAD = 2 * UI           # a word is presented 2 UI before its slot 0
+RESET_END = 3e-9             # receiver divider reset released
+TRIM      = {"zq_p": 4, "zq_n": 4}
+WIRE_NAMES = "abc"
+
+# Stream lengths in symbols
+TRAINING  = 30
+PREAMBLE  = 4
+PRBS      = 127
+TAIL      = 14
+READ_TRAINING = 20
+READ_POINTS   = 8
+
+
+class LaneError(Exception):
+    """A lane run that could not be made or read."""
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+def corner_header(corner):
+    """Model lines of a corner of the locked limits, for runs outside signoff."""
+    limits = tomllib.loads((ROOT / "signoff" / "lane.limits.toml").read_text())
+    table = {entry["name"]: entry for entry in limits["corner"]}
+    if corner not in table:
+        raise LaneError(f"corner {corner} is not one of {sorted(table)}")
+    entry = table[corner]
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
+    process = entry["process"]
+    res, cap, hbt = (entry.get(key, "typ") for key in ("res", "cap", "hbt"))
+    lines = [
+        f"* {corner}",
+        f".lib {models}/cornerMOSlv.lib mos_{process}",
+        f".lib {models}/cornerMOShv.lib mos_{process}",
+        f".lib {models}/cornerRES.lib res_{res}",
+        f".lib {models}/cornerCAP.lib cap_{cap}",
+        f".lib {models}/cornerHBT.lib hbt_{hbt}",
+        f".lib {models}/cornerDIO.lib dio_{process}",
+        ".option seed=1",
+        f".temp {entry['temp']}",
+        f".param vdd={entry['vdd']}",
+    ]
+    lines += [f".param {key}={value}" for key, value in entry.get("params", {}).items()]
+    return "\n".join(lines) + "\n", float(entry["vdd"])
+
+
+def spiceinit():
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {osdi}/{name}.osdi" for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc")]
+    return "\n".join(lines) + "\n"
+
+
+def channel_netlist(channel, folder):
+    """Path and subcircuit name of the channel, generating any other lengths."""
+    if channel in NAMED_CHANNELS:
+        path = ROOT / "channel" / f"flex_{channel}.sp"
+        if not path.exists():
+            raise LaneError(f"{path} is missing; run channel/flex.py --all")
+        return path, f"flex_{channel}"
+    path = folder / "flex_lengths.sp"
+    result = subprocess.run([sys.executable, str(ROOT / "channel" / "flex.py"), channel, "-o", str(path)],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise LaneError(f"channel lengths {channel}: {result.stderr.strip()}")
+    name = next((line.split()[1] for line in path.read_text().splitlines()
+                 if line.lower().startswith(".subckt")), None)
+    if name is None:
+        raise LaneError(f"{path} holds no subcircuit")
+    return path, name
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.5e} {value:.4g}" for time, value in points) + ")"
+
+
+def data_sources(states, vdd):
+    """PWL lines for the 24 serializer inputs that carry the wire states."""
+    frames = (len(states) + 3) // 4
+    padded = list(states) + [states[-1]] * (4 * frames - len(states))
+    lines = []
+    for wire_index, wire in enumerate(WIRE_NAMES):
+        for half in (1, 2):
+            for slot in range(4):
+                # The first state is held before the stream, so the first
+                # edge at the receiver marks the flight time
+                last = cphy.driver_bits(cphy.LEVELS[padded[0]][wire_index])[half - 1] * vdd
+                points = [(0.0, last)]
+                for frame in range(frames):
+                    level = cphy.LEVELS[padded[4 * frame + slot]][wire_index]
+                    value = cphy.driver_bits(level)[half - 1] * vdd
+                    change = FIRST_TX + frame * FRAME - DATA_LEAD
+                    if value != last:
+                        points += [(change, last), (change + EDGE, value)]
+                    last = value
+                node = f"d{wire}{half}_{slot}"
+                lines.append(f"V{node} s_{node} 0 {pwl(points)}")
+                lines.append(f"R{node} s_{node} {node} 200")
+    return lines
+
+
+def deck(header, netlist, channel_path, channel_name, states, codes, half, stop, vdd, output, probes):
+    ac_code, b_code = codes
+    lines = ["* aloft-trio lane", header.rstrip(), netlist.rstrip(),
+             f".include {ROOT}/circuits/tx_lane.sp",
+             f".include {ROOT}/circuits/rx_lane.sp",
+             f".include {channel_path}", ""]
+
+    # Supplies of the IP, apart from the bench's sources
+    lines += ["Vtx vdd_tx 0 {vdd}", "Vrx vdd_rx 0 {vdd}", "Vbench hi 0 {vdd}", ""]
+
+    # Clock phases, 312.5 MHz, real edges through 100 ohm
+    for index, phase in enumerate(("ck0", "ck90", "ck180", "ck270")):
+        delay = CLOCK_AT + index * UI
+        lines.append(f"V{phase} s_{phase} 0 pulse(0 {vdd} {delay:.5e} {EDGE:.3e} {EDGE:.3e} "
+                     f"{FRAME / 2 - EDGE:.5e} {FRAME:.5e})")
+        lines.append(f"R{phase} s_{phase} {phase} 100")
+    lines.append("")
+    lines += data_sources(states, vdd)
+    lines.append("")
+
+    # Static controls through 1 kohm
+    statics = {}
+    for bit in range(5):
+        statics[f"ac_code{bit}"] = (ac_code >> bit) & 1
+        statics[f"b_code{bit}"] = (b_code >> bit) & 1
+    for name, code in TRIM.items():
+        for bit in range(3):
+            statics[f"{name}{bit}"] = (code >> bit) & 1
+    statics.update({"en_tx": 1, "en_rx": 1, "half": int(half)})
+    for node, value in statics.items():
+        lines.append(f"R{node} {node} {'hi' if value else '0'} 1k")
+    lines.append(f"Vrst s_rst 0 pwl(0 {vdd} {RESET_END:.4e} {vdd} {RESET_END + EDGE:.4e} 0)")
+    lines.append("Rrst s_rst rst 1k")
+    lines.append("")
+
+    # Lane
+    tx_ports = []
+    for wire in WIRE_NAMES:
+        for half_name in (1, 2):
+            tx_ports += [f"d{wire}{half_name}_{slot}" for slot in range(4)]
+    tx_ports += ["ck0", "ck90", "ck180", "ck270"]
+    tx_ports += [f"ac_code{bit}" for bit in range(5)] + [f"b_code{bit}" for bit in range(5)]
+    tx_ports += ["en_tx"] + [f"zq_p{bit}" for bit in range(3)] + [f"zq_n{bit}" for bit in range(3)]
+    tx_ports += ["a_tx", "b_tx", "c_tx", "vdd_tx", "0"]
+    lines.append("Xtx " + " ".join(tx_ports) + " tx_lane")
+    lines.append(f"Xchan a_tx b_tx c_tx a_rx b_rx c_rx 0 {channel_name}")
+    rx_ports = ["a_rx", "b_rx", "c_rx", "en_rx", "rst", "half", "ab", "bc", "ca", "rclk",
+                "late_rise", "late_fall"] + [f"q{bit}" for bit in range(12)] + ["clk312", "vdd_rx", "0"]
+    lines.append("Xrx " + " ".join(rx_ports) + " rx_lane")
+    lines.append("")
+
+    # Run
+    lines += [f".tran 2p {stop:.5e} 0 10p",
+              ".save " + " ".join(probes),
+              ".control",
+              "run",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "option numdgt=7",
+              f"wrdata {output} " + " ".join(probes),
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+class Lane:
+    def __init__(self, corner, channel, folder):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text(spiceinit())
+        if os.environ.get("SIGNOFF_HEADER"):
+            self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+        else:
+            self.header, self.vdd = corner_header(corner)
+            self.netlist = "\n".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in CELLS)
+        self.channel_path, self.channel_name = channel_netlist(channel, self.folder)
+        self.runs = 0
+        self.reads = {}
+
+    def simulate(self, name, states, codes, half, probes):
+        stop = FIRST_TX + len(states) * UI + 6e-9
+        output = self.folder / f"{name}.txt"
+        path = self.folder / f"{name}.sp"
+        if output.exists():
+            output.unlink()
+        path.write_text(deck(self.header, self.netlist, self.channel_path, self.channel_name,
+                             states, codes, half, stop, self.vdd, output.name, probes))
+        log = self.folder / f"{name}.log"
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder,
+                                stdout=open(log, "w"), stderr=subprocess.STDOUT)
+        self.runs += 1
+        text = log.read_text(errors="replace")
+        if result.returncode != 0 or re.search(r"^\s*error", text, re.I | re.M):
+            raise LaneError(f"ngspice failed in {log}")
+        return measure.read_table(output, [probe for probe in probes])
+
+    # Training reads ------------------------------------------------------------
+
+    def read(self, codes, half=False):
+        """Late votes of the rising and falling arbiters, and the skew, on the training pattern."""
+        key = (codes, half)
+        if key in self.reads:
+            return self.reads[key]
+        states = cphy.training_states(READ_TRAINING)
+        probes = ["v(bc)", "v(ca)", "v(late_rise)", "v(late_fall)"]
+        name = f"read_{codes[0]:02d}_{codes[1]:02d}{'_half' if half else ''}"
+        data = self.simulate(name, states, codes, half, probes)
+        level = self.vdd / 2
+
+        # Reads spread over the last four unit intervals of the pattern at the receiver
+        last = FIRST_TX + READ_TRAINING * UI + self.flight_time(data["time"], data, level)
+        points = last - 4 * UI + (np.arange(READ_POINTS) + 0.5) * UI / 2
+        votes = {arbiter: sum(int(measure.sample(data["time"], data[f"v(late_{arbiter})"], point) > level)
+                              for point in points)
+                 for arbiter in ("rise", "fall")}
+        skew = measure.skew(data["time"], data["v(bc)"], data["v(ca)"], level, FIRST_TX + 6 * UI, UI / 2)
+        print(f"# read ac_code={codes[0]} b_code={codes[1]} half={int(half)}: "
+              f"late votes rise {votes['rise']}/{READ_POINTS} fall {votes['fall']}/{READ_POINTS}, "
+              f"skew rise {skew['rise'] * 1e12:.1f} ps fall {skew['fall'] * 1e12:.1f} ps", file=sys.stderr)
+        self.reads[key] = (votes, skew)
+        return votes, skew
+
+    def late(self, codes, arbiter, half=False):
+        return self.read(codes, half)[0][arbiter] > READ_POINTS // 2
+
+    def search(self):
+        """Delay codes found on the lane itself.
+
+        A sign read with both lines at code 0 picks the early wire's line. Each
+        arbiter's change is then found by a binary search and a rounding read
+        with half a step added to CA, and the line is set to the midpoint of
+        the two, so that a rise-to-fall split (comparator offset) is centred
+        rather than pushed to one edge.
+        """
+        votes, before = self.read((0, 0))
+        b_late = votes["rise"] + votes["fall"] > READ_POINTS
+        line = "ac" if b_late else "b"
+
+        def codes(code):
+            return (code, 0) if line == "ac" else (0, code)
+
+        balance = {}
+        for arbiter in ("rise", "fall"):
+            code = 0
+            for bit in (16, 8, 4, 2, 1):
+                if self.late(codes(code | bit), arbiter) == b_late:
+                    code |= bit
+            if code == 31:
+                return codes(31), before, True
+
+            # Between code and code + 1; the B-late side is read with half a step on CA
+            late_side = code if line == "ac" else code + 1
+            nearer_late_side = not self.late(codes(late_side), arbiter, half=True)
+            if line == "ac":
+                balance[arbiter] = code + (0.25 if nearer_late_side else 0.75)
+            else:
+                balance[arbiter] = code + (0.75 if nearer_late_side else 0.25)
+        middle = (balance["rise"] + balance["fall"]) / 2
+        print(f"# balance rise {balance['rise']} fall {balance['fall']} on the {line} line", file=sys.stderr)
+        return codes(int(np.floor(middle + 0.5))), before, False
+
+    # PRBS run ------------------------------------------------------------------
+
+    def prbs(self, codes, training_only=False):
+        if training_only:
+            states, first = cphy.training_states(TRAINING), TRAINING
+        else:
+            states, first = cphy.lane_stream(TRAINING, PREAMBLE, PRBS, TAIL)
+        probes = ["v(ab)", "v(bc)", "v(ca)", "v(clk312)"] + [f"v(q{bit})" for bit in range(12)]
+        probes += ["i(vtx)", "i(vrx)"]
+        data = self.simulate("training" if training_only else "prbs", states, codes, False, probes)
+        time, level = data["time"], self.vdd / 2
+        figures = {}
+        train_end = FIRST_TX + TRAINING * UI
+        keep = time < train_end + UI
+        skew = measure.skew(time[keep], data["v(bc)"][keep], data["v(ca)"][keep], level,
+                            FIRST_TX + 8 * UI, UI / 2)
+        figures["skew_rise_ps"] = skew["rise"] * 1e12
+        figures["skew_fall_ps"] = skew["fall"] * 1e12
+        figures["skew_ps"] = skew["worst"] * 1e12
+        if training_only:
+            return figures
+
+        # Symbols from the deserializer words
+        samples = measure.words(time, data["v(clk312)"], [data[f"v(q{bit})"] for bit in range(12)],
+                                level, RESET_END + FRAME)
+        received = [cphy.STATE_OF_COMPARATORS.get(bits) for bits in samples]
+        decoded = []
+        for before, after in zip(received, received[1:]):
+            try:
+                decoded.append(cphy.symbol_between(before, after) if before and after else None)
+            except ValueError:
+                decoded.append(None)
+        start = cphy.find_sync(decoded)
+        expected = cphy.prbs7_symbols(PRBS)
+        if start is None:
+            figures["symbols"], figures["symbol_errors"] = 0, PRBS
+            print("# sync word not found in the received symbols", file=sys.stderr)
+        else:
+            got = decoded[start:start + PRBS]
+            figures["symbols"] = len(got)
+            figures["symbol_errors"] = sum(a != b for a, b in zip(got, expected)) + PRBS - len(got)
+
+        # Eye and energy over the PRBS symbols
+        prbs_tx = FIRST_TX + first * UI
+        flight = self.flight_time(time, data, level)
+        window = (prbs_tx + flight, prbs_tx + flight + PRBS * UI)
+        edges = np.concatenate([measure.all_crossings(time, data[vector], level)
+                                for vector in ("v(ab)", "v(bc)", "v(ca)")])
+        edges = edges[(edges >= window[0]) & (edges < window[1])]
+        figures["eye_width_ps"] = measure.eye_width(edges, UI) * 1e12
+        joules = sum(measure.energy(time, data[supply], self.vdd, prbs_tx, prbs_tx + PRBS * UI)
+                     for supply in ("i(vtx)", "i(vrx)"))
+        figures["energy_pj"] = joules / PRBS * 1e12
+        return figures
+
+    @staticmethod
+    def flight_time(time, data, level):
+        """Serializer slot to comparator edge, from the first +x to -x edge of CA."""
+        edges = measure.crossings(time, data["v(ca)"], level, 1)
+        edges = edges[edges > FIRST_TX]
+        if len(edges) == 0:
+            raise LaneError("CA never rises")
+        return float(edges[0] - FIRST_TX - UI)
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+
+def main():
+    parser = argparse.ArgumentParser(description="Run the aloft-trio lane on transistors.")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--chan", default="b_long_2cm", help="named case or three lengths in cm")
+    parser.add_argument("--codes", help="ac_code,b_code to skip the search")
+    parser.add_argument("--training-only", action="store_true", help="no PRBS, skew only")
+    parser.add_argument("--folder", help="run folder")
+    args = parser.parse_args()
+
+    folder = args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "lane" / f"{args.corner}_{args.chan}"
+    try:
+        lane = Lane(args.corner, args.chan, folder)
+        if args.codes:
+            codes = tuple(int(value) for value in args.codes.split(","))
+            if len(codes) != 2 or not all(0 <= code <= 31 for code in codes):
+                raise LaneError("--codes takes two codes 0 to 31")
+            before, skew_fail = None, False
+        else:
+            codes, before, skew_fail = lane.search()
+        figures = lane.prbs(codes, args.training_only)
+    except (LaneError, measure.MeasureError) as error:
+        print(f"lane: {error}", file=sys.stderr)
+        return 1
+
+    print(f"# channel {args.chan}, corner {args.corner}, {lane.runs} ngspice runs")
+    if before is not None:
+        print(f"skew_before_ps = {measure.decimal(before['worst'] * 1e12)}")
+        print(f"skew_before_rise_ps = {measure.decimal(before['rise'] * 1e12)}")
+        print(f"skew_before_fall_ps = {measure.decimal(before['fall'] * 1e12)}")
+    print(f"ac_code = {codes[0]}")
+    print(f"b_code = {codes[1]}")
+    print(f"skew_fail = {int(skew_fail)}")
+    for name, value in figures.items():
+        print(f"{name} = {measure.decimal(float(value))}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
