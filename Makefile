@@ -48,3 +48,9 @@ venv:
 
 clean:
 	rm -rf build
+
+RUN ?= build/lane/tt_b_long_2cm
+
+plots:
+	$(PYTHON) scripts/plot_lane.py $(RUN) --run "make lane CORNER=$(CORNER) CHAN=$(CHAN), schematic"
+	$(PYTHON) channel/plot_loss.py

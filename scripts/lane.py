@@ -4,6 +4,7 @@
 # ==============================================================================
 
 import argparse
+import json
 import os
 import re
 import subprocess
@@ -29,19 +30,19 @@ NAMED_CHANNELS = {"matched", "b_long", "ac_long", "b_long_2cm"}
 UI        = 800e-12
 FRAME     = 4 * UI
 EDGE      = 50e-12           # bench clock and data edges
-CLOCK_AT  = 400e-12          # first rising edge of ck0
-FIRST_TX  = CLOCK_AT + FRAME # slot 0 of word 0 opens on this ck0 edge
+FIRST_TX  = 3.0e-9           # slot 0 of word 0 opens on this ck0 edge
 DATA_LEAD = 2 * UI           # a word is presented 2 UI before its slot 0
-RESET_END = 3e-9             # receiver divider reset released
-TRIM      = {"zq_p": 4, "zq_n": 4}
+RESET_END = 2.0e-9           # receiver divider reset released
+SETTLE    = 3.6e-9           # simulated after the last slot, more than the flight time
+TRIM      = {"zq_p": 3, "zq_n": 3}
 WIRE_NAMES = "abc"
 
 # Stream lengths in symbols
-TRAINING  = 30
+TRAINING  = 8
 PREAMBLE  = 4
 PRBS      = 127
-TAIL      = 14
-READ_TRAINING = 20
+TAIL      = 8
+READ_TRAINING = 8
 READ_POINTS   = 8
 
 
@@ -144,10 +145,14 @@ def deck(header, netlist, channel_path, channel_name, states, codes, half, stop,
     # Supplies of the IP, apart from the bench's sources
     lines += ["Vtx vdd_tx 0 {vdd}", "Vrx vdd_rx 0 {vdd}", "Vbench hi 0 {vdd}", ""]
 
-    # Clock phases, 312.5 MHz, real edges through 100 ohm
+    # Clock phases, 312.5 MHz, real edges through 100 ohm. Phases that are
+    # high at time 0 start high, so the serializer's flops capture the held
+    # first state from the first frame on.
     for index, phase in enumerate(("ck0", "ck90", "ck180", "ck270")):
-        delay = CLOCK_AT + index * UI
-        lines.append(f"V{phase} s_{phase} 0 pulse(0 {vdd} {delay:.5e} {EDGE:.3e} {EDGE:.3e} "
+        rise = (FIRST_TX + index * UI) % FRAME
+        fall = (rise + FRAME / 2) % FRAME
+        first, low, high = (rise, 0, vdd) if rise < fall else (fall, vdd, 0)
+        lines.append(f"V{phase} s_{phase} 0 pulse({low} {high} {first - EDGE / 2:.5e} {EDGE:.3e} {EDGE:.3e} "
                      f"{FRAME / 2 - EDGE:.5e} {FRAME:.5e})")
         lines.append(f"R{phase} s_{phase} {phase} 100")
     lines.append("")
@@ -186,7 +191,12 @@ def deck(header, netlist, channel_path, channel_name, states, codes, half, stop,
     lines.append("")
 
     # Run
-    lines += [f".tran 2p {stop:.5e} 0 10p",
+    # The operating point of the whole lane does not converge, so the run
+    # starts from power-up with every node at 0 V. A 15 ps step limit with a
+    # looser truncation test moves comparator edges by about 1 ps against a
+    # 5 ps limit and runs 2.3 times faster.
+    lines += [f".tran 2p {stop:.5e} 0 15p uic",
+              ".option trtol=25",
               ".save " + " ".join(probes),
               ".control",
               "run",
@@ -214,13 +224,17 @@ class Lane:
             self.vdd = float(os.environ["SIGNOFF_VDD"])
         else:
             self.header, self.vdd = corner_header(corner)
+            missing = [cell for cell in CELLS if not (ROOT / "circuits" / f"{cell}.sp").exists()]
+            if missing:
+                raise LaneError(f"no circuit for {', '.join(missing)}")
             self.netlist = "\n".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in CELLS)
         self.channel_path, self.channel_name = channel_netlist(channel, self.folder)
         self.runs = 0
         self.reads = {}
+        self.trace = []
 
     def simulate(self, name, states, codes, half, probes):
-        stop = FIRST_TX + len(states) * UI + 6e-9
+        stop = FIRST_TX + len(states) * UI + SETTLE
         output = self.folder / f"{name}.txt"
         path = self.folder / f"{name}.sp"
         if output.exists():
@@ -250,16 +264,21 @@ class Lane:
         level = self.vdd / 2
 
         # Reads spread over the last four unit intervals of the pattern at the receiver
-        last = FIRST_TX + READ_TRAINING * UI + self.flight_time(data["time"], data, level)
+        last = FIRST_TX + READ_TRAINING * UI + self.flight_time(data["time"], data, level, READ_TRAINING)
+        if last > data["time"][-1]:
+            raise LaneError(f"{name}: the last edge arrives after the end of the run")
         points = last - 4 * UI + (np.arange(READ_POINTS) + 0.5) * UI / 2
         votes = {arbiter: sum(int(measure.sample(data["time"], data[f"v(late_{arbiter})"], point) > level)
                               for point in points)
                  for arbiter in ("rise", "fall")}
-        skew = measure.skew(data["time"], data["v(bc)"], data["v(ca)"], level, FIRST_TX + 6 * UI, UI / 2)
+        skew = measure.skew(data["time"], data["v(bc)"], data["v(ca)"], level, FIRST_TX + 3 * UI, UI / 2)
         print(f"# read ac_code={codes[0]} b_code={codes[1]} half={int(half)}: "
               f"late votes rise {votes['rise']}/{READ_POINTS} fall {votes['fall']}/{READ_POINTS}, "
               f"skew rise {skew['rise'] * 1e12:.1f} ps fall {skew['fall'] * 1e12:.1f} ps", file=sys.stderr)
         self.reads[key] = (votes, skew)
+        self.trace.append({"ac_code": codes[0], "b_code": codes[1], "half": int(half),
+                           "late_rise": votes["rise"], "late_fall": votes["fall"], "of": READ_POINTS,
+                           "skew_rise_ps": skew["rise"] * 1e12, "skew_fall_ps": skew["fall"] * 1e12})
         return votes, skew
 
     def late(self, codes, arbiter, half=False):
@@ -313,10 +332,14 @@ class Lane:
         data = self.simulate("training" if training_only else "prbs", states, codes, False, probes)
         time, level = data["time"], self.vdd / 2
         figures = {}
-        train_end = FIRST_TX + TRAINING * UI
-        keep = time < train_end + UI
+
+        # Skew on the +x/-x part of the stream: the training pattern and the
+        # preamble flips, which continue it
+        pattern = TRAINING if training_only else TRAINING + PREAMBLE
+        flight = self.flight_time(time, data, level, pattern)
+        keep = time < FIRST_TX + (pattern - 0.5) * UI + flight
         skew = measure.skew(time[keep], data["v(bc)"][keep], data["v(ca)"][keep], level,
-                            FIRST_TX + 8 * UI, UI / 2)
+                            FIRST_TX + 3 * UI, UI / 2)
         figures["skew_rise_ps"] = skew["rise"] * 1e12
         figures["skew_fall_ps"] = skew["fall"] * 1e12
         figures["skew_ps"] = skew["worst"] * 1e12
@@ -345,7 +368,6 @@ class Lane:
 
         # Eye and energy over the PRBS symbols
         prbs_tx = FIRST_TX + first * UI
-        flight = self.flight_time(time, data, level)
         window = (prbs_tx + flight, prbs_tx + flight + PRBS * UI)
         edges = np.concatenate([measure.all_crossings(time, data[vector], level)
                                 for vector in ("v(ab)", "v(bc)", "v(ca)")])
@@ -357,13 +379,32 @@ class Lane:
         return figures
 
     @staticmethod
-    def flight_time(time, data, level):
-        """Serializer slot to comparator edge, from the first +x to -x edge of CA."""
-        edges = measure.crossings(time, data["v(ca)"], level, 1)
-        edges = edges[edges > FIRST_TX]
-        if len(edges) == 0:
-            raise LaneError("CA never rises")
-        return float(edges[0] - FIRST_TX - UI)
+    def flight_time(time, data, level, pattern):
+        """Serializer slot to comparator edge, from the CA rises of the +x/-x pattern.
+
+        CA rises on every -x state, at the odd slots of the pattern. The flight
+        time is the offset that lines up the most of those slots with CA rises
+        at the receiver, so that edges left over from power-up are not taken.
+        """
+        received = measure.crossings(time, data["v(ca)"], level, 1)
+        sent = FIRST_TX + UI * np.arange(1, pattern, 2)
+
+        def near(at):
+            return bool(np.any(np.abs(received - at) < UI / 4))
+
+        # The slot before the first CA rise holds +x, so a true offset has no
+        # CA rise there; this picks out the first period of the pattern
+        candidates = []
+        for edge in received:
+            offset = edge - sent[0]
+            if offset > 0 and not near(sent[0] - 2 * UI + offset):
+                candidates.append((sum(near(slot + offset) for slot in sent), -offset))
+        if not candidates:
+            raise LaneError("CA does not follow the training pattern at the receiver")
+        count, offset = max(candidates)
+        if count < len(sent) - 1:
+            raise LaneError("CA does not follow the training pattern at the receiver")
+        return float(-offset)
 
 
 # ------------------------------------------------------------------------------
@@ -376,6 +417,8 @@ def main():
     parser.add_argument("--chan", default="b_long_2cm", help="named case or three lengths in cm")
     parser.add_argument("--codes", help="ac_code,b_code to skip the search")
     parser.add_argument("--training-only", action="store_true", help="no PRBS, skew only")
+    parser.add_argument("--prbs-corners", help="corners, with commas, that run the PRBS after training; "
+                        "the others end with the skew on the training pattern")
     parser.add_argument("--folder", help="run folder")
     args = parser.parse_args()
 
@@ -389,11 +432,18 @@ def main():
             before, skew_fail = None, False
         else:
             codes, before, skew_fail = lane.search()
-        figures = lane.prbs(codes, args.training_only)
+        training_only = args.training_only
+        if args.prbs_corners and args.corner not in args.prbs_corners.split(","):
+            print(f"# no PRBS at {args.corner}: only {args.prbs_corners} carry it in this run", file=sys.stderr)
+            training_only = True
+        figures = lane.prbs(codes, training_only)
     except (LaneError, measure.MeasureError) as error:
         print(f"lane: {error}", file=sys.stderr)
         return 1
 
+    (Path(folder) / "search.json").write_text(json.dumps(
+        {"channel": args.chan, "corner": args.corner, "reads": lane.trace, "codes": list(codes),
+         "figures": figures}, indent=1))
     print(f"# channel {args.chan}, corner {args.corner}, {lane.runs} ngspice runs")
     if before is not None:
         print(f"skew_before_ps = {measure.decimal(before['worst'] * 1e12)}")

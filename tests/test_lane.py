@@ -1,0 +1,72 @@
+# ==============================================================================
+# test_lane.py   stimulus and flight time of the lane script
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+import cphy
+import lane
+
+UI = lane.UI
+
+
+def pwl_value(line, at):
+    numbers = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()]
+    times, values = numbers[0::2], numbers[1::2]
+    return np.interp(at, times, values)
+
+
+def test_serializer_inputs_carry_the_states():
+    states = cphy.training_states(4) + cphy.encode("-x", [0, 1, 2, 3, 4, 2, 0, 3])
+    lines = dict(line.split(" ", 1) for line in lane.data_sources(states, 1.2) if line.startswith("V"))
+    for index, state in enumerate(states):
+        frame, slot = divmod(index, 4)
+        capture = lane.FIRST_TX + frame * lane.FRAME - (UI if slot < 2 else -UI)
+        for wire_index, wire in enumerate("abc"):
+            bits = cphy.driver_bits(cphy.LEVELS[state][wire_index])
+            for half in (1, 2):
+                value = pwl_value(lines[f"Vd{wire}{half}_{slot}"], capture)
+                assert value == pytest.approx(1.2 * bits[half - 1]), (index, wire, half)
+
+
+def test_data_is_stable_around_both_capture_edges():
+    states = cphy.encode("+x", cphy.prbs7_symbols(16))
+    for line in lane.data_sources(states, 1.2):
+        if not line.startswith("V"):
+            continue
+        numbers = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()]
+        changes = np.array(numbers[0::2][1:])
+        phase = np.mod(changes - lane.FIRST_TX, lane.FRAME)
+
+        # ck90 captures d2 and d3 at UI, ck270 captures d0 and d1 at 3 UI
+        assert np.all(phase - UI > 0.9 * UI) and np.all(3 * UI - phase > 0.9 * UI)
+
+
+def ca_wave(first_rise, pattern, extra=()):
+    time = np.arange(0, lane.FIRST_TX + (pattern + 6) * UI, 2e-12)
+    value = np.zeros_like(time)
+    for slot in range(1, pattern, 2):
+        start = lane.FIRST_TX + slot * UI + first_rise
+        value[(time >= start) & (time < start + UI)] = 1.2
+    for start in extra:
+        value[(time >= start) & (time < start + 200e-12)] = 1.2
+    return {"time": time, "v(ca)": value}
+
+
+@pytest.mark.parametrize("flight", [1.7e-9, 2.2e-9, 3.1e-9])
+def test_flight_time_of_the_pattern(flight):
+    data = ca_wave(flight, 8)
+    assert lane.Lane.flight_time(data["time"], data, 0.6, 8) == pytest.approx(flight, abs=3e-12)
+
+
+def test_flight_time_ignores_power_up_edges():
+    data = ca_wave(2.2e-9, 12, extra=[1.0e-9, 2.9e-9])
+    assert lane.Lane.flight_time(data["time"], data, 0.6, 12) == pytest.approx(2.2e-9, abs=3e-12)
+
+
+def test_flight_time_fails_without_the_pattern():
+    time = np.arange(0, 20e-9, 2e-12)
+    data = {"time": time, "v(ca)": np.zeros_like(time)}
+    with pytest.raises(lane.LaneError):
+        lane.Lane.flight_time(time, data, 0.6, 8)
