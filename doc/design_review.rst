@@ -71,7 +71,8 @@ listed in signoff/pending with their reason.
      - medium
      - Complementary input pairs, 0.33 to 0.88 V at every corner.
      - Own rows comparator_cm_low, comparator_cm_mid and comparator_cm_high
-       (80 mV within 150 ps at 0.36, 0.60 and 0.84 V).
+       (80 mV within 150 ps at 0.36, 0.60 and 0.84 V). The comparator works
+       over the range but is slow: 167 ps at tt and up to 272 ps at ss.
      - open
    * - DR6
      - The clock-recovery windows were misadded, so a mask of 520 ps at ss
@@ -79,8 +80,9 @@ listed in signoff/pending with their reason.
      - medium
      - Windows recomputed, mask and delay near 360 ps with at most 25 %
        spread.
-     - Own rows cdr_mask, cdr_delay and cdr_one_clock at every corner. The
-       model case with early jitter waits for the model.
+     - Own rows cdr_mask, cdr_delay, cdr_one_clock and cdr_samples at every
+       corner (mask 279 to 438 ps, delay 298 to 434 ps). The model case with
+       early jitter waits for the model.
      - partly
    * - DR7
      - Training entered from +z alternates +z and -z, holds B at mid and
@@ -97,9 +99,9 @@ listed in signoff/pending with their reason.
        2 UI pattern and the word clock.
      - medium
      - Each arbiter decision is held in a latch until the next one.
-     - The pd bench reads late at several points across the 2 UI period
-       (late_read_errors). The lane's reads take eight points over four UI.
-       Training from each divider phase waits for the logic.
+     - Own row pd_late_read (late read at eight points across the 2 UI
+       period, every corner). The lane's reads take eight points over four
+       UI. Training from each divider phase waits for the logic.
      - partly
    * - R1
      - Chopped one-bit votes tie 4 to 4 wherever the impedance error is
@@ -136,7 +138,9 @@ listed in signoff/pending with their reason.
      - The lane's search finds each arbiter's change separately and sets the
        line to their midpoint. The offset's split of the two pairs is a
        skew no delay line removes, so it must be budgeted.
-     - scripts/lane.py search. The comparator offset budget is open.
+     - scripts/lane.py search, which on b_long_2cm at tt leaves 7.0 ps on
+       the rising and 8.0 ps on the falling pair. The comparator offset
+       budget is open (26 mV at 3 sigma against 15 mV).
      - partly
 
 3 Checked and found to hold

@@ -99,10 +99,12 @@ def channel_netlist(channel, folder):
                             capture_output=True, text=True)
     if result.returncode != 0:
         raise LaneError(f"channel lengths {channel}: {result.stderr.strip()}")
-    name = next((line.split()[1] for line in path.read_text().splitlines()
-                 if line.lower().startswith(".subckt")), None)
+    # The channel's own subcircuit is the one whose ports are the six wire ends
+    name = next((words[1] for words in map(str.split, path.read_text().splitlines())
+                 if words[:1] == [".subckt"] and words[2:] == ["a_in", "b_in", "c_in",
+                                                               "a_out", "b_out", "c_out", "gnd"]), None)
     if name is None:
-        raise LaneError(f"{path} holds no subcircuit")
+        raise LaneError(f"{path} holds no channel subcircuit")
     return path, name
 
 

@@ -70,3 +70,19 @@ def test_flight_time_fails_without_the_pattern():
     data = {"time": time, "v(ca)": np.zeros_like(time)}
     with pytest.raises(lane.LaneError):
         lane.Lane.flight_time(time, data, 0.6, 8)
+
+
+def test_channel_of_three_lengths_is_generated(tmp_path):
+    path, name = lane.channel_netlist("10,11,10", tmp_path)
+    assert name == "flex_10_11_10"
+    assert f".subckt {name} a_in b_in c_in a_out b_out c_out gnd" in path.read_text()
+
+
+def test_channel_of_garbled_lengths_fails(tmp_path):
+    with pytest.raises(lane.LaneError):
+        lane.channel_netlist("10,x,10", tmp_path)
+
+
+def test_named_channel_is_the_committed_netlist(tmp_path):
+    path, name = lane.channel_netlist("b_long_2cm", tmp_path)
+    assert name == "flex_b_long_2cm" and path.parent.name == "channel"

@@ -104,18 +104,16 @@ def test_missing_output_fails(tmp_path):
         measure.read_table(tmp_path / "absent.txt", ["v(a)"])
 
 
-def test_garbled_output_fails(tmp_path):
+@pytest.mark.parametrize("text", [
+    " time v(a)\n 0 0.1\n 1e-12 nan\n",
+    " time v(a)\n 0 0.1\n 1e-12 0.x2\n",
+    " time v(b)\n 0 0.1\n 1e-12 0.2\n",
+    " time v(a)\n 0 0.1\n 1e-12\n",
+    " time v(a)\n 0 0.1\n",
+])
+def test_garbled_output_fails(tmp_path, text):
     path = tmp_path / "out.txt"
-    path.write_text(" time v(a)\n 0 0.1\n 1e-12 nan\n")
-    with pytest.raises(measure.MeasureError):
-        measure.read_table(path, ["v(a)"])
-    path.write_text(" time v(a)\n 0 0.1\n 1e-12 0.x2\n")
-    with pytest.raises(measure.MeasureError):
-        measure.read_table(path, ["v(a)"])
-    path.write_text(" time v(b)\n 0 0.1\n 1e-12 0.2\n")
-    with pytest.raises(measure.MeasureError):
-        measure.read_table(path, ["v(a)"])
-    path.write_text(" time v(a)\n 0 0.1\n 1e-12\n")
+    path.write_text(text)
     with pytest.raises(measure.MeasureError):
         measure.read_table(path, ["v(a)"])
 

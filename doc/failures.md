@@ -20,3 +20,7 @@ was made. Figures name the bench and corner that showed them.
 | comparator | mismatch runs stopped on "unknown parameter (-inf)" | an instance with m=0 under the mismatch library | the device removed instead of m=0 |
 | lane | the transient operating point of the whole lane failed after gmin and source stepping (tt) | not found; each block converges alone | the lane starts from power-up with every node at 0 V (uic) and a held +x state before the stream, and the flight time is found by matching the pattern, so power-up edges are not taken |
 | lane | 28 CPU s per simulated ns, about two hours a corner | 1,183 PSP transistors at about 25 us an evaluation, and a 10 ps step limit | a 15 ps step limit with trtol 25 (comparator edges within about 1 ps of a 5 ps limit, 2.3 times faster), shorter reads and a settle time just above the flight time |
+| lane | make lane CHAN=10,11,10 saw B 24 ps early where it is about 55 ps late | the lane script took the first subcircuit of the generated file, which is one coupled section, not the channel | the channel is the subcircuit whose ports are the six wire ends and gnd, with a test |
+| cdr | mask of 246 ps at ff against 270 ps (signoff run before the cdr's last revision) | latch tracking and mask reset are both gate-limited | wider latch gates and a weak 0.35 um reset transistor on the mask node |
+| phase_detector | the half step came out at 20 ps where 4.5 ps was meant | switch parasitics and the input inverter's 1.5 kohm on-resistance were far larger than assumed | minimum-width switches, a 600 ohm leg, and load capacitors retuned for each leg |
+| phase_detector | a systematic 4 ps offset on the falling threshold | the falling request was taken from the rising request net, so the rising mutex's kickback moved the falling edges | each arbiter has its own leg and buffer |
