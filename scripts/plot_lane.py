@@ -32,7 +32,7 @@ def eye(folder, output, title):
     stop = first + lane.PRBS * lane.UI
     keep = (time >= first) & (time < stop)
 
-    figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
+    figure, axis = plt.subplots(figsize=(6, 4), dpi=80)
     for vector, colour in (("v(ab)", "tab:blue"), ("v(bc)", "tab:orange"), ("v(ca)", "tab:green")):
         phase = np.mod(time[keep] - first, 2 * lane.UI)
         value = data[vector][keep]

@@ -31,7 +31,34 @@ channel/flex.py.
 
 ## 2 Results
 
-RESULTS_TABLE
+The figures below come from `signoff run signoff/lane.toml` in a clean clone
+(the CI run of the commit that added the lane), every block simulated from its schematic with estimated wire
+loads. Nothing is drawn or extracted yet, and no figure comes from a model. The
+lane carried 127 PRBS symbols at tt, which proves no low error rate, and
+ngspice's devices are silent in transient.
+
+| Figure | Result | Limit | Corners |
+|---|---|---|---|
+| PRBS symbols compared, b_long_2cm | 127 | at least 127 | tt |
+| Symbol errors, b_long_2cm | 0 | 0 | tt |
+| BC-to-CA skew before training, b_long_2cm | 101.9 ps | | tt |
+| BC-to-CA skew after training, b_long_2cm (worse pair) | 8.0 ps at tt, 16.6 ps at ss, 7.6 ps at ff | 30 ps (stretch 15 ps) | tt, ss, ff |
+| BC-to-CA skew after training, ac_long (worse pair) | 15.8 ps at tt, 5.1 to 15.8 ps over the corners | 30 ps (stretch 15 ps) | tt, ss, ff |
+| Codes found, b_long_2cm | ac_code 9, b_code 0 | | tt |
+| Eye width at the comparator outputs | 593 ps | | tt |
+| Energy per symbol, transmitter and receiver | 19.1 pJ | 17.4 pJ (stretch) | tt |
+| Delay line range | 226 to 363 ps | at least 150 ps | tt, ss, ff |
+| Delay line steps | 6.7 to 12.9 ps, monotonic | 6 to 14 ps | tt, ss, ff |
+| Phase-detector threshold, 20 mismatch samples | -3.5 to 3.1 ps | within 15 ps | tt |
+| Return loss, both wire-to-wire modes | 22.0 dB worst | at least 12 dB (stretch 16 dB) | tt, ss, ff |
+| Driver impedance of low, mid and high, fixed trim code 3, no calibration (driver bench) | 50.0 to 50.4 ohm at tt, 56.4 to 57.3 ohm at ss, 44.2 to 45.0 ohm at ff | 45 to 55 ohm after calibration | tt, ss, ff |
+| Comparator delay at 80 mV overdrive, worst common mode | 201 ps at tt, 272 ps at ss, 152 ps at ff (not met) | 150 ps (design review) | tt, ss, ff |
+| Clock-recovery mask and delay | 279 to 438 ps and 298 to 434 ps | 270 to 450 ps (design review) | tt, ss, ff |
+
+The eye at the comparator outputs and the training search of that run are in
+doc/eye_comparators.png and doc/training_trace.png (made by `make plots` from
+the run folder), and the channel's loss in doc/channel_loss.png. The rows of the
+specification that are not met or not built yet are listed in section 5.
 
 ## 3 Training on the lane
 
@@ -44,6 +71,13 @@ picks the early wire's line. A binary search over codes 0 to 31 then finds each
 arbiter's change, a rounding read with half a delay step added to CA places it
 within half a step, and the line is set to the midpoint of the rising and
 falling arbiters' changes. The PRBS run follows at the codes found.
+
+A whole lane holds 1,183 PSP transistors and costs about 45 CPU minutes at one
+corner (nine or ten reads and a 130 ns PRBS run). The sign-off run therefore
+carries the PRBS at tt only and ends ss and ff with the skew on the training
+pattern, which keeps CI near 55 minutes on 8 cores. `make lane CORNER=ss` runs
+the whole lane at the other corners. The run starts from power-up with every
+node at 0 V, because the operating point of the whole lane does not converge.
 
 ## 4 Use
 
