@@ -27,11 +27,11 @@ Xser_c2  dc2_0 dc2_1 dc2_2 dc2_3  ck0 ck90 ck180 ck270  sc2  vdd vss  serializer
 
 * Serializer to delay line (estimated)
 Xws_a1  sa1  vss  cparasitic c=5f              $ 60 um of Metal2
-Xws_a2  sa2  vss  cparasitic c=5f              $ 60 um of Metal2
-Xws_b1  sb1  vss  cparasitic c=5f              $ 60 um of Metal2
-Xws_b2  sb2  vss  cparasitic c=5f              $ 60 um of Metal2
-Xws_c1  sc1  vss  cparasitic c=5f              $ 60 um of Metal2
-Xws_c2  sc2  vss  cparasitic c=5f              $ 60 um of Metal2
+Xws_a2  sa2  vss  cparasitic c=5f
+Xws_b1  sb1  vss  cparasitic c=5f
+Xws_b2  sb2  vss  cparasitic c=5f
+Xws_c1  sc1  vss  cparasitic c=5f
+Xws_c2  sc2  vss  cparasitic c=5f
 
 * ------------------------------------------------------------------------------
 * Delay lines: wire B against wires A and C
@@ -42,11 +42,11 @@ Xdl_c   sc1 sc2  ac_code0 ac_code1 ac_code2 ac_code3 ac_code4  tc1 tc2  vdd vss 
 
 * Delay line to driver (estimated)
 Xwt_a1  ta1  vss  cparasitic c=10f             $ 120 um of Metal2 into the driver
-Xwt_a2  ta2  vss  cparasitic c=10f             $ 120 um of Metal2 into the driver
-Xwt_b1  tb1  vss  cparasitic c=10f             $ 120 um of Metal2 into the driver
-Xwt_b2  tb2  vss  cparasitic c=10f             $ 120 um of Metal2 into the driver
-Xwt_c1  tc1  vss  cparasitic c=10f             $ 120 um of Metal2 into the driver
-Xwt_c2  tc2  vss  cparasitic c=10f             $ 120 um of Metal2 into the driver
+Xwt_a2  ta2  vss  cparasitic c=10f
+Xwt_b1  tb1  vss  cparasitic c=10f
+Xwt_b2  tb2  vss  cparasitic c=10f
+Xwt_c1  tc1  vss  cparasitic c=10f
+Xwt_c2  tc2  vss  cparasitic c=10f
 
 * ------------------------------------------------------------------------------
 * Drivers and pads
