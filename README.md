@@ -32,8 +32,9 @@ channel/flex.py.
 ## 2 Results
 
 The figures below come from `signoff run signoff/lane.toml` in a clean clone
-(the CI run of the commit that added the lane), every block simulated from its schematic with estimated wire
-loads. Nothing is drawn or extracted yet, and no figure comes from a model. The
+(the CI run of the commit that added the lane), every block simulated from its
+schematic with estimated wire loads. Nothing is drawn or extracted yet, and no
+figure comes from a model. The
 lane carried 127 PRBS symbols at tt, which proves no low error rate, and
 ngspice's devices are silent in transient.
 
