@@ -1,0 +1,599 @@
+# ==============================================================================
+# lane.py   transmitter, channel, comparators and cdr of the trio
+# ==============================================================================
+
+import math
+
+import numpy as np
+
+from model import ModelError, channel as channel_module, params as params_module, script
+
+cphy = script("cphy")
+measure = script("measure")
+
+WIRES       = 3
+PAIRS       = ((0, 1), (1, 2), (2, 0))        # AB, BC, CA: positive input, negative input
+LEVEL_NAMES = ("low", "mid", "high")
+RISE, FALL  = 0, 1
+
+# ------------------------------------------------------------------------------
+# Model constants
+# ------------------------------------------------------------------------------
+# The driver bench measures impedance at the pad, outside the pad's 0.5 ohm,
+# while the channel responses start at the driver output.
+PAD_OHM        = 0.5
+HORIZON_PS     = 8000       # a step has settled to 0.2 % by then
+PLATEAU_PS     = 200        # driver edge measured on the first plateau, before any reflection
+EARLY_PS       = 200        # driver output taken from before its ramp, as the band limit spreads it
+OVERDRIVE_AT   = 250        # ps after the input crossing
+OVERDRIVE_LOW  = 20.0       # mV, slowest overdrive the delay law is extended to
+GLITCH_PS      = 25         # crossing pairs closer than this never reach the comparator output
+BENCH_LOAD_OHM = 50.0       # driver bench load, to vdd/2
+COMMON_MODES   = (0.36, 0.60, 0.84)
+SINGLE_SPAN_PS = 100        # each side of a crossing, to tell which input moved
+SINGLE_SHARE   = 0.2        # the other input moves less than this share
+NOT_A_STATE    = (0, 0, 0)  # sample given while the receiver settles after wake
+
+
+class LaneModel:
+    """The trio, bit by bit, from one corner's block figures and the channel's responses.
+
+    Noise: none. Jitter: none, unless random_jitter_ps gives the rms of a seeded
+    normal jitter on every driver edge.
+    """
+
+    def __init__(self, params, channel="matched", b_skew_ps=0.0, zq_ohm=None, cal_offset_mv=0.0,
+                 comparator_offset_mv=(0.0, 0.0, 0.0), responses=None, random_jitter_ps=0.0, seed=1):
+        self.params = params_module.check(params)
+        if responses is None:
+            if isinstance(channel, str) and channel in channel_module.NAMED:
+                responses = channel_module.load(channel)
+            else:
+                # Other lengths are run in ngspice at the params' own corner
+                name, _ = channel_module.lengths_of(channel)
+                header, cells = channel_module.corner_files(self.params["corner"])
+                folder = f"{self.params['corner']}_{name.replace(',', '_')}"
+                responses = channel_module.responses(header, cells, name,
+                                                     channel_module.ROOT / "build" / "model_channels" / folder)
+        self.responses = responses
+        self.channel = responses.name
+        self.ui = self.params["ui_ps"]
+        self.vdd = self.params["vdd"]
+        self.b_skew_ps = float(b_skew_ps)
+        self.zq_ohm = self.params["zq_cal"]["zq_ohm"] if zq_ohm is None else float(zq_ohm)
+        self.cal_offset_mv = float(cal_offset_mv)
+        offsets = tuple(float(value) for value in comparator_offset_mv)
+        if len(offsets) != 3:
+            raise ModelError("comparator_offset_mv takes three offsets (AB, BC, CA)")
+        self.offsets = np.array(offsets) / 1000
+        if random_jitter_ps < 0:
+            raise ModelError("random_jitter_ps must not be negative")
+        self.random_jitter_ps = float(random_jitter_ps)
+        self.random = np.random.default_rng(seed)
+        self._kernels = {}
+        self._ramp_ps = None
+        self._skews = {}
+        self.extra_clocks = 0
+        self._stream = None
+
+    # --------------------------------------------------------------------------
+    # Driver
+    # --------------------------------------------------------------------------
+
+    def driver_ohm(self, zq_p, zq_n):
+        """Impedance of each level at these codes, scaled from the bench's figures at its own codes."""
+        driver = self.params["driver"]
+        zq_p, zq_n = _code(zq_p, 7, "zq_p"), _code(zq_n, 7, "zq_n")
+        bench_p, bench_n = driver["codes"]["zq_p"], driver["codes"]["zq_n"]
+        ohm_p, ohm_n = driver["ohm_p"], driver["ohm_n"]
+
+        def mid(p, n):
+            return 2 * p * 2 * n / (2 * p + 2 * n)
+
+        return {
+            "high": driver["ohm"]["high"] * ohm_p[zq_p] / ohm_p[bench_p],
+            "mid":  driver["ohm"]["mid"] * mid(ohm_p[zq_p], ohm_n[zq_n]) / mid(ohm_p[bench_p], ohm_n[bench_n]),
+            "low":  driver["ohm"]["low"] * ohm_n[zq_n] / ohm_n[bench_n],
+        }
+
+    def open_levels(self, zq_p, zq_n):
+        """Open-circuit voltage of each level (V), from the bench's levels into 50 ohm at vdd/2.
+
+        High and low are the rails whatever the code. The mid level divides
+        between the halves, so it moves with the two codes by the divider law.
+        """
+        driver = self.params["driver"]
+        bench_p, bench_n = driver["codes"]["zq_p"], driver["codes"]["zq_n"]
+        ohm_p, ohm_n = driver["ohm_p"], driver["ohm_n"]
+        levels = {}
+        for name in LEVEL_NAMES:
+            level = driver["levels_mv"][name] / 1000
+            levels[name] = level + driver["ohm"][name] * (level - self.vdd / 2) / BENCH_LOAD_OHM
+        divider = ohm_n[zq_n] / (ohm_p[zq_p] + ohm_n[zq_n]) - ohm_n[bench_n] / (ohm_p[bench_p] + ohm_n[bench_n])
+        levels["mid"] += self.vdd * divider
+        return levels
+
+    def receive_levels(self, zq_p, zq_n):
+        """Settled receive levels (V) of low, mid and high, and the termination centre."""
+        ohm = self.driver_ohm(zq_p, zq_n)
+        sources = self.open_levels(zq_p, zq_n)
+        series, leg = self.responses.series_ohm, self.responses.leg_ohm
+        total = {name: ohm[name] - PAD_OHM + series + leg for name in LEVEL_NAMES}
+        centre = (sum(sources[name] / total[name] for name in LEVEL_NAMES)
+                  / sum(1 / total[name] for name in LEVEL_NAMES))
+        levels = {name: centre + (sources[name] - centre) * leg / total[name] for name in LEVEL_NAMES}
+        return levels, centre
+
+    # --------------------------------------------------------------------------
+    # Calibration comparator
+    # --------------------------------------------------------------------------
+
+    def zq_answer(self, sel, zq_p, zq_n, chop, round_step):
+        """Output hi of the calibration comparator; 1 when the selected replica is too strong.
+
+        sel 0 divides vdd between the pull-up replica and zq_ohm, sel 1 between
+        the pull-up replica and the pull-down replica. The margin is the
+        divider's distance from vdd/2 in the replica's too-strong direction.
+        round_step moves the reference by round_mv in the same direction, so
+        that hi answers as if the code were half a step higher or lower.
+        cal_offset_mv adds to the margin, and chop swaps the inputs and inverts
+        hi, so the offset then subtracts.
+        """
+        if sel not in (0, 1) or chop not in (0, 1, True, False) or round_step not in (-1, 0, 1):
+            raise ModelError(f"zq_answer: sel {sel}, chop {chop} or round_step {round_step} out of range")
+        cal = self.params["zq_cal"]
+        pull_up = cal["zp_ohm"][_code(zq_p, 7, "zq_p")]
+        if sel == 0:
+            margin = self.vdd * self.zq_ohm / (pull_up + self.zq_ohm) - self.vdd / 2
+        else:
+            pull_down = cal["zn_ohm"][_code(zq_n, 7, "zq_n")]
+            margin = self.vdd / 2 - self.vdd * pull_down / (pull_up + pull_down)
+        margin += round_step * cal["round_mv"] / 1000
+        offset = self.cal_offset_mv / 1000
+        if chop:
+            return bool(margin - offset >= 0)
+        return bool(margin + offset > 0)
+
+    # --------------------------------------------------------------------------
+    # Transmitter
+    # --------------------------------------------------------------------------
+
+    def _kernel(self, zq_p, zq_n):
+        """Ramp responses, edge ramps and pad delays of the driver at these codes."""
+        key = (zq_p, zq_n)
+        if key in self._kernels:
+            return self._kernels[key]
+        ohm = self.driver_ohm(zq_p, zq_n)
+        drive = np.mean([ohm[name] for name in LEVEL_NAMES]) - PAD_OHM
+        kernel = {"drive_ohm": drive, "rx": [], "padded": [], "pad_ps": [], "ramp_ps": []}
+        for direction in (RISE, FALL):
+            ramp = self._ramps()[direction]
+            tx, rx = self.responses.ramp_steps(drive, ramp, HORIZON_PS, EARLY_PS)
+            rx = rx[:, :, EARLY_PS:]
+            kernel["rx"].append(rx)
+            kernel["padded"].append(np.concatenate([np.zeros((3, 3, 1)), rx], axis=2))
+            kernel["pad_ps"].append(_crossing_time(tx[0, 0], 0.5) - EARLY_PS)
+            kernel["ramp_ps"].append(ramp)
+        self._kernels[key] = kernel
+        return kernel
+
+    def _ramps(self):
+        """Source ramps (ps) of a rising and a falling edge, fitted at the bench's own codes."""
+        if self._ramp_ps is None:
+            codes = self.params["driver"]["codes"]
+            ohm = self.driver_ohm(codes["zq_p"], codes["zq_n"])
+            drive = np.mean([ohm[name] for name in LEVEL_NAMES]) - PAD_OHM
+            edges = self.params["driver"]["edge_ps"]
+            self._ramp_ps = [_fit_ramp(self.responses, drive, edges[name]) for name in ("rise", "fall")]
+        return self._ramp_ps
+
+    def _sources(self, zq_p, zq_n):
+        """Source voltage of each level in the model's one-impedance network.
+
+        Each level is given the source that puts its settled receive level
+        where the level's own impedance would, so the levels are exact while
+        the edges see the mean impedance.
+        """
+        levels, centre = self.receive_levels(zq_p, zq_n)
+        drive = self._kernel(zq_p, zq_n)["drive_ohm"]
+        gain = (drive + self.responses.series_ohm + self.responses.leg_ohm) / self.responses.leg_ohm
+        return [centre + (levels[name] - centre) * gain for name in LEVEL_NAMES], centre
+
+    def launch_ps(self, wire, direction, ac_code, b_code, zq_p, zq_n):
+        """Serializer slot to the start of the source ramp of one wire."""
+        p = self.params
+        edge = "rise" if direction == RISE else "fall"
+        line = p["delay_line"][f"{edge}_ps"][b_code if wire == 1 else ac_code]
+        delay = p["serializer"]["delay_ps"][edge] + line + p["driver"]["delay_ps"][edge]
+        if wire == 1:
+            delay += self.b_skew_ps
+        return delay - self._kernel(zq_p, zq_n)["pad_ps"][direction]
+
+    def _transitions(self, slot_ps, old, new, codes):
+        """Source steps of every wire whose source voltage changes at one slot."""
+        ac_code, b_code, zq_p, zq_n = codes
+        steps = []
+        for wire in range(WIRES):
+            change = new[wire] - old[wire]
+            if abs(change) < 1e-9:
+                continue
+            direction = RISE if change > 0 else FALL
+            start = slot_ps + self.launch_ps(wire, direction, ac_code, b_code, zq_p, zq_n)
+            if self.random_jitter_ps:
+                start += self.random.normal(0, self.random_jitter_ps)
+            steps.append((start, wire, change, direction, (zq_p, zq_n)))
+        return steps
+
+    def latency_ps(self, ac_code, b_code, zq_p, zq_n):
+        """Slot to the ideal comparator edge: mean launch, channel 50 % time, comparator at 300 mV."""
+        kernel = self._kernel(zq_p, zq_n)
+        launch = np.mean([self.launch_ps(wire, direction, ac_code, b_code, zq_p, zq_n)
+                          for wire in range(WIRES) for direction in (RISE, FALL)])
+        flight = np.mean([_crossing_time(kernel["rx"][RISE][wire, wire] - kernel["rx"][RISE][wire, (wire + 1) % 3],
+                                         0.5, settled=True) for wire in range(WIRES)])
+        return launch + flight + self.params["comparator"]["delay_ps"]["od300"]
+
+    # --------------------------------------------------------------------------
+    # Receive nodes and comparators
+    # --------------------------------------------------------------------------
+
+    def _pads(self, start_ps, count, base, steps):
+        """Receive node voltages on a 1 ps grid of count points from start_ps."""
+        volts = np.repeat(np.asarray(base, float)[:, None], count, axis=1)
+        tail = np.zeros((3, count + 1))
+        for start, wire, change, direction, key in steps:
+            padded = self._kernels[key]["padded"][direction][wire]
+            shift = start_ps - start
+            whole = math.floor(shift)
+            fraction = shift - whole
+            first = max(0, -whole - 1)
+            last = min(count, HORIZON_PS - whole)
+            if first < last:
+                low = whole + first + 1
+                high = low + last - first
+                volts[:, first:last] += change * (padded[:, low:high] * (1 - fraction)
+                                                  + padded[:, low + 1:high + 1] * fraction)
+            if last < count:
+                tail[:, max(last, 0)] += change * padded[:, -1]
+        return volts + np.cumsum(tail, axis=1)[:, :count]
+
+    def _settle(self, base, steps, before_ps):
+        """Fold steps that started before before_ps - HORIZON_PS into the base."""
+        kept, base = [], np.array(base, float)
+        for step in steps:
+            start, wire, change, direction, key = step
+            if start < before_ps - HORIZON_PS:
+                base += change * self._kernels[key]["rx"][direction][wire][:, HORIZON_PS]
+            else:
+                kept.append(step)
+        return base, kept
+
+    def comparator_delay_ps(self, overdrive_mv, common_mode, rising, single=None):
+        """Input crossing to output edge (ps).
+
+        The delay follows log overdrive between the bench's overdrives (held
+        at the ends) and is scaled with common mode by the 80 mV delays. single is "inp" or "inn"
+        for a crossing made by one input alone, which shifts the delay by that
+        input's own figure against the differential one at 300 mV.
+        """
+        comparator = self.params["comparator"]
+        delays = comparator["delay_ps"]
+        slow = np.interp(common_mode, COMMON_MODES, [delays["cm036"], delays["cm060"], delays["cm084"]])
+        table = comparator["overdrive_ps"]
+        points = [20, 40, 80, 160, 300]
+        at_centre = np.interp(math.log(max(overdrive_mv, OVERDRIVE_LOW)), np.log(points),
+                              [table[f"od{mv:03d}"] for mv in points])
+        delay = at_centre * slow / delays["cm060"]
+        split = comparator["rise_fall_ps"]
+        delay -= max(0.0, -split) if rising else max(0.0, split)
+        if single:
+            edge = "rise" if rising else "fall"
+            delay += comparator["single_ps"][f"{single}_{edge}"] - delays["od300"]
+        return delay
+
+    def _comparator_edges(self, start_ps, volts):
+        """Output edges (time, comparator, value) of the three comparators, sorted in time."""
+        edges = []
+        count = volts.shape[1]
+        for index, (plus, minus) in enumerate(PAIRS):
+            difference = volts[plus] - volts[minus] - self.offsets[index]
+            above = difference > 0
+            where = np.nonzero(above[:-1] != above[1:])[0]
+            times = where + difference[where] / (difference[where] - difference[where + 1])
+            keep = np.ones(len(times), bool)
+            close = np.nonzero(np.diff(times) < GLITCH_PS)[0]
+            for k in close:
+                if keep[k]:
+                    keep[k] = keep[k + 1] = False
+            for k in np.nonzero(keep)[0]:
+                at = times[k]
+                rising = bool(above[where[k] + 1])
+                later = min(int(at) + OVERDRIVE_AT, count - 1)
+                overdrive = abs(difference[later]) * 1000
+                common = (volts[plus][int(at)] + volts[minus][int(at)]) / 2
+                delay = self.comparator_delay_ps(overdrive, common, rising, _single(volts[plus], volts[minus], at))
+                edges.append((start_ps + at + delay, index, int(rising)))
+        edges.sort()
+        return edges
+
+    # --------------------------------------------------------------------------
+    # Whole streams
+    # --------------------------------------------------------------------------
+
+    def _run(self, states, ac_code, b_code, zq_p=None, zq_n=None):
+        """Comparator output edges of a whole stream, the first state held before it."""
+        driver = self.params["driver"]["codes"]
+        zq_p = driver["zq_p"] if zq_p is None else zq_p
+        zq_n = driver["zq_n"] if zq_n is None else zq_n
+        codes = (_code(ac_code, 31, "ac_code"), _code(b_code, 31, "b_code"), _code(zq_p, 7, "zq_p"),
+                 _code(zq_n, 7, "zq_n"))
+        sources, _ = self._sources(zq_p, zq_n)
+        voltages = [[sources[level] for level in cphy.LEVELS[state]] for state in states]
+        steps = []
+        for slot in range(1, len(states)):
+            steps += self._transitions(slot * self.ui, voltages[slot - 1], voltages[slot], codes)
+        start = -self.ui
+        stop = len(states) * self.ui + self.latency_ps(*codes) + self.ui
+        volts = self._pads(start, int(stop - start), self._base(voltages[0], zq_p, zq_n), steps)
+        return self._comparator_edges(start, volts), self.latency_ps(*codes)
+
+    def _base(self, sources, zq_p, zq_n):
+        """Settled receive node voltages with these sources held for ever."""
+        rx = self._kernel(zq_p, zq_n)["rx"][RISE][:, :, HORIZON_PS]
+        return sum(sources[wire] * rx[wire] for wire in range(WIRES))
+
+    def skew(self, ac_code, b_code, states=24, skip=6):
+        """BC-to-CA skew (ps) of the rising and falling pairs on the training pattern.
+
+        Each pair's skew is the mean of t_bc - t_ca over the pattern after the
+        first skip states; positive when B is late. Edges of one direction
+        repeat every two UI, so each BC edge is paired with the CA edge within
+        a UI of it, which holds for any skew under a UI.
+        """
+        key = (ac_code, b_code)
+        if key in self._skews:
+            return dict(self._skews[key])
+        edges, latency = self._run(cphy.training_states(states), ac_code, b_code)
+        begin = skip * self.ui + latency - self.ui / 2
+        figures = {}
+        for name, value in (("rise", 1), ("fall", 0)):
+            bc = np.array([t for t, index, v in edges if index == 1 and v == value and t > begin])
+            ca = np.array([t for t, index, v in edges if index == 2 and v == value and t > begin])
+            try:
+                figures[name], _ = measure.pair_skew(bc, ca, self.ui)
+            except measure.MeasureError as error:
+                raise ModelError(f"skew at codes {ac_code}, {b_code}: {error}") from None
+        figures["worst"] = max(abs(figures["rise"]), abs(figures["fall"]))
+        self._skews[key] = figures
+        return dict(figures)
+
+    def arbiters(self, ac_code, b_code, half):
+        """Held decisions (late_rise, late_fall) of the two arbiters on the training pattern."""
+        skew = self.skew(ac_code, b_code)
+        detector = self.params["phase_detector"]
+        shift = detector["half_shift_ps"] if half else 0.0
+        return (bool(skew["rise"] - shift > detector["threshold_rise_ps"]),
+                bool(skew["fall"] - shift > detector["threshold_fall_ps"]))
+
+    def search(self):
+        """Codes from the transistor lane's own search, run on the model's arbiters.
+
+        A sign read at codes 0 picks the early wire's line, a binary search and
+        a rounding read with half set find each arbiter's change, and the line
+        is set to the midpoint of the two. Returns (ac_code, b_code, skew_fail).
+        """
+        rise, fall = self.arbiters(0, 0, False)
+        b_late = rise and fall
+        on_ac = b_late
+
+        def codes(code):
+            return (code, 0) if on_ac else (0, code)
+
+        balance = []
+        for arbiter in (0, 1):
+            code = 0
+            for bit in (16, 8, 4, 2, 1):
+                if self.arbiters(*codes(code | bit), False)[arbiter] == b_late:
+                    code |= bit
+            if code == 31:
+                return (*codes(31), True)
+            late_side = code if on_ac else code + 1
+            nearer = not self.arbiters(*codes(late_side), True)[arbiter]
+            if on_ac:
+                balance.append(code + (0.25 if nearer else 0.75))
+            else:
+                balance.append(code + (0.75 if nearer else 0.25))
+        return (*codes(int(math.floor(sum(balance) / 2 + 0.5))), False)
+
+    def eye(self, ac_code, b_code, symbols=127):
+        """Eye width and skew-induced jitter at the comparator outputs over the PRBS.
+
+        The stream is the lane run's: 8 training states, 4 flips, the sync word,
+        the PRBS symbols and 8 flips. Every comparator output edge of the PRBS
+        symbols is folded onto one UI for the eye (as measure.eye_width). The
+        jitter is the peak-to-peak spread of those edges about their ideal
+        instants, each edge's slot plus one latency common to all edges.
+        Noise and random jitter: none unless random_jitter_ps is set.
+        """
+        states, first = cphy.lane_stream(8, 4, symbols, 8)
+        edges, latency = self._run(states, ac_code, b_code)
+        times = np.array([t for t, _, _ in edges])
+        begin = first * self.ui + latency - self.ui / 2
+        times = times[(times >= begin) & (times < begin + symbols * self.ui)]
+        if len(times) < 2:
+            raise ModelError("fewer than two comparator edges in the PRBS")
+        error = times - latency - np.round((times - latency) / self.ui) * self.ui
+        return {"eye_width_ps": measure.eye_width(times, self.ui),
+                "jitter_pp_ps": float(np.ptp(error)),
+                "crossings": times}
+
+    # --------------------------------------------------------------------------
+    # Continuous stream for the logic
+    # --------------------------------------------------------------------------
+
+    def receive(self, states, ac_code, b_code, zq_p, zq_n, tx_enabled=True, rx_enabled=True):
+        """Comparator bits (ab, bc, ca) that the cdr samples for each state sent, or None.
+
+        The stream continues across calls. Every state takes one UI, whether a
+        side is enabled or not. While either side is disabled the answer is
+        None. For settle_ns after a side is enabled again the samples are
+        (0, 0, 0), which is no wire state.
+        """
+        codes = (_code(ac_code, 31, "ac_code"), _code(b_code, 31, "b_code"), _code(zq_p, 7, "zq_p"),
+                 _code(zq_n, 7, "zq_n"))
+        for state in states:
+            if state not in cphy.LEVELS:
+                raise ModelError(f"{state!r} is not a wire state")
+        stream = self._stream
+        sources, centre = self._sources(codes[2], codes[3])
+        if stream is None:
+            first = [sources[level] for level in cphy.LEVELS[states[0]]] if states else [centre] * 3
+            stream = self._stream = {
+                "slot": 0, "voltages": first, "base": self._base(first, codes[2], codes[3]), "steps": [],
+                "done_ps": -self.ui, "outputs": None, "mask_end": -math.inf, "awake_ps": -math.inf,
+                "tx": True, "rx": True,
+            }
+
+        # Wake
+        slot0 = stream["slot"]
+        now = slot0 * self.ui
+        if (tx_enabled and not stream["tx"]) or (rx_enabled and not stream["rx"]):
+            stream["awake_ps"] = now + self.params["settle_ns"] * 1000
+        stream["tx"], stream["rx"] = bool(tx_enabled), bool(rx_enabled)
+
+        # Transmit
+        for index, state in enumerate(states):
+            slot = (slot0 + index) * self.ui
+            if tx_enabled:
+                new = [sources[level] for level in cphy.LEVELS[state]]
+            else:
+                new = [centre] * 3
+            stream["steps"] += self._transitions(slot, stream["voltages"], new, codes)
+            stream["voltages"] = new
+        stream["slot"] = slot0 + len(states)
+
+        # Receive nodes over the new stretch, and the output edges
+        cdr = self.params["cdr"]
+        latency = self.latency_ps(*codes)
+        commit = max(stream["slot"] * self.ui + latency - self.ui / 2, stream["done_ps"])
+        start = stream["done_ps"] - 2 * self.params["comparator"]["delay_ps"]["cm036"] - 200
+        stop = commit + cdr["delay_ps"] + cdr["hold_ps"] + 100
+        stream["base"], stream["steps"] = self._settle(stream["base"], stream["steps"], start)
+        volts = self._pads(start, int(stop - start) + 1, stream["base"], stream["steps"])
+        if stream["outputs"] is None:
+            stream["outputs"] = [int(volts[p, 0] - volts[m, 0] - self.offsets[k] > 0)
+                                 for k, (p, m) in enumerate(PAIRS)]
+        edges = [edge for edge in self._comparator_edges(start, volts) if edge[0] > stream["done_ps"]]
+
+        # Clock recovery
+        samples = {}
+        outputs = list(stream["outputs"])
+        for at, index, value in edges:
+            if at > commit:
+                break
+            outputs[index] = value
+            if at < stream["mask_end"]:
+                continue
+            stream["mask_end"] = at + cdr["mask_ps"]
+            symbol = int(round((at - latency) / self.ui))
+            bits = self._sample(at + cdr["delay_ps"], stream["outputs"], edges)
+            if symbol in samples:
+                self.extra_clocks += 1
+            else:
+                samples[symbol] = bits
+        stream["outputs"] = outputs
+        stream["done_ps"] = commit
+
+        results = []
+        for index in range(len(states)):
+            symbol = slot0 + index
+            if not (tx_enabled and rx_enabled):
+                results.append(None)
+            elif symbol * self.ui < stream["awake_ps"]:
+                results.append(NOT_A_STATE if symbol in samples else None)
+            else:
+                results.append(samples.get(symbol))
+        return results
+
+    def _sample(self, at, outputs, edges):
+        """Bits that the sampling flops take from a clock at time at.
+
+        A flop holds what its input was when the set-up and hold window
+        closed. An output that moves inside the window is taken as wrong, the
+        complement of the value it moved to.
+        """
+        cdr = self.params["cdr"]
+        opens, closes = at - cdr["setup_ps"], at + cdr["hold_ps"]
+        held = list(outputs)
+        moved = [False] * 3
+        for time, index, value in edges:
+            if time <= closes:
+                held[index] = value
+            if opens <= time <= closes:
+                moved[index] = True
+        return tuple(1 - held[k] if moved[k] else held[k] for k in range(3))
+
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+
+def _code(value, top, name):
+    if isinstance(value, bool) or int(value) != value or not 0 <= value <= top:
+        raise ModelError(f"{name} = {value!r} is not a code 0 to {top}")
+    return int(value)
+
+
+def _single(plus, minus, at):
+    """"inp" or "inn" when one input alone makes the crossing, else None."""
+    before, after = max(int(at) - SINGLE_SPAN_PS, 0), min(int(at) + SINGLE_SPAN_PS, len(plus) - 1)
+    moved_plus = abs(plus[after] - plus[before])
+    moved_minus = abs(minus[after] - minus[before])
+    if moved_minus < SINGLE_SHARE * moved_plus:
+        return "inp"
+    if moved_plus < SINGLE_SHARE * moved_minus:
+        return "inn"
+    return None
+
+
+def _crossing_time(wave, fraction, settled=False):
+    """Time (ps) at which wave first reaches fraction of its plateau, interpolated.
+
+    The plateau is the value PLATEAU_PS after the wave first moves, or the
+    final value when settled is set.
+    """
+    wave = np.asarray(wave, float)
+    if settled:
+        final = wave[-1]
+    else:
+        moving = np.nonzero(np.abs(wave) > 0.01 * np.max(np.abs(wave)))[0]
+        if len(moving) == 0:
+            raise ModelError("a response never moves")
+        final = wave[min(moving[0] + PLATEAU_PS, len(wave) - 1)]
+    level = fraction * final
+    beyond = np.nonzero((wave - level) * np.sign(final) >= 0)[0]
+    if len(beyond) == 0 or beyond[0] == 0:
+        raise ModelError("a response never crosses its level")
+    k = beyond[0]
+    return k - 1 + (level - wave[k - 1]) / (wave[k] - wave[k - 1])
+
+
+def _fit_ramp(responses, drive, target_ps):
+    """Source ramp (ps) whose driver-output edge is target_ps from 20 to 80 %."""
+    def edge(ramp):
+        tx, _ = responses.ramp_steps(drive, ramp, 2000, EARLY_PS)
+        wave = tx[0, 0]
+        return _crossing_time(wave, 0.8) - _crossing_time(wave, 0.2)
+
+    # An edge faster than the responses' band can carry is taken at the band's
+    # own edge, because the receive nodes never see it after the flex anyway
+    low, high = 5.0, 3 * target_ps
+    if edge(low) >= target_ps:
+        return low
+    for _ in range(30):
+        middle = (low + high) / 2
+        if edge(middle) < target_ps:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2

@@ -1,0 +1,68 @@
+# Bit-by-bit model of the trio
+
+## 1 Design
+
+The model carries wire states through the transmitter, the flex and the
+receiver as superposed step responses, and takes every figure from the block
+benches of one corner. It is deterministic: no noise and no random jitter
+enter a figure unless `random_jitter_ps` gives the rms of a seeded normal
+jitter on every driver edge. A rate taken from it is an estimate.
+
+| Part | Law |
+|---|---|
+| Transmitter | Each wire's source steps between its low, mid and high levels. A change starts at the slot plus the serializer, the delay line at its code and the driver delay of its direction (rising when the level rises), plus `b_skew_ps` on wire B. The source ramp is fitted so that the driver output's 20 to 80 % edge is the driver bench's `edge_ps`, and is placed so that the output crosses 50 % at the driver delay. |
+| Levels | The open-circuit level of each state follows from the bench's levels into 50 ohm at vdd/2 and its impedance. High and low stay at the rails at any code, and mid moves with both codes by the divider law. The settled receive levels are solved with each level's own impedance, and the sources of the superposition are chosen to reach them exactly while the edges see the mean impedance of the three levels. |
+| Channel | Pads, flex, Y termination and the comparator inputs form one linear network, taken from an ngspice S-parameter run of the netlists at the corner (ports at the driver outputs and at the receive nodes, biased at the +x levels), read into scikit-rf and turned into open-circuit impedances. The drivers close it through their impedance, and the step responses come from an inverse FFT of the transfer, 62.5 MHz to 16 GHz with a cosine taper over the top 40 %. |
+| Comparators | Output edges are the crossings of v_a - v_b, v_b - v_c and v_c - v_a less each comparator's offset, plus a delay that follows log overdrive (taken 250 ps after the crossing) through the bench's delays at 20 to 300 mV and scales with common mode by the 80 mV delays. The slower edge takes the bench's delay and the other is faster by the rise-to-fall split. A crossing made by one input alone (the other moves less than a fifth as much within 100 ps) is shifted by that input's own single-input delay against the 300 mV delay, which carries the split between the rising and falling pairs of the training pattern. Crossing pairs closer than 25 ps are dropped as glitches. |
+| Clock recovery | The first output edge after the mask starts a symbol, restarts the mask and samples all three outputs `delay_ps` later. An output that moves inside the set-up and hold window is sampled wrong. The flops take the outputs as they were when the window closed. A symbol without an edge gets no sample. |
+| Arbiters | Each arbiter is late when t_bc - t_ca, less half a delay step while half is set, exceeds its threshold, with the skews of the rising and falling pairs on the training pattern. |
+| Calibration comparator | The selected replica divides vdd against the resistor (pull-up) or against the pull-up replica (pull-down), and hi is 1 when the divider sits on the too-strong side of vdd/2. The rounding read moves the reference by `round_mv`, the offset adds to the margin, and chop turns its sign. |
+
+## 2 Figures
+
+The figures below are defined so that the model bench and the transistor lane
+print the same thing.
+
+| Figure | Definition |
+|---|---|
+| `skew` | Mean of t_bc - t_ca over the rising pairs and over the falling pairs of 24 training states after the first six, positive when B is late; worst is the larger magnitude |
+| `eye_width_ps` | Largest gap of all comparator output edges of the PRBS symbols folded onto one UI, as in scripts/measure.py |
+| `jitter_pp_ps` | Peak-to-peak spread of the same edges about their ideal instants (each edge's slot plus one latency common to all edges) |
+
+## 3 Use
+
+```
+from model import params, lane
+figures = params.load("tests/cases/model_nominal.json")
+trio = lane.LaneModel(figures, channel="b_long_2cm")
+trio.skew(0, 0), trio.search(), trio.eye(9, 0)
+```
+
+Without ngspice the responses come from tests/cases/model_channels.npz, which
+holds the four named channels at tt and is written by
+`python -m model.channel`. Other lengths (`channel="10,11,10"`) are run in
+ngspice at the corner that the params file names. Under signoff,
+`model.channel.responses(header, cells, channel, folder)` runs the
+S-parameter deck with the corner's model lines and cell netlists, and the
+result is passed as `responses=`.
+
+## 4 Agreement with the transistor lane
+
+The model was run with tests/cases/model_nominal.json on b_long_2cm and set
+against the transistor lane at tt (the lane run of section 2 of the project
+README, and one training read at codes 0 with the receive nodes probed). Both
+are noise-free, and the model's figures assume no random jitter.
+
+| Figure at tt, b_long_2cm | Model | Transistors |
+|---|---|---|
+| BC-to-CA skew at codes 0, rising and falling pair | 92.2 and 107.4 ps | 91.0 and 102.6 ps (probed read), 101.9 ps worse pair (lane run) |
+| Codes from the search | ac 10, b 0 | ac 9, b 0 |
+| Skew at ac 9, b 0, rising and falling pair | -2.3 and 12.7 ps | 8.0 ps worse pair |
+| Eye width at the comparator outputs, ac 9, b 0 | 632.8 ps | 593 ps |
+
+The eye widths agree within 6.7 %, inside the 20 % that the specification
+allows. The input crossings of the probed read were 108 ps apart on the
+transistors and 116 ps in the model, and the comparators narrowed that to
+91 ps on the rising pair where the model's single-input delays give 92 ps.
+Without the single-input figures (each set to the 300 mV delay) the model puts
+the skew at 122 ps and its search at ac 12, so the params file requires them.
