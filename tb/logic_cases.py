@@ -1,0 +1,692 @@
+# ==============================================================================
+# logic_cases.py   cocotb cases of the lane logic around the model
+# ==============================================================================
+
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+import cocotb
+from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "scripts"))
+import cphy                       # noqa: E402
+from model import ModelError, lane, params    # noqa: E402
+from model import channel as channel_module   # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Bench settings
+# ------------------------------------------------------------------------------
+
+WORD_NS       = 6.4
+SKEW_LIMIT_PS = 30.0
+TRAIN_LIMIT   = 4096
+WAKE_LIMIT    = 32
+LATENCY       = 8                 # slots between a transmit slot and its receive slot
+PIPELINE      = 12                # slots from a sequencer state to tx_data
+DONE_CLOCKS   = 12000             # longest wait for a start to reach data
+DATA_WORDS    = 40                # words checked after sync
+
+SEQ = {"reset": 0, "cal": 1, "train": 2, "sync": 3, "data": 4, "idle": 5, "wake": 6}
+ADDR = {"control": 0x0, "status": 0x1, "ac_code": 0x2, "b_code": 0x3, "zq_p": 0x4,
+        "zq_n": 0x5, "errors": 0x6, "train_clocks": 0x7, "settle": 0x8, "wake_clocks": 0x9}
+STATE_CODE = {"+x": 0b000, "+y": 0b001, "+z": 0b010, "-x": 0b100, "-y": 0b101, "-z": 0b110}
+
+# The logic reads no receive word before the sync state, and the model's
+# receive costs about half a millisecond a slot, so slots sent in reset,
+# calibration and training get the comparator bits of their wire states
+# unless LOGIC_EVERY_SLOT is set.
+IDEAL_STATES = (SEQ["reset"], SEQ["cal"], SEQ["train"])
+EVERY_SLOT   = bool(os.environ.get("LOGIC_EVERY_SLOT"))
+
+# Wire state of each 6-bit slot {a_d1, a_d2, b_d1, b_d2, c_d1, c_d2}
+LEVEL_OF_BITS = {(0, 0): 0, (1, 0): 1, (1, 1): 2}
+STATE_OF_LEVELS = {levels: state for state, levels in cphy.LEVELS.items()}
+
+
+def slot_states(data):
+    states = []
+    for slot in range(4):
+        levels = []
+        for wire in range(3):
+            d1 = (data >> ((wire * 2) * 4 + slot)) & 1
+            d2 = (data >> ((wire * 2 + 1) * 4 + slot)) & 1
+            levels.append(LEVEL_OF_BITS.get((d1, d2)))
+        states.append(STATE_OF_LEVELS.get(tuple(levels)))
+    return states
+
+
+TEST = {"name": None}           # cocotb test that the records belong to
+
+
+# A corner's own channel responses and comparator offsets, where the runner gives them
+RESPONSES = os.environ.get("LOGIC_RESPONSES")
+COMPARATOR_OFFSETS = tuple(float(value) for value in
+                           os.environ.get("LOGIC_COMPARATOR_OFFSET_MV", "0,0,0").split(","))
+
+
+def new_model(figures, channel="matched", **settings):
+    if RESPONSES and channel in channel_module.NAMED:
+        settings["responses"] = channel_module.load(channel, RESPONSES)
+    settings.setdefault("comparator_offset_mv", COMPARATOR_OFFSETS)
+    return lane.LaneModel(figures, channel=channel, **settings)
+
+
+def load_params():
+    path = os.environ.get("LOGIC_PARAMS", str(ROOT / "tests" / "cases" / "model_nominal.json"))
+    return params.load(path)
+
+
+def record(name, passed, **figures):
+    """One case result, appended to the report file of the runner."""
+    path = os.environ.get("LOGIC_RESULTS")
+    line = {"case": name, "test": TEST["name"], "passed": bool(passed)}
+    line.update(figures)
+    if path:
+        with open(path, "a") as handle:
+            handle.write(json.dumps(line) + "\n")
+    cocotb.log.info("case %s: %s %s", name, "pass" if passed else "FAIL",
+                    " ".join(f"{key}={value}" for key, value in figures.items()))
+    return bool(passed)
+
+
+# ------------------------------------------------------------------------------
+# Analog side
+# ------------------------------------------------------------------------------
+
+class Analog:
+    """Plays the serializers, wires, comparators, deserializer, arbiters and zq_cal."""
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.model = None
+        self.phase = 0
+        self.queue = []
+        self.stream = []          # transmitted states, one entry a slot
+        self.marks = []           # (slot index, sequencer state) at each state change
+        self.controls = 0
+        self.state = 0
+        self.rx_was = False
+        self.arbiter_key = None
+        self.zq_key = None
+
+    def prefill(self):
+        self.queue = [None] * (LATENCY + self.phase)
+
+    def start(self):
+        self.prefill()
+        cocotb.start_soon(self.transmit())
+        cocotb.start_soon(self.deliver())
+
+    def use(self, model, phase=0):
+        """A new model and divider phase, with the records cleared."""
+        self.model = model
+        self.phase = phase
+        self.stream, self.marks = [], []
+        self.arbiter_key = self.zq_key = None
+        self.prefill()
+
+    async def transmit(self):
+        dut = self.dut
+        while True:
+            await RisingEdge(dut.clk312)
+            try:
+                data = int(dut.tx_data.value)
+                controls = int(dut.controls.value)
+            except ValueError:
+                self.stream.extend([None] * 4)
+                continue
+            b_code = controls & 31
+            ac_code = (controls >> 5) & 31
+            zq_n = (controls >> 10) & 7
+            zq_p = (controls >> 13) & 7
+            round_down = (controls >> 16) & 1
+            round_up = (controls >> 17) & 1
+            chop = (controls >> 18) & 1
+            zq_sel = (controls >> 19) & 1
+            zq_en = (controls >> 20) & 1
+            half = (controls >> 21) & 1
+            rx_en = (controls >> 22) & 1
+            tx_en = (controls >> 23) & 1
+            state = (controls >> 24) & 7
+            if state != self.state or not self.marks:
+                self.marks.append((len(self.stream), state))
+            self.state = state
+            self.controls = controls
+
+            states = slot_states(data)
+            self.stream.extend(states)
+            if self.model is None:
+                continue
+
+            # Arbiters and calibration comparator, held levels
+            key = (ac_code, b_code, half)
+            if key != self.arbiter_key:
+                self.arbiter_key = key
+                rise, fall = self.model.arbiters(ac_code, b_code, bool(half))
+                dut.late_rise.value = int(bool(rise))
+                dut.late_fall.value = int(bool(fall))
+            key = (zq_en, zq_sel, zq_p, zq_n, chop, round_up, round_down)
+            if key != self.zq_key:
+                self.zq_key = key
+                step = 1 if round_up else -1 if round_down else 0
+                hi = self.model.zq_answer(zq_sel, zq_p, zq_n, bool(chop), step) if zq_en else False
+                dut.zq_hi.value = int(bool(hi))
+
+            # Wires and comparators; tx_data holds a level code that no driver
+            # takes only before the first reset
+            if None in states:
+                continue
+            if state in IDEAL_STATES and not EVERY_SLOT:
+                bits = [cphy.COMPARATORS[name] if tx_en and rx_en else None for name in states]
+            else:
+                bits = self.model.receive(states, ac_code, b_code, zq_p, zq_n,
+                                          tx_enabled=bool(tx_en), rx_enabled=bool(rx_en))
+            if rx_en and not self.rx_was:
+                self.prefill()
+            self.rx_was = bool(rx_en)
+            if rx_en:
+                self.queue.extend(bits)
+                # Receive clocks that run faster or slower than the slots
+                # (handshake cases) would drain or fill the queue
+                excess = len(self.queue) - (LATENCY + self.phase + 16)
+                if excess > 0:
+                    del self.queue[:excess]
+
+    async def deliver(self):
+        dut = self.dut
+        while True:
+            await RisingEdge(dut.rx_clk312)
+            word = 0
+            for k in range(4):
+                bits = self.queue.pop(0) if self.queue else None
+                if bits is None:
+                    continue
+                ab, bc, ca = bits
+                word |= (ab << k) | (bc << (4 + k)) | (ca << (8 + k))
+            dut.rx_q.value = word
+
+    def pattern_check(self, train_mark):
+        """Entry state, and +x/-x with C at mid from the first pattern slot to the sync word.
+
+        A sequencer state reaches tx_data PIPELINE slots after the bench first
+        reads it, so the pattern spans the training marks shifted by that much.
+        """
+        if train_mark is None:
+            return None, False, "no training"
+        end = next((index for index, state in self.marks if index > train_mark and state != SEQ["train"]),
+                   None)
+        if end is None:
+            return None, False, "training never ended"
+        # The sync word starts after one flip, which continues the pattern
+        first, last = train_mark + PIPELINE, end + PIPELINE + 1
+        if last >= len(self.stream):
+            return None, False, "stream too short"
+        entry = self.stream[first - 1]
+        for index in range(first, last):
+            state = self.stream[index]
+            if state not in ("+x", "-x") or state == self.stream[index - 1]:
+                return entry, False, f"slot {index - first} of the pattern is {state} after {self.stream[index - 1]}"
+            if cphy.LEVELS[state][2] != 1:
+                return entry, False, "wire C left mid"
+        return entry, True, ""
+
+    def prbs_check(self, from_slot, count=127):
+        """Symbols sent after the first sync word from from_slot, against cphy's PRBS7."""
+        states = self.stream[from_slot:]
+        if any(state is None for state in states):
+            return False
+        symbols = []
+        for previous, current in zip(states, states[1:]):
+            try:
+                symbols.append(cphy.symbol_between(previous, current))
+            except ValueError:
+                symbols.append(None)
+        start = cphy.find_sync(symbols)
+        if start is None or len(symbols) < start + count:
+            return False
+        return symbols[start:start + count] == cphy.prbs7_symbols(count)
+
+
+# ------------------------------------------------------------------------------
+# Register port and sequencing
+# ------------------------------------------------------------------------------
+
+async def write(dut, name, value):
+    await FallingEdge(dut.clk156)
+    dut.reg_addr.value = ADDR[name]
+    dut.reg_wdata.value = value
+    dut.reg_we.value = 1
+    await FallingEdge(dut.clk156)
+    dut.reg_we.value = 0
+
+
+async def read(dut, name):
+    await FallingEdge(dut.clk156)
+    dut.reg_addr.value = ADDR[name]
+    await RisingEdge(dut.clk156)
+    await RisingEdge(dut.clk156)
+    await ReadOnly()
+    value = int(dut.reg_rdata.value)
+    await FallingEdge(dut.clk156)
+    return value
+
+
+async def reset(dut):
+    """Reset with every input at a known value."""
+    dut.rst_n.value = 0
+    dut.rx_free.value = 0
+    dut.reg_addr.value = 0
+    dut.reg_wdata.value = 0
+    dut.reg_we.value = 0
+    dut.late_rise.value = 0
+    dut.late_fall.value = 0
+    dut.zq_hi.value = 0
+    dut.rx_q.value = 0
+    await ClockCycles(dut.clk156, 4)
+    await FallingEdge(dut.clk156)
+    dut.rst_n.value = 1
+    await ClockCycles(dut.clk156, 4)
+
+
+def settle_clocks(figures):
+    wake = math.ceil(figures["settle_ns"] / WORD_NS)
+    calibration = math.ceil(figures["zq_cal"]["settle_ns"] / WORD_NS)
+    return wake, calibration
+
+
+async def configure(dut, figures, start_state="+x", override=False):
+    wake, calibration = settle_clocks(figures)
+    await write(dut, "settle", (calibration << 8) | wake)
+    await write(dut, "control", (STATE_CODE[start_state] << 8) | (int(override) << 4))
+
+
+async def command(dut, name, start_state="+x", override=False):
+    bit = {"start": 0, "train": 1, "idle": 2, "wake": 3}[name]
+    await write(dut, "control", (STATE_CODE[start_state] << 8) | (int(override) << 4) | (1 << bit))
+
+
+async def wait_state(dut, analog, wanted, limit, skip=0):
+    """Word clocks until the sequencer shows wanted, or None after limit.
+
+    skip passes over the first clocks, while a command has not yet moved the
+    sequencer out of the state it is waited back into.
+    """
+    clocks = 0
+    while clocks < limit:
+        await ClockCycles(dut.clk156, 8)
+        clocks += 8
+        if analog.state == wanted and clocks > skip:
+            return clocks
+    return None
+
+
+async def registers(dut):
+    values = {name: await read(dut, name) for name in
+              ("status", "ac_code", "b_code", "zq_p", "zq_n", "errors", "train_clocks", "wake_clocks")}
+    status = values["status"]
+    values.update(state=status & 7, cal_fail=(status >> 3) & 1, skew_fail=(status >> 4) & 1,
+                  locked=(status >> 5) & 1, timeouts=(status >> 8) & 15)
+    return values
+
+
+async def bring_up(dut, analog, model, figures, phase=0, start_state="+x"):
+    """Reset, start, and wait for data. Returns the analog side, or None on a hang."""
+    await reset(dut)
+    analog.use(model, phase)
+    await configure(dut, figures, start_state)
+    await command(dut, "start", start_state)
+    clocks = await wait_state(dut, analog, SEQ["data"], DONE_CLOCKS)
+    return analog if clocks is not None else None
+
+
+async def data_errors(dut, words=DATA_WORDS):
+    await ClockCycles(dut.clk156, words)
+    values = await registers(dut)
+    return values
+
+
+def train_mark(analog, which=-1):
+    marks = [index for index, state in analog.marks if state == SEQ["train"]]
+    return marks[which] if marks else None
+
+
+def reference_search(model):
+    """Codes of the lane script's search on the model's arbiters: (ac_code, b_code, skew_fail).
+
+    Held levels make every vote all or nothing, so each read is the arbiter's
+    level itself. The balance is kept in quarter steps, as in the logic.
+    """
+    rise, fall = model.arbiters(0, 0, False)
+    b_late = bool(rise) and bool(fall)
+
+    def codes(code):
+        return (code, 0) if b_late else (0, code)
+
+    balance = []
+    for arbiter in (0, 1):
+        code = 0
+        for bit in (16, 8, 4, 2, 1):
+            if bool(model.arbiters(*codes(code | bit), False)[arbiter]) == b_late:
+                code |= bit
+        if code == 31:
+            return (*codes(31), 1)
+        late_side = code if b_late else code + 1
+        nearer = not model.arbiters(*codes(late_side), True)[arbiter]
+        balance.append(4 * code + (1 if nearer == b_late else 3))
+    return (*codes((balance[0] + balance[1] + 4) // 8), 0)
+
+
+def reference_calibration(model):
+    """zq_p, zq_n and cal_fail of the architecture's calibration on the model's comparator."""
+    def vote(sel, zq_p, zq_n, step):
+        reads = [model.zq_answer(sel, zq_p, zq_n, chop, step) for chop in (0, 0, 0, 0, 1, 1, 1, 1)]
+        return sum(bool(read) for read in reads) > 4
+
+    codes, fail = [0, 0], False
+    for sel in (0, 1):
+        def read(code, step):
+            return vote(sel, code if sel == 0 else codes[0], code if sel == 1 else 0, step)
+
+        found = next((code for code in range(8) if read(code, 0)), 8)
+        if found == 8:
+            codes[sel], beyond = 7, not read(7, 1)
+        elif found == 0:
+            codes[sel], beyond = 0, read(0, -1)
+        else:
+            codes[sel], beyond = (found - 1 if read(found, -1) else found), False
+        fail = fail or beyond
+    return codes[0], codes[1], int(fail)
+
+
+def begin(name, dut):
+    """Parameters and analog side of one cocotb test."""
+    TEST["name"] = name
+    analog = Analog(dut)
+    analog.start()
+    return load_params(), analog
+
+
+async def training_run(dut, analog, figures, channel="matched", b_skew_ps=0.0, zq_ohm=None,
+                       cal_offset_mv=0.0, phase=0, start_state="+x", check_prbs=False, check_data=True):
+    """One start to data at a model setting; returns (passed, figures, analog side)."""
+    model = new_model(figures, channel=channel, b_skew_ps=b_skew_ps, zq_ohm=zq_ohm,
+                           cal_offset_mv=cal_offset_mv)
+    if await bring_up(dut, analog, model, figures, phase, start_state) is None:
+        return False, {"reason": "no data state within the limit"}, None
+    values = await data_errors(dut)
+    skew = model.skew(values["ac_code"], values["b_code"])
+    reference = reference_search(model)
+    calibration = reference_calibration(model)
+    result = {"ac_code": values["ac_code"], "b_code": values["b_code"], "zq_p": values["zq_p"],
+              "zq_n": values["zq_n"], "train_clocks": values["train_clocks"],
+              "skew_fail": values["skew_fail"], "cal_fail": values["cal_fail"],
+              "skew_ps": round(skew["worst"], 2), "errors": values["errors"],
+              "locked": values["locked"], "timeouts": values["timeouts"],
+              "reference_codes": list(reference[:2]), "reference_zq": list(calibration[:2]),
+              "sync_offset": int(dut.dut.check.offset.value)}
+    passed = ((values["ac_code"], values["b_code"], values["skew_fail"]) == reference
+              and (values["zq_p"], values["zq_n"], values["cal_fail"]) == calibration
+              and values["skew_fail"] == 0 and values["cal_fail"] == 0 and values["timeouts"] == 0
+              and skew["worst"] <= SKEW_LIMIT_PS and values["train_clocks"] <= TRAIN_LIMIT
+              and (not check_data or (values["errors"] == 0 and values["locked"] == 1)))
+    if check_prbs:
+        prbs_ok = analog.prbs_check(train_mark(analog))
+        result["prbs_bit_exact"] = int(prbs_ok)
+        passed = passed and prbs_ok
+    return passed, result, analog
+
+
+# ------------------------------------------------------------------------------
+# Cases
+# ------------------------------------------------------------------------------
+
+@cocotb.test()
+async def skew_sweep(dut):
+    """B against A and C from -140 to +140 ps in 10 ps steps."""
+    figures, analog = begin("skew_sweep", dut)
+    worst, longest, failed = 0.0, 0, 0
+    for index, skew in enumerate(range(-140, 141, 10)):
+        passed, result, _ = await training_run(dut, analog, figures, b_skew_ps=float(skew),
+                                               start_state=cphy.STATES[index % 6], check_prbs=(skew == 0))
+        failed += not record(f"skew_sweep_{skew:+d}ps", passed, b_skew_ps=skew, **result)
+        worst = max(worst, result.get("skew_ps", math.inf))
+        longest = max(longest, result.get("train_clocks", 1 << 16))
+    record("skew_sweep_summary", failed == 0, worst_skew_ps=worst, longest_train_clocks=longest)
+
+
+@cocotb.test()
+async def step_sweep(dut):
+    """One delay step in 1 ps increments."""
+    figures, analog = begin("step_sweep", dut)
+    rise = figures["delay_line"]["rise_ps"]
+    step = max(b - a for a, b in zip(rise, rise[1:]))
+    worst, longest, failed = 0.0, 0, 0
+    for skew in range(60, 60 + int(math.ceil(step)) + 1):
+        passed, result, _ = await training_run(dut, analog, figures, b_skew_ps=float(skew))
+        failed += not record(f"step_sweep_{skew}ps", passed, b_skew_ps=skew, **result)
+        worst = max(worst, result.get("skew_ps", math.inf))
+        longest = max(longest, result.get("train_clocks", 1 << 16))
+    record("step_sweep_summary", failed == 0, worst_skew_ps=worst, longest_train_clocks=longest)
+
+
+def beyond_skews(figures):
+    """A skew of each sign past the longest line range, as long as the model can read it.
+
+    The model pairs the BC and CA edges only within half a UI, so the skew
+    falls from 370 ps until the arbiters answer at codes 0, but never to
+    within 20 ps of this corner's own line range.
+    """
+    line = figures["delay_line"]
+    floor = max(line["rise_ps"][31] - line["rise_ps"][0], line["fall_ps"][31] - line["fall_ps"][0]) + 20
+    skews = []
+    for sign in (-1, 1):
+        for size in range(370, int(floor), -2):
+            try:
+                new_model(figures, b_skew_ps=sign * size).arbiters(0, 0, False)
+            except ModelError:
+                continue
+            skews.append(float(sign * size))
+            break
+        else:
+            skews.append(None)
+    return skews
+
+
+@cocotb.test()
+async def beyond_range(dut):
+    """Skew longer than the lines' range in both signs raises skew_fail."""
+    figures, analog = begin("beyond_range", dut)
+    for side, skew in zip(("b_early", "b_late"), beyond_skews(figures)):
+        if skew is None:
+            record(f"beyond_range_{side}", False, reason="the model reads no skew past the line range")
+            continue
+        model = new_model(figures, b_skew_ps=skew)
+        if await bring_up(dut, analog, model, figures) is None:
+            record(f"beyond_range_{side}", False, b_skew_ps=skew, reason="hang")
+            continue
+        values = await registers(dut)
+        line = values["ac_code"] if skew > 0 else values["b_code"]
+        record(f"beyond_range_{side}", values["skew_fail"] == 1 and line == 31, b_skew_ps=skew,
+               skew_fail=values["skew_fail"], ac_code=values["ac_code"], b_code=values["b_code"],
+               train_clocks=values["train_clocks"])
+
+
+def zq_settings(figures):
+    """Resistor, expected cal_fail and expected zq_p beyond the trim range and at its ends."""
+    table = figures["zq_cal"]["zp_ohm"]
+    return {
+        "zq_beyond_high": (table[0] * 1.15, 1, 0),
+        "zq_beyond_low":  (table[7] * 0.85, 1, 7),
+        "zq_end_code_0":  (table[0] * 1.01, 0, 0),
+        "zq_end_code_7":  (table[7] * 0.99, 0, 7),
+    }
+
+
+@cocotb.test()
+async def zq_limits(dut):
+    """cal_fail beyond the trim range, no flag where an end code is right.
+
+    Each resistor must give the expected flag and pull-up code in the
+    reference calibration too, so that the case tests what its name says.
+    """
+    figures, analog = begin("zq_limits", dut)
+    for name, (ohm, expected, code) in zq_settings(figures).items():
+        model = new_model(figures, zq_ohm=ohm)
+        reference = reference_calibration(model)
+        await reset(dut)
+        analog.use(model)
+        await configure(dut, figures)
+        await command(dut, "start")
+        clocks = await wait_state(dut, analog, SEQ["train"], DONE_CLOCKS)
+        values = await registers(dut)
+        got = (values["zq_p"], values["zq_n"], values["cal_fail"])
+        passed = (clocks is not None and got == reference and reference[2] == expected
+                  and reference[0] == code)
+        record(name, passed, zq_ohm=round(ohm, 2), cal_fail=values["cal_fail"], zq_p=values["zq_p"],
+               zq_n=values["zq_n"], reference=list(reference), timeouts=values["timeouts"])
+
+
+@cocotb.test()
+async def training_entry(dut):
+    """Training entered from each of the six wire states, from reset and after data."""
+    figures, analog = begin("training_entry", dut)
+    model = new_model(figures, b_skew_ps=50.0)
+    seen, failed = set(), 0
+    for start_state in cphy.STATES:
+        if await bring_up(dut, analog, model, figures, start_state=start_state) is None:
+            failed += not record(f"entry_from_reset_{start_state}", False, reason="hang")
+            continue
+        entry, mid, reason = analog.pattern_check(train_mark(analog))
+        seen.add(entry)
+        failed += not record(f"entry_from_reset_{start_state}", mid, entry=entry, reason=reason)
+
+    # Retrain from data after a varying number of word clocks
+    if await bring_up(dut, analog, model, figures) is None:
+        failed += not record("entry_after_data", False, reason="hang")
+    else:
+        for delay in range(1, 14, 2):
+            await ClockCycles(dut.clk156, delay)
+            await command(dut, "train")
+            clocks = await wait_state(dut, analog, SEQ["data"], DONE_CLOCKS, skip=16)
+            entry, mid, reason = analog.pattern_check(train_mark(analog))
+            values = await data_errors(dut)
+            passed = (clocks is not None and mid and values["skew_fail"] == 0 and values["errors"] == 0
+                      and values["locked"] == 1 and values["timeouts"] == 0)
+            seen.add(entry)
+            failed += not record(f"entry_after_data_{delay}", passed, entry=entry, reason=reason,
+                                 errors=values["errors"], locked=values["locked"], timeouts=values["timeouts"])
+    missing = sorted(set(cphy.STATES) - seen)
+    record("entry_all_six_states", not missing and failed == 0, seen=sorted(s for s in seen if s),
+           missing=missing)
+
+
+@cocotb.test()
+async def divider_phase(dut):
+    """Training and data from each start-up phase of the receive divider."""
+    figures, analog = begin("divider_phase", dut)
+
+    # Receive cycles alternate between the shortest and the longest, about a
+    # mean that keeps pace with the transmitter
+    dut.rx_cycle_a_ps.value = 2990
+    dut.rx_cycle_b_ps.value = 3410
+    for phase in range(4):
+        passed, result, _ = await training_run(dut, analog, figures, channel="b_long_2cm", phase=phase)
+        record(f"divider_phase_{phase}", passed, **result)
+    dut.rx_cycle_a_ps.value = 3200
+    dut.rx_cycle_b_ps.value = 3200
+
+
+async def idle_wake_run(dut, analog, figures, model):
+    if await bring_up(dut, analog, model, figures) is None:
+        return False, {"reason": "no data state before idle"}
+    before = await registers(dut)
+    await command(dut, "idle")
+    if await wait_state(dut, analog, SEQ["idle"], 64) is None:
+        return False, {"reason": "no idle state"}
+    await ClockCycles(dut.clk156, 64)
+    disabled = ((analog.controls >> 22) & 3) == 0
+    during = await registers(dut)
+    await command(dut, "wake")
+    if await wait_state(dut, analog, SEQ["data"], 512) is None:
+        return False, {"reason": "no data state after wake"}
+    after = await data_errors(dut)
+    kept = all(before[key] == during[key] == after[key] for key in ("ac_code", "b_code", "zq_p", "zq_n"))
+    result = {"wake_clocks": after["wake_clocks"], "errors": after["errors"], "codes_kept": int(kept),
+              "disabled_in_idle": int(disabled), "locked": after["locked"], "timeouts": after["timeouts"]}
+    passed = (kept and disabled and after["wake_clocks"] <= WAKE_LIMIT and after["errors"] == 0
+              and after["locked"] == 1 and after["timeouts"] == 0)
+    return passed, result
+
+
+@cocotb.test()
+async def idle_wake(dut):
+    """Idle keeps the codes; symbols are error-free within 32 word clocks of wake."""
+    figures, analog = begin("idle_wake", dut)
+    passed, result = await idle_wake_run(dut, analog, figures, new_model(figures, channel="b_long"))
+    record("idle_wake", passed, **result)
+
+
+class PathMonitor:
+    """Words entering and leaving both register paths."""
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.sent = {"request": [], "result": []}
+        self.taken = {"request": [], "result": []}
+        cocotb.start_soon(self.watch(dut.clk156, "request_sent", "request_word", "request", self.sent))
+        cocotb.start_soon(self.watch(dut.rx_clk312, "request_taken", "request_received", "request", self.taken))
+        cocotb.start_soon(self.watch(dut.rx_clk312, "result_sent", "result_word", "result", self.sent))
+        cocotb.start_soon(self.watch(dut.clk156, "result_taken", "result_received", "result", self.taken))
+
+    def clear(self):
+        for side in (self.sent, self.taken):
+            for words in side.values():
+                words.clear()
+
+    async def watch(self, clock, strobe, word, path, side):
+        strobe, word = getattr(self.dut, strobe), getattr(self.dut, word)
+        while True:
+            await RisingEdge(clock)
+            if int(strobe.value):
+                side[path].append(int(word.value))
+
+
+@cocotb.test()
+async def handshake(dut):
+    """Register paths at the shortest and longest receive cycles."""
+    figures, analog = begin("handshake", dut)
+    monitor = PathMonitor(dut)
+    for cycle_ps in (2990, 3400):
+        dut.rx_cycle_a_ps.value = cycle_ps
+        dut.rx_cycle_b_ps.value = cycle_ps
+        monitor.clear()
+        passed, result, _ = await training_run(dut, analog, figures, b_skew_ps=-70.0, check_data=False)
+        requests, results = monitor.sent["request"], monitor.sent["result"]
+        intact = (requests == monitor.taken["request"] and results == monitor.taken["result"]
+                  and len(requests) == len(results) and len(requests) >= 12)
+        # Levels are held through every count, so a read is all or nothing
+        whole = all(votes in (0, 32, 64) for votes in results)
+        record(f"handshake_rx_{cycle_ps}ps", passed and intact and whole, requests=len(requests),
+               results=len(results), intact=int(intact), whole_votes=int(whole),
+               skew_ps=result.get("skew_ps"))
+    dut.rx_cycle_a_ps.value = 3200
+    dut.rx_cycle_b_ps.value = 3200
+
+
+@cocotb.test()
+async def training(dut):
+    """One training at the runner's channel and settings, then idle and wake."""
+    figures, analog = begin("training", dut)
+    channel = os.environ.get("LOGIC_CHANNEL", "matched")
+    zq_ohm = os.environ.get("LOGIC_ZQ_OHM")
+    offset = float(os.environ.get("LOGIC_CAL_OFFSET_MV", "0"))
+    settings = dict(channel=channel, zq_ohm=float(zq_ohm) if zq_ohm else None, cal_offset_mv=offset)
+    passed, result, _ = await training_run(dut, analog, figures, check_prbs=True, **settings)
+    wake_passed, wake = await idle_wake_run(dut, analog, figures, new_model(figures, **settings))
+    result["wake_clocks"] = wake.get("wake_clocks")
+    record("training", passed and wake_passed, channel=channel, **result)

@@ -1,0 +1,272 @@
+# aloft-trio lane logic
+
+## 1 Design
+
+The lane logic is synthesisable SystemVerilog in rtl/, with trio_logic as its
+top. It runs the lane from reset through impedance calibration and training to
+data, idles it and wakes it, generates the transmit symbols and checks the
+received ones. It works in three clock domains:
+
+- The word clock clk156 (156.25 MHz, eight symbols a word) holds the
+  sequencer, the registers, the calibration, the skew search and the symbol
+  source.
+- clk312 (312.5 MHz, the bench phase ck90) holds the transmit 2:1 stage, which
+  feeds the serializers four wire states a cycle.
+- rx_clk312, the deserializer's clk312 (recovered rclk divided by four), holds
+  the receive 2:1 stage, the symbol checker and the arbiter vote counter.
+
+clk156 and clk312 are one clock pair and rise together. rx_clk312 is
+asynchronous to both, its cycles run from 2.99 to 3.4 ns, and it stops while
+the receiver is disabled. Every crossing between the word clock and the receive
+domain goes through a register path (section 7) or a two-flop synchroniser.
+The asynchronous active-low reset rst_n is asserted at once in every domain and
+released by a synchroniser on each clock.
+
+Wire states are coded as {minus, pair} with pair 0, 1 and 2 for x, y and z.
+Symbols, the sync word 3 4 4 4 4 4 3 and the PRBS7 source (x^7 + x^6 + 1, seed
+7'h7F, three bits a symbol with the first bit most significant, 5 to 7 folded
+onto 0 to 2) are bit-exact with scripts/cphy.py.
+
+## 2 Ports
+
+The ports of trio_logic are listed below. The analog controls are static levels
+for the blocks named in the architecture.
+
+| Port | Direction | Width | Domain | Function |
+|---|---|---|---|---|
+| clk156 | in | 1 | | word clock, rises with clk312 |
+| clk312 | in | 1 | | transmit 2:1 stage clock, the ck90 phase |
+| rx_clk312 | in | 1 | | deserializer word clock |
+| rst_n | in | 1 | async | reset, active low |
+| tx_data | out | 24 | clk312 | serializer inputs, bit (w * 2 + h) * 4 + s for wire w (a 0, b 1, c 2), half h (0 for d1, level not low, 1 for d2, level high) and slot s (0 first in time) |
+| rx_q | in | 12 | rx_clk312 | deserializer word read at the falling edge, bit 4 * s + k for sample k (0 earliest) of stream s (0 ab, 1 bc, 2 ca) |
+| ac_code | out | 5 | clk156 | delay code of wires A and C |
+| b_code | out | 5 | clk156 | delay code of wire B |
+| tx_en | out | 1 | clk156 | drivers enabled |
+| rx_en | out | 1 | clk156 | comparators, cdr and deserializer enabled |
+| pd_half | out | 1 | rx_clk312 | half a delay step added to the phase detector's CA input |
+| late_rise, late_fall | in | 1 each | async | held arbiter decisions, 1 when CA leads BC |
+| zq_p, zq_n | out | 3 each | clk156 | driver trim codes, pull-up and pull-down |
+| zq_sel | out | 1 | clk156 | 0 pull-up replica against the resistor, 1 pull-down against the pull-up |
+| zq_chop | out | 1 | clk156 | comparator inputs swapped and hi inverted in zq_cal |
+| zq_round_up, zq_round_down | out | 1 each | clk156 | reference moved half a trim step up or down |
+| zq_en | out | 1 | clk156 | zq_cal enabled |
+| zq_hi | in | 1 | async | zq_cal answer, 1 when the replica is too strong |
+| reg_addr | in | 4 | clk156 | register address |
+| reg_wdata | in | 16 | clk156 | write data |
+| reg_we | in | 1 | clk156 | write enable |
+| reg_rdata | out | 16 | clk156 | read data, one clock after the address |
+
+## 3 Sequencer
+
+The sequencer has the states below, read from the status register. Every wait
+has a time-out, which sets its bit in the status register and moves on, so that
+no state hangs.
+
+| Code | State | Transmit words | tx_en, rx_en | Leaves on |
+|---|---|---|---|---|
+| 0 | reset | start state held | 0 | start |
+| 1 | calibration | flips | 1 | calibration done, or 4,095 word clocks |
+| 2 | training | +x and -x alternating | 1 | codes set, or 4,096 word clocks |
+| 3 | sync | one flip and the sync word, then PRBS | 1 | first clean word at the receiver, or four tries of 63 word clocks |
+| 4 | data | PRBS | 1 | train or idle |
+| 5 | idle | last state held | 0 | wake |
+| 6 | wake | flips | 1 | settle time |
+
+A sync word that the receiver has not answered with a clean word within 63
+word clocks is sent again, up to three times, before the sync time-out is set
+and the sequencer moves to data. A start is accepted in any state and begins
+with calibration. With the code override set, training is skipped and the
+codes written to the registers are used. A read of the register path that gets
+no answer within 255 word clocks ends the skew search with its own time-out
+bit.
+
+In idle the drivers are at high impedance and the receiver is off, while every
+code stays in its register. On wake the sequencer waits the settle time of the
+settle register with both sides enabled, sends the sync word and restarts the
+PRBS. The word clocks from the wake command to the first clean receive word,
+as the word clock sees it, are kept in the wake register.
+
+## 4 Symbols
+
+The symbol source builds eight wire states a word. The training pattern is
+written as wire states, +x and -x alternating, starting on the x state that
+differs from the last state sent, so that wire C stays at mid whatever the
+state before training and every slot still carries a transition. The sync word
+follows one flip, which continues the pattern, and the encoder continues from
+the last pattern state. After wake the flips sent while the analog side settles
+take the place of the pattern. The PRBS restarts from the seed in every word
+that carries no PRBS.
+
+The checker decodes the comparator bits (ab, bc, ca) of each sample to a wire
+state, and each pair of states to a symbol. Bits 000 and 111, and equal
+neighbouring states, give no symbol. It looks for the sync word at each of the
+eight positions of a word, then compares every following word, aligned to the
+sync word, with its own PRBS7 from the seed. Symbol errors are counted with
+saturation at 65,535. Each new sync word (a toggle of the hunt level) clears the
+lock and the count, and the first clean word after it is reported to the word
+clock domain.
+
+## 5 Impedance calibration
+
+Calibration searches zq_p with zq_sel at 0 and then zq_n with zq_sel at 1
+against the calibrated pull-up. Each search is linear from code 0 upward. A code
+is read as a vote of eight comparator reads, four straight and four with chop,
+and the vote is hi when more than four reads are hi. The settle time of the
+settle register, plus three word clocks for the register and the synchroniser,
+is waited after every change of code, chop or reference. The search stops at
+the first code that votes hi, and a rounding read then picks the nearer of the
+two codes around the change, as listed below.
+
+| First hi code | Rounding read | Code when the read is hi | Code when it is not | cal_fail |
+|---|---|---|---|---|
+| 0 | code 0, round down | 0 | 0 | when hi |
+| 1 to 7 (c) | code c, round down | c - 1 | c | never |
+| none | code 7, round up | 7 | 7 | when not hi |
+
+A part whose right code is an end code therefore passes, and cal_fail is raised
+only when the rounding read also finds the target beyond that end.
+
+## 6 Skew search
+
+The search follows the architecture's training plan and makes the same
+decisions as the search of scripts/lane.py. A read applies the codes, sends a
+request through the register path, and the receive side sets pd_half, waits 16
+receive words and counts one arbiter's synchronised late level once a word
+over 32 words. A read is late when more than 16 votes are late. The sign read,
+at codes 0, sums both arbiters over the same 32 words and is late above 32.
+
+B is late when the sign read is late, and then the AC line moves, otherwise the
+B line. For the rising arbiter and then the falling one, a binary search over
+0 to 31 keeps each bit whose read agrees with the sign. A rounding read with
+pd_half set is then taken on the late side of the change (the code found on
+the AC line, the next code on the B line), which places the change a quarter
+step from the nearer code. The line is set to the midpoint of the two changes,
+computed in quarter steps and rounded to the nearest code. When a binary search
+ends at code 31 the line is left there and skew_fail is raised. A training
+takes one sign read and twelve search reads, about 730 word clocks.
+
+## 7 Register path
+
+Each register path carries one word from a source clock to a destination clock
+with a toggle handshake. The source holds the word and toggles its request, the
+destination takes the word after a two-flop synchroniser and returns the
+request value as its acknowledge through another synchroniser, and the source
+is ready again when the acknowledge equals the request. The word is held still
+from the toggle to the acknowledge, so it crosses whole. The logic has four
+paths:
+
+| Path | From | To | Word |
+|---|---|---|---|
+| request | clk156 | rx_clk312 | half, arbiter (rise, fall or both) |
+| result | rx_clk312 | clk156 | late votes, 0 to 64 |
+| clean | rx_clk312 | clk156 | hunt value of the first clean word |
+| status | rx_clk312 | clk156 | lock and error count, sent again after every acknowledge |
+
+The hunt toggle and the check enable go to the receive domain, and the arbiter
+levels into it, through two-flop synchronisers, and zq_hi goes into the word
+clock domain the same way.
+
+## 8 Registers
+
+The registers are 16 bits wide, on the word clock, and are listed below.
+Command bits of the control register act for one clock and read as 0.
+
+| Address | Name | Access | Bits | Reset | Content |
+|---|---|---|---|---|---|
+| 0x0 | control | W, R | 0 start, 1 train, 2 idle and 3 wake (commands), 4 code override, 10:8 start state | 0 | commands, override, state held in reset |
+| 0x1 | status | R | 2:0 state, 3 cal_fail, 4 skew_fail, 5 lock, 8 register path time-out, 9 calibration time-out, 10 training time-out, 11 sync time-out | 0 | |
+| 0x2 | ac_code | R, W | 4:0 | 0 | loaded by the search |
+| 0x3 | b_code | R, W | 4:0 | 0 | loaded by the search |
+| 0x4 | zq_p | R, W | 2:0 | 3 | loaded by calibration |
+| 0x5 | zq_n | R, W | 2:0 | 3 | loaded by calibration |
+| 0x6 | errors | R | 15:0 | 0 | symbol errors since the last sync word |
+| 0x7 | train_clocks | R | 15:0 | 0 | word clocks from the start of training to the codes set |
+| 0x8 | settle | R, W | 7:0 wake settle, 13:8 calibration settle, in word clocks | parameters | |
+| 0x9 | wake_clocks | R | 15:0 | 0 | word clocks from wake to the first clean receive word |
+
+The settle defaults are the parameters SETTLE_WAKE and SETTLE_CAL of
+trio_logic, which are the model's nominal settle_ns and zq_cal settle_ns
+rounded up to whole word clocks (tests/test_rtl.py holds them to the nominal
+file). The bench writes both from the params file of its run.
+
+## 9 Timing windows
+
+The serializer retimes d0 and d1 on ck270 and d2 and d3 on ck90, so tx_data may
+change only between 0.8 and 2.4 ns after ck0 rises, less the serializer's
+set-up and hold. The logic launches tx_data on clk312, which is ck90 (0.8 ns
+after ck0). The deserializer's q changes shortly after its clk312 rises and is
+read on the falling edge, at least 1.495 ns later. The windows below use the
+serializer and deserializer benches at tt (serializer set-up 32.3 ps and hold
+1.3 ps, deserializer clock-to-output 58.7 ps at most and -6.6 ps at least), and
+the flow takes them as its input and output delays.
+
+| Path | Reference | Earliest | Latest | Flow constraint |
+|---|---|---|---|---|
+| tx_data valid | clk312 rising (ck90) | 0.0013 ns | 1.568 ns | output delay max 1.632 ns, min -0.0013 ns on a 3.2 ns clk312 |
+| rx_q change | rx_clk312 rising | -0.0066 ns | 0.0587 ns | input delay max 0.0587 ns, min -0.0066 ns, captured on the falling edge |
+| late_rise, late_fall, zq_hi | none | | | asynchronous, false path to the first synchroniser flop |
+
+The receive domain's clock is at least 2.99 ns and its uncertainty in the flow
+is at least the spread S of the timing budget, because rx_clk312 follows the
+data.
+
+## 10 Verification
+
+The cocotb bench in tb/ runs the logic under Icarus against the model
+(model.lane.LaneModel) with nominal block figures from
+tests/cases/model_nominal.json. The bench takes the four wire states of each
+tx_data word through LaneModel.receive and presents the comparator bits as
+rx_q words with a fixed latency of eight slots plus the divider's start-up
+phase. It drives late_rise and late_fall from LaneModel.arbiters at the present
+codes and pd_half, and zq_hi from LaneModel.zq_answer, each a clock cycle after
+the controls change. Every training case also checks that the codes equal
+those of the lane script's search run on the model's arbiters.
+
+| Case | Checked |
+|---|---|
+| skew_sweep | B against A and C from -140 to +140 ps in 10 ps steps: codes as the lane search, skew at the codes within 30 ps, training within 4,096 word clocks, no flag, error-free data; the PRBS sent is compared with cphy.py at 0 ps |
+| step_sweep | the same across one delay step in 1 ps increments |
+| beyond_range | B early and B late by up to 370 ps, as far as the model reads the arbiters (it pairs edges within half a UI) and at least 20 ps past the line range of the params: skew_fail raised with the line at 31, no hang |
+| zq_limits | a resistor beyond the trim range in both directions raises cal_fail; one whose right code is an end code, at each end, does not |
+| training_entry | training from reset with each of the six start states and from data after 1 to 13 word clocks: +x and -x alternating with C at mid from the first pattern slot to the sync word, all six entry states seen |
+| divider_phase | training and error-free data on b_long_2cm from each of the four start-up phases of the divider |
+| idle_wake | codes kept through idle, both sides disabled, error-free symbols within 32 word clocks of wake |
+| handshake | training with rx_clk312 at 2.99 and 3.4 ns: every request and result crosses once and intact, every vote count whole |
+
+`tb/run_logic.py` runs these cases (`--cases all`, the default) or a training
+on a named channel (`--channel`, with `--zq-ohm` and `--cal-offset-mv`), which
+also idles and wakes the lane. `tb/logic_bench.py` runs the whole case list
+and then the reset test (tb/reset_tb.sv), which holds every input at a known
+value through reset, starts the sequencer and counts the outputs that are ever
+unknown on either edge of any clock. tests/test_rtl.py compares the symbol
+source with cphy.py from each start state and runs the register path at both
+clock ratios.
+
+The results below come from `python3 tb/logic_bench.py` with the nominal tt
+figures of tests/cases/model_nominal.json (model, no noise, no random jitter),
+and the channel rows from `python3 tb/run_logic.py --channel NAME`. The bench
+run took 93 s on one core.
+
+| Figure | Result | Limit |
+|---|---|---|
+| Failed cases | 0 of 68 | 0 |
+| Outputs unknown after reset | 0 of 14 | 0 |
+| Skew left at the codes, skew and step sweeps (worse pair) | 14.4 ps at most | 30 ps |
+| Word clocks from the start of training to the codes set | 730 | 4,096 |
+| Word clocks from wake to error-free symbols | 12 | 32 |
+| Codes on b_long_2cm | ac_code 10, b_code 0, skew 10.9 ps | |
+| Codes on ac_long | ac_code 0, b_code 5, skew 8.6 ps | |
+
+The slots of reset, calibration and training reach rx_q as the comparator bits
+of their wire states, because the logic reads no receive word there and the
+model's receive costs about 0.5 ms a slot. `--every-slot` passes them through
+the model as well. A run of the whole list so (8.4 minutes) passed every case
+but the seven retraining cases of training_entry, in which the model's clock
+recovery starts taking extra clocks after that long a history and the symbols
+have errors or never lock.
+
+The planted fault tests/faults/logic_rounding_side.patch, which takes the
+rounding read on the early side of the change, fails 13 cases on a patched
+copy of the project, with codes one step off the lane search and up to 21.5 ps
+left.
