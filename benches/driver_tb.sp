@@ -10,6 +10,11 @@
 .param level  = 0
 .param enable = 1
 
+* The loop over every code below moves code_p and code_n, so their values at
+* parse time are kept here and restored for the figures at the nominal code.
+.csparam nominal_p = {code_p}
+.csparam nominal_n = {code_n}
+
 * ------------------------------------------------------------------------------
 * Driver, pad and load
 * ------------------------------------------------------------------------------
@@ -58,6 +63,8 @@ Rzn2   zn2_s  zn2    1k
 * Static levels at the nominal code
 * ------------------------------------------------------------------------------
 * Results are kept in variables, because every reset starts a new plot.
+set code_p  = "$&nominal_p"
+set code_n  = "$&nominal_n"
 op
 let supply  = v(vdd)
 let half    = supply / 2
@@ -133,14 +140,31 @@ foreach state 0 1 2
       let worst = max(step, $step_max)
       set step_max = "$&worst"
     end
-    if $code = 3
-      set z_{$name} = "$&z"
-    end
     set z_prev = "$&z"
   end
   let span = ($z_first / $z_prev - 1) * 100
   let span = min(span, $span_min)
   set span_min = "$&span"
+end
+
+* Nominal code
+alterparam code_p = $code_p
+alterparam code_n = $code_n
+foreach state 0 1 2
+  if $state = 0
+    set name = low
+  end
+  if $state = 1
+    set name = mid
+  end
+  if $state = 2
+    set name = high
+  end
+  alterparam level = $state
+  reset
+  dc vterm $lower $upper 0.04
+  let z = -(v(pad)[1] - v(pad)[0]) / (i(vprobe)[1] - i(vprobe)[0])
+  set z_{$name} = "$&z"
 end
 echo "z_low_ohm = $z_low"
 echo "z_mid_ohm = $z_mid"
@@ -151,8 +175,6 @@ echo "trim_span_min_pct = $span_min"
 * ------------------------------------------------------------------------------
 * High impedance
 * ------------------------------------------------------------------------------
-alterparam code_p = 3
-alterparam code_n = 3
 alterparam enable = 0
 let lower = $half - 0.1
 let upper = $half + 0.1

@@ -66,7 +66,7 @@ XM42   dc1       db1       vss       vss  sg13_lv_nmos w=32u     l=0.13u ng=7   
 * makes low-to-mid rise late and mid-to-high rise early. Half 1 is made
 * to rise early and half 2 late by the same amount to cancel it.
 XM43   xd1       dc1       vdd       vdd  sg13_lv_pmos w=86u     l=0.13u ng=18  as=17.773p  ad=16.34p   ps=102.996u pd=92.84u   $ 190 um of leg gates, fanout 1.7
-XM44   xd1       dc1       vss       vss  sg13_lv_nmos w=27u     l=0.13u ng=6   as=6.48p    ad=5.13p    ps=38.88u   pd=29.28u   $ p/n 3.2 here, 2.3 in half 2
+XM44   xd1       dc1       vss       vss  sg13_lv_nmos w=25.9u   l=0.13u ng=6   as=6.216p   ad=4.921p   ps=37.41u   pd=28.18u   $ p/n 3.3 here, 2.3 in half 2, centres low-mid over supply and res
 
 * Main leg
 XM45   pg1_main  xd1       vdd       vdd  sg13_lv_pmos w=93u     l=0.13u ng=19  as=18.404p  ad=18.404p  ps=105.415u pd=105.415u $ pg rise turns the switch off
@@ -105,7 +105,7 @@ XM71   sn1_1     dnb1      vdd       vdd  sg13_lv_pmos w=5.7u    l=0.13u ng=2   
 XM72   ng1_1     dnb1      vss       vss  sg13_lv_nmos w=0.3u    l=0.13u ng=1   as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u    $ minimum, holds its gate when off
 XM73   x1_1      pg1_1     vdd       vdd  sg13_lv_pmos w=17.95u  l=0.13u ng=4   as=4.757p   ad=3.41p    ps=29.045u  pd=19.47u   $ 125 ohm of the 1026 ohm leg
 XM74   x1_1      ng1_1     vss       vss  sg13_lv_nmos w=5.65u   l=0.13u ng=2   as=1.921p   ad=1.074p   ps=12.66u   pd=6.41u    $ as XM73
-XR3    x1_1      pad       vss            rppd w=1u l=3.213u b=0                                                                $ 9 ohm with heads, 88 % of the leg
+XR3    x1_1      pad       vss            rppd w=1u l=3.213u b=0                                                                $ 896 ohm with heads, 87 % of the leg
 
 * Trim leg 0 (1 step)
 XM75   pg1_0     xd1       vdd       vdd  sg13_lv_pmos w=5.3u    l=0.13u ng=2   as=1.802p   ad=1.007p   ps=11.96u   pd=6.06u    $ 0.057 of the main leg
@@ -171,7 +171,7 @@ XM119  sn2_1     dnb1      vdd       vdd  sg13_lv_pmos w=5.7u    l=0.13u ng=2   
 XM120  ng2_1     dnb1      vss       vss  sg13_lv_nmos w=0.3u    l=0.13u ng=1   as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u    $ minimum, holds its gate when off
 XM121  x2_1      pg2_1     vdd       vdd  sg13_lv_pmos w=17.95u  l=0.13u ng=4   as=4.757p   ad=3.41p    ps=29.045u  pd=19.47u   $ 125 ohm of the 1026 ohm leg
 XM122  x2_1      ng2_1     vss       vss  sg13_lv_nmos w=5.65u   l=0.13u ng=2   as=1.921p   ad=1.074p   ps=12.66u   pd=6.41u    $ as XM121
-XR7    x2_1      pad       vss            rppd w=1u l=3.213u b=0                                                                $ 9 ohm with heads, 88 % of the leg
+XR7    x2_1      pad       vss            rppd w=1u l=3.213u b=0                                                                $ 896 ohm with heads, 87 % of the leg
 
 * Trim leg 0 (1 step)
 XM123  pg2_0     xd2       vdd       vdd  sg13_lv_pmos w=5.3u    l=0.13u ng=2   as=1.802p   ad=1.007p   ps=11.96u   pd=6.06u    $ 0.057 of the main leg
