@@ -71,6 +71,66 @@ Veno  eno  0    {vdd}
 Xo    po   cmo  eno outo vddo 0 comparator
 Xlo   outo vdd  0 next
 
+* ------------------------------------------------------------------------------
+* Delay against overdrive at 0.60 V
+* ------------------------------------------------------------------------------
+* The pattern of step with the small step set for each instance. The 80 mV and
+* 300 mV points are the 0.60 V comparator above.
+.subckt overdrive p n od=0.08
+.param hs = {od/2}
+.param hl = {od_large/2}
+Vp    sp   0    pwl(0 {0.6-hl} 1n {0.6-hl} 1.05n {0.6+hs} 2.2n {0.6+hs} 2.25n {0.6+hl}
++                   3.4n {0.6+hl} 3.45n {0.6-hs} 4.6n {0.6-hs} 4.65n {0.6-hl})
+Vn    sn   0    pwl(0 {0.6+hl} 1n {0.6+hl} 1.05n {0.6-hs} 2.2n {0.6-hs} 2.25n {0.6-hl}
++                   3.4n {0.6-hl} 3.45n {0.6+hs} 4.6n {0.6+hs} 4.65n {0.6+hl})
+Rp    sp   p    50
+Rn    sn   n    50
+.ends overdrive
+
+Xs020 p020 n020 overdrive od=0.02
+X020  p020 n020 en out020 vdd 0 comparator
+Xl020 out020 vdd 0 next
+
+Xs040 p040 n040 overdrive od=0.04
+X040  p040 n040 en out040 vdd 0 comparator
+Xl040 out040 vdd 0 next
+
+Xs160 p160 n160 overdrive od=0.16
+X160  p160 n160 en out160 vdd 0 comparator
+Xl160 out160 vdd 0 next
+
+* ------------------------------------------------------------------------------
+* Single input against a held mid
+* ------------------------------------------------------------------------------
+* On the training pattern the BC comparator sees B swing between low and high
+* against C at mid on inn, and the CA comparator sees A swing on inn against C
+* on inp. Levels follow the supply as the driver's do, and the 125 ps ramps
+* give 75 ps from 20 to 80 %, as at the receiver pad. One UI a state.
+.param s_low  = {vdd/4}
+.param s_mid  = {vdd/2}
+.param s_high = {3*vdd/4}
+.subckt swing out
+Vs    s    0    pwl(0 {s_low} 1n {s_low} 1.125n {s_high} 1.8n {s_high} 1.925n {s_low}
++                   2.6n {s_low} 2.725n {s_high} 3.4n {s_high} 3.525n {s_low}
++                   4.2n {s_low} 4.325n {s_high} 5n {s_high} 5.125n {s_low})
+Rs    s    out  50
+.ends swing
+
+.subckt held out
+Vs    s    0    {s_mid}
+Rs    s    out  50
+.ends held
+
+Xsip  psp  swing
+Xsin  nsp  held
+Xsp   psp  nsp  en outsp vdd 0 comparator
+Xlsp  outsp vdd 0 next
+
+Xsnp  psn  held
+Xsnn  nsn  swing
+Xsn   psn  nsn  en outsn vdd 0 comparator
+Xlsn  outsn vdd 0 next
+
 .tran 1p 8.2n
 
 .control
@@ -120,6 +180,63 @@ echo "delay_od300_fall_ps = $&delay_od300_fall"
 echo "delay_od300_ps = $&delay_od300"
 echo "rise_fall_ps = $&rise_fall"
 echo "overdrive_change_ps = $&od_change"
+
+* Delay against overdrive, each from 300 mV of the other sign
+let d020 = v(p020) - v(n020)
+let d040 = v(p040) - v(n040)
+let d160 = v(p160) - v(n160)
+meas tran r020 trig d020 val=0 rise=1 targ v(out020) val=$&half rise=1
+meas tran f020 trig d020 val=0 fall=1 targ v(out020) val=$&half fall=1
+meas tran r040 trig d040 val=0 rise=1 targ v(out040) val=$&half rise=1
+meas tran f040 trig d040 val=0 fall=1 targ v(out040) val=$&half fall=1
+meas tran r160 trig d160 val=0 rise=1 targ v(out160) val=$&half rise=1
+meas tran f160 trig d160 val=0 fall=1 targ v(out160) val=$&half fall=1
+
+let delay_od020_rise = r020 * 1e12
+let delay_od020_fall = f020 * 1e12
+let delay_od040_rise = r040 * 1e12
+let delay_od040_fall = f040 * 1e12
+let delay_od160_rise = r160 * 1e12
+let delay_od160_fall = f160 * 1e12
+let delay_od020 = max(delay_od020_rise, delay_od020_fall)
+let delay_od040 = max(delay_od040_rise, delay_od040_fall)
+let delay_od160 = max(delay_od160_rise, delay_od160_fall)
+echo "delay_od020_rise_ps = $&delay_od020_rise"
+echo "delay_od020_fall_ps = $&delay_od020_fall"
+echo "delay_od020_ps = $&delay_od020"
+echo "delay_od040_rise_ps = $&delay_od040_rise"
+echo "delay_od040_fall_ps = $&delay_od040_fall"
+echo "delay_od040_ps = $&delay_od040"
+echo "delay_od160_rise_ps = $&delay_od160_rise"
+echo "delay_od160_fall_ps = $&delay_od160_fall"
+echo "delay_od160_ps = $&delay_od160"
+
+* Single input, third rise and fall of the pattern, named by the output edge.
+* The pair split is what the comparators add between the rising pair (BC and
+* CA both rise) and the falling pair on the training pattern.
+let dsp = v(psp) - v(nsp)
+let dsn = v(psn) - v(nsn)
+meas tran rsp trig dsp val=0 rise=3 targ v(outsp) val=$&half rise=3
+meas tran fsp trig dsp val=0 fall=3 targ v(outsp) val=$&half fall=3
+meas tran rsn trig dsn val=0 rise=3 targ v(outsn) val=$&half rise=3
+meas tran fsn trig dsn val=0 fall=3 targ v(outsn) val=$&half fall=3
+
+let single_inp_rise  = rsp * 1e12
+let single_inp_fall  = fsp * 1e12
+let single_inn_rise  = rsn * 1e12
+let single_inn_fall  = fsn * 1e12
+let single_inp_split = single_inp_rise - single_inp_fall
+let single_inn_split = single_inn_rise - single_inn_fall
+let single_pair      = (single_inp_rise - single_inn_rise) - (single_inp_fall - single_inn_fall)
+let single_split     = abs(single_pair)
+echo "single_inp_rise_ps = $&single_inp_rise"
+echo "single_inp_fall_ps = $&single_inp_fall"
+echo "single_inn_rise_ps = $&single_inn_rise"
+echo "single_inn_fall_ps = $&single_inn_fall"
+echo "single_inp_split_ps = $&single_inp_split"
+echo "single_inn_split_ps = $&single_inn_split"
+echo "single_pair_split_ps = $&single_pair"
+echo "single_split_ps = $&single_split"
 
 * Wake, en at half supply to out at half supply
 meas tran twake trig v(wen) val=$&half rise=1 targ v(outw) val=$&half rise=1

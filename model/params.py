@@ -30,6 +30,7 @@ TIME     = (0.0, 5000.0)
 EDGE     = (1.0, 1000.0)
 OHM      = (5.0, 2000.0)
 SIGNED   = (-200.0, 200.0)
+LAUNCH   = (-800.0, 800.0)      # clock to output, within a UI either way
 
 SCHEMA = {
     "corner":  str,
@@ -65,7 +66,7 @@ SCHEMA = {
         "mask_ps":          TIME,
         "setup_ps":         SIGNED,
         "hold_ps":          SIGNED,
-        "clock_to_out_ps":  SIGNED,
+        "clock_to_out_ps":  LAUNCH,
     },
     "phase_detector": {
         "threshold_rise_ps": SIGNED,
@@ -81,7 +82,7 @@ SCHEMA = {
         "settle_ns":        (0.0, 100000.0),
     },
     "deserializer": {
-        "clock_to_out_ps":  SIGNED,
+        "clock_to_out_ps":  LAUNCH,
     },
     "settle_ns": (0.0, 100000.0),
 }

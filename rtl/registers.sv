@@ -7,8 +7,8 @@
 module registers
   import trio_pkg::*;
 #(
-  parameter logic [7:0] SETTLE_WAKE = 8'd1,          // word clocks, model's nominal settle_ns
-  parameter logic [5:0] SETTLE_CAL  = 6'd1           // word clocks, nominal zq_cal settle_ns
+  parameter logic [7:0] SETTLE_WAKE = 8'd1,          // word clocks, comparator wake and driver enable
+  parameter logic [5:0] SETTLE_CAL  = 6'd3           // word clocks, zq_cal settles in 13.5 ns at ss, -40 C
 ) (
   input  logic        clk,
   input  logic        rst_n,

@@ -122,11 +122,19 @@ def test_register_path_garbled_list_is_caught():
 # Settle defaults
 # ------------------------------------------------------------------------------
 
-def test_settle_defaults_follow_the_nominal_model():
+def test_settle_defaults_cover_the_nominal_model():
     figures = json.loads((ROOT / "tests" / "cases" / "model_nominal.json").read_text())
     text = (ROOT / "rtl" / "trio_logic.sv").read_text()
     defaults = {name: int(value) for name, value in
                 re.findall(r"parameter logic \[\d+:0\] (SETTLE_\w+)\s*=\s*\d+'d(\d+)", text)}
-    assert defaults == {"SETTLE_WAKE": math.ceil(figures["settle_ns"] / 6.4),
-                        "SETTLE_CAL": math.ceil(figures["zq_cal"]["settle_ns"] / 6.4)}
+    assert set(defaults) == {"SETTLE_WAKE", "SETTLE_CAL"}
+    assert defaults["SETTLE_WAKE"] >= math.ceil(figures["settle_ns"] / 6.4)
+    assert defaults["SETTLE_CAL"] >= math.ceil(figures["zq_cal"]["settle_ns"] / 6.4)
+
+
+def test_settle_defaults_cover_the_slowest_crossing():
+    # zq_cal bench: 13.5 ns from a code or chop change to a settled hi at ss, -40 C, 1.14 V
+    text = (ROOT / "rtl" / "registers.sv").read_text()
+    cal = int(re.search(r"SETTLE_CAL\s*=\s*6'd(\d+)", text).group(1))
+    assert cal * 6.4 >= 13.5
 
