@@ -73,6 +73,11 @@ class LaneModel:
         self._kernels = {}
         self._ramp_ps = None
         self._skews = {}
+        self._source_levels = {}
+        self._latencies = {}
+        points = (20, 40, 80, 160, 300)
+        table = self.params["comparator"]["overdrive_ps"]
+        self._overdrive_law = (np.log(points), [table[f"od{mv:03d}"] for mv in points])
         self.extra_clocks = 0
         self._stream = None
 
@@ -194,10 +199,14 @@ class LaneModel:
         where the level's own impedance would, so the levels are exact while
         the edges see the mean impedance.
         """
-        levels, centre = self.receive_levels(zq_p, zq_n)
-        drive = self._kernel(zq_p, zq_n)["drive_ohm"]
-        gain = (drive + self.responses.series_ohm + self.responses.leg_ohm) / self.responses.leg_ohm
-        return [centre + (levels[name] - centre) * gain for name in LEVEL_NAMES], centre
+        key = (zq_p, zq_n)
+        if key not in self._source_levels:
+            levels, centre = self.receive_levels(zq_p, zq_n)
+            drive = self._kernel(zq_p, zq_n)["drive_ohm"]
+            gain = (drive + self.responses.series_ohm + self.responses.leg_ohm) / self.responses.leg_ohm
+            self._source_levels[key] = ([centre + (levels[name] - centre) * gain for name in LEVEL_NAMES], centre)
+        sources, centre = self._source_levels[key]
+        return list(sources), centre
 
     def launch_ps(self, wire, direction, ac_code, b_code, zq_p, zq_n):
         """Serializer slot to the start of the source ramp of one wire."""
@@ -209,29 +218,46 @@ class LaneModel:
             delay += self.b_skew_ps
         return delay - self._kernel(zq_p, zq_n)["pad_ps"][direction]
 
-    def _transitions(self, slot_ps, old, new, codes):
-        """Source steps of every wire whose source voltage changes at one slot."""
+    def _transitions(self, slot_ps, old, new, codes, held=None):
+        """Source steps of every wire whose source voltage changes at one slot.
+
+        held lists the driver codes that set each wire's present level, and is
+        updated. A wire whose driver codes have changed is stepped from its old
+        level to zero on the old codes' response and from zero to its new level
+        on the new one, so that it settles where a fresh stream at the new
+        codes would.
+        """
         ac_code, b_code, zq_p, zq_n = codes
+        key = (zq_p, zq_n)
         steps = []
         for wire in range(WIRES):
             change = new[wire] - old[wire]
-            if abs(change) < 1e-9:
+            recoded = held is not None and held[wire] != key
+            if abs(change) < 1e-9 and not recoded:
                 continue
             direction = RISE if change > 0 else FALL
             start = slot_ps + self.launch_ps(wire, direction, ac_code, b_code, zq_p, zq_n)
             if self.random_jitter_ps:
                 start += self.random.normal(0, self.random_jitter_ps)
-            steps.append((start, wire, change, direction, (zq_p, zq_n)))
+            if recoded:
+                steps.append((start, wire, -old[wire], direction, held[wire]))
+                steps.append((start, wire, new[wire], direction, key))
+                held[wire] = key
+            else:
+                steps.append((start, wire, change, direction, key))
         return steps
 
     def latency_ps(self, ac_code, b_code, zq_p, zq_n):
         """Slot to the ideal comparator edge: mean launch, channel 50 % time, comparator at 300 mV."""
-        kernel = self._kernel(zq_p, zq_n)
-        launch = np.mean([self.launch_ps(wire, direction, ac_code, b_code, zq_p, zq_n)
-                          for wire in range(WIRES) for direction in (RISE, FALL)])
-        flight = np.mean([_crossing_time(kernel["rx"][RISE][wire, wire] - kernel["rx"][RISE][wire, (wire + 1) % 3],
-                                         0.5, settled=True) for wire in range(WIRES)])
-        return launch + flight + self.params["comparator"]["delay_ps"]["od300"]
+        key = (ac_code, b_code, zq_p, zq_n)
+        if key not in self._latencies:
+            kernel = self._kernel(zq_p, zq_n)
+            launch = np.mean([self.launch_ps(wire, direction, ac_code, b_code, zq_p, zq_n)
+                              for wire in range(WIRES) for direction in (RISE, FALL)])
+            flight = np.mean([_crossing_time(kernel["rx"][RISE][wire, wire] - kernel["rx"][RISE][wire, (wire + 1) % 3],
+                                             0.5, settled=True) for wire in range(WIRES)])
+            self._latencies[key] = launch + flight + self.params["comparator"]["delay_ps"]["od300"]
+        return self._latencies[key]
 
     # --------------------------------------------------------------------------
     # Receive nodes and comparators
@@ -257,15 +283,28 @@ class LaneModel:
                 tail[:, max(last, 0)] += change * padded[:, -1]
         return volts + np.cumsum(tail, axis=1)[:, :count]
 
-    def _settle(self, base, steps, before_ps):
-        """Fold steps that started before before_ps - HORIZON_PS into the base."""
-        kept, base = [], np.array(base, float)
+    def _settle(self, settled, steps, before_ps):
+        """Fold steps that started before before_ps - HORIZON_PS into the settled sources.
+
+        settled holds each wire's folded source voltage per driver codes, and
+        the base is taken from it as if those sources had been held for ever.
+        A folded step is given its wire's settled response rather than the
+        end of its own, because the rising and falling responses end a few
+        uV/V apart at the horizon and a long stream would add those up.
+        """
+        kept = []
         for step in steps:
             start, wire, change, direction, key = step
             if start < before_ps - HORIZON_PS:
-                base += change * self._kernels[key]["rx"][direction][wire][:, HORIZON_PS]
+                settled.setdefault(key, np.zeros(WIRES))[wire] += change
             else:
                 kept.append(step)
+
+        # Codes whose levels have all been handed over
+        for key in [key for key, sources in settled.items() if np.all(np.abs(sources) < 1e-12)]:
+            del settled[key]
+
+        base = sum((self._base(sources, *key) for key, sources in settled.items()), np.zeros(WIRES))
         return base, kept
 
     def comparator_delay_ps(self, overdrive_mv, common_mode, rising, single=None):
@@ -279,10 +318,7 @@ class LaneModel:
         comparator = self.params["comparator"]
         delays = comparator["delay_ps"]
         slow = np.interp(common_mode, COMMON_MODES, [delays["cm036"], delays["cm060"], delays["cm084"]])
-        table = comparator["overdrive_ps"]
-        points = [20, 40, 80, 160, 300]
-        at_centre = np.interp(math.log(max(overdrive_mv, OVERDRIVE_LOW)), np.log(points),
-                              [table[f"od{mv:03d}"] for mv in points])
+        at_centre = np.interp(math.log(max(overdrive_mv, OVERDRIVE_LOW)), *self._overdrive_law)
         delay = at_centre * slow / delays["cm060"]
         split = comparator["rise_fall_ps"]
         delay -= max(0.0, -split) if rising else max(0.0, split)
@@ -449,9 +485,9 @@ class LaneModel:
         if stream is None:
             first = [sources[level] for level in cphy.LEVELS[states[0]]] if states else [centre] * 3
             stream = self._stream = {
-                "slot": 0, "voltages": first, "base": self._base(first, codes[2], codes[3]), "steps": [],
-                "done_ps": -self.ui, "outputs": None, "mask_end": -math.inf, "awake_ps": -math.inf,
-                "tx": True, "rx": True,
+                "slot": 0, "voltages": first, "settled": {codes[2:]: np.array(first, float)}, "steps": [],
+                "held": [codes[2:]] * WIRES, "done_ps": -self.ui, "outputs": None, "mask_end": -math.inf,
+                "awake_ps": -math.inf, "tx": True, "rx": True,
             }
 
         # Wake
@@ -468,7 +504,7 @@ class LaneModel:
                 new = [sources[level] for level in cphy.LEVELS[state]]
             else:
                 new = [centre] * 3
-            stream["steps"] += self._transitions(slot, stream["voltages"], new, codes)
+            stream["steps"] += self._transitions(slot, stream["voltages"], new, codes, stream["held"])
             stream["voltages"] = new
         stream["slot"] = slot0 + len(states)
 
@@ -478,8 +514,8 @@ class LaneModel:
         commit = max(stream["slot"] * self.ui + latency - self.ui / 2, stream["done_ps"])
         start = stream["done_ps"] - 2 * self.params["comparator"]["delay_ps"]["cm036"] - 200
         stop = commit + cdr["delay_ps"] + cdr["hold_ps"] + 100
-        stream["base"], stream["steps"] = self._settle(stream["base"], stream["steps"], start)
-        volts = self._pads(start, int(stop - start) + 1, stream["base"], stream["steps"])
+        base, stream["steps"] = self._settle(stream["settled"], stream["steps"], start)
+        volts = self._pads(start, int(stop - start) + 1, base, stream["steps"])
         if stream["outputs"] is None:
             stream["outputs"] = [int(volts[p, 0] - volts[m, 0] - self.offsets[k] > 0)
                                  for k, (p, m) in enumerate(PAIRS)]
@@ -514,6 +550,14 @@ class LaneModel:
             else:
                 results.append(samples.get(symbol))
         return results
+
+    def stream_nodes(self):
+        """Receive node voltages (V) that the stream settles to once every step sent so far has ended."""
+        if self._stream is None:
+            raise ModelError("no stream has been received")
+        settled = {key: sources.copy() for key, sources in self._stream["settled"].items()}
+        base, _ = self._settle(settled, self._stream["steps"], math.inf)
+        return base
 
     def _sample(self, at, outputs, edges):
         """Bits that the sampling flops take from a clock at time at.

@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import ModelError, channel, params       # noqa: E402
+from model import lane as lane_module               # noqa: E402
 from model.lane import NOT_A_STATE, LaneModel       # noqa: E402
 import cphy                                         # noqa: E402
 
@@ -426,6 +427,40 @@ def test_one_clock_a_symbol_and_a_short_mask(nominal):
     lane = LaneModel(changed(nominal, "cdr.mask_ps", 20.0), channel="b_long_2cm")
     lane.receive(states, 0, 0, 3, 3)
     assert lane.extra_clocks > 10
+
+
+def test_long_stream_holds_its_levels(nominal, matched, monkeypatch):
+    # A short horizon leaves the rising and falling responses far apart at
+    # their ends, so that a drift of the settled levels shows within 2000
+    # training slots rather than after tens of thousands
+    monkeypatch.setattr(lane_module, "HORIZON_PS", 3000)
+    lane = model(nominal, matched)
+    training = cphy.training_states(4)
+    for _ in range(500):
+        lane.receive(training, 0, 0, 3, 3)
+
+    states = prbs_states(127)
+    got = []
+    for start in range(0, len(states), 4):
+        got += lane.receive(states[start:start + 4], 0, 0, 3, 3)
+    previous = training[-1:] + states[:-1]
+    assert lane.extra_clocks == 0
+    assert got == [None if state == before else cphy.COMPARATORS[state] for before, state in zip(previous, states)]
+
+    fresh = model(nominal, matched)
+    fresh.receive(states[-1:], 0, 0, 3, 3)
+    assert np.max(np.abs(lane.stream_nodes() - fresh.stream_nodes())) < 1e-6
+
+
+def test_driver_code_change_settles_at_the_new_levels(nominal, matched):
+    lane = model(nominal, matched)
+    training = cphy.training_states(4)
+    for zq_p in (3, 0, 7, 0):
+        for _ in range(4):
+            lane.receive(training, 0, 0, zq_p, 3)
+    fresh = model(nominal, matched)
+    fresh.receive(training[-1:], 0, 0, 0, 3)
+    assert np.max(np.abs(lane.stream_nodes() - fresh.stream_nodes())) < 1e-6
 
 
 def test_receive_bad_state_fails(nominal, matched):

@@ -17,6 +17,7 @@ jitter on every driver edge. A rate taken from it is an estimate.
 | Clock recovery | The first output edge after the mask starts a symbol, restarts the mask and samples all three outputs `delay_ps` later. An output that moves inside the set-up and hold window is sampled wrong. The flops take the outputs as they were when the window closed. A symbol without an edge gets no sample. |
 | Arbiters | Each arbiter is late when t_bc - t_ca, less half a delay step while half is set, exceeds its threshold, with the skews of the rising and falling pairs on the training pattern. |
 | Calibration comparator | The selected replica divides vdd against the resistor (pull-up) or against the pull-up replica (pull-down), and hi is 1 when the divider sits on the too-strong side of vdd/2. The rounding read moves the reference by `round_mv`, the offset adds to the margin, and chop turns its sign. |
+| Continuous stream | The stream of `receive` continues across calls. A step older than the 8 ns horizon is folded into settled source levels kept per driver codes, and these pass through the settled responses, so a long stream holds its levels. When the driver codes change, each wire is stepped off its old level on the old codes' response and onto its new level on the new codes' response. |
 
 ## 2 Figures
 
