@@ -7,15 +7,18 @@ aloft-trio design review of the plan
 
 The plan of the lane was reviewed by reading, before any design work, for
 ordinary operation, limits and mode changes, and its budgets. A second reading
-of the plan and the specification added the cases R1 to R4. Each finding is
-kept below with its failing case, its severity, the fix and the test or run
-that covers it. No limit of the specification was eased by a fix.
+of the plan and the specification added the cases R1 to R4. After the first
+lane had landed, the revised plan was read again and the lane was run at the
+other corners and at crossings of the corners, which added R5 to R11. Each
+finding is kept below with its failing case, its severity, the fix and the
+test or run that covers it. No limit of the specification was eased by a fix.
 
 2 Findings
 ==========
 
-The status column says what exists in the project now. "Open" findings are
-listed in signoff/pending with their reason.
+The status column says what exists in the project now. "Open" and "partly"
+findings are listed in signoff/pending with their reason. Figures come from
+the runs named in README section 2.
 
 .. list-table::
    :header-rows: 1
@@ -34,10 +37,13 @@ listed in signoff/pending with their reason.
      - high
      - Rounding read with half a delay step switched into the arbiter's CA
        input, arbiter designed for 8 ps, paths matched within 3 ps.
-     - The lane's search (scripts/lane.py) ends with the rounding read, and
-       the pd bench prints half_shift_ps. The sweep across one step with the
-       logic waits for the logic and model.
-     - partly
+     - The logic's search (rtl/skew_search.sv) ends each arbiter's binary
+       search with the rounding read. The logic bench sweeps the skew across
+       one step in 1 ps increments and from -140 to +140 ps (model, nominal
+       figures, at most 14.4 ps left); the model bench repeats the sweep at
+       tt, ss and ff (model.sweep_skew_ps). The pd bench prints
+       half_shift_ps. The lane's skew rows on transistors at every corner.
+     - done
    * - DR2
      - A 10 ps rise-to-fall difference per wire, trained on the rising pair
        only, leaves the falling pair 20 ps apart or more.
@@ -46,33 +52,44 @@ listed in signoff/pending with their reason.
        3 ps in the serializer, delay line and driver.
      - skew_ps is the worse of the rising and falling pair. Own rows
        serializer_rise_fall, delay_rise_fall and driver_rise_fall at every
-       corner.
-     - done
+       corner, at the crossings of temperature and supply, and with passives
+       against transistors (signoff/crossings.toml). The serializer reaches
+       7.1 ps at ss, -40 C, 1.14 V and the delay line 3.65 ps with ff
+       devices against wcs passives.
+     - partly
    * - DR3
      - The inverter-limited delay step spreads about 2.6 from ff to ss, so no
        step fits 6 to 14 ps at both ends.
      - high
      - The load bus is driven through rppd so that the step follows R times
        C, and extracted wires are scaled by wire_cap.
-     - The delay bench on the schematic at tt, ss and ff (locked delay rows).
-       The extracted line waits for the layout.
+     - The delay bench on the schematic at tt, ss, ff and the crossings
+       (locked delay rows and own rows with at). The extracted line waits for
+       the layout.
      - partly
    * - DR4
      - Linear calibration searches stack a step on each polarity and reach
        44 ohm with no offset at all.
      - high
-     - Rounding read, chopped comparator, 5 % trim steps, cal_fail only
-       beyond an end code.
-     - Waits for zq_cal, the logic and the model.
-     - open
+     - Rounding read with the reference moved by half a step either way,
+       chopped comparator, 5 % trim steps, cal_fail only when the rounding
+       read finds the target past an end code.
+     - zq_cal bench: the answer at every code of both polarities, the codes
+       picked and the driver there at tt, ss and ff (own rows
+       zq_cal_driver_low, _mid and _high). model.driver_ohm from the logic's
+       calibration on each corner's zq_cal table with the offset in both
+       signs, the driver bench rerun at the codes picked. Logic bench case
+       zq_limits raises cal_fail past either end code and not where an end
+       code is right.
+     - done
    * - DR5
      - The comparator's common-mode range (0.40 to 0.80 V) misses the 0.38
        and 0.82 V that drivers at their limits give.
      - medium
      - Complementary input pairs, 0.33 to 0.88 V at every corner.
      - Own rows comparator_cm_low, comparator_cm_mid and comparator_cm_high
-       (80 mV within 150 ps at 0.36, 0.60 and 0.84 V). The comparator works
-       over the range but is slow: 167 ps at tt and up to 272 ps at ss.
+       (80 mV within 150 ps at 0.36, 0.60 and 0.84 V), also at the
+       crossings. The comparator works over the range but is slow.
      - open
    * - DR6
      - The clock-recovery windows were misadded, so a mask of 520 ps at ss
@@ -81,38 +98,41 @@ listed in signoff/pending with their reason.
      - Windows recomputed, mask and delay near 360 ps with at most 25 %
        spread.
      - Own rows cdr_mask, cdr_delay, cdr_one_clock and cdr_samples at every
-       corner (mask 279 to 438 ps, delay 298 to 434 ps). The model case with
-       early jitter waits for the model.
-     - partly
+       corner and crossing. The model's clock recovery takes the mask and
+       delay of each corner, and the lane's PRBS at tt, ss and ff.
+     - done
    * - DR7
      - Training entered from +z alternates +z and -z, holds B at mid and
        trains on an 800 ps offset.
      - medium
      - The training pattern is written as wire states, +x and -x, and the
        encoder continues from the last pattern state.
-     - The lane stream is built that way (tests/test_cphy.py checks that C
-       stays at mid until the sync word). Entry from each of the six states
-       waits for the logic bench.
-     - partly
+     - Logic bench case training_entry: from reset with each of the six start
+       states and from data at seven points, +x and -x alternate with C at
+       mid from the first pattern slot to the sync word. tests/test_rtl.py
+       checks the symbol source against scripts/cphy.py.
+     - done
    * - DR8
      - A bare mutex grant returns to 0 between edges, so votes alias with the
        2 UI pattern and the word clock.
      - medium
      - Each arbiter decision is held in a latch until the next one.
      - Own row pd_late_read (late read at eight points across the 2 UI
-       period, every corner). The lane's reads take eight points over four
-       UI. Training from each divider phase waits for the logic.
-     - partly
+       period, every corner). Logic bench case divider_phase: training and
+       error-free data from each of the four start-up phases of the divider,
+       with receive cycles alternating 2.99 and 3.41 ns.
+     - done
    * - R1
      - Chopped one-bit votes tie 4 to 4 wherever the impedance error is
        within the comparator's offset, so the full 15 mV offset (8.5 % on
        the pull-up, 16 % on the chained pull-down) remains.
      - high
-     - The calibration comparator is auto-zeroed, or its offset is held to
-       about 3 mV at 3 sigma and entered in the impedance budget.
-       driver_ohm is checked with the offset applied in both signs.
-     - Waits for zq_cal and the model.
-     - open
+     - The calibration comparator has 80 um2 input devices and
+       resistor-loaded stages, so its offset is held near 3 mV at 3 sigma.
+     - Own rows zq_cal_offset and zq_cal_ref_error (20 mismatch samples at
+       tt). model.driver_ohm with the offset at plus and minus 3 sigma at
+       every corner.
+     - done
    * - R2
      - No timing was agreed between the logic and the serializers, so a
        word can mix symbols of two words at one corner and not another.
@@ -121,8 +141,9 @@ listed in signoff/pending with their reason.
        logic launches its word on ck90, and d may change only between
        0.8 ns and 2.4 ns after ck0 rises, less set-up and hold, which the
        serializer bench prints.
-     - serializer bench (d_setup_ps, d_hold_ps). The flow's I/O delays wait
-       for the flow.
+     - The logic launches tx_data on clk312 (ck90). doc/logic.md gives the
+       windows from the serializer and deserializer benches as the flow's
+       input and output delays. The flow waits.
      - partly
    * - R3
      - DRC and LVS are never run on the drawn delay line.
@@ -135,12 +156,83 @@ listed in signoff/pending with their reason.
        comparator offset splits, so the search stops at an edge, and the
        comparator offset is not in the skew budget.
      - high
-     - The lane's search finds each arbiter's change separately and sets the
-       line to their midpoint. The offset's split of the two pairs is a
-       skew no delay line removes, so it must be budgeted.
-     - scripts/lane.py search, which on b_long_2cm at tt leaves 7.0 ps on
-       the rising and 8.0 ps on the falling pair. The comparator offset
-       budget is open (26 mV at 3 sigma against 15 mV).
+     - The logic finds each arbiter's change separately and sets the line to
+       their midpoint.
+     - Logic bench (the codes must equal the reference search on the
+       model's arbiters). The comparator's offset is 29.1 mV at 3 sigma
+       against 15 mV and stays open.
+     - partly
+   * - R5
+     - At ss the deserializer's word load rose 522 ps after rclk, and a
+       611 ps rclk interval left 89 ps for the load multiplexer and set-up,
+       so a word kept its old contents and the lane made 4 symbol errors.
+     - high
+     - The word load is taken from a flop, so every rclk path closes in
+       UI - S (590 ps) at every corner.
+     - Deserializer bench clocked with intervals of 590, 800 and 1010 ps at
+       every corner and crossing (own row deserializer_words with at). The
+       lane's PRBS at tt, ss and ff, 0 errors at each.
+     - done
+   * - R6
+     - The cdr bench at ss, -40 C, 1.14 V gave a delay of 498 ps, a mask of
+       480 ps, two extra clocks and 23 sample errors.
+     - high
+     - Delay and mask track over the whole range, and the block rows run at
+       the crossings.
+     - cdr rows with at in the lane configuration and in the crossings
+       configuration. The lane's PRBS at the four crossings of ss and ff
+       (make lane-crossings) is a recorded target.
+     - partly
+   * - R7
+     - An offset moves one edge of a pair early and the other late, so it
+       stays whole in the worse pair after training; with the first lane's
+       15 to 21 ps split the budget reaches 38 ps.
+     - high
+     - Comparator offset and the single-input split in the skew budget.
+     - model.offset_skew_ps: the logic trained on the model of b_long_2cm
+       with 20 comparator offset samples at the corner's 3-sigma spread.
+       Own row comparator_single_split (one input swinging against a held
+       mid): 12.5 to 20 ps against 6 ps, open.
+     - partly
+   * - R8
+     - Each arbiter's change is known to half a step, and rounding the
+       midpoint of two such changes adds up to half a step again, so the
+       worse pair keeps 12.9 ps with a 6 ps split and 13 ps steps at ss.
+     - medium
+     - The logic keeps each change in quarter steps and rounds their
+       midpoint once.
+     - Logic bench step_sweep (1 ps increments across one step) and the
+       model bench's sweep at each corner.
+     - done
+   * - R9
+     - The delay bench at ss, -40 C, 1.14 V gives a largest step of 14.6 ps
+       against 14 ps, and the lane's step exceeds the bench's.
+     - medium
+     - The bench drives the line from a serializer and loads it with the
+       driver's input, and the step is re-centred with the extracted line.
+     - Delay rows with at (14.58 ps at ss, -40 C, 1.14 V). The bench change
+       and the re-centring come with the layout.
+     - open
+   * - R10
+     - driver_impedance is printed from the driver bench at fixed codes, so
+       the replica, the comparator's offset and the rounding read are never
+       exercised, and a one-way rounding read cannot see past one end code.
+     - high
+     - The zq_cal bench prints the answer at each code of each polarity on
+       transistors, the logic calibrates against that table at each corner,
+       and the driver bench is rerun at the codes picked.
+     - model.driver_ohm at every corner. The planted fault
+       zq_cal_leg2_wide moves the ss codes and fails both driver_impedance
+       and zq_cal_driver_high.
+     - done
+   * - R11
+     - clk312 is rclk divided by four, so its cycles run from about 2.99 to
+       3.4 ns, and a flow timed at 3.2 ns passes a receive path that fails
+       on a short cycle.
+     - medium
+     - The receive side's clock uncertainty in the flow is at least S.
+     - doc/logic.md gives the 2.99 ns cycle; the logic bench runs the
+       receive domain at 2.99 and 3.4 ns. The flow waits.
      - partly
 
 3 Checked and found to hold
@@ -149,5 +241,5 @@ listed in signoff/pending with their reason.
 Levels of 0.30, 0.60 and 0.90 V and 12 mA of drive current, the comparator
 truth table and the sign from the arbiter to the search, 250 fF of pad with
 the ESD diodes, return loss above 12 dB with 50 ohm legs, about 450 word
-clocks of training against 4,096, and 127 PRBS symbols in one period of the
-folded sequence.
+clocks of training against 4,096 (730 in the logic, which adds the register
+path), and 127 PRBS symbols in one period of the folded sequence.

@@ -24,3 +24,29 @@ was made. Figures name the bench and corner that showed them.
 | cdr | mask of 246 ps at ff against 270 ps (signoff run before the cdr's last revision) | latch tracking and mask reset are both gate-limited | wider latch gates and a weak 0.35 um reset transistor on the mask node |
 | phase_detector | the half step came out at 20 ps where 4.5 ps was meant | switch parasitics and the input inverter's 1.5 kohm on-resistance were far larger than assumed | minimum-width switches, a 600 ohm leg, and load capacitors retuned for each leg |
 | phase_detector | a systematic 4 ps offset on the falling threshold | the falling request was taken from the rising request net, so the rising mutex's kickback moved the falling edges | each arbiter has its own leg and buffer |
+| driver | rise-to-fall of 4.61 ps with ss devices against bcs resistors and capacitors at -40 C, 1.14 V (driver bench, crossings configuration) | the low-to-mid pair, where half 1 switches alone, moves with leg resistance and supply by about 6 ps over the range, and the half-1 pre-driver left it 1.6 ps late | half 1's last pre-driver NMOS narrowed from 27 to 25.9 um; worst 2.92 ps over the 12 crossings and 2.86 ps with passives against transistors |
+| serializer | rise-to-fall of 7.11 ps at ss, -40 C, 1.14 V and 7.04 ps at ff, 105 C, 1.14 V (serializer bench at the crossings) | the NAND3 stack and the NAND4 merge move rise against fall by 3.3 % of the path delay from ss to ff and 1.8 % from -40 to 105 C, and the locked corners pair these so that they cancel | not fixed; NAND3 and NAND4 widths, inverter ratios and the order of the NAND3 stack each move every corner by the same share of the delay, so the slot gate and merge must change; listed in signoff/pending |
+| delay_line | rise-to-fall of 3.65 ps with ff devices against wcs passives at 105 C, 1.26 V (crossings configuration) | not analysed yet | listed in signoff/pending |
+| comparator | 80 mV delay of 311 to 362 ps at ss, -40 C, 1.14 V (comparator bench at the crossings) | cold ss is slower than the locked ss, which is hot | none yet; the comparator rows stay open |
+| comparator | the comparator alone splits the rising and falling pairs of the training pattern by 16.4 ps at tt, 20.0 ps at ss and 12.5 ps at ff (comparator bench, single-input case) | a swing on inn is 20 to 40 ps slower than one on inp, probably because it passes the cross mirror (XM19, XM20) first | none yet; the figures go to the model and the own row stays pending |
+| zq_cal | comparator tripped 1.0 mV off balance without mismatch (zq_cal bench, tt) | a single-ended second stage had to match the mirror's current, and the tail ran below its 4x ratio | the second stage compares against the mirror's gate, then resistor-loaded stages; 0.15 mV at tt |
+| zq_cal | 129 uA drawn with en low (zq_cal bench, tt) | the second stage's output was held low by an NMOS while its PMOS mirror stayed on through the pair | output and mirror held high by PMOS devices; 0.06 uA at tt, 0.34 uA at ss |
+| zq_cal | a code step took 8.8 ns to settle (zq_cal bench, tt) | two series analog switches of about 1 kohm charged 80 um2 input gates | switches four times wider, 270 ohm at tt |
+| zq_cal | settle at 1 mV past the trip is 7.4 to 9.7 ns at the locked corners and 13.5 ns at ss, -40 C, 1.14 V, longer than one word clock (zq_cal bench) | the input pair kicks the reference tap at every code step or chop, and the tap recovers through the 1.2 kohm ladder | the logic waits three word clocks after every code, chop, round or sel change (SETTLE_CAL) |
+| zq_cal | a mismatch run stopped on "the rounding shift differs between sel 0 and sel 1" (zq_cal bench, tt, sample 3) | the check held two tap resistors, which mismatch by about 1 %, to 1 % of each other | the bench checks sign and size within 10 % and prints the mean shift |
+| logic | Icarus 13 stopped with syntax errors in the package and the checker | before, after, wire and checker are SystemVerilog keywords, used as names | renamed (previous, current, w, check) |
+| logic | the cocotb bench read unknown transmit words at the first clock | rst_n was initialised to 0 in its declaration, which makes no falling edge, so the asynchronous resets waited for the first clock | the testbench declares rst_n unknown and clears it at time 0 |
+| logic | after wake the sequencer reached data with the checker unlocked and the sync time-out set (logic bench, idle_wake and divider_phase) | one sync word was sent, and it fell inside the receiver's settle time | a sync word not answered by a clean receive word within 63 word clocks is sent again, up to three more times, before the time-out |
+| logic bench | beyond_range at -400 and +400 ps stopped on a model error ("no BC edge has a CA edge beside it") | the model paired BC and CA edges only within half a UI | the case takes the largest skew up to 370 ps that the model reads, at least 20 ps past the line range of the params |
+| logic bench | entry_after_data passed four retraining cases that never locked | the case checked the error count, which stays 0 while the checker is unlocked | the case also requires lock and no time-out |
+| logic bench | with every slot through the model the case list took 8.4 minutes and the retraining cases failed (38 to 137 symbol errors, or no lock) | the model's receive costs about 0.5 ms a slot, and its clock recovery took extra clocks after about 59,000 slots of history with code changes | slots before the sync state get the comparator bits of their wire states, which the logic does not read (93 s for the list); --every-slot keeps the full run |
+| model | skew before training of 122 to 128 ps on b_long_2cm at tt against 101.9 ps on transistors, and codes ac 12 against ac 9 | the comparator was modelled from its differential delays alone, while on the training pattern each comparator sees one input swing against a held mid, and the minus input is 30 ps slower rising and 13 ps slower falling | the comparator bench's single-input and overdrive delays are required params, which gives 107.4 ps and ac 10 |
+| model | series resistance of 10.2 ohm for 10 cm of flex and pads where 3.5 ohm was expected | the lowest point of the S-parameter grid (62.5 MHz) already carries skin resistance | the levels and the DC term come from a separate 1 MHz point |
+| model | driver edge fit stopped ("a response never crosses its level") | 16 GHz of band cannot carry a 21 ps driver edge, and the band limit spreads the driver's prompt response to before the ramp | responses are taken from 200 ps before the ramp, and an edge faster than the band is taken at the band's own edge |
+| model | the tt params file was refused on the deserializer's clock-to-output of -7 ps, and the ss file on the cdr's 231 ps | the schema took every time as positive, then held clock-to-output to +-200 ps | clock-to-output ranges are signed and reach a UI either way |
+| model | skew failed for B skews past UI/2 ("no BC edge has a CA edge beside it") | the training pairs were searched within UI/2 | edges of one direction repeat every two UI, so the search window is one UI |
+| model | model/blocks.py at tt stopped with "bench zq_cal prints ... and no mapping onto the params file is written for it yet" | the zq_cal bench landed during the run | zq_cal figures mapped, and zq_cal made a required bench |
+| model | a params file refused by the schema ended in a Python traceback | params.save raises ModelError, which model/blocks.py did not catch | converted to the blocks error, which names the key |
+| lane | the lane script's block run at tt stopped with "unknown subckt ... zq_cal" | zq_cal had joined the benches but not the lane's list of cells | zq_cal is one of the lane's cells |
+| model | the logic bench with every slot through the model took extra clocks and sampled BC late on -y to -x after about 59,000 slots (replay of the recorded calls: first extra clock at call 14742, 9,313 extra clocks and 24,949 wrong samples in 106,724 slots) | the continuous stream folded each settled step into its base at the end of its own response, and the rising and falling responses end 1 to 3 uV/V apart at the 8 ns horizon, so on the training pattern BC and CA drifted by about 2.5 mV every 1,000 slots | steps are folded as settled source levels per driver codes, and the base is the settled response of those levels; no extra clock and no wrong sample over the replay |
+| model | a change of the zq codes left the held receive levels up to 11 mV from those of a fresh stream at the new codes | each wire's change was put on the new codes' response while its old level stayed on the old codes' response | a wire whose codes change is stepped off its old level on the old response and onto its new level on the new one |

@@ -186,9 +186,11 @@ Command bits of the control register act for one clock and read as 0.
 | 0x9 | wake_clocks | R | 15:0 | 0 | word clocks from wake to the first clean receive word |
 
 The settle defaults are the parameters SETTLE_WAKE and SETTLE_CAL of
-trio_logic, which are the model's nominal settle_ns and zq_cal settle_ns
-rounded up to whole word clocks (tests/test_rtl.py holds them to the nominal
-file). The bench writes both from the params file of its run.
+trio_logic. SETTLE_WAKE is the model's nominal settle_ns rounded up to whole
+word clocks. SETTLE_CAL is three word clocks (19.2 ns), because the zq_cal
+bench settles in up to 9.7 ns at the locked corners and 13.5 ns at ss, -40 C,
+1.14 V (tests/test_rtl.py holds both defaults to cover these figures). The
+bench writes both from the params file of its run.
 
 ## 9 Timing windows
 
