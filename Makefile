@@ -1,56 +1,93 @@
 # ==============================================================================
-# Makefile   benches, lane runs, tests and sign-off of aloft-trio
+# Makefile   benches, lane runs, logic, model and sign-off of aloft-trio
 # ==============================================================================
 
-PYTHON ?= $(shell test -x .venv/bin/python && echo .venv/bin/python || echo python3)
-CORNER ?= tt
-CHAN   ?= b_long_2cm
-BENCH  ?= delay
-CONFIG := signoff/lane.toml
+VENV    := .venv
+PYTHON  ?= $(VENV)/bin/python
+CORNER  ?= tt
+CHAN    ?= b_long_2cm
+BENCH   ?= delay
+CONFIG  := signoff/lane.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+STAMP   := $(VENV)/.installed
 
-.PHONY: check test signoff lane lane-ac bench channel plots venv clean
+.PHONY: check test signoff lane lane-ac lane-search lane-crossings train idle logic model \
+        bench channel plots venv clean
 
 # ------------------------------------------------------------------------------
-# Test command: the project's tests, then the whole sign-off run
+# Test command: the project's tests, then every sign-off configuration
 # ------------------------------------------------------------------------------
 
 check: test signoff
 
-test:
+test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+# Each configuration runs whole, and the first failure is kept as the status
+signoff: $(STAMP)
+	@status=0; for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $$config || status=1; \
+	done; exit $$status
 
 # ------------------------------------------------------------------------------
-# Lane and benches, one corner
+# Lane on transistors, one corner
 # ------------------------------------------------------------------------------
 
-lane:
+lane: $(STAMP)
 	$(PYTHON) scripts/lane.py --corner $(CORNER) --chan $(CHAN)
 
-lane-ac:
+lane-ac: $(STAMP)
 	$(PYTHON) scripts/lane.py --corner $(CORNER) --chan ac_long --training-only
+
+# Training searched on the transistors themselves, to compare with the logic's codes
+lane-search: $(STAMP)
+	$(PYTHON) scripts/lane.py --corner $(CORNER) --chan $(CHAN) --search
+
+# PRBS at the four crossings of ss and ff with temperature and supply
+lane-crossings: $(STAMP)
+	$(PYTHON) scripts/lane_crossings.py --chan $(CHAN)
+
+# ------------------------------------------------------------------------------
+# Logic and model
+# ------------------------------------------------------------------------------
+
+# The logic under cocotb against the model with the nominal figures of tests/cases
+train: $(STAMP)
+	$(PYTHON) tb/run_logic.py --build build/train \
+	    --cases skew_sweep,step_sweep,beyond_range,zq_limits,training_entry,divider_phase,handshake
+
+idle: $(STAMP)
+	$(PYTHON) tb/run_logic.py --build build/idle --cases idle_wake
+
+logic: $(STAMP)
+	$(PYTHON) tb/logic_bench.py
+
+model: $(STAMP)
+	$(PYTHON) scripts/model_bench.py --corner $(CORNER)
 
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # ------------------------------------------------------------------------------
-# Generated files
+# Generated files and set-up
 # ------------------------------------------------------------------------------
 
-channel:
+channel: $(STAMP)
 	$(PYTHON) channel/flex.py --all
-
-venv:
-	python3 -m venv .venv
-	.venv/bin/pip install -q -r requirements.txt
-
-clean:
-	rm -rf build
 
 RUN ?= build/lane/tt_b_long_2cm
 
-plots:
+plots: $(STAMP)
 	$(PYTHON) scripts/plot_lane.py $(RUN) --run "make lane CORNER=$(CORNER) CHAN=$(CHAN), schematic"
 	$(PYTHON) channel/plot_loss.py
+
+venv: $(STAMP)
+
+$(STAMP): requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+clean:
+	rm -rf build

@@ -47,20 +47,20 @@ X1    ab   bc   ca   en   rclk sab  sbc  sca  vdd  0    cdr
 * ------------------------------------------------------------------------------
 * Loads
 * ------------------------------------------------------------------------------
-* rclk sees the deserializer's 20 fF clock input, each sample output the
-* deserializer's 8 fF data input, both with a short wire.
+* rclk sees the deserializer's two clock inputs (its ck and ckb buffers), each
+* sample output the deserializer's slow input buffer, both behind a short wire.
 
 .subckt cdr_tb_load in vdd vss
-XM1   out  in   vdd  vdd  sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM2   out  in   vss  vss  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
+XM1   out  in   vdd  vdd  sg13_lv_pmos w=0.5u l=0.3u  as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XM2   out  in   vss  vss  sg13_lv_nmos w=0.3u l=0.3u  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XC1   in   vss  cparasitic c=2f
 .ends cdr_tb_load
 
 .subckt cdr_tb_clock_load in vdd vss
-XM1   out  in   vdd  vdd  sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XM2   out  in   vss  vss  sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u  pd=6.68u
-
+XM1   c1   in   vdd  vdd  sg13_lv_pmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM2   c1   in   vss  vss  sg13_lv_nmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM3   ckb  in   vdd  vdd  sg13_lv_pmos w=5u   l=0.13u as=1.7p  ad=1.7p  ps=10.68u pd=10.68u
+XM4   ckb  in   vss  vss  sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u  pd=5.68u
 XC1   in   vss  cparasitic c=4f
 .ends cdr_tb_clock_load
 

@@ -85,7 +85,7 @@ X3    ca   mask maskb go   en   enb  xca  vdd  vss  cdr_edge
 XM1   go    mask vdd  vdd  sg13_lv_pmos w=0.25u l=0.13u as=0.085p ad=0.085p ps=1.18u pd=1.18u   $ keeps go high when armed, a leg wins by 8 to 1
 XM2   go    mask vss  vss  sg13_lv_nmos w=1.5u  l=0.13u as=0.51p  ad=0.51p  ps=3.68u pd=3.68u   $ holds go low for the mask
 XM3   go    ckb  vdd  vdd  sg13_lv_pmos w=2u    l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u   $ raises go while rclk is high, beats XM2
-XM4   mask  rclk vss  vss  sg13_lv_nmos w=0.35u l=0.13u as=0.119p ad=0.119p ps=1.38u pd=1.38u   $ reset input, weak so that the mask covers the delay
+XM4   mask  rclk vss  vss  sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u   $ reset input, weak so that the mask covers the delay
 XM5   mask  enb  vss  vss  sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u   $ held in reset while en is low
 XM6   mask  go   vss  vss  sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
 XM7   q1    rclk vdd  vdd  sg13_lv_pmos w=2u    l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u   $ two in series, 40 ps into the latches
@@ -97,24 +97,38 @@ XM10  maskb mask vss  vss  sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1
 * Delay timer
 * ------------------------------------------------------------------------------
 * The timing node is held high while armed and discharges through the resistor
-* into go once go falls, so the timer starts with no gate in between. rhigh is
-* used for its temperature coefficient of -2300 ppm/K, which offsets the slower
-* gates at the hot corner, and the capacitance is nMOS gate oxide, which moves
-* against the resistor across the process corners. The gates around the timer
-* still set about two thirds of the delay, so the delay spreads 1.5 from ff to
-* ss.
-* The node is restored by a strong switch once the trip has passed the second
-* clock stage, which makes rclk a self-timed pulse. An edge that arrives after
-* the mask ends but while rclk is still high holds go low. The strong switch
+* into go once go falls, so the timer starts with no gate in between. The
+* resistor is rppd, which moves 10 % over the res corners and little with
+* temperature, and the capacitance is mostly nMOS gate oxide, which the cap
+* corner does not move.
+* The trip stage is ratioed. Its pull-up is switched on by go for the whole
+* timing phase and its pull-down follows the timing node, so it trips where
+* the pull-down's current falls to the pull-up's, near 0.73 V at every corner
+* rather than at a fixed fraction of the supply. At 1.14 V that point sits
+* higher on the ramp, which shortens the RC part where the gates around the
+* timer are slow, and the fully driven pull-up gives a fast edge however slow
+* the ramp is. The delay spreads 1.3 from ff to ss over every crossing of
+* temperature and supply, against 1.5 with a plain inverter as trip stage and
+* 1.9 with an rhigh resistor, which moves 25 % over its corners and rises 15 %
+* at -40 C, where these gates are also slowest.
+* The node is restored once the trip has passed the second clock stage, which
+* makes rclk a self-timed pulse. The restore switch is kept small, so that the
+* pulse lasts until the mask has been reset. An edge that arrives after the
+* mask ends but while rclk is still high holds go low. The restore switch
 * still wins against the resistor, rclk falls and the edge starts a fresh
 * cycle, so its clock comes up to one rclk width late.
 
 XM11  tnode mask  vdd  vdd   sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ 4 kohm keeper, weak so that the resistor moves the node at once
-XM21  tnode t2    vdd  vdd   sg13_lv_pmos w=3u    l=0.13u as=1.02p  ad=1.02p  ps=6.68u pd=6.68u   $ restores the node within 60 ps of the trip
-XR1   tnode go    vss  rhigh w=0.5u       l=1.15u b=0                                             $ 3.7 kohm, sets the RC part of the delay
+XM21  tnode t2    vdd  vdd   sg13_lv_pmos w=1.5u  l=0.13u as=0.51p  ad=0.51p  ps=3.68u pd=3.68u   $ small, so that rclk stays high until the mask is reset; 3 um gave 110 ps at ff and a half-reset mask
+XR1   tnode go    vss  rppd  w=0.5u       l=17.5u b=0                                             $ 9 kohm, sets the RC part of the delay
 XM12  vss   tnode vss  vss   sg13_lv_nmos w=2u    l=1u    as=0.68p  ad=0.68p  ps=4.68u pd=4.68u   $ 25 fF in inversion above 0.4 V
+XM22  tnode vss   vdd  vdd   sg13_lv_pmos w=0.15u l=10u   as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ 15 fF more as pMOS channel, spread 1.49 against 1.50 as nMOS oxide
 XM13  tnode t1    c1   vss   sg13_lv_nmos w=1u    l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u   $ regenerative pull-down from the trip until ckb falls
 XM14  c1    ckb   vss  vss   sg13_lv_nmos w=1u    l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+
+* Trip stage
+XM17  t1    go    vdd  vdd   sg13_lv_pmos w=2u    l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u   $ on for the timing phase, loses to the pull-down above trip
+XM18  t1    tnode vss  vss   sg13_lv_nmos w=3u    l=0.13u as=1.02p  ad=1.02p  ps=6.68u pd=6.68u   $ 3 to 1 over the pull-up, trip near 0.73 V
 
 * ------------------------------------------------------------------------------
 * Clock driver
@@ -124,8 +138,6 @@ XM14  c1    ckb   vss  vss   sg13_lv_nmos w=1u    l=0.13u as=0.34p  ad=0.34p  ps
 
 XM15  enb  en    vdd  vdd  sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u  pd=1.88u    $ static, size free
 XM16  enb  en    vss  vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u  pd=1.28u
-XM17  t1   tnode vdd  vdd  sg13_lv_pmos w=3u   l=0.13u as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u    $ trip at 0.55 vdd, where the ramp is steep
-XM18  t1   tnode vss  vss  sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u  pd=3.08u
 XM25  t2   t1    vdd  vdd  sg13_lv_pmos w=5u   l=0.13u as=1.7p   ad=1.7p   ps=10.68u pd=10.68u   $ FO 4 into the clock driver and restore switch
 XM26  t2   t1    vss  vss  sg13_lv_nmos w=2.5u l=0.13u as=0.85p  ad=0.85p  ps=5.68u  pd=5.68u
 XM27  rclk t2    vdd  vdd  sg13_lv_pmos w=8u   l=0.13u as=2.72p  ad=2.72p  ps=16.68u pd=16.68u   $ 35 ps edge into 20 fF, three flops and wire

@@ -20,7 +20,7 @@ import measure   # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["serializer", "delay_line", "driver", "pad", "rx_term",
-         "comparator", "cdr", "deserializer", "phase_detector"]
+         "comparator", "cdr", "deserializer", "phase_detector", "zq_cal"]
 NAMED_CHANNELS = {"matched", "b_long", "ac_long", "b_long_2cm"}
 
 # ------------------------------------------------------------------------------
@@ -34,7 +34,7 @@ FIRST_TX  = 3.0e-9           # slot 0 of word 0 opens on this ck0 edge
 DATA_LEAD = 2 * UI           # a word is presented 2 UI before its slot 0
 RESET_END = 2.0e-9           # receiver divider reset released
 SETTLE    = 3.6e-9           # simulated after the last slot, more than the flight time
-TRIM      = {"zq_p": 3, "zq_n": 3}
+NOMINAL_TRIM = {"zq_p": 3, "zq_n": 3}
 WIRE_NAMES = "abc"
 
 # Stream lengths in symbols
@@ -54,13 +54,22 @@ class LaneError(Exception):
 # Deck
 # ------------------------------------------------------------------------------
 
-def corner_header(corner):
-    """Model lines of a corner of the locked limits, for runs outside signoff."""
+def corner_header(corner, temp=None, vdd=None):
+    """Model lines of a corner of the locked limits, for runs outside signoff.
+
+    temp and vdd move a corner to a crossing of the specification's range.
+    """
     limits = tomllib.loads((ROOT / "signoff" / "lane.limits.toml").read_text())
     table = {entry["name"]: entry for entry in limits["corner"]}
     if corner not in table:
         raise LaneError(f"corner {corner} is not one of {sorted(table)}")
-    entry = table[corner]
+    entry = dict(table[corner])
+    if temp is not None:
+        entry["temp"] = temp
+    if vdd is not None:
+        if not 1.14 <= vdd <= 1.26:
+            raise LaneError(f"supply {vdd} V is outside 1.14 to 1.26 V")
+        entry["vdd"] = vdd
     models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
     process = entry["process"]
     res, cap, hbt = (entry.get(key, "typ") for key in ("res", "cap", "hbt"))
@@ -137,8 +146,10 @@ def data_sources(states, vdd):
     return lines
 
 
-def deck(header, netlist, channel_path, channel_name, states, codes, half, stop, vdd, output, probes):
+def deck(header, netlist, channel_path, channel_name, states, codes, half, stop, vdd, output, probes,
+         trim=None):
     ac_code, b_code = codes
+    trim = trim or NOMINAL_TRIM
     lines = ["* aloft-trio lane", header.rstrip(), netlist.rstrip(),
              f".include {ROOT}/circuits/tx_lane.sp",
              f".include {ROOT}/circuits/rx_lane.sp",
@@ -166,7 +177,7 @@ def deck(header, netlist, channel_path, channel_name, states, codes, half, stop,
     for bit in range(5):
         statics[f"ac_code{bit}"] = (ac_code >> bit) & 1
         statics[f"b_code{bit}"] = (b_code >> bit) & 1
-    for name, code in TRIM.items():
+    for name, code in trim.items():
         for bit in range(3):
             statics[f"{name}{bit}"] = (code >> bit) & 1
     statics.update({"en_tx": 1, "en_rx": 1, "half": int(half)})
@@ -211,29 +222,106 @@ def deck(header, netlist, channel_path, channel_name, states, codes, half, stop,
     return "\n".join(lines) + "\n"
 
 
+def parse_figures(text, wanted):
+    """name = value lines of a command's output; every wanted name must be there."""
+    figures = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*", line)
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise LaneError(f"figure {match.group(1)} is not a number: {match.group(2)}") from None
+    missing = [name for name in wanted if name not in figures]
+    if missing:
+        raise LaneError(f"no figure {', '.join(missing)} in the output")
+    return figures
+
+
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
 
 class Lane:
-    def __init__(self, corner, channel, folder):
+    def __init__(self, corner, channel, folder, temp=None, vdd=None):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / ".spiceinit").write_text(spiceinit())
+        self.corner, self.channel = corner, channel
         if os.environ.get("SIGNOFF_HEADER"):
+            if temp is not None or vdd is not None:
+                raise LaneError("a crossing is set by signoff's own corner, not by --temp or --vdd")
             self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
             self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
             self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.environment = dict(os.environ)
         else:
-            self.header, self.vdd = corner_header(corner)
+            self.header, self.vdd = corner_header(corner, temp, vdd)
             missing = [cell for cell in CELLS if not (ROOT / "circuits" / f"{cell}.sp").exists()]
             if missing:
                 raise LaneError(f"no circuit for {', '.join(missing)}")
             self.netlist = "\n".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in CELLS)
+            self.environment = self.signoff_environment(temp)
         self.channel_path, self.channel_name = channel_netlist(channel, self.folder)
+        self.trim = dict(NOMINAL_TRIM)
         self.runs = 0
         self.reads = {}
         self.trace = []
+
+    def signoff_environment(self, temp):
+        """The environment that signoff gives a command bench, for the model's block runs."""
+        header, netlist = self.folder / "corner_header.sp", self.folder / "cells.sp"
+        header.write_text(self.header)
+        netlist.write_text(self.netlist)
+        limits = tomllib.loads((ROOT / "signoff" / "lane.limits.toml").read_text())
+        entry = {entry["name"]: entry for entry in limits["corner"]}[self.corner]
+        environment = dict(os.environ)
+        environment.update({
+            "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+            "SIGNOFF_CORNER": self.corner, "SIGNOFF_PROCESS": entry["process"],
+            "SIGNOFF_VDD": str(self.vdd), "SIGNOFF_TEMP": str(entry["temp"] if temp is None else temp),
+            "SIGNOFF_SEED": "1",
+        })
+        for key, value in entry.get("params", {}).items():
+            environment[f"SIGNOFF_{key.upper()}"] = str(value)
+        return environment
+
+    # Codes from the logic on the model -------------------------------------------
+
+    def logic_codes(self, parameters=None):
+        """Block figures at this corner, then the logic trained on the model of this channel.
+
+        parameters names an earlier run's params file, in place of measuring the blocks.
+        """
+        if parameters is None:
+            parameters = self.folder / "params.json"
+            blocks_folder = self.folder / "blocks"
+            blocks_folder.mkdir(exist_ok=True)
+            environment = dict(self.environment, SIGNOFF_DIR=str(blocks_folder))
+            self.command([sys.executable, "-m", "model.blocks", "--corner", self.corner, "--out",
+                          str(parameters), "--jobs", "2"], "blocks", environment)
+        else:
+            parameters = Path(parameters).resolve()
+            print(f"# block figures from {parameters}, not measured in this run", file=sys.stderr)
+        report = self.folder / "logic.json"
+        output = self.command([sys.executable, str(ROOT / "tb" / "run_logic.py"), "--params", str(parameters),
+                               "--channel", self.channel, "--report", str(report),
+                               "--responses", str(parameters.with_name(parameters.stem + "_channels.npz")),
+                               "--build", str(self.folder / "logic")],
+                              "logic", self.environment)
+        figures = parse_figures(output, ["ac_code", "b_code", "zq_p", "zq_n", "skew_fail", "cal_fail",
+                                         "train_clocks"])
+        codes = (int(figures["ac_code"]), int(figures["b_code"]))
+        self.trim = {"zq_p": int(figures["zq_p"]), "zq_n": int(figures["zq_n"])}
+        return codes, figures, parameters
+
+    def command(self, arguments, name, environment):
+        log = self.folder / f"{name}.log"
+        result = subprocess.run(arguments, cwd=ROOT, env=environment, capture_output=True, text=True)
+        log.write_text(result.stdout + result.stderr)
+        if result.returncode != 0:
+            raise LaneError(f"{name} failed (exit {result.returncode}), see {log}")
+        return result.stdout
 
     def simulate(self, name, states, codes, half, probes):
         stop = FIRST_TX + len(states) * UI + SETTLE
@@ -242,7 +330,7 @@ class Lane:
         if output.exists():
             output.unlink()
         path.write_text(deck(self.header, self.netlist, self.channel_path, self.channel_name,
-                             states, codes, half, stop, self.vdd, output.name, probes))
+                             states, codes, half, stop, self.vdd, output.name, probes, self.trim))
         log = self.folder / f"{name}.log"
         result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder,
                                 stdout=open(log, "w"), stderr=subprocess.STDOUT)
@@ -413,49 +501,81 @@ class Lane:
 # Command
 # ------------------------------------------------------------------------------
 
+def model_channel(channel):
+    """The model's name for a channel: a named case or three lengths in cm."""
+    if channel in NAMED_CHANNELS:
+        return channel
+    return tuple(float(length) for length in channel.split(","))
+
+
+def model_eye(parameters, channel, codes):
+    sys.path.insert(0, str(ROOT))
+    from model import lane as model_lane, params as model_params
+    model = model_lane.LaneModel(model_params.load(parameters), channel=model_channel(channel))
+    return model.eye(*codes)["eye_width_ps"]
+
+
 def main():
     parser = argparse.ArgumentParser(description="Run the aloft-trio lane on transistors.")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--temp", type=float, help="temperature of a crossing, C")
+    parser.add_argument("--vdd", type=float, help="supply of a crossing, V")
     parser.add_argument("--chan", default="b_long_2cm", help="named case or three lengths in cm")
-    parser.add_argument("--codes", help="ac_code,b_code to skip the search")
+    parser.add_argument("--codes", help="ac_code,b_code at the nominal trim, with no training")
+    parser.add_argument("--search", action="store_true",
+                        help="search the codes on the transistor lane instead of the logic on the model")
     parser.add_argument("--training-only", action="store_true", help="no PRBS, skew only")
-    parser.add_argument("--prbs-corners", help="corners, with commas, that run the PRBS after training; "
-                        "the others end with the skew on the training pattern")
     parser.add_argument("--folder", help="run folder")
+    parser.add_argument("--params", help="an earlier run's params file, in place of measuring the blocks")
     args = parser.parse_args()
 
-    folder = args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "lane" / f"{args.corner}_{args.chan}"
+    name = f"{args.corner}_{args.chan}"
+    if args.temp is not None or args.vdd is not None:
+        name += f"_{args.temp:g}C_{args.vdd:g}V" if args.temp is not None and args.vdd is not None else "_crossing"
+    folder = args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "lane" / name
+    logic, parameters, before = {}, None, None
     try:
-        lane = Lane(args.corner, args.chan, folder)
+        lane = Lane(args.corner, args.chan, folder, args.temp, args.vdd)
         if args.codes:
             codes = tuple(int(value) for value in args.codes.split(","))
             if len(codes) != 2 or not all(0 <= code <= 31 for code in codes):
                 raise LaneError("--codes takes two codes 0 to 31")
-            before, skew_fail = None, False
-        else:
+            skew_fail = False
+        elif args.search:
             codes, before, skew_fail = lane.search()
-        training_only = args.training_only
-        if args.prbs_corners and args.corner not in args.prbs_corners.split(","):
-            print(f"# no PRBS at {args.corner}: only {args.prbs_corners} carry it in this run", file=sys.stderr)
-            training_only = True
-        figures = lane.prbs(codes, training_only)
+        else:
+            codes, logic, parameters = lane.logic_codes(args.params)
+            skew_fail = bool(logic["skew_fail"])
+            before = lane.read((0, 0))[1]
+        figures = lane.prbs(codes, args.training_only)
+        if parameters is not None and not args.training_only:
+            figures["model_eye_width_ps"] = model_eye(parameters, args.chan, codes)
+            figures["eye_width_error_pct"] = (100 * abs(figures["model_eye_width_ps"] - figures["eye_width_ps"])
+                                              / figures["eye_width_ps"])
     except (LaneError, measure.MeasureError) as error:
         print(f"lane: {error}", file=sys.stderr)
         return 1
 
     (Path(folder) / "search.json").write_text(json.dumps(
-        {"channel": args.chan, "corner": args.corner, "reads": lane.trace, "codes": list(codes),
+        {"channel": args.chan, "corner": args.corner, "temp": args.temp, "vdd": args.vdd,
+         "reads": lane.trace, "codes": list(codes), "trim": lane.trim, "logic": logic,
          "figures": figures}, indent=1))
-    print(f"# channel {args.chan}, corner {args.corner}, {lane.runs} ngspice runs")
+    print(f"# channel {args.chan}, corner {args.corner}, {lane.runs} ngspice runs, "
+          f"codes from {'the logic on the model' if logic else 'the transistor search' if args.search else '--codes'}")
     if before is not None:
         print(f"skew_before_ps = {measure.decimal(before['worst'] * 1e12)}")
         print(f"skew_before_rise_ps = {measure.decimal(before['rise'] * 1e12)}")
         print(f"skew_before_fall_ps = {measure.decimal(before['fall'] * 1e12)}")
     print(f"ac_code = {codes[0]}")
     print(f"b_code = {codes[1]}")
+    print(f"zq_p = {lane.trim['zq_p']}")
+    print(f"zq_n = {lane.trim['zq_n']}")
     print(f"skew_fail = {int(skew_fail)}")
-    for name, value in figures.items():
-        print(f"{name} = {measure.decimal(float(value))}")
+    for key in ("cal_fail", "train_clocks"):
+        if key in logic:
+            print(f"{key} = {int(logic[key])}")
+    for key, value in figures.items():
+        print(f"{key} = {measure.decimal(float(value))}")
     return 0
 
 
