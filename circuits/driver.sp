@@ -116,7 +116,7 @@ XM79   ng1_0     xd1       sn1_0     vdd  sg13_lv_pmos w=1.2u    l=0.13u ng=1   
 XM80   ng1_0     xd1       vss       vss  sg13_lv_nmos w=0.35u   l=0.13u ng=1   as=0.119p   ad=0.119p   ps=1.38u    pd=1.38u    $ 0.057 of the main leg
 XM81   sn1_0     dnb0      vdd       vdd  sg13_lv_pmos w=2.85u   l=0.13u ng=1   as=0.969p   ad=0.969p   ps=6.38u    pd=6.38u    $ 0.057 of the main leg
 XM82   ng1_0     dnb0      vss       vss  sg13_lv_nmos w=0.3u    l=0.13u ng=1   as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u    $ minimum, holds its gate when off
-XM83   x1_0      pg1_0     vdd       vdd  sg13_lv_pmos w=8.95u   l=0.13u ng=2   as=3.043p   ad=1.7p     ps=19.26u   pd=9.71u    $ 25 ohm of the 2051 ohm leg
+XM83   x1_0      pg1_0     vdd       vdd  sg13_lv_pmos w=8.95u   l=0.13u ng=2   as=3.043p   ad=1.7p     ps=19.26u   pd=9.71u    $ about 245 ohm of the 2051 ohm leg
 XM84   x1_0      ng1_0     vss       vss  sg13_lv_nmos w=2.85u   l=0.13u ng=1   as=0.969p   ad=0.969p   ps=6.38u    pd=6.38u    $ as XM83
 XR4    x1_0      pad       vss            rppd w=1u l=6.697u b=0                                                                $ 1801 ohm with heads, 88 % of the leg
 
@@ -182,7 +182,7 @@ XM127  ng2_0     xd2       sn2_0     vdd  sg13_lv_pmos w=1.2u    l=0.13u ng=1   
 XM128  ng2_0     xd2       vss       vss  sg13_lv_nmos w=0.35u   l=0.13u ng=1   as=0.119p   ad=0.119p   ps=1.38u    pd=1.38u    $ 0.057 of the main leg
 XM129  sn2_0     dnb0      vdd       vdd  sg13_lv_pmos w=2.85u   l=0.13u ng=1   as=0.969p   ad=0.969p   ps=6.38u    pd=6.38u    $ 0.057 of the main leg
 XM130  ng2_0     dnb0      vss       vss  sg13_lv_nmos w=0.3u    l=0.13u ng=1   as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u    $ minimum, holds its gate when off
-XM131  x2_0      pg2_0     vdd       vdd  sg13_lv_pmos w=8.95u   l=0.13u ng=2   as=3.043p   ad=1.7p     ps=19.26u   pd=9.71u    $ 25 ohm of the 2051 ohm leg
+XM131  x2_0      pg2_0     vdd       vdd  sg13_lv_pmos w=8.95u   l=0.13u ng=2   as=3.043p   ad=1.7p     ps=19.26u   pd=9.71u    $ about 245 ohm of the 2051 ohm leg
 XM132  x2_0      ng2_0     vss       vss  sg13_lv_nmos w=2.85u   l=0.13u ng=1   as=0.969p   ad=0.969p   ps=6.38u    pd=6.38u    $ as XM131
 XR8    x2_0      pad       vss            rppd w=1u l=6.697u b=0                                                                $ 1801 ohm with heads, 88 % of the leg
 

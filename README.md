@@ -36,13 +36,14 @@ and the channel's S-parameters, and the logic is trained on it.
 
 ## 2 Results
 
-The lane figures below come from `scripts/lane.py` runs at each corner (the
-lane bench's own command, run by hand in build/ before the commit that added
-the logic and model), every block simulated from its schematic with
-estimated wire loads. Nothing is drawn or extracted yet. The codes and trims
-are the ones that the logic found on the model of the same corner, built from
-that corner's block benches. The lane carried 127 PRBS symbols at each corner,
-which proves no low error rate, and ngspice's devices are silent in transient.
+The figures below come from `signoff run signoff/lane.toml` in a clean clone of
+commit 50d8f9b (the lane, lane_ac and model benches), every block simulated
+from its schematic with estimated wire loads. Nothing is drawn or extracted
+yet. The codes and trims are the ones that the logic found on the model of the
+same corner, built from that corner's block benches. The figures were read from
+the bench logs of that run. The lane carried 127 PRBS
+symbols at each corner, which proves no low error rate, and ngspice's devices
+are silent in transient.
 
 The BC-to-CA skew and the PRBS on b_long_2cm (10, 12 and 10 cm) are given
 below (transistors).
@@ -53,9 +54,9 @@ below (transistors).
 | Trims found by the logic (zq_p, zq_n) | 3, 3 | 5, 5 | 0, 0 | |
 | PRBS symbols compared | 127 | 127 | 127 | at least 127 |
 | Symbol errors | 0 | 0 | 0 | 0 |
-| Skew before training (worse pair) | 102.5 ps | 97.2 ps | 103.5 ps | |
-| Skew after training, rising and falling pair | -17.9, -0.9 ps | -20.2, +5.0 ps | -8.0, +0.5 ps | 30 ps (stretch 15 ps) |
-| Eye width at the comparator outputs | 598.8 ps | 550.5 ps | 622.6 ps | |
+| Skew before training (worse pair) | 102.5 ps | 97.2 ps | 103.8 ps | |
+| Skew after training, rising and falling pair | -17.9, -0.9 ps | -20.2, +5.0 ps | -7.5, +0.2 ps | 30 ps (stretch 15 ps) |
+| Eye width at the comparator outputs | 598.8 ps | 550.2 ps | 622.4 ps | |
 | Eye width of the model at the same codes | 639.7 ps | 588.4 ps | 654.4 ps | |
 | Model against transistors | 6.8 % | 6.9 % | 5.1 % | within 20 % |
 | Energy per symbol, transmitter and receiver | 19.2 pJ | 16.5 pJ | 21.5 pJ | 17.4 pJ (stretch) |
@@ -64,8 +65,20 @@ On ac_long (10.6, 10 and 10.6 cm) the logic moved wire B's line (b_code 5 at
 tt and ss, 6 at ff), and the skew on the training pattern went from 70.9,
 86.9 and 57.4 ps to 13.5, 16.4 and 5.2 ps at tt, ss and ff (transistors).
 
-The model bench (`make model CORNER=...`, the same script as the sign-off
-bench) gave the figures below (model, no noise and no random jitter).
+The locked corners pair slow with hot and fast with cold. The target
+`make lane-crossings` ran the same lane at the other end of the temperature
+range at both supplies (commit 50d8f9b, transistors, codes and trims from the logic on
+the model of each crossing). Cold ss fails, as listed in signoff/pending.
+
+| Corner | Temp | Supply | Codes, trims | Skew before, after | Symbols, errors | Eye (model error) |
+|---|---|---|---|---|---|---|
+| ss | -40 C | 1.14 V | 6, 0 and 5, 5 | 125.0, 34.5 ps | 127, 4 | 507.4 ps (0.1 %) |
+| ss | -40 C | 1.26 V | 8, 0 and 4, 4 | 116.6, 31.1 ps | 127, 0 | 557.0 ps (8.1 %) |
+| ff | 105 C | 1.14 V | 12, 0 and 1, 2 | 102.9, 1.2 ps | 127, 0 | 629.0 ps (3.5 %) |
+| ff | 105 C | 1.26 V | 14, 0 and 1, 2 | 104.8, 3.3 ps | 127, 0 | 647.0 ps (2.7 %) |
+
+The model bench of the same run gave the figures below (model, no noise and no
+random jitter).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -81,8 +94,14 @@ PRBS about its ideal instant, so it holds the C-PHY crossing spread and the
 channel's ISI as well as the skew (model/README.md).
 
 The blocks' own rows are met at the locked corners except the comparator's
-delay at 80 mV, and the crossings of temperature and supply add the misses
-listed in section 5. The logic bench (`make logic`) ran 68 cases with no
+delay at 80 mV and its single-input split, and the crossings of temperature
+and supply add the misses listed in section 5. The clock recovery's mask and
+delay run from 293 to 414 ps and from 326 to 430 ps over tt, ss, ff and their
+12 crossings (`signoff sim signoff/lane.toml cdr --at ...`, window 270 to
+450 ps), and the deserializer makes no word error with rclk intervals of 590,
+800 and 1010 ps at any of them. After calibration on transistors the zq_cal
+bench puts the driver at 49.98 to 52.69 ohm, and its comparator's offset is
+2.3 mV at 3 sigma (20 mismatch samples at tt). The logic bench (`make logic`) ran 68 cases with no
 failure and found no output unknown after reset.
 
 The eye at the comparator outputs and the training search of the first lane
