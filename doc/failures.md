@@ -50,3 +50,13 @@ was made. Figures name the bench and corner that showed them.
 | lane | the lane script's block run at tt stopped with "unknown subckt ... zq_cal" | zq_cal had joined the benches but not the lane's list of cells | zq_cal is one of the lane's cells |
 | model | the logic bench with every slot through the model took extra clocks and sampled BC late on -y to -x after about 59,000 slots (replay of the recorded calls: first extra clock at call 14742, 9,313 extra clocks and 24,949 wrong samples in 106,724 slots) | the continuous stream folded each settled step into its base at the end of its own response, and the rising and falling responses end 1 to 3 uV/V apart at the 8 ns horizon, so on the training pattern BC and CA drifted by about 2.5 mV every 1,000 slots | steps are folded as settled source levels per driver codes, and the base is the settled response of those levels; no extra clock and no wrong sample over the replay |
 | model | a change of the zq codes left the held receive levels up to 11 mV from those of a fresh stream at the new codes | each wire's change was put on the new codes' response while its old level stayed on the old codes' response | a wire whose codes change is stepped off its old level on the old response and onto its new level on the new one |
+| deserializer | 4 symbol errors in 127 at ss, b_long_2cm (lane); the word load rose 522 ps after rclk and a 611 ps interval left 89 ps | load decoded from the divider through a flop, a NOR and two inverters inside the shortest interval | load taken from its own flop one edge early (decode of state 01); bench clocked with 590, 800 and 1010 ps intervals |
+| deserializer | a word bit lost after a 590 ps interval (new deserializer bench, tt) | the first stream flop took the previous sample on the edge where the cdr's sample changes 108 ps later, while ckb, taken from ck, fell 160 ps after rclk | slow buffer on each sample (hold margin 96 ps or more); ck and ckb each taken from rclk |
+| deserializer | divider double-stepped with 150 ps rclk pulses (deserializer bench, ss, -40 C, 1.14 V) | ckb lagged ck by up to 100 ps, so master and slave were open together | ck in two stages and ckb in one from rclk; the bench pulse follows the corner like the cdr's |
+| deserializer | divider dropped a state, 18 bit errors (deserializer bench, ff, -40 C, 1.26 V) | a doubled output stage on the reset flop slowed its slave node past a 130 ps clock pulse | output stage kept at 1.5 um; the load inverter was enlarged instead |
+| deserializer | 66 bit errors with 209 ps rclk pulses (stress copy of the bench, ss, 105 C, 1.14 V) | a 3 um ckb driver matched ck within 15 ps but its edge was too slow to finish in the pulse | ckb driver 5 um, 15 to 35 ps ahead of ck; 153 ps left after the load |
+| cdr | delay 498 ps, mask 480 ps, 2 extra clocks, 23 sample errors (cdr bench, ss, -40 C, 1.14 V); 1 sample error (ff, 105 C, 1.14 V) | rhigh timer with gates two thirds of the delay, spread 1.9 from ff to ss | rppd timer with a ratioed trip stage near 0.73 V; spread 1.32, delay 326 to 430 ps, mask 293 to 414 ps |
+| cdr | mask 452 ps (cdr bench, ss, 105 C, 1.14 V) with rppd and a plain inverter trip | spread still 1.5 | ratioed trip stage and a larger RC share |
+| cdr | clocked itself (hand-run probe, ff, 105 C, 1.26 V, 7 kohm rppd) | the low trip shortened rclk to about 110 ps, the mask was left half reset and go fired again | restore switch 1.5 um, mask reset 0.45 um |
+| model bench | the offset-sample runs stopped with "argument --comparator-offset-mv: expected one argument" (model bench, tt) | an offset list starting with a minus sign was read as an option | options are passed as --name=value |
+| lane | at ss, -40 C, 1.14 V the lane made 4 symbol errors in 127 with 34.5 ps of skew (make lane-crossings) | not analysed yet; cold ss is where the comparator is slowest | none yet; listed in signoff/pending |
