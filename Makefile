@@ -10,8 +10,11 @@ BENCH   ?= delay
 CONFIG  := signoff/lane.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STAMP   := $(VENV)/.installed
+LAYOUT  := build/layout/delay_line.gds
+EXTRACT := build/extracted/delay_line.spice
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: check test signoff lane lane-ac lane-search lane-crossings train idle logic model \
+.PHONY: check test signoff layout lane lane-ac lane-search lane-crossings train idle logic model \
         bench channel plots venv clean
 
 # ------------------------------------------------------------------------------
@@ -24,28 +27,41 @@ test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
 # Each configuration runs whole, and the first failure is kept as the status
-signoff: $(STAMP)
+signoff: $(STAMP) $(LAYOUT)
 	@status=0; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $$config || status=1; \
 	done; exit $$status
 
 # ------------------------------------------------------------------------------
+# Drawn delay line: layout, then its extraction for runs outside signoff
+# ------------------------------------------------------------------------------
+
+layout: $(EXTRACT)
+
+$(LAYOUT): layout/delay_line.py
+	mkdir -p $(dir $@)
+	$(KLAYOUT) -r layout/delay_line.py -rd gds=$@
+
+$(EXTRACT): $(LAYOUT) circuits/delay_line.sp signoff/delay_line.toml
+	signoff extract signoff/delay_line.toml delay_line
+
+# ------------------------------------------------------------------------------
 # Lane on transistors, one corner
 # ------------------------------------------------------------------------------
 
-lane: $(STAMP)
+lane: $(STAMP) $(EXTRACT)
 	$(PYTHON) scripts/lane.py --corner $(CORNER) --chan $(CHAN)
 
-lane-ac: $(STAMP)
+lane-ac: $(STAMP) $(EXTRACT)
 	$(PYTHON) scripts/lane.py --corner $(CORNER) --chan ac_long --training-only
 
 # Training searched on the transistors themselves, to compare with the logic's codes
-lane-search: $(STAMP)
+lane-search: $(STAMP) $(EXTRACT)
 	$(PYTHON) scripts/lane.py --corner $(CORNER) --chan $(CHAN) --search
 
 # PRBS at the four crossings of ss and ff with temperature and supply
-lane-crossings: $(STAMP)
+lane-crossings: $(STAMP) $(EXTRACT)
 	$(PYTHON) scripts/lane_crossings.py --chan $(CHAN)
 
 # ------------------------------------------------------------------------------
@@ -63,10 +79,10 @@ idle: $(STAMP)
 logic: $(STAMP)
 	$(PYTHON) tb/logic_bench.py
 
-model: $(STAMP)
+model: $(STAMP) $(EXTRACT)
 	$(PYTHON) scripts/model_bench.py --corner $(CORNER)
 
-bench:
+bench: $(LAYOUT)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # ------------------------------------------------------------------------------
@@ -78,9 +94,10 @@ channel: $(STAMP)
 
 RUN ?= build/lane/tt_b_long_2cm
 
-plots: $(STAMP)
-	$(PYTHON) scripts/plot_lane.py $(RUN) --run "make lane CORNER=$(CORNER) CHAN=$(CHAN), schematic"
+plots: $(STAMP) $(LAYOUT)
+	$(PYTHON) scripts/plot_lane.py $(RUN) --run "make lane CORNER=$(CORNER) CHAN=$(CHAN), extracted delay lines"
 	$(PYTHON) channel/plot_loss.py
+	$(KLAYOUT) -r layout/delay_line.py -rd gds=build/layout/plot.gds -rd png=doc/layout_delay_line.png
 
 venv: $(STAMP)
 

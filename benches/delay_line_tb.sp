@@ -2,31 +2,62 @@
 * delay_line_tb.sp   delay against code, both paths and both edges
 * ==============================================================================
 
+.include ../circuits/serializer.sp
 .include ../circuits/delay_line.sp
+.include ../circuits/driver.sp
+.include ../circuits/pad.sp
 
-.param bit0=0 bit1=0 bit2=0 bit3=0 bit4=0
+* ------------------------------------------------------------------------------
+* Timing
+* ------------------------------------------------------------------------------
+.param period = 3.2n
+.param ui     = 800p
+.param edge   = 50p
+.param t0     = 2.5n
+.param t_long = 6n
+
+.csparam supply = {vdd}
+.csparam t_long = {t_long}
 
 Vdd   vdd  0    {vdd}
 
 * ------------------------------------------------------------------------------
-* Stimulus
+* Serializers as in the lane
 * ------------------------------------------------------------------------------
 
-* Input edges through a kit inverter
-Vsrc  src  0    pwl(0 {vdd} 0.1n {vdd} 0.15n 0 2.1n 0 2.15n {vdd})
-XM1   in1  src  vdd  vdd  sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p  ad=0.51p  ps=3.68u pd=3.68u  $ serializer-like output stage
-XM2   in1  src  0    0    sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XM3   in2  src  vdd  vdd  sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p  ad=0.51p  ps=3.68u pd=3.68u
-XM4   in2  src  0    0    sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XC1   in1  0    cparasitic c=5f                                                                   $ route from the serializer
-XC2   in2  0    cparasitic c=5f
+* Clocks through 200 ohm, one period each
+* ck0 rises through vdd/2 at t0. The phases start with ck90, so that every
+* flop has taken its bit before its slot first opens, and no bit is left over
+* from the operating point.
+Vck0    ck0_src    0  pulse(0 {vdd} {t0 - edge/2}        {edge} {edge} {period/2 - edge} {period} 1)
+Vck90   ck90_src   0  pulse(0 {vdd} {t0 - 3*ui - edge/2} {edge} {edge} {period/2 - edge} {period} 1)
+Vck180  ck180_src  0  pulse(0 {vdd} {t0 - 2*ui - edge/2} {edge} {edge} {period/2 - edge} {period} 1)
+Vck270  ck270_src  0  pulse(0 {vdd} {t0 - ui - edge/2}   {edge} {edge} {period/2 - edge} {period} 1)
+Rck0    ck0_src    ck0    200
+Rck90   ck90_src   ck90   200
+Rck180  ck180_src  ck180  200
+Rck270  ck270_src  ck270  200
 
+* Word 0011 through 200 ohm
+* Each output rises as slot 2 opens at t0 - 2 ui and falls two UI later, as
+* slot 0 opens at t0.
+Vhigh   high_src   0  {vdd}
+Rhigh   high_src   high   200
+Rlow    low        0      200
+
+Xser1   low low high high  ck0 ck90 ck180 ck270  in1  vdd 0  serializer
+Xser2   low low high high  ck0 ck90 ck180 ck270  in2  vdd 0  serializer
+Xws1    in1  0  cparasitic c=5f
+Xws2    in2  0  cparasitic c=5f
+
+* ------------------------------------------------------------------------------
 * Code from register outputs
-Vc0   cs0  0    {bit0*vdd}
-Vc1   cs1  0    {bit1*vdd}
-Vc2   cs2  0    {bit2*vdd}
-Vc3   cs3  0    {bit3*vdd}
-Vc4   cs4  0    {bit4*vdd}
+* ------------------------------------------------------------------------------
+Vc0   cs0  0    0
+Vc1   cs1  0    0
+Vc2   cs2  0    0
+Vc3   cs3  0    0
+Vc4   cs4  0    0
 Rc0   cs0  code0 2k
 Rc1   cs1  code1 2k
 Rc2   cs2  code2 2k
@@ -34,21 +65,35 @@ Rc3   cs3  code3 2k
 Rc4   cs4  code4 2k
 
 * ------------------------------------------------------------------------------
-* Line and driver-input loads
+* Line
 * ------------------------------------------------------------------------------
-
 X1    in1  in2  code0 code1 code2 code3 code4 out1 out2 vdd 0 delay_line
 
-XM5   ld1  out1 vdd  vdd  sg13_lv_pmos w=5.5u l=0.13u ng=1 as=1.87p  ad=1.87p  ps=11.68u pd=11.68u $ 15 fF of driver input
-XM6   ld1  out1 0    0    sg13_lv_nmos w=2.2u l=0.13u ng=1 as=0.748p ad=0.748p ps=5.08u  pd=5.08u
-XM7   ld2  out2 vdd  vdd  sg13_lv_pmos w=5.5u l=0.13u ng=1 as=1.87p  ad=1.87p  ps=11.68u pd=11.68u
-XM8   ld2  out2 0    0    sg13_lv_nmos w=2.2u l=0.13u ng=1 as=0.748p ad=0.748p ps=5.08u  pd=5.08u
-XC3   out1 0    cparasitic c=10f
-XC4   out2 0    cparasitic c=10f
-XC5   ld1  0    cparasitic c=20f                                                                   $ the driver's own fanout
-XC6   ld2  0    cparasitic c=20f
+* ------------------------------------------------------------------------------
+* Driver and pad as in the lane
+* ------------------------------------------------------------------------------
+Xwt1    out1  0  cparasitic c=10f
+Xwt2    out2  0  cparasitic c=10f
 
-.tran 10p 4.2n
+* Enable high and both trims at code 3, from registers
+Von     on_src   0  {vdd}
+Ren     on_src   en     1k
+Rzq1    on_src   zq1    1k
+Rzq0    zq0      0      1k
+
+Xdrv    out1 out2  en zq1 zq1 zq0 zq1 zq1 zq0  core  vdd 0  driver
+Xpad    pad  core  vdd 0  pad
+
+* Channel and far termination at vdd/2
+Rload   pad   term  50
+Vterm   term  0     {vdd/2}
+
+* Nodes behind off transmission gates and stacks float at the operating
+* point, which then takes a minute a code at cold ss. A teraohm to ground on
+* every node settles it in seconds and moves no edge.
+.option rshunt=1e12
+
+.tran 10p {t_long}
 
 * ------------------------------------------------------------------------------
 * Code sweep
@@ -60,32 +105,56 @@ let d1f = vector(32)
 let d2r = vector(32)
 let d2f = vector(32)
 
-let k = 0
-while k < 32
+* Code 31 is the slowest, so it runs first, long enough for any corner, and
+* its last crossing sets the length of the other runs.
+set t_stop = "$&t_long"
+let k = 31
+while k >= 0
   let b0 = k - 2 * floor(k / 2)
   let b1 = floor(k / 2) - 2 * floor(k / 4)
   let b2 = floor(k / 4) - 2 * floor(k / 8)
   let b3 = floor(k / 8) - 2 * floor(k / 16)
   let b4 = floor(k / 16)
-  alterparam bit0 = $&b0
-  alterparam bit1 = $&b1
-  alterparam bit2 = $&b2
-  alterparam bit3 = $&b3
-  alterparam bit4 = $&b4
-  reset
-  tran 10p 4.2n
+  let level = b0 * supply
+  alter vc0 dc = $&level
+  let level = b1 * supply
+  alter vc1 dc = $&level
+  let level = b2 * supply
+  alter vc2 dc = $&level
+  let level = b3 * supply
+  alter vc3 dc = $&level
+  let level = b4 * supply
+  alter vc4 dc = $&level
+  tran 10p $t_stop
 
+  * A failed meas keeps the value set before it, so -1 marks it.
   let half = v(vdd)[0] / 2
+  let t1r = -1
+  let t1f = -1
+  let t2r = -1
+  let t2f = -1
+  let e1f = -1
+  let e2f = -1
   meas tran t1r trig v(in1) val=$&half rise=1 targ v(out1) val=$&half rise=1
   meas tran t1f trig v(in1) val=$&half fall=1 targ v(out1) val=$&half fall=1
   meas tran t2r trig v(in2) val=$&half rise=1 targ v(out2) val=$&half rise=1
   meas tran t2f trig v(in2) val=$&half fall=1 targ v(out2) val=$&half fall=1
+  meas tran e1f when v(in1)=$&half fall=1
+  meas tran e2f when v(in2)=$&half fall=1
+  if (t1r le 0) or (t1f le 0) or (t2r le 0) or (t2f le 0) or (e1f le 0) or (e2f le 0)
+    echo "error: a delay at code $&k was not measured"
+    quit 1
+  end
+  if k = 31
+    let last = max(e1f + t1f, e2f + t2f) + 100p
+    set t_stop = "$&last"
+  end
   let d1r[k] = t1r * 1e12
   let d1f[k] = t1f * 1e12
   let d2r[k] = t2r * 1e12
   let d2f[k] = t2f * 1e12
   destroy $curplot
-  let k = k + 1
+  let k = k - 1
 end
 
 * Delay of every code

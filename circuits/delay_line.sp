@@ -15,15 +15,13 @@ XM1   mid  in   vdd  vdd  sg13_lv_pmos w=2u    l=0.13u ng=1 as=0.68p  ad=0.68p  
 XM2   mid  in   vss  vss  sg13_lv_nmos w=0.8u  l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u  pd=2.28u
 XM3   drv  mid  vdd  vdd  sg13_lv_pmos w=12.5u l=0.13u ng=1 as=4.25p  ad=4.25p  ps=25.68u pd=25.68u  $ about 250 ohm, a fifth of the bus resistor
 XM4   drv  mid  vss  vss  sg13_lv_nmos w=5u    l=0.13u ng=1 as=1.7p   ad=1.7p   ps=10.68u pd=10.68u
-XR1   drv  bus  vss  rppd w=1u l=4.5u b=0                                                             $ 1.24 kohm typical, the R of the step
+XR1   drv  bus  vss  rppd w=1u l=6.8u b=0                                                             $ 1.84 kohm typical, the R of the step
 
-* Fixed bus wire
-* Holding 20 fF on the bus at every code keeps the next restorer in its
-* slow-input region from code 0 on, which keeps every step within about
-* 10 % of the mean.
-XC1   bus  vss  cparasitic c=20f                                                                      $ 200 um of Metal2 bus
-
-* Switched wire loads, one transmission gate a unit
+* Switched loads, one transmission gate a unit
+* The loads u0 to u4 and the bus's own fixed load are shielded Metal2 lines
+* of the drawn layout (layout/delay_line.py), which the extracted netlist
+* carries. About 20 fF on the bus at every code keeps the next restorer in
+* its slow-input region from code 0 on.
 XM10  bus  c0   u0   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u m=1   $ smallest gate, 0.3 fF off on the bus
 XM11  bus  c1   u1   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u m=2
 XM12  bus  c2   u2   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u m=4
@@ -34,11 +32,6 @@ XM21  bus  cn1  u1   vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p 
 XM22  bus  cn2  u2   vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u m=4
 XM23  bus  cn3  u3   vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u m=8
 XM24  bus  cn4  u4   vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u m=16
-XC10  u0   vss  cparasitic c=0.9f                                                                     $ one unit, 2.3 ps of the 9 ps step
-XC11  u1   vss  cparasitic c=1.8f
-XC12  u2   vss  cparasitic c=3.6f
-XC13  u3   vss  cparasitic c=7.2f
-XC14  u4   vss  cparasitic c=14.4f
 .ends delay_line_stage
 
 * ------------------------------------------------------------------------------
@@ -86,18 +79,6 @@ XM28  c4   cb4   vss  vss  sg13_lv_nmos w=5u    l=0.13u ng=1 as=1.7p   ad=1.7p  
 XM29  cn4  c4    vdd  vdd  sg13_lv_pmos w=12.5u l=0.13u ng=1 as=4.25p  ad=4.25p  ps=25.68u pd=25.68u
 XM30  cn4  c4    vss  vss  sg13_lv_nmos w=5u    l=0.13u ng=1 as=1.7p   ad=1.7p   ps=10.68u pd=10.68u
 
-* Code line wire loads (estimated)
-XC1   c0   vss  cparasitic c=15f                                                                      $ 150 um along eight stages
-XC2   c1   vss  cparasitic c=15f
-XC3   c2   vss  cparasitic c=15f
-XC4   c3   vss  cparasitic c=15f
-XC5   c4   vss  cparasitic c=15f
-XC6   cn0  vss  cparasitic c=15f
-XC7   cn1  vss  cparasitic c=15f
-XC8   cn2  vss  cparasitic c=15f
-XC9   cn3  vss  cparasitic c=15f
-XC10  cn4  vss  cparasitic c=15f
-
 * ------------------------------------------------------------------------------
 * Path 1
 * ------------------------------------------------------------------------------
@@ -108,8 +89,8 @@ XC10  cn4  vss  cparasitic c=15f
 * that they cancel for a serializer-like input edge.
 
 * Restorers
-XM31  p1a1 in1  vdd  vdd  sg13_lv_pmos w=1.15u l=0.13u ng=1 as=0.391p ad=0.391p ps=2.98u  pd=2.98u   $ 3 fF input, p/n trimmed for a sharp input
-XM32  p1a1 in1  vss  vss  sg13_lv_nmos w=0.4u  l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u  pd=1.48u
+XM31  p1a1 in1  vdd  vdd  sg13_lv_pmos w=1.15u l=0.13u ng=1 as=0.391p ad=0.391p ps=2.98u  pd=2.98u   $ 3 fF input, p/n trimmed for the serializer's edge
+XM32  p1a1 in1  vss  vss  sg13_lv_nmos w=0.47u l=0.13u ng=1 as=0.16p  ad=0.16p  ps=1.62u  pd=1.62u
 XM33  p1a2 p1b1 vdd  vdd  sg13_lv_pmos w=0.65u l=0.13u ng=1 as=0.221p ad=0.221p ps=1.98u  pd=1.98u   $ p/n for equal delay on a slow bus edge
 XM34  p1a2 p1b1 vss  vss  sg13_lv_nmos w=0.4u  l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u  pd=1.48u
 XM35  p1a3 p1b2 vdd  vdd  sg13_lv_pmos w=0.65u l=0.13u ng=1 as=0.221p ad=0.221p ps=1.98u  pd=1.98u
@@ -135,7 +116,7 @@ XM42  out1 p1a5 vss  vss  sg13_lv_nmos w=0.8u  l=0.13u ng=1 as=0.272p ad=0.272p 
 
 * Restorers
 XM43  p2a1 in2  vdd  vdd  sg13_lv_pmos w=1.15u l=0.13u ng=1 as=0.391p ad=0.391p ps=2.98u  pd=2.98u
-XM44  p2a1 in2  vss  vss  sg13_lv_nmos w=0.4u  l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u  pd=1.48u
+XM44  p2a1 in2  vss  vss  sg13_lv_nmos w=0.47u l=0.13u ng=1 as=0.16p  ad=0.16p  ps=1.62u  pd=1.62u
 XM45  p2a2 p2b1 vdd  vdd  sg13_lv_pmos w=0.65u l=0.13u ng=1 as=0.221p ad=0.221p ps=1.98u  pd=1.98u
 XM46  p2a2 p2b1 vss  vss  sg13_lv_nmos w=0.4u  l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u  pd=1.48u
 XM47  p2a3 p2b2 vdd  vdd  sg13_lv_pmos w=0.65u l=0.13u ng=1 as=0.221p ad=0.221p ps=1.98u  pd=1.98u
@@ -156,6 +137,4 @@ XM53  out2 p2a5 vdd  vdd  sg13_lv_pmos w=2u    l=0.13u ng=1 as=0.68p  ad=0.68p  
 XM54  out2 p2a5 vss  vss  sg13_lv_nmos w=0.8u  l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u  pd=2.28u
 
 * Output wire loads (estimated)
-XC11  out1 vss  cparasitic c=3f                                                                       $ 30 um to the driver's d1
-XC12  out2 vss  cparasitic c=3f                                                                       $ 30 um to the driver's d2
 .ends delay_line

@@ -63,10 +63,11 @@ the runs named in README section 2.
      - high
      - The load bus is driven through rppd so that the step follows R times
        C, and extracted wires are scaled by wire_cap.
-     - The delay bench on the schematic at tt, ss, ff and the crossings
-       (locked delay rows and own rows with at). The extracted line waits for
-       the layout.
-     - partly
+     - The delay bench on the extracted line with its wire capacitors
+       scaled by wire_cap (scripts/run_deck.py), at tt, ss, ff and the
+       crossings (locked delay rows and own rows with at). Steps of 6.07 to
+       13.87 ps from ff to ss at -40 C and 1.14 V.
+     - done
    * - DR4
      - Linear calibration searches stack a step on each polarity and reach
        44 ohm with no offset at all.
@@ -149,8 +150,11 @@ the runs named in README section 2.
      - DRC and LVS are never run on the drawn delay line.
      - high
      - A second configuration of kind analog holds the drawn delay line.
-     - Waits for the layout.
-     - open
+     - signoff/delay_line.toml: the kit's DRC deck, LVS against the
+       schematic, the capacitance extraction and the drawn line's range at
+       tt, ss and ff. A planted layout slip that LVS cannot see
+       (tests/faults/delay_line_half_load.patch) must fail the step rows.
+     - done
    * - R4
      - Summed rising and falling votes tie over the whole range that a
        comparator offset splits, so the search stops at an edge, and the
@@ -210,9 +214,13 @@ the runs named in README section 2.
      - medium
      - The bench drives the line from a serializer and loads it with the
        driver's input, and the step is re-centred with the extracted line.
-     - Delay rows with at (14.58 ps at ss, -40 C, 1.14 V). The bench change
-       and the re-centring come with the layout.
-     - open
+     - The delay bench drives each path from a serializer through the
+       lane's 5 fF route and loads it with a driver and pad through 10 fF.
+       On the extracted line the largest step is 13.87 ps at ss, -40 C,
+       1.14 V and the smallest 6.07 ps at ff; the serializer's slower edge
+       moved the rise-to-fall difference to 11.7 ps there until the first
+       restorer's NMOS was widened from 0.40 to 0.47 um (1.7 ps).
+     - done
    * - R10
      - driver_impedance is printed from the driver bench at fixed codes, so
        the replica, the comparator's offset and the rounding read are never

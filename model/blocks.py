@@ -100,7 +100,11 @@ def corner_from_environment(asked):
         if asked and asked != name:
             raise BlockError(f"--corner {asked} differs from SIGNOFF_CORNER {name}")
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        try:
+            netlist = lane.simulation_netlist(Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
+                                              os.environ.get("SIGNOFF_WIRE_CAP"))
+        except lane.LaneError as error:
+            raise BlockError(str(error)) from None
         return Corner(name, header, netlist, float(os.environ["SIGNOFF_VDD"]), Path(os.environ["SIGNOFF_DIR"]),
                       "signoff command bench", os.environ.get("SIGNOFF_SEED", ""))
     if not asked:
@@ -110,10 +114,10 @@ def corner_from_environment(asked):
     except lane.LaneError as error:
         raise BlockError(str(error)) from None
     cells = list(dict.fromkeys(list(lane.CELLS) + ["zq_cal"]))
-    missing = [cell for cell in cells if not (ROOT / "circuits" / f"{cell}.sp").exists()]
-    if missing:
-        raise BlockError(f"no circuit for {', '.join(missing)}")
-    netlist = "\n".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in cells)
+    try:
+        netlist = lane.simulation_netlist(lane.cells_netlist(cells), lane.corner_wire_cap(asked))
+    except lane.LaneError as error:
+        raise BlockError(str(error)) from None
     return Corner(asked, header, netlist, vdd, ROOT / "build" / "blocks" / asked, "scripts/lane.py corner_header")
 
 

@@ -104,6 +104,35 @@ bench puts the driver at 49.98 to 52.69 ohm, and its comparator's offset is
 2.3 mV at 3 sigma (20 mismatch samples at tt). The logic bench (`make logic`) ran 68 cases with no
 failure and found no output unknown after reset.
 
+### 2.1 Drawn delay line
+
+The delay line is drawn by layout/delay_line.py with the kit's PCells: two
+paths of four stage tiles and an output tile each, path 2 the mirror image of
+path 1 under the code buffers (doc/layout_delay_line.png, 7,067 um2). Each
+transmission-gate group carries its own load as shielded Metal2 lines over
+its gates, so the 1:2:4:8:16 ratio is set by line length. It passes the kit's
+DRC deck with no error and matches its schematic in LVS
+(`signoff run signoff/delay_line.toml`), and every delay figure below is
+simulated on its capacitance extraction, with the wire capacitors scaled by
+the corner's wire_cap, driven from a serializer and loaded by a driver and pad
+as in the lane (benches/delay_line_tb.sp through scripts/run_deck.py).
+
+| Figure (extracted layout) | tt | ss | ff | ss, -40 C, 1.14 V | ff, 105 C, 1.14 V | Limit |
+|---|---|---|---|---|---|---|
+| Range, smaller path and edge | 269.2 ps | 337.7 ps | 213.2 ps | 386.7 ps | 218.5 ps | 150 ps or more |
+| Smallest step | 7.80 ps | 9.86 ps | 6.07 ps | 11.14 ps | 6.27 ps | 6 ps or more |
+| Largest step | 9.70 ps | 12.06 ps | 7.73 ps | 13.87 ps | 7.85 ps | 14 ps or less |
+| Path 1 against path 2 | 0.02 ps | 0.04 ps | 0.01 ps | 0.04 ps | 0.02 ps | 3 ps |
+| Rise-to-fall difference | 0.35 ps | 0.33 ps | 0.97 ps | 1.69 ps | 2.42 ps | 3 ps |
+
+The tt, ss and ff columns come from the delay bench of `signoff run
+signoff/delay_line.toml` (before that configuration's own row moved to a
+bench of the line alone), and the two crossings from the same bench run on
+the same extraction by scripts/run_deck.py outside signoff. The steps shrink
+by about 17 % from code 0 to code 31, because about half of each step comes
+from the restorers' response to the slower bus edge, so the margins at the
+two ends are near 1 %.
+
 The eye at the comparator outputs and the training search of the first lane
 are in doc/eye_comparators.png and doc/training_trace.png, and the channel's
 loss in doc/channel_loss.png.
@@ -133,8 +162,8 @@ is set to the midpoint of the rising and falling changes, as the logic does.
 ## 4 Use
 
 The project needs these tools on the machine: ngspice 45, the IHP SG13G2 PDK
-under $PDK_ROOT, Icarus Verilog 13, GNU make, Python 3.11, and `signoff`, the
-sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is
+under $PDK_ROOT, KLayout 0.30 with its Python module, Icarus Verilog 13, GNU
+make, Python 3.11, and `signoff`, the sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failing item is listed in
 signoff/pending. Every make target builds the Python environment it needs in
 .venv from requirements.txt (numpy, scipy, scikit-rf, matplotlib, pytest,
@@ -143,6 +172,7 @@ cocotb).
 | Command | What it does |
 |---|---|
 | `make check` | The test command: the project's tests, then `signoff run` whole on every configuration in signoff/ |
+| `make layout` | Draws the delay line with the kit's PCells (layout/delay_line.py, build/layout/delay_line.gds) and extracts it (build/extracted/delay_line.spice), which the lane, model and bench runs outside signoff then simulate |
 | `make lane CORNER=ss CHAN=b_long_2cm` | Block benches, the logic trained on the model, then the whole trio on transistors with 127 PRBS symbols; prints the symbols sent, the errors, the skew before and after, the codes and trims, the eye against the model's and the energy |
 | `make lane CHAN=10,11,10` | The same on any three trace lengths in cm |
 | `make lane-ac CORNER=tt` | Training pattern only, on the ac_long channel |
@@ -154,7 +184,7 @@ cocotb).
 | `make model CORNER=ss` | The model bench at one corner |
 | `make bench BENCH=delay CORNER=ss` | One block bench at one corner |
 | `make channel` | Regenerates the four named channel netlists |
-| `make plots RUN=build/lane/tt_b_long_2cm` | Eye and training plots from a lane run |
+| `make plots RUN=build/lane/tt_b_long_2cm` | Eye and training plots from a lane run, the channel's loss, and the picture of the drawn delay line |
 
 ## 5 Open items
 

@@ -26,6 +26,13 @@ was made. Figures name the bench and corner that showed them.
 | phase_detector | a systematic 4 ps offset on the falling threshold | the falling request was taken from the rising request net, so the rising mutex's kickback moved the falling edges | each arbiter has its own leg and buffer |
 | driver | rise-to-fall of 4.61 ps with ss devices against bcs resistors and capacitors at -40 C, 1.14 V (driver bench, crossings configuration) | the low-to-mid pair, where half 1 switches alone, moves with leg resistance and supply by about 6 ps over the range, and the half-1 pre-driver left it 1.6 ps late | half 1's last pre-driver NMOS narrowed from 27 to 25.9 um; worst 2.92 ps over the 12 crossings and 2.86 ps with passives against transistors |
 | serializer | rise-to-fall of 7.11 ps at ss, -40 C, 1.14 V and 7.04 ps at ff, 105 C, 1.14 V (serializer bench at the crossings) | the NAND3 stack and the NAND4 merge move rise against fall by 3.3 % of the path delay from ss to ff and 1.8 % from -40 to 105 C, and the locked corners pair these so that they cancel | not fixed; NAND3 and NAND4 widths, inverter ratios and the order of the NAND3 stack each move every corner by the same share of the delay, so the slot gate and merge must change; listed in signoff/pending |
+| delay_line layout | extracted unit loads of 1.2 to 35.9 fF and 45.7 fF on each bus, where 0.9 to 14.4 fF and about 20 fF were meant; mean step 5.8 ps at tt (first drawing, delay bench with the old source and load, codes 0, 1, 2, 4, 8, 16 and 31) | the loads sat in a region of their own, and every unit's track ran there between grounded shields over the smaller groups, at 0.55 fF/um | each group's load lines lie over its own gates, so no track crosses another group |
+| delay_line layout | the 16-unit group could hold 12 fF of Metal2 where about 22 fF were needed; mean step 7.0 ps at tt (second drawing, same bench) | two shielded tracks over a 9.4 um group at 0.55 fF/um | a third track, and the bus resistor lengthened from 4.5 to 6.8 um (1.24 to 1.84 kohm), so the step needs less capacitance |
+| delay_line layout | the carries from 3, 7 and 15 were 1.13, 1.26 and 1.35 of the mean step at tt (full delay bench on the extraction) | the lines were sized from single-group runs, and the step shrinks by about 17 % from code 0 to code 31, so the higher groups came out heavy against the lower groups they replace | lines of groups 2 to 4 trimmed until each carry lies on the trend of its neighbours |
+| delay_line layout | a 1.0 um line of group 1 carried no load | a centred line shorter than the distance between its two straps reached neither | lines shorter than their group's straps start at the first strap, and the script stops on a line that reaches no strap |
+| delay_line layout | LVS matched 91 of 83 NMOS and 103 of 83 PMOS, with sources on their own nets | the code buffers, 72 um wide, were given the stage tile's 47 um rails | the code block's rails run to its own width |
+| delay_line | a delay bench run on the extraction took 16 s a code where the schematic took 4 s (tt) | the extraction gives every finger its own PSP instance, 816 in all against about 160 | parallel fingers of the same size and nets are merged into one instance with m before simulation (scripts/lane.py), which leaves the figures unchanged to 0.01 ps and runs in 6 s |
+| delay_line | rise-to-fall of 6.9 ps at tt, 11.7 ps at ss, -40 C, 1.14 V and 4.1 ps at ff once the bench drove the line from a serializer into a driver (extracted line) | the first restorer, trimmed for a kit inverter's sharp edge, delayed a rising serializer edge by 20 ps more than a falling one at cold ss, and nothing later pairs with it | first restorer NMOS widened from 0.40 to 0.47 um: 0.3 ps at tt, 1.7 ps at ss, -40 C, 1.14 V, 1.0 ps at ff and 2.4 ps at ff, 105 C, 1.14 V |
 | delay_line | rise-to-fall of 3.65 ps with ff devices against wcs passives at 105 C, 1.26 V (crossings configuration) | not analysed yet | listed in signoff/pending |
 | comparator | 80 mV delay of 311 to 362 ps at ss, -40 C, 1.14 V (comparator bench at the crossings) | cold ss is slower than the locked ss, which is hot | none yet; the comparator rows stay open |
 | comparator | the comparator alone splits the rising and falling pairs of the training pattern by 16.4 ps at tt, 20.0 ps at ss and 12.5 ps at ff (comparator bench, single-input case) | a swing on inn is 20 to 40 ps slower than one on inp, probably because it passes the cross mirror (XM19, XM20) first | none yet; the figures go to the model and the own row stays pending |
