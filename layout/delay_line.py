@@ -63,8 +63,8 @@ N_TRACKS = 9
 # shorter than they span. The straps, gate diffusions and lines together give
 # the 1:2:4:8:16 ratio, read from the extracted netlist and the delay bench.
 LOAD_UM = {
-    4: (10.6, 10.6, 7.2),
-    3: (5.5, 5.5, 2.5),
+    4: (10.6, 10.6, 7.55),
+    3: (5.5, 5.5, 2.65),
     2: (3.0, 1.95, 1.15),
     1: (1.45, 1.0, 0.0),
     0: (1.15, 0.0, 0.0),
@@ -80,6 +80,7 @@ CODE_DRIVER    = (5.0, 4, 12.5, 10)
 
 RES_L     = 6.8        # bus resistor length, 1u wide
 TG_FINGER = 0.15
+GROUP_GAP = 2.0        # between groups: cn line, grounded column, c line
 TG_GROUPS = (4, 3, 2, 1, 0)    # left to right, so the unit line is the shortest run
 
 # ------------------------------------------------------------------------------
@@ -333,8 +334,16 @@ def stage_tile(name, restorer, loads):
                 raise SystemExit(f"load line {track} of group {group} reaches none of its straps")
             for xs in joined:
                 via1(cell, xs, y)
-        x += n["length"] + 1.5
-    x_end = x - 0.5
+        x += n["length"] + GROUP_GAP
+
+        # Grounded Metal3 column between this group's cn line and the next
+        # group's c line, tied to every Metal2 shield it crosses
+        if group != TG_GROUPS[-1]:
+            x_shield = x - GROUP_GAP + 1.0
+            box(cell, M3, x_shield - 0.15, 0.0, x_shield + 0.15, TILE_H)
+            for j in range(0, N_TRACKS, 2):
+                via2(cell, x_shield, TRACK_Y0 + TRACK_P * j)
+    x_end = x - GROUP_GAP + 1.0
     well_gates = (x_gates - 0.3, x_end - 0.4, y_tg_p - 0.35)
 
     # Bus track from the Metal3 column over every group, and the shields

@@ -31,6 +31,7 @@ was made. Figures name the bench and corner that showed them.
 | delay_line layout | the carries from 3, 7 and 15 were 1.13, 1.26 and 1.35 of the mean step at tt (full delay bench on the extraction) | the lines were sized from single-group runs, and the step shrinks by about 17 % from code 0 to code 31, so the higher groups came out heavy against the lower groups they replace | lines of groups 2 to 4 trimmed until each carry lies on the trend of its neighbours |
 | delay_line layout | a 1.0 um line of group 1 carried no load | a centred line shorter than the distance between its two straps reached neither | lines shorter than their group's straps start at the first strap, and the script stops on a line that reaches no strap |
 | delay_line layout | LVS matched 91 of 83 NMOS and 103 of 83 PMOS, with sources on their own nets | the code buffers, 72 um wide, were given the stage tile's 47 um rails | the code block's rails run to its own width |
+| delay_line layout | a group's step was up to 10 % smaller when the next larger group was on (0 to 1 against 2 to 3, 7 to 8 against 23 to 24), which left the smallest step at 5.96 ps at ff, 105 C, 1.26 V against 6 ps (delay bench on the extraction) | not found; each group's code lines ran 0.3 um from the next group's over the whole line, where bus edges kick them through the gate channels | a grounded Metal3 column between the groups' code lines, which removed most of it between groups 1 and 0 but not between 4, 3 and 2; lines of groups 3 and 4 lengthened for the carries |
 | delay_line | a delay bench run on the extraction took 16 s a code where the schematic took 4 s (tt) | the extraction gives every finger its own PSP instance, 816 in all against about 160 | parallel fingers of the same size and nets are merged into one instance with m before simulation (scripts/lane.py), which leaves the figures unchanged to 0.01 ps and runs in 6 s |
 | delay_line | rise-to-fall of 6.9 ps at tt, 11.7 ps at ss, -40 C, 1.14 V and 4.1 ps at ff once the bench drove the line from a serializer into a driver (extracted line) | the first restorer, trimmed for a kit inverter's sharp edge, delayed a rising serializer edge by 20 ps more than a falling one at cold ss, and nothing later pairs with it | first restorer NMOS widened from 0.40 to 0.47 um: 0.3 ps at tt, 1.7 ps at ss, -40 C, 1.14 V, 1.0 ps at ff and 2.4 ps at ff, 105 C, 1.14 V |
 | delay_line | rise-to-fall of 3.65 ps with ff devices against wcs passives at 105 C, 1.26 V (crossings configuration) | not analysed yet | listed in signoff/pending |
