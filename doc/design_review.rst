@@ -65,9 +65,10 @@ the runs named in README section 2.
        C, and extracted wires are scaled by wire_cap.
      - The delay bench on the extracted line with its wire capacitors
        scaled by wire_cap (scripts/run_deck.py), at tt, ss, ff and the
-       crossings (locked delay rows and own rows with at). Steps of 6.07 to
-       13.87 ps from ff to ss at -40 C and 1.14 V.
-     - done
+       crossings (locked delay rows and own rows with at). Steps of 6.20 to
+       12.09 ps at the locked corners, and 5.99 ps at ff, 105 C, 1.26 V to
+       13.88 ps at ss, -40 C, 1.14 V, where the smallest misses by 0.01 ps.
+     - partly
    * - DR4
      - Linear calibration searches stack a step on each polarity and reach
        44 ohm with no offset at all.
@@ -216,11 +217,15 @@ the runs named in README section 2.
        driver's input, and the step is re-centred with the extracted line.
      - The delay bench drives each path from a serializer through the
        lane's 5 fF route and loads it with a driver and pad through 10 fF.
-       On the extracted line the largest step is 13.87 ps at ss, -40 C,
-       1.14 V and the smallest 6.07 ps at ff; the serializer's slower edge
-       moved the rise-to-fall difference to 11.7 ps there until the first
-       restorer's NMOS was widened from 0.40 to 0.47 um (1.7 ps).
-     - done
+       On the extracted line the largest step is 13.88 ps at ss, -40 C,
+       1.14 V and the smallest 5.99 ps at ff, 105 C, 1.26 V. The
+       serializer's edge leaves the line up to 11.7 ps slower rising than
+       falling at cold ss. Widening the first restorer's NMOS from 0.40 to
+       0.47 um brought that to 1.7 ps, but the trained skew at ss then grew
+       to 33.7 ps on b_long_2cm and 30.2 ps on ac_long, because the line's
+       offset had been cancelling part of the comparators' split, so the
+       trim was undone and the delay rise-to-fall rows stay open.
+     - partly
    * - R10
      - driver_impedance is printed from the driver bench at fixed codes, so
        the replica, the comparator's offset and the rounding read are never

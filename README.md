@@ -38,8 +38,9 @@ and the channel's S-parameters, and the logic is trained on it.
 
 The figures below come from `signoff run signoff/lane.toml` in a clean clone of
 commit 50d8f9b (the lane, lane_ac and model benches), every block simulated
-from its schematic with estimated wire loads. Nothing is drawn or extracted
-yet. The codes and trims are the ones that the logic found on the model of the
+from its schematic with estimated wire loads. The delay lines have since
+been drawn, and the figures on their extraction follow the tables below and
+in section 2.1. The codes and trims are the ones that the logic found on the model of the
 same corner, built from that corner's block benches. The figures were read from
 the bench logs of that run. The lane carried 127 PRBS
 symbols at each corner, which proves no low error rate, and ngspice's devices
@@ -110,28 +111,45 @@ The delay line is drawn by layout/delay_line.py with the kit's PCells: two
 paths of four stage tiles and an output tile each, path 2 the mirror image of
 path 1 under the code buffers (doc/layout_delay_line.png, 7,067 um2). Each
 transmission-gate group carries its own load as shielded Metal2 lines over
-its gates, so the 1:2:4:8:16 ratio is set by line length. It passes the kit's
-DRC deck with no error and matches its schematic in LVS
-(`signoff run signoff/delay_line.toml`), and every delay figure below is
-simulated on its capacitance extraction, with the wire capacitors scaled by
-the corner's wire_cap, driven from a serializer and loaded by a driver and pad
-as in the lane (benches/delay_line_tb.sp through scripts/run_deck.py).
+its gates, so the 1:2:4:8:16 ratio is set by line length, and grounded Metal3
+columns separate the groups' code lines. It passes the kit's DRC deck with no
+error and matches its schematic in LVS (`signoff run signoff/delay_line.toml`
+ends SIGNOFF PASS, with the line's range on a bench of the line alone). Every
+delay figure below is simulated on its capacitance
+extraction, with the wire capacitors scaled by the corner's wire_cap, driven
+from a serializer and loaded by a driver and pad as in the lane
+(benches/delay_line_tb.sp through scripts/run_deck.py).
 
-| Figure (extracted layout) | tt | ss | ff | ss, -40 C, 1.14 V | ff, 105 C, 1.14 V | Limit |
+| Figure (extracted layout) | tt | ss | ff | ss, -40 C, 1.14 V | ff, 105 C, 1.26 V | Limit |
 |---|---|---|---|---|---|---|
-| Range, smaller path and edge | 269.2 ps | 337.7 ps | 213.2 ps | 386.7 ps | 218.5 ps | 150 ps or more |
-| Smallest step | 7.80 ps | 9.86 ps | 6.07 ps | 11.14 ps | 6.27 ps | 6 ps or more |
-| Largest step | 9.70 ps | 12.06 ps | 7.73 ps | 13.87 ps | 7.85 ps | 14 ps or less |
+| Range, smaller path and edge | 271.0 ps | 339.8 ps | 214.7 ps | 388.9 ps | 207.2 ps | 150 ps or more |
+| Smallest step | 7.86 ps | 9.90 ps | 6.20 ps | 11.31 ps | 5.99 ps | 6 ps or more |
+| Largest step | 9.74 ps | 12.09 ps | 7.81 ps | 13.88 ps | 7.38 ps | 14 ps or less |
 | Path 1 against path 2 | 0.02 ps | 0.04 ps | 0.01 ps | 0.04 ps | 0.02 ps | 3 ps |
-| Rise-to-fall difference | 0.35 ps | 0.33 ps | 0.97 ps | 1.69 ps | 2.42 ps | 3 ps |
+| Rise-to-fall difference | 7.03 ps | 10.35 ps | 4.11 ps | 11.69 ps | 3.40 ps | 3 ps |
 
-The tt, ss and ff columns come from the delay bench of `signoff run
-signoff/delay_line.toml` (before that configuration's own row moved to a
-bench of the line alone), and the two crossings from the same bench run on
-the same extraction by scripts/run_deck.py outside signoff. The steps shrink
-by about 17 % from code 0 to code 31, because about half of each step comes
-from the restorers' response to the slower bus edge, so the margins at the
-two ends are near 1 %.
+These figures come from the committed bench on the committed extraction, run
+by scripts/run_deck.py outside signoff at each corner and at the two crossings
+that bound the step (the slowest and the fastest). The sign-off run of
+signoff/lane.toml on a clean clone of 5697d13, whose first restorer NMOS was
+0.47 um, gave steps and ranges within 0.15 ps of these at tt, ss and ff. The steps shrink by about 17 % from code 0 to
+code 31, because about half of each step is the restorers' response to the
+slower bus edge, so the window leaves under 1 % at either end, and the
+smallest step at ff, 105 C, 1.26 V misses 6 ps by 0.01 ps. The line is
+slower rising than falling on the serializer's edge. That offset is kept,
+because in the lane it cancels part of the comparators' own split: with the
+line balanced to within 2.4 ps, the trained skew at ss grew to 33.7 ps
+(doc/failures.md). Both are listed in signoff/pending.
+
+With the extracted delay lines, the sign-off run of signoff/lane.toml on a
+clean clone of 5697d13 (first restorer NMOS 0.47 um, since put back to
+0.40 um) carried 127 PRBS symbols with no error at tt, ss and ff on
+b_long_2cm, with skews after training of 17.7, 33.7 and 12.7 ps, eyes of
+595.0, 550.9 and 622.0 ps against the model's 635.4, 591.2 and 654.3 ps
+(6.8, 7.3 and 5.2 %) and 19.1, 16.5 and 21.4 pJ a symbol; on ac_long the
+skews were 18.5, 30.2 and 12.7 ps. The skews at ss are what put the first
+restorer back (section 2.1). That run was stopped before its delay crossings
+and faults had finished, so it gave no verdict.
 
 The eye at the comparator outputs and the training search of the first lane
 are in doc/eye_comparators.png and doc/training_trace.png, and the channel's
@@ -191,6 +209,7 @@ cocotb).
 Rows not met yet and parts not built yet are listed in signoff/pending, which CI
 prints. The comparator misses 150 ps at 80 mV and its offset and single-input
 split exceed their budgets, the serializer's rise-to-fall exceeds 3 ps at the
-crossings, and the delay line, the logic's flow and the datasheet are not
-drawn or built yet. Design failures met so far are kept in doc/failures.md, and
+crossings, the drawn delay line keeps a rise-to-fall offset of 3.4 to
+11.7 ps and misses 6 ps by 0.01 ps at ff, 105 C, 1.26 V, and the logic's flow
+and the datasheet are not built yet. Design failures met so far are kept in doc/failures.md, and
 the design review of the plan in doc/design_review.rst.

@@ -32,9 +32,11 @@ was made. Figures name the bench and corner that showed them.
 | delay_line layout | a 1.0 um line of group 1 carried no load | a centred line shorter than the distance between its two straps reached neither | lines shorter than their group's straps start at the first strap, and the script stops on a line that reaches no strap |
 | delay_line layout | LVS matched 91 of 83 NMOS and 103 of 83 PMOS, with sources on their own nets | the code buffers, 72 um wide, were given the stage tile's 47 um rails | the code block's rails run to its own width |
 | delay_line layout | a group's step was up to 10 % smaller when the next larger group was on (0 to 1 against 2 to 3, 7 to 8 against 23 to 24), which left the smallest step at 5.96 ps at ff, 105 C, 1.26 V against 6 ps (delay bench on the extraction) | not found; each group's code lines ran 0.3 um from the next group's over the whole line, where bus edges kick them through the gate channels | a grounded Metal3 column between the groups' code lines, which removed most of it between groups 1 and 0 but not between 4, 3 and 2; lines of groups 3 and 4 lengthened for the carries |
+| delay_line | the step shrinks by about 22 % from code 0 to code 31 within a corner, so the slowest step at ss, -40 C, 1.14 V over the fastest at ff, 105 C, 1.26 V is 2.25 on the schematic (delay bench with the lane's source and load, codes 0, 1, 15, 16, 30 and 31) and 2.31 on the extracted line, against the 2.33 that 6 to 14 ps allows | about half of each step is the restorers' and mid inverters' response to the slower bus edge, which grows less than linearly with it | not fixed in the drawn line, whose margins are near 1 % at both ends; on the schematic more fixed bus load flattens it (ratio 2.13 at 30 fF and 2.04 at 40 fF), so a longer fixed bus line is the next change |
 | delay_line | a delay bench run on the extraction took 16 s a code where the schematic took 4 s (tt) | the extraction gives every finger its own PSP instance, 816 in all against about 160 | parallel fingers of the same size and nets are merged into one instance with m before simulation (scripts/lane.py), which leaves the figures unchanged to 0.01 ps and runs in 6 s |
-| delay_line | rise-to-fall of 6.9 ps at tt, 11.7 ps at ss, -40 C, 1.14 V and 4.1 ps at ff once the bench drove the line from a serializer into a driver (extracted line) | the first restorer, trimmed for a kit inverter's sharp edge, delayed a rising serializer edge by 20 ps more than a falling one at cold ss, and nothing later pairs with it | first restorer NMOS widened from 0.40 to 0.47 um: 0.3 ps at tt, 1.7 ps at ss, -40 C, 1.14 V, 1.0 ps at ff and 2.4 ps at ff, 105 C, 1.14 V |
-| delay_line | rise-to-fall of 3.65 ps with ff devices against wcs passives at 105 C, 1.26 V (crossings configuration) | not analysed yet | listed in signoff/pending |
+| delay_line | rise-to-fall of 6.9 ps at tt, 11.7 ps at ss, -40 C, 1.14 V and 4.1 ps at ff once the bench drove the line from a serializer into a driver (extracted line) | the first restorer, trimmed for a kit inverter's sharp edge, delayed a rising serializer edge by 20 ps more than a falling one at cold ss, and nothing later pairs with it | first restorer NMOS widened from 0.40 to 0.47 um: 0.3 ps at tt, 1.7 ps at ss, -40 C, 1.14 V, 1.0 ps at ff and 2.4 ps at ff, 105 C, 1.14 V; undone, see the next row |
+| lane | with the line's rise-to-fall balanced, the trained skew at ss reached 33.7 ps on b_long_2cm (rising pair -33.7 ps, falling pair +11.9 ps) and 30.2 ps on ac_long, where 20.2 and 16.4 ps had been met (sign-off run of signoff/lane.toml, clean clone of 5697d13) | the comparators split the rising and falling pairs by 12.5 to 20 ps on their own (comparator_single_split), and the line's rising-late offset had been cancelling part of it; balanced, the split before training was 36 ps at ss | first restorer back at 0.40 um, so the line keeps its offset and the delay rise-to-fall rows stay open in signoff/pending until the comparator's split is mended |
+| delay_line | rise-to-fall of 3.65 ps with ff devices against wcs passives at 105 C, 1.26 V (crossings configuration, schematic line), and 3.39 ps there on the extracted line | the only unpaired stages are the first restorer and the output inverter, and once the first restorer is trimmed for the serializer's edge its residue still runs from +1.7 ps at cold ss to -2.4 ps at hot ff, which wcs passives stretch | first restorer retrimmed (0.47 um NMOS); the crossing stays in signoff/pending |
 | comparator | 80 mV delay of 311 to 362 ps at ss, -40 C, 1.14 V (comparator bench at the crossings) | cold ss is slower than the locked ss, which is hot | none yet; the comparator rows stay open |
 | comparator | the comparator alone splits the rising and falling pairs of the training pattern by 16.4 ps at tt, 20.0 ps at ss and 12.5 ps at ff (comparator bench, single-input case) | a swing on inn is 20 to 40 ps slower than one on inp, probably because it passes the cross mirror (XM19, XM20) first | none yet; the figures go to the model and the own row stays pending |
 | zq_cal | comparator tripped 1.0 mV off balance without mismatch (zq_cal bench, tt) | a single-ended second stage had to match the mirror's current, and the tail ran below its 4x ratio | the second stage compares against the mirror's gate, then resistor-loaded stages; 0.15 mV at tt |
