@@ -148,7 +148,11 @@ b_long_2cm, with skews after training of 17.7, 33.7 and 12.7 ps, eyes of
 595.0, 550.9 and 622.0 ps against the model's 635.4, 591.2 and 654.3 ps
 (6.8, 7.3 and 5.2 %) and 19.1, 16.5 and 21.4 pJ a symbol; on ac_long the
 skews were 18.5, 30.2 and 12.7 ps. The skews at ss are what put the first
-restorer back (section 2.1). That run was stopped before its delay crossings
+restorer back (section 2.1). With it back at 0.40 um, on the final
+extraction at ss, `make lane CORNER=ss` carried 127 PRBS symbols with no error
+at 20.4 ps of skew (eye 551.5 ps against the model's 584.3 ps, 5.9 %,
+16.5 pJ a symbol), and `make lane-ac CORNER=ss` ended training at 18.9 ps.
+The tt and ff lanes were not run again after that change. That run was stopped before its delay crossings
 and faults had finished, so it gave no verdict.
 
 The eye at the comparator outputs and the training search of the first lane
