@@ -120,16 +120,19 @@ def place(parent, child, x, y, mirror=False, rotation=0):
     parent.insert(pya.CellInstArray(child.cell_index(), pya.Trans(code, um(x), um(y))))
 
 
+def via(cell, cut, lower, lower_pad, upper, upper_pad, x, y):
+    """A cut with a pad (half width, half height) on the metal below and above."""
+    box(cell, cut, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    for metal, (dx, dy) in ((lower, lower_pad), (upper, upper_pad)):
+        box(cell, metal, x - dx, y - dy, x + dx, y + dy)
+
+
 def via1(cell, x, y):
-    box(cell, VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    box(cell, M1, x - 0.125, y - 0.145, x + 0.125, y + 0.145)
-    box(cell, M2, x - 0.145, y - 0.1, x + 0.145, y + 0.1)
+    via(cell, VIA1, M1, (0.125, 0.145), M2, (0.145, 0.1), x, y)
 
 
 def via2(cell, x, y):
-    box(cell, VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    box(cell, M2, x - 0.145, y - 0.1, x + 0.145, y + 0.1)
-    box(cell, M3, x - 0.15, y - 0.145, x + 0.15, y + 0.145)
+    via(cell, VIA2, M2, (0.145, 0.1), M3, (0.15, 0.145), x, y)
 
 
 def poly_contact(cell, x, y):
@@ -139,10 +142,8 @@ def poly_contact(cell, x, y):
 
 def stack_to_m3(cell, x, y):
     """Metal1 pad at (x, y) up to a Metal3 line through the same point."""
-    box(cell, VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    box(cell, M2, x - 0.155, y - 0.24, x + 0.155, y + 0.24)
-    box(cell, VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    box(cell, M3, x - 0.15, y - 0.24, x + 0.15, y + 0.24)
+    via(cell, VIA1, M1, (0.155, 0.155), M2, (0.155, 0.24), x, y)
+    via(cell, VIA2, M2, (0.155, 0.24), M3, (0.15, 0.24), x, y)
 
 
 # ------------------------------------------------------------------------------

@@ -26,6 +26,7 @@ was made. Figures name the bench and corner that showed them.
 | phase_detector | a systematic 4 ps offset on the falling threshold | the falling request was taken from the rising request net, so the rising mutex's kickback moved the falling edges | each arbiter has its own leg and buffer |
 | driver | rise-to-fall of 4.61 ps with ss devices against bcs resistors and capacitors at -40 C, 1.14 V (driver bench, crossings configuration) | the low-to-mid pair, where half 1 switches alone, moves with leg resistance and supply by about 6 ps over the range, and the half-1 pre-driver left it 1.6 ps late | half 1's last pre-driver NMOS narrowed from 27 to 25.9 um; worst 2.92 ps over the 12 crossings and 2.86 ps with passives against transistors |
 | serializer | rise-to-fall of 7.11 ps at ss, -40 C, 1.14 V and 7.04 ps at ff, 105 C, 1.14 V (serializer bench at the crossings) | the NAND3 stack and the NAND4 merge move rise against fall by 3.3 % of the path delay from ss to ff and 1.8 % from -40 to 105 C, and the locked corners pair these so that they cancel | not fixed; NAND3 and NAND4 widths, inverter ratios and the order of the NAND3 stack each move every corner by the same share of the delay, so the slot gate and merge must change; listed in signoff/pending |
+| delay_line layout | the first drawing had DRC errors: pSD.b between the code block's substrate tap and the mirrored tile's below it, M2.b where via pads on Metal2 tracks 0.41 um apart grew past the track, V1.b between paired vias on the supply spines, M2.b between the spines, and M2.d on a 0.6 um load line (kit's DRC deck through signoff/delay_line.toml) | taps, pads and spines were placed from the devices' rules without the neighbours they meet in the top cell, and a load line was shortened below the minimum Metal2 area | the code block's tap moved up in its rail, via pads on tracks kept to the track's height, spine vias 0.42 um apart on 0.8 um spines 0.3 um apart, and load lines of 0.72 um or more |
 | delay_line layout | extracted unit loads of 1.2 to 35.9 fF and 45.7 fF on each bus, where 0.9 to 14.4 fF and about 20 fF were meant; mean step 5.8 ps at tt (first drawing, delay bench with the old source and load, codes 0, 1, 2, 4, 8, 16 and 31) | the loads sat in a region of their own, and every unit's track ran there between grounded shields over the smaller groups, at 0.55 fF/um | each group's load lines lie over its own gates, so no track crosses another group |
 | delay_line layout | the 16-unit group could hold 12 fF of Metal2 where about 22 fF were needed; mean step 7.0 ps at tt (second drawing, same bench) | two shielded tracks over a 9.4 um group at 0.55 fF/um | a third track, and the bus resistor lengthened from 4.5 to 6.8 um (1.24 to 1.84 kohm), so the step needs less capacitance |
 | delay_line layout | the carries from 3, 7 and 15 were 1.13, 1.26 and 1.35 of the mean step at tt (full delay bench on the extraction) | the lines were sized from single-group runs, and the step shrinks by about 17 % from code 0 to code 31, so the higher groups came out heavy against the lower groups they replace | lines of groups 2 to 4 trimmed until each carry lies on the trend of its neighbours |
