@@ -3,6 +3,8 @@
 # ==============================================================================
 
 import argparse
+import fcntl
+import hashlib
 import json
 import math
 import os
@@ -169,6 +171,117 @@ def deck_text(bench_text, header, netlist, title, bench_folder=ROOT / "benches",
     return "\n".join([f"* {title}", header.rstrip(), netlist.rstrip(), *body, *params, spares, ".end"]) + "\n"
 
 
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.I)
+ENDS = re.compile(r"^\s*\.ends\b", re.I)
+
+
+def spice_lines(text):
+    """Logical lines of a netlist: continuation lines (+) joined to the line before."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def instance_cell(line):
+    """The subcircuit that an X line instantiates: its last word that is no parameter."""
+    words = re.split(r"\s[$;]", line, maxsplit=1)[0].split()
+    if not words or words[0][:1].lower() != "x":
+        return None
+    names = [word for word in words[1:] if "=" not in word]
+    return names[-1].lower() if names else None
+
+
+def used_cells(netlist, bench_text):
+    """The netlist with only the subcircuits that the bench instantiates, directly or inside others.
+
+    A deck elaborates only what it instantiates, so the figures do not change;
+    the deck is smaller, and it changes only when a cell that it uses changes.
+    Lines outside any subcircuit are kept, and so is every subcircuit defined
+    inside a kept one.
+    """
+    cells, outside, current, depth = {}, [], None, 0
+    for line in spice_lines(netlist):
+        match = SUBCKT.match(line)
+        if current is None:
+            if match:
+                current, depth = match[1].lower(), 1
+                cells[current] = [line]
+            else:
+                outside.append(line)
+            continue
+        # A subcircuit defined inside another belongs to it
+        cells[current].append(line)
+        if match:
+            depth += 1
+        elif ENDS.match(line):
+            depth -= 1
+            if depth == 0:
+                current = None
+    if current is not None:
+        raise BlockError(f"the netlist's subcircuit {current} has no .ends")
+    wanted, todo = set(), [instance_cell(line) for line in spice_lines(bench_text)]
+    while todo:
+        name = todo.pop()
+        if name in cells and name not in wanted:
+            wanted.add(name)
+            todo += [instance_cell(line) for line in cells[name][1:]]
+    kept = outside + [line for name, lines in cells.items() if name in wanted for line in lines]
+    return "\n".join(kept) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Runs shared within a build
+# ------------------------------------------------------------------------------
+# At one corner the lane, its ac_long training and the model bench each
+# measure the blocks, and the delay row runs the same delay deck: these are
+# the same ngspice deck run up to four times. A run that exits 0 is kept
+# under build/ngspice_runs by the digest of its deck (less its title line)
+# and .spiceinit, and a process that asks for the same deck waits for the
+# first and takes its log. A deck that differs in any byte, another corner,
+# seed or cell netlist among them, runs anew.
+
+SHARED = ROOT / "build" / "ngspice_runs"
+
+
+def shared_run(deck, folder, name):
+    """Log text, CPU seconds, exit status and the folder of the run that made the log.
+
+    The deck is written to folder/name.sp and its log to folder/name.log,
+    whether it runs here or was run before in this build.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    init = lane.spiceinit()
+    (folder / ".spiceinit").write_text(init)
+    (folder / f"{name}.sp").write_text(deck)
+    log = folder / f"{name}.log"
+    body = deck.split("\n", 1)[1] if "\n" in deck else deck
+    key = hashlib.sha256((init + "\0" + body).encode()).hexdigest()[:32]
+    SHARED.mkdir(parents=True, exist_ok=True)
+    with open(SHARED / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        kept = SHARED / f"{key}.json"
+        if kept.exists():
+            record = json.loads(kept.read_text())
+            log.write_text(record["log"])
+            return record["log"], record["cpu_s"], 0, record["folder"]
+        # Line-buffered, so that a message on stderr never splits a printed number
+        with open(log, "w") as output:
+            process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", f"{name}.sp"], cwd=folder,
+                                       stdout=output, stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+        status = os.waitstatus_to_exitcode(status)
+        text = log.read_text(errors="replace")
+        cpu = usage.ru_utime + usage.ru_stime
+        if status == 0:
+            kept.write_text(json.dumps({"folder": str(folder), "cpu_s": cpu, "log": text}))
+        return text, cpu, status, None
+
+
 # ------------------------------------------------------------------------------
 # Log
 # ------------------------------------------------------------------------------
@@ -240,26 +353,20 @@ def run_bench(bench, corner, seed=None, overrides=None):
     if overrides:
         name += "_" + "_".join(f"{key}{value}" for key, value in overrides.items())
     folder = corner.folder / name
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(lane.spiceinit())
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
     header = corner.header if seed is None else mismatch_header(corner.header, seed)
-    deck.write_text(deck_text(source.read_text(), header, corner.netlist,
-                              f"{name} at {corner.name}", source.parent, overrides))
-
-    # Line-buffered, so that a message on stderr never splits a printed number
-    with open(log, "w") as output:
-        process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=folder,
-                                   stdout=output, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    text = log.read_text(errors="replace")
-    where = f"bench {name} at {corner.name} ({log})"
-    if process.returncode != 0:
-        raise BlockError(f"{where}: ngspice exit code {process.returncode}")
+    bench_text = source.read_text()
+    deck = deck_text(bench_text, header, used_cells(corner.netlist, bench_text), f"{name} at {corner.name}",
+                     source.parent, overrides)
+    text, cpu, status, earlier = shared_run(deck, folder, name)
+    where = f"bench {name} at {corner.name} ({folder / (name + '.log')})"
+    if status != 0:
+        raise BlockError(f"{where}: ngspice exit code {status}")
+    if earlier:
+        where += f", the same deck's log from {earlier}"
+        print(f"# bench {name} at {corner.name}: the same deck ran in {earlier} in this build; "
+              "its log is taken", file=sys.stderr)
     wanted = (bench.spread,) if seed is not None else bench.figures or tuple(parse_figures(text))
-    return read_figures(text, wanted, where), usage.ru_utime + usage.ru_stime
+    return read_figures(text, wanted, where), (0.0 if earlier else cpu)
 
 
 def run_channel(name, corner):

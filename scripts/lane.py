@@ -10,6 +10,7 @@ import re
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -81,7 +82,7 @@ def corner_header(corner, temp=None, vdd=None):
         f".lib {models}/cornerCAP.lib cap_{cap}",
         f".lib {models}/cornerHBT.lib hbt_{hbt}",
         f".lib {models}/cornerDIO.lib dio_{process}",
-        ".option seed=1",
+        ".option seed=1 klu",
         f".temp {entry['temp']}",
         f".param vdd={entry['vdd']}",
     ]
@@ -668,8 +669,15 @@ def main():
         else:
             codes, logic, parameters = lane.logic_codes(args.params)
             skew_fail = bool(logic["skew_fail"])
-            before = lane.read((0, 0))[1]
-        figures = lane.prbs(codes, args.training_only)
+        if before is None and not args.codes:
+            # The read at codes 0 and the run at the codes found are two
+            # ngspice runs that need only the trims, so they run side by side
+            with ThreadPoolExecutor(max_workers=1) as pool:
+                first = pool.submit(lane.read, (0, 0))
+                figures = lane.prbs(codes, args.training_only)
+                before = first.result()[1]
+        else:
+            figures = lane.prbs(codes, args.training_only)
         if parameters is not None and not args.training_only:
             figures["model_eye_width_ps"] = model_eye(parameters, args.chan, codes)
             figures["eye_width_error_pct"] = (100 * abs(figures["model_eye_width_ps"] - figures["eye_width_ps"])

@@ -9,15 +9,12 @@
 # what the deck printed.
 
 import argparse
-import os
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
-import lane                      # noqa: E402
 from model import blocks         # noqa: E402
 
 
@@ -33,17 +30,15 @@ def main():
     except blocks.BlockError as error:
         sys.exit(f"run_deck: {error}")
     folder = corner.folder / source.stem
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(lane.spiceinit())
-    deck = folder / source.name
-    deck.write_text(blocks.deck_text(source.read_text(), corner.header, corner.netlist,
-                                     f"{source.stem} at {corner.name}", source.parent))
-
-    log = folder / f"{source.stem}.log"
-    with open(log, "w") as output:
-        status = subprocess.call(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=folder,
-                                 stdout=output, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
+    bench_text = source.read_text()
+    try:
+        deck = blocks.deck_text(bench_text, corner.header, blocks.used_cells(corner.netlist, bench_text),
+                                f"{source.stem} at {corner.name}", source.parent)
+        text, _, status, earlier = blocks.shared_run(deck, folder, source.stem)
+    except blocks.BlockError as error:
+        sys.exit(f"run_deck: {error}")
+    if earlier:
+        print(f"# the same deck ran in {earlier} in this build; its log is taken")
     sys.stdout.write(text)
     problems = [f"measure {name} failed" for name in blocks.failed_measures(text)]
     problems += [f"ngspice: {line}" for line in blocks.log_errors(text)]

@@ -320,3 +320,73 @@ def test_missing_bench_deck_fails_before_any_run(monkeypatch):
     monkeypatch.setattr(blocks, "BENCHES", [blocks.Bench("absent", "absent_tb.sp", ("x_ps",))])
     with pytest.raises(blocks.BlockError, match="no bench absent_tb.sp"):
         blocks.run_all(corner())
+
+
+# ------------------------------------------------------------------------------
+# Cells that a bench uses, and runs shared within a build
+# ------------------------------------------------------------------------------
+
+CELLS = """* cells
+.subckt top a b vdd vss
+Xinner a n vdd vss inner   $ a comment that names spare
++ w=1u
+Xleaf n b vdd vss leaf ; another comment, spare
+.subckt inner x y vdd vss
+R1 x y 1k
+.ends inner
+.ends top
+.subckt leaf x y vdd vss
+R1 x y 2k
+.ends leaf
+.subckt spare x y vdd vss
+R1 x y 3k
+.ends spare
+"""
+
+
+def test_used_cells_follows_instances_and_keeps_nested_definitions():
+    kept = blocks.used_cells(CELLS, "Xdut in out vdd 0 top\n")
+    assert ".subckt top" in kept and ".subckt inner" in kept and ".subckt leaf" in kept
+    assert "spare x y" not in kept
+    assert kept.startswith("* cells")
+
+
+def test_used_cells_keeps_nothing_that_the_bench_does_not_use():
+    kept = blocks.used_cells(CELLS, "Xdut in out vdd 0 leaf\n")
+    assert ".subckt leaf" in kept and ".subckt top" not in kept
+
+
+def test_used_cells_refuses_an_unclosed_subcircuit():
+    with pytest.raises(blocks.BlockError, match="no .ends"):
+        blocks.used_cells(".subckt open a b\nR1 a b 1k\n", "Xdut a b open\n")
+
+
+DIVIDER = """* divider at {title}
+V1 in 0 1.2
+R1 in mid 1k
+R2 mid 0 1k
+.control
+op
+print v(mid)
+.endc
+.end
+"""
+
+
+def test_shared_run_runs_a_deck_once_and_shares_its_log(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks, "SHARED", tmp_path / "shared")
+    first = blocks.shared_run(DIVIDER.format(title="one"), tmp_path / "a", "divider")
+    second = blocks.shared_run(DIVIDER.format(title="two"), tmp_path / "b", "divider")
+    assert first[2] == 0 and first[3] is None
+    assert second[2] == 0 and second[3] == str(tmp_path / "a")
+    assert second[0] == first[0] and "v(mid) = 6" in first[0]
+    assert (tmp_path / "b" / "divider.log").read_text() == first[0]
+    third = blocks.shared_run(DIVIDER.format(title="three").replace("1.2", "1.0"), tmp_path / "c", "divider")
+    assert third[3] is None and "v(mid) = 5" in third[0]
+
+
+def test_shared_run_keeps_no_failed_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks, "SHARED", tmp_path / "shared")
+    broken = "* broken\nV1 in 0 1\nR1 in 0 1k\n.control\nop\nquit 3\n.endc\n.end\n"
+    assert blocks.shared_run(broken, tmp_path / "a", "broken")[2] != 0
+    assert not list((tmp_path / "shared").glob("*.json"))

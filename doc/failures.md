@@ -71,3 +71,4 @@ was made. Figures name the bench and corner that showed them.
 | cdr | clocked itself (hand-run probe, ff, 105 C, 1.26 V, 7 kohm rppd) | the low trip shortened rclk to about 110 ps, the mask was left half reset and go fired again | restore switch 1.5 um, mask reset 0.45 um |
 | model bench | the offset-sample runs stopped with "argument --comparator-offset-mv: expected one argument" (model bench, tt) | an offset list starting with a minus sign was read as an option | options are passed as --name=value |
 | lane | at ss, -40 C, 1.14 V the lane made 4 symbol errors in 127 with 34.5 ps of skew (make lane-crossings) | not analysed yet; cold ss is where the comparator is slowest | none yet; listed in signoff/pending |
+| sign-off run | the CI run of the delay line's layout did not finish in its 7,200 s (the lane configuration's rows alone took 4,419 s on 8 cores, and its faults were still running) | the lane, its ac_long training and the model bench each measured every block again at each corner (about 1,130 CPU s each, the delay bench 455 s of it), the delay row ran the same delay deck once more, and every block deck carried all ten cells | a deck that exits 0 is kept under build/ngspice_runs by the digest of its text and shared by every later run of the same deck in the build, each block deck holds only the cells that it instantiates, KLU solves every simulation, and the lane's read at codes 0 runs beside its PRBS run |
