@@ -15,7 +15,7 @@ EXTRACT := build/extracted/delay_line.spice
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: check test signoff layout lane lane-ac lane-search lane-crossings train idle logic model \
-        bench channel plots venv clean
+        bench channel plots datasheet venv clean
 
 # ------------------------------------------------------------------------------
 # Test command: the project's tests, then every sign-off configuration
@@ -98,6 +98,12 @@ plots: $(STAMP) $(LAYOUT)
 	$(PYTHON) scripts/plot_lane.py $(RUN) --run "make lane CORNER=$(CORNER) CHAN=$(CHAN), extracted delay lines"
 	$(PYTHON) channel/plot_loss.py
 	$(KLAYOUT) -r layout/delay_line.py -rd gds=build/layout/plot.gds -rd png=doc/layout_delay_line.png
+
+# From the last sign-off run in build/signoff (make signoff); RUN_NAME names it
+RUN_NAME ?=
+
+datasheet: $(STAMP)
+	$(PYTHON) scripts/datasheet.py $(if $(RUN_NAME),--run "$(RUN_NAME)")
 
 venv: $(STAMP)
 

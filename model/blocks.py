@@ -200,7 +200,8 @@ def used_cells(netlist, bench_text):
 
     A deck elaborates only what it instantiates, so the figures do not change;
     the deck is smaller, and it changes only when a cell that it uses changes.
-    Lines outside any subcircuit are kept, and so is every subcircuit defined
+    Lines outside any subcircuit are kept, less comments and blank lines,
+    which signoff words for each bench, and so is every subcircuit defined
     inside a kept one.
     """
     cells, outside, current, depth = {}, [], None, 0
@@ -210,7 +211,7 @@ def used_cells(netlist, bench_text):
             if match:
                 current, depth = match[1].lower(), 1
                 cells[current] = [line]
-            else:
+            elif line.strip() and not line.lstrip().startswith("*"):
                 outside.append(line)
             continue
         # A subcircuit defined inside another belongs to it

@@ -269,13 +269,47 @@ def data_sources(states, vdd):
     return lines
 
 
+# Each block's supply current is read through a 0 V source in series with its
+# vdd pin, inside a copy of the lane level written to the run folder
+LEVELS = {"tx": ("tx_lane", "Xtx"), "rx": ("rx_lane", "Xrx")}
+METER_BLOCKS = ("serializer", "delay_line", "driver", "pad", "comparator", "cdr", "deserializer", "phase_detector")
+
+
+def metered_level(text):
+    """A lane level with its blocks' vdd pins behind 0 V sources, and the (source, block) pairs."""
+    lines, meters = [], []
+    for line in text.splitlines():
+        words = re.split(r"\s[$;]", line, maxsplit=1)[0].split()
+        if words and words[0][:1] in "xX" and words[-1] in METER_BLOCKS and "vdd" in words:
+            instance = words[0][1:].lower()
+            words = [f"vdd_{instance}" if word == "vdd" else word for word in words]
+            lines.append(" ".join(words))
+            meters.append((f"vm_{instance}", words[-1]))
+            continue
+        if re.match(r"^\s*\.ends\b", line, re.I):
+            lines += [f"{name} vdd vdd_{name[3:]} 0" for name, _ in meters]
+        lines.append(line)
+    return "\n".join(lines) + "\n", meters
+
+
+def meter_probes(folder):
+    """Writes the metered levels into folder; returns {probe: (side, block)}."""
+    probes = {}
+    for side, (level, instance) in LEVELS.items():
+        text, meters = metered_level((ROOT / "circuits" / f"{level}.sp").read_text())
+        (Path(folder) / f"{level}_metered.sp").write_text(text)
+        probes |= {f"i(v.{instance.lower()}.{name})": (side, block) for name, block in meters}
+    return probes
+
+
 def deck(header, netlist, channel_path, channel_name, states, codes, half, stop, vdd, output, probes,
          trim=None):
     ac_code, b_code = codes
     trim = trim or NOMINAL_TRIM
     lines = ["* aloft-trio lane", header.rstrip(), netlist.rstrip(),
-             f".include {ROOT}/circuits/tx_lane.sp",
-             f".include {ROOT}/circuits/rx_lane.sp",
+             "* Lane levels with a 0 V source in each block's supply",
+             ".include tx_lane_metered.sp",
+             ".include rx_lane_metered.sp",
              f".include {channel_path}", ""]
 
     # Supplies of the IP, apart from the bench's sources
@@ -452,6 +486,7 @@ class Lane:
         path = self.folder / f"{name}.sp"
         if output.exists():
             output.unlink()
+        meter_probes(self.folder)
         path.write_text(deck(self.header, self.netlist, self.channel_path, self.channel_name,
                              states, codes, half, stop, self.vdd, output.name, probes, self.trim))
         log = self.folder / f"{name}.log"
@@ -542,6 +577,8 @@ class Lane:
             states, first = cphy.lane_stream(TRAINING, PREAMBLE, PRBS, TAIL)
         probes = ["v(ab)", "v(bc)", "v(ca)", "v(clk312)"] + [f"v(q{bit})" for bit in range(12)]
         probes += ["i(vtx)", "i(vrx)"]
+        meters = {} if training_only else meter_probes(self.folder)
+        probes += list(meters)
         data = self.simulate("training" if training_only else "prbs", states, codes, False, probes)
         time, level = data["time"], self.vdd / 2
         figures = {}
@@ -589,6 +626,18 @@ class Lane:
         joules = sum(measure.energy(time, data[supply], self.vdd, prbs_tx, prbs_tx + PRBS * UI)
                      for supply in ("i(vtx)", "i(vrx)"))
         figures["energy_pj"] = joules / PRBS * 1e12
+
+        # Energy of each kind of block, both sides; what the blocks do not
+        # account for is the supply less its meters, and should be nil. A
+        # meter's current is positive into the block, a supply's negative.
+        blocks = {}
+        for probe, (side, block) in meters.items():
+            name = f"{side}_{block}" if block == "pad" else block
+            blocks[name] = blocks.get(name, 0.0) + measure.energy(time, -data[probe], self.vdd, prbs_tx,
+                                                                  prbs_tx + PRBS * UI)
+        for name, value in blocks.items():
+            figures[f"energy_{name}_pj"] = value / PRBS * 1e12
+        figures["energy_unmetered_pj"] = (joules - sum(blocks.values())) / PRBS * 1e12
         return figures
 
     @staticmethod

@@ -348,7 +348,13 @@ def test_used_cells_follows_instances_and_keeps_nested_definitions():
     kept = blocks.used_cells(CELLS, "Xdut in out vdd 0 top\n")
     assert ".subckt top" in kept and ".subckt inner" in kept and ".subckt leaf" in kept
     assert "spare x y" not in kept
-    assert kept.startswith("* cells")
+    assert "* cells" not in kept
+
+
+def test_used_cells_are_the_same_whatever_the_comments_around_them():
+    bench = "Xdut in out vdd 0 leaf\n"
+    other = CELLS.replace("* cells", "* The cells of bench lane_ac\n\n* rx_term\n")
+    assert blocks.used_cells(other, bench) == blocks.used_cells(CELLS, bench)
 
 
 def test_used_cells_keeps_nothing_that_the_bench_does_not_use():

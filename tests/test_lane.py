@@ -138,3 +138,19 @@ def test_schematic_devices_are_not_merged():
                  "XM2 y a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2u pd=2u\n"
                  ".ends inv\n")
     assert lane.merged_fingers(schematic) == schematic
+
+
+def test_metered_level_puts_each_block_supply_behind_a_source():
+    level = """.subckt tx_lane d a vdd vss
++ more
+Xser  d s vdd vss serializer       $ a serializer
+Xws   s vss cparasitic c=5f
+Xdrv  s a vdd vss driver
+.ends tx_lane
+"""
+    text, meters = lane.metered_level(level)
+    assert meters == [("vm_ser", "serializer"), ("vm_drv", "driver")]
+    lines = text.splitlines()
+    assert "Xser d s vdd_ser vss serializer" in lines and "Xdrv s a vdd_drv vss driver" in lines
+    assert lines.index("vm_ser vdd vdd_ser 0") < lines.index(".ends tx_lane")
+    assert "Xws   s vss cparasitic c=5f" in lines and ".subckt tx_lane d a vdd vss" in lines
