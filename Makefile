@@ -15,7 +15,7 @@ EXTRACT := build/extracted/delay_line.spice
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: check test signoff layout lane lane-ac lane-search lane-crossings train idle logic model \
-        bench channel plots datasheet venv clean
+        flow flow-image bench channel plots datasheet venv clean
 
 # ------------------------------------------------------------------------------
 # Test command: the project's tests, then every sign-off configuration
@@ -81,6 +81,13 @@ logic: $(STAMP)
 
 model: $(STAMP) $(EXTRACT)
 	$(PYTHON) scripts/model_bench.py --corner $(CORNER)
+
+# The logic through the stock OpenROAD flow; flow-image draws the last run
+flow:
+	python3 flow/run_flow.py
+
+flow-image:
+	python3 flow/run_flow.py --image doc/logic_routed.png
 
 bench: $(LAYOUT)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

@@ -72,3 +72,8 @@ was made. Figures name the bench and corner that showed them.
 | model bench | the offset-sample runs stopped with "argument --comparator-offset-mv: expected one argument" (model bench, tt) | an offset list starting with a minus sign was read as an option | options are passed as --name=value |
 | lane | at ss, -40 C, 1.14 V the lane made 4 symbol errors in 127 with 34.5 ps of skew (make lane-crossings) | not analysed yet; cold ss is where the comparator is slowest | none yet; listed in signoff/pending |
 | sign-off run | the CI run of the delay line's layout did not finish in its 7,200 s (the lane configuration's rows alone took 4,419 s on 8 cores, and its faults were still running) | the lane, its ac_long training and the model bench each measured every block again at each corner (about 1,130 CPU s each, the delay bench 455 s of it), the delay row ran the same delay deck once more, and every block deck carried all ten cells | a deck that exits 0 is kept under build/ngspice_runs by the digest of its text and shared by every later run of the same deck in the build, each block deck holds only the cells that it instantiates, KLU solves every simulation, and the lane's read at codes 0 runs beside its PRBS run |
+| comparator | pmos pair widened from 8 to 18 um and mirrors narrowed (attempt 3): single-input split 2.4, 3.4 and 5.9 ps at tt, ss and ff (16.4, 20.0 and 12.5 ps before), but 10.9 ps at ff, 105 C, 1.26 V; 80 mV delay 166, 156 and 203 ps at the three common modes at tt and up to 287 ps at ss and 379 ps at ss, -40 C, 1.14 V; offset 18.8 mV at 3 sigma at 0.60 V and 27.1 mV at 0.36 V (20 DC mismatch samples at tt); input capacitance 45 fF instead of 25 fF (comparator bench, signoff sim at tt, ss, ff and the 12 crossings) | the split is the delay with the common mode moving up less that with it moving down, which the nmos half being faster than the pmos half sets and the cross mirrors only enlarge; the delay is the output node slewing about 45 fF on about 225 uA, and at the ends of the range one edge passes the two-mirror path alone; most of the offset is the mirrors' | adopted for the split; the delay and offset rows stay open after three attempts; the next step is a second stage that starts near its trip point, and a trim of about 5 bits a comparator for the offset |
+| delay_line | with the third comparator's small split, the first restorer at 0.40 um left the line 4 to 12 ps slower rising than falling, an offset that no longer cancelled anything | that offset had been kept only to cancel the old comparator's split | first restorer NMOS back at 0.47 um (line within 2.4 ps at the locked corners); on ac_long at ss the trained skew fell from 18.9 ps to 14.5 ps (make lane-ac CORNER=ss on the final extraction) |
+| logic flow | the symbol checker missed the 2.99 ns receive cycle by 3.2 ns at the slow corner after clock-tree synthesis (flow/run_flow.py, first configuration) | decode, alignment, PRBS compare, mismatch count and a 16-bit saturating add in one cycle | the check split into four stages, a word arriving every second receive cycle; the upper count plus one kept in a register |
+| logic flow | global routing stayed in pin access for more than 10 minutes (first configuration) | the platform's track file swaps the 0.42 and 0.48 um pitches of the cells' grid | the design's own track file with the technology LEF's pitches; pin access in 90 s |
+| logic flow | OpenROAD stopped with signal 11 in sta::max_fanout_violation_count (flow/figures.tcl) | a fault of this OpenROAD build | fanout violators counted from report_check_types -max_fanout -violators |
