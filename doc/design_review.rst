@@ -144,9 +144,10 @@ the runs named in README section 2.
        0.8 ns and 2.4 ns after ck0 rises, less set-up and hold, which the
        serializer bench prints.
      - The logic launches tx_data on clk312 (ck90). doc/logic.md gives the
-       windows from the serializer and deserializer benches as the flow's
-       input and output delays. The flow waits.
-     - partly
+       windows from the serializer and deserializer benches, and
+       flow/trio_logic.sdc takes them as the flow's input and output delays
+       (rows flow_setup and flow_hold, slow and fast with a 5 % derate).
+     - done
    * - R3
      - DRC and LVS are never run on the drawn delay line.
      - high
@@ -197,7 +198,9 @@ the runs named in README section 2.
      - model.offset_skew_ps: the logic trained on the model of b_long_2cm
        with 20 comparator offset samples at the corner's 3-sigma spread.
        Own row comparator_single_split (one input swinging against a held
-       mid): 12.5 to 20 ps against 6 ps, open.
+       mid): 2.4, 3.4 and 5.9 ps at tt, ss and ff with the third comparator,
+       against 6 ps. The offset (18.8 mV at 3 sigma at 0.60 V) stays above
+       its 15 mV budget after three attempts.
      - partly
    * - R8
      - Each arbiter's change is known to half a step, and rounding the
@@ -217,14 +220,14 @@ the runs named in README section 2.
        driver's input, and the step is re-centred with the extracted line.
      - The delay bench drives each path from a serializer through the
        lane's 5 fF route and loads it with a driver and pad through 10 fF.
-       On the extracted line the largest step is 13.88 ps at ss, -40 C,
-       1.14 V and the smallest 5.99 ps at ff, 105 C, 1.26 V. The
-       serializer's edge leaves the line up to 11.7 ps slower rising than
-       falling at cold ss. Widening the first restorer's NMOS from 0.40 to
-       0.47 um brought that to 1.7 ps, but the trained skew at ss then grew
-       to 33.7 ps on b_long_2cm and 30.2 ps on ac_long, because the line's
-       offset had been cancelling part of the comparators' split, so the
-       trim was undone and the delay rise-to-fall rows stay open.
+       On the extracted line (sign-off run of a1277d7) the largest step is
+       13.89 ps at ss, -40 C, 1.14 V and the smallest 6.01 ps at ff,
+       105 C, 1.26 V, and the line is within 2.4 ps rising against falling
+       at the locked corners and the crossings of ss and ff. The first
+       restorer's NMOS is trimmed to 0.47 um for the serializer's edge; the
+       trim waited for the third comparator, because the line's offset had
+       been cancelling part of the old comparator's split. With ff devices
+       against wcs passives at 105 C the rise-to-fall is 3.36 ps, open.
      - partly
    * - R10
      - driver_impedance is printed from the driver bench at fixed codes, so
@@ -244,9 +247,10 @@ the runs named in README section 2.
        on a short cycle.
      - medium
      - The receive side's clock uncertainty in the flow is at least S.
-     - doc/logic.md gives the 2.99 ns cycle; the logic bench runs the
-       receive domain at 2.99 and 3.4 ns. The flow waits.
-     - partly
+     - flow/trio_logic.sdc times rx_clk312 at 2.99 ns with an uncertainty
+       of S (0.21 ns) for setup and hold; the logic bench runs the receive
+       domain at 2.99 and 3.4 ns.
+     - done
 
 3 Checked and found to hold
 ===========================

@@ -33,12 +33,13 @@ RANDOM_JITTER_PS = 3.0
 TARGET_BER = 1e-12
 
 PLOTS = [
-    ("channel_loss.png", "Insertion loss of the four flex channels (channel/flex.py, RLGC model)"),
-    ("eye_comparators.png", "Comparator outputs folded on one UI, b_long_2cm at tt (transistors, extracted delay lines)"),
-    ("training_trace.png", "Arbiter reads of the training search (transistors)"),
-    ("bathtub.png", "Bathtub of the comparator edges at each corner (model, this datasheet's run)"),
-    ("layout_delay_line.png", "Delay line layout, both paths and the code buffers"),
-    ("logic_routed.png", "Routed logic (OpenROAD flow)"),
+    ("channel_loss.png", "Insertion loss of the four flex channels (channel/plot_loss.py, RLGC model)"),
+    ("eye_comparators.png", "Comparator outputs folded on one UI (scripts/plot_lane.py from a make lane run at tt, "
+                            "transistors, named in the plot)"),
+    ("training_trace.png", "Arbiter reads of the training search (scripts/plot_lane.py, same run)"),
+    ("bathtub.png", "Bathtub of the comparator edges at each corner (this generator, model of this run)"),
+    ("layout_delay_line.png", "Delay line layout, both paths and the code buffers (layout/delay_line.py)"),
+    ("logic_routed.png", "Routed logic (flow/run_flow.py --image)"),
 ]
 
 PINS = [
@@ -182,7 +183,15 @@ def row_table(rows, values, names):
             continue
         margins = [margin(row, value) for _, value, _ in found]
         worst = min((m for m in margins if m is not None), default=None)
-        shown = "; ".join(f"{where_name(where)}: {number(value)}" for where, value, _ in found)
+        plain = [(where, value) for where, value, _ in found if "sample" not in where]
+        drawn = [value for where, value, _ in found if "sample" in where]
+        parts = [f"{where_name(where)}: {number(value)}" for where, value in plain]
+        if drawn and row.get("statistic"):
+            parts.append(f"{row['statistic']} of {row.get('samples', '?')} mismatch samples: "
+                         + " and ".join(number(value) for value in drawn))
+        elif drawn:
+            parts.append(f"{len(drawn)} mismatch samples from {number(min(drawn))} to {number(max(drawn))}")
+        shown = "; ".join(parts)
         met = "-" if worst is None else ("yes" if worst >= 0 else "no")
         if row.get("stretch"):
             met += " (stretch)"
@@ -206,7 +215,13 @@ def bathtub(edges_ps, symbols, sigma_ps):
     law of sigma_ps, and a sample errs when that edge moves past it from
     either side. The ratio is per comparator sample (three a symbol).
     """
-    phases = np.mod(np.asarray(edges_ps, float), UI_PS)
+    phases = np.sort(np.mod(np.asarray(edges_ps, float), UI_PS))
+
+    # The widest gap between folded edges is the eye; its middle goes to mid-UI
+    gaps = np.diff(np.concatenate([phases, [phases[0] + UI_PS]]))
+    widest = int(np.argmax(gaps))
+    middle = phases[widest] + gaps[widest] / 2
+    phases = np.mod(phases - middle + UI_PS / 2, UI_PS)
     grid = np.linspace(0, UI_PS, 801)
     forward = np.mod(grid[:, None] - phases[None, :], UI_PS)
     backward = np.mod(phases[None, :] - grid[:, None], UI_PS)
@@ -235,8 +250,11 @@ def corner_bathtubs(folder):
         params_path, trained = run / "params.json", run / "logic" / "b_long_2cm.json"
         if not params_path.exists() or not trained.exists():
             raise DatasheetError(f"{run} holds no params.json or logic/b_long_2cm.json")
-        codes = json.loads(trained.read_text())
-        ac_code, b_code = int(codes["ac_code"]), int(codes["b_code"])
+        records = [record for record in json.loads(trained.read_text()).get("records", [])
+                   if record.get("case") == "training"]
+        if len(records) != 1 or "ac_code" not in records[0]:
+            raise DatasheetError(f"{trained} holds no single training record with its codes")
+        ac_code, b_code = int(records[0]["ac_code"]), int(records[0]["b_code"])
         responses = model_channel.load("b_long_2cm", params_path.with_name("params_channels.npz"))
         lane = model_lane.LaneModel(model_params.load(params_path), channel="b_long_2cm", responses=responses)
         eye = lane.eye(ac_code, b_code)
@@ -258,7 +276,7 @@ def plot_bathtubs(results, path, run):
     axes.axhline(TARGET_BER, color="grey", linestyle=":", linewidth=1)
     axes.set_ylim(1e-18, 1)
     axes.set_xlim(0, UI_PS)
-    axes.set_xlabel("sampling phase in the UI (ps)")
+    axes.set_xlabel("sampling phase, eye centre at 400 ps (ps)")
     axes.set_ylabel("error ratio (estimate)")
     axes.set_title(f"Model bathtub, b_long_2cm, {RANDOM_JITTER_PS:g} ps rms random jitter", fontsize=9)
     axes.legend(fontsize=8, loc="lower center")
@@ -409,7 +427,7 @@ def write(folder, out, run, plot):
         add(f"| {corner} | {result['codes'][0]}, {result['codes'][1]} | {result['eye_ps']:.1f} ps | "
             f"{result['open_ps']:.0f} ps | {number(eye)} ps | {number(symbols)}, {number(errors)} |")
     add("")
-    add("The plots committed beside this datasheet are listed below, each with the run that made it.\n")
+    add("The plots committed beside this datasheet are listed below with the script that drew each.\n")
     add("| Plot | Content |\n|---|---|")
     for name, content in PLOTS:
         if (ROOT / "doc" / name).exists():

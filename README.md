@@ -36,76 +36,97 @@ and the channel's S-parameters, and the logic is trained on it.
 
 ## 2 Results
 
-The figures below come from `signoff run signoff/lane.toml` in a clean clone of
-commit 50d8f9b (the lane, lane_ac and model benches), every block simulated
-from its schematic with estimated wire loads. The delay lines have since
-been drawn, and the figures on their extraction follow the tables below and
-in section 2.1. The codes and trims are the ones that the logic found on the model of the
-same corner, built from that corner's block benches. The figures were read from
-the bench logs of that run. The lane carried 127 PRBS
-symbols at each corner, which proves no low error rate, and ngspice's devices
-are silent in transient.
+The figures below come from one run of `.ci/run` (the project's tests, then
+`signoff run` on every configuration) on a clean clone of commit a1277d7
+beside a copy of the shared documents, with an empty HOME. The delay lines
+are simulated as extracted from their layout, and every other block from its
+schematic with estimated wire loads. The codes and trims are the ones that
+the logic found on the model of the same corner, built from that corner's
+block benches. The lane carried 127 PRBS symbols at each corner, which proves
+no low error rate, and ngspice's devices are silent in transient. The full
+table of every row, with its limit and margin at each corner and crossing, is
+in the datasheet (doc/datasheet.md, `make datasheet`).
 
 The BC-to-CA skew and the PRBS on b_long_2cm (10, 12 and 10 cm) are given
-below (transistors).
+below (transistors, extracted delay lines).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Codes found by the logic (ac_code, b_code) | 10, 0 | 7, 0 | 13, 0 | |
+| Codes found by the logic (ac_code, b_code) | 10, 0 | 7, 0 | 14, 0 | |
 | Trims found by the logic (zq_p, zq_n) | 3, 3 | 5, 5 | 0, 0 | |
 | PRBS symbols compared | 127 | 127 | 127 | at least 127 |
 | Symbol errors | 0 | 0 | 0 | 0 |
-| Skew before training (worse pair) | 102.5 ps | 97.2 ps | 103.8 ps | |
-| Skew after training, rising and falling pair | -17.9, -0.9 ps | -20.2, +5.0 ps | -7.5, +0.2 ps | 30 ps (stretch 15 ps) |
-| Eye width at the comparator outputs | 598.8 ps | 550.2 ps | 622.4 ps | |
-| Eye width of the model at the same codes | 639.7 ps | 588.4 ps | 654.4 ps | |
-| Model against transistors | 6.8 % | 6.9 % | 5.1 % | within 20 % |
-| Energy per symbol, transmitter and receiver | 19.2 pJ | 16.5 pJ | 21.5 pJ | 17.4 pJ (stretch) |
+| Skew before training (worse pair) | 95.4 ps | 86.1 ps | 97.9 ps | |
+| Skew after training, rising and falling pair | -17.3, +1.6 ps | -19.3, +6.7 ps | -14.3, -2.1 ps | 30 ps (stretch 15 ps) |
+| Eye width at the comparator outputs | 597.7 ps | 541.3 ps | 625.4 ps | |
+| Eye width of the model at the same codes | 634.9 ps | 585.2 ps | 653.8 ps | |
+| Model against transistors | 6.2 % | 8.1 % | 4.5 % | within 20 % |
+| Energy per symbol, transmitter and receiver | 19.05 pJ | 16.44 pJ | 21.30 pJ | 17.4 pJ (stretch) |
 
-On ac_long (10.6, 10 and 10.6 cm) the logic moved wire B's line (b_code 5 at
-tt and ss, 6 at ff), and the skew on the training pattern went from 70.9,
-86.9 and 57.4 ps to 13.5, 16.4 and 5.2 ps at tt, ss and ff (transistors).
+On ac_long (10.6, 10 and 10.6 cm) the logic moved wire B's line (b_code 6 at
+tt and ss, 7 at ff), and the skew on the training pattern went from 79.0,
+96.7 and 64.1 ps to 14.9, 14.5 and 7.5 ps at tt, ss and ff (transistors),
+within the 15 ps stretch row at every corner.
 
-The locked corners pair slow with hot and fast with cold. The target
-`make lane-crossings` ran the same lane at the other end of the temperature
-range at both supplies (commit 50d8f9b, transistors, codes and trims from the logic on
-the model of each crossing). Cold ss fails, as listed in signoff/pending.
-
-| Corner | Temp | Supply | Codes, trims | Skew before, after | Symbols, errors | Eye (model error) |
-|---|---|---|---|---|---|---|
-| ss | -40 C | 1.14 V | 6, 0 and 5, 5 | 125.0, 34.5 ps | 127, 4 | 507.4 ps (0.1 %) |
-| ss | -40 C | 1.26 V | 8, 0 and 4, 4 | 116.6, 31.1 ps | 127, 0 | 557.0 ps (8.1 %) |
-| ff | 105 C | 1.14 V | 12, 0 and 1, 2 | 102.9, 1.2 ps | 127, 0 | 629.0 ps (3.5 %) |
-| ff | 105 C | 1.26 V | 14, 0 and 1, 2 | 104.8, 3.3 ps | 127, 0 | 647.0 ps (2.7 %) |
-
-The model bench of the same run gave the figures below (model, no noise and no
-random jitter).
+The model bench of the same run gave the figures below (model, no noise and
+no random jitter).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Driver impedance at the calibrated codes, comparator offset +-2.3 mV | 49.98 to 50.43 ohm | 51.48 to 52.31 ohm | 51.75 to 52.69 ohm | 45 to 55 ohm |
+| Driver impedance at the calibrated codes, calibration offset +-2.3 mV | 49.98 to 50.43 ohm | 51.48 to 52.31 ohm | 51.75 to 52.69 ohm | 45 to 55 ohm |
 | Word clocks to converge, -140 to +140 ps of B skew | 730 | 730 | 730 | 4,096 |
-| Worst skew left over that sweep | 16.5 ps | 20.5 ps | 9.9 ps | 30 ps |
-| Word clocks from wake to error-free symbols | 12 | 12 | 12 | 32 |
-| Worst skew left, 20 comparator offset samples (9.7 mV rms) | 20.6 ps | 23.3 ps | 11.4 ps | 30 ps |
-| Skew-induced jitter before and after correction, b_long_2cm | 254.6, 160.3 ps | 310.1, 213.7 ps | 239.9, 145.8 ps | |
+| Worst skew left over that sweep | 9.3 ps | 9.4 ps | 4.1 ps | 30 ps |
+| Word clocks from wake to error-free symbols | 13 | 13 | 13 | 32 |
+| Worst skew left, 20 comparator offset samples | 12.3 ps | 19.4 ps | 10.4 ps | 30 ps |
+| Skew-induced jitter before and after correction, b_long_2cm | 259.4, 165.9 ps | 312.2, 218.3 ps | 243.1, 146.6 ps | |
 
 The jitter is the peak-to-peak spread of every comparator output edge of the
 PRBS about its ideal instant, so it holds the C-PHY crossing spread and the
 channel's ISI as well as the skew (model/README.md).
 
-The blocks' own rows are met at the locked corners except the comparator's
-delay at 80 mV and its single-input split, and the crossings of temperature
-and supply add the misses listed in section 5. The clock recovery's mask and
-delay run from 293 to 414 ps and from 326 to 430 ps over tt, ss, ff and their
-12 crossings (`signoff sim signoff/lane.toml cdr --at ...`, window 270 to
-450 ps), and the deserializer makes no word error with rclk intervals of 590,
-800 and 1010 ps at any of them. After calibration on transistors the zq_cal
-bench puts the driver at 49.98 to 52.69 ohm, and its comparator's offset is
-2.3 mV at 3 sigma (20 mismatch samples at tt). The logic bench (`make logic`) ran 68 cases with no
-failure and found no output unknown after reset.
+### 2.1 Energy
 
-### 2.1 Drawn delay line
+The lane meters each block's supply through a 0 V source, so the energy per
+symbol of the same PRBS runs splits by block as below (transistors, pJ a
+symbol).
+
+| Block | tt | ss | ff |
+|---|---|---|---|
+| Drivers (3), with the channel and termination current | 14.78 | 13.04 | 15.83 |
+| Comparators (3) | 1.91 | 1.31 | 2.79 |
+| Delay lines (3) | 0.99 | 0.90 | 1.10 |
+| Clock recovery | 0.57 | 0.48 | 0.68 |
+| Deserializer | 0.43 | 0.39 | 0.49 |
+| Serializers (6) | 0.25 | 0.22 | 0.28 |
+| Phase detector | 0.12 | 0.11 | 0.13 |
+| Pads (6) | 0.00 | 0.00 | 0.00 |
+| Total | 19.05 | 16.44 | 21.30 |
+
+The drivers take 78 % at tt. About 11.5 pJ of it is the static current of
+the source-series termination at 1.2 V, about 12 mA in all (design review),
+which flows in every symbol whatever the data, and the rest is the
+pre-drivers' switching. The 17.4 pJ stretch row would need the driver's swing
+from a lower supply, which the specification's single 1.2 V rail does not
+give, so the stretch row stays missed at tt and ff (16.44 pJ at ss). The
+comparators take the next share, and their current sets their delay, which
+already misses its row.
+
+### 2.2 Blocks
+
+The blocks' own rows are met at the locked corners except the comparator's
+delay at 80 mV and its offset, and the crossings of temperature and supply
+add the misses listed in section 5. The comparator's third attempt (a
+three-times-wider PMOS input pair and narrower mirrors) brought its
+single-input split, which sets the gap between the rising and falling pairs
+on the training pattern, from 16.4, 20.0 and 12.5 ps to 2.4, 3.4 and 5.9 ps
+at tt, ss and ff (`signoff sim signoff/lane.toml comparator`). Its 80 mV
+delay is 156 to 203 ps at tt against 150 ps, and its offset 18.8 mV at
+3 sigma at 0.60 V against 15 mV (20 mismatch samples at tt, doc/failures.md).
+The calibration comparator's offset is 2.32 mV at 3 sigma (20 mismatch
+samples at tt). The logic bench (`make logic`) ran 70 cases with no failure
+and found no output unknown after reset.
+
+### 2.3 Drawn delay line
 
 The delay line is drawn by layout/delay_line.py with the kit's PCells: two
 paths of four stage tiles and an output tile each, path 2 the mirror image of
@@ -113,53 +134,127 @@ path 1 under the code buffers (doc/layout_delay_line.png, 7,067 um2). Each
 transmission-gate group carries its own load as shielded Metal2 lines over
 its gates, so the 1:2:4:8:16 ratio is set by line length, and grounded Metal3
 columns separate the groups' code lines. It passes the kit's DRC deck with no
-error and matches its schematic in LVS (`signoff run signoff/delay_line.toml`
-ends SIGNOFF PASS, with the line's range on a bench of the line alone). Every
-delay figure below is simulated on its capacitance
-extraction, with the wire capacitors scaled by the corner's wire_cap, driven
-from a serializer and loaded by a driver and pad as in the lane
-(benches/delay_line_tb.sp through scripts/run_deck.py).
+error and matches its schematic in LVS (signoff/delay_line.toml ends SIGNOFF
+PASS, with the line's range on a bench of the line alone). Every delay figure
+below is simulated on its capacitance extraction, with the wire capacitors
+scaled by the corner's wire_cap, driven from a serializer and loaded by a
+driver and pad as in the lane (benches/delay_line_tb.sp through
+scripts/run_deck.py), in the same sign-off run.
 
 | Figure (extracted layout) | tt | ss | ff | ss, -40 C, 1.14 V | ff, 105 C, 1.26 V | Limit |
 |---|---|---|---|---|---|---|
-| Range, smaller path and edge | 271.0 ps | 339.8 ps | 214.7 ps | 388.9 ps | 207.2 ps | 150 ps or more |
-| Smallest step | 7.86 ps | 9.90 ps | 6.20 ps | 11.31 ps | 5.99 ps | 6 ps or more |
-| Largest step | 9.74 ps | 12.09 ps | 7.81 ps | 13.88 ps | 7.38 ps | 14 ps or less |
+| Range, smaller path and edge | 271.1 ps | 339.8 ps | 214.6 ps | 388.9 ps | 207.4 ps | 150 ps or more |
+| Smallest step | 7.85 ps | 9.90 ps | 6.13 ps | 11.31 ps | 6.01 ps | 6 ps or more |
+| Largest step | 9.74 ps | 12.11 ps | 7.79 ps | 13.89 ps | 7.28 ps | 14 ps or less |
 | Path 1 against path 2 | 0.02 ps | 0.04 ps | 0.01 ps | 0.04 ps | 0.02 ps | 3 ps |
-| Rise-to-fall difference | 7.03 ps | 10.35 ps | 4.11 ps | 11.69 ps | 3.40 ps | 3 ps |
+| Rise-to-fall difference | 0.34 ps | 0.32 ps | 0.96 ps | 1.71 ps | 2.39 ps | 3 ps |
 
-These figures come from the committed bench on the committed extraction, run
-by scripts/run_deck.py outside signoff at each corner and at the two crossings
-that bound the step (the slowest and the fastest). The sign-off run of
-signoff/lane.toml on a clean clone of 5697d13, whose first restorer NMOS was
-0.47 um, gave steps and ranges within 0.15 ps of these at tt, ss and ff. The steps shrink by about 17 % from code 0 to
-code 31, because about half of each step is the restorers' response to the
-slower bus edge, so the window leaves under 1 % at either end, and the
-smallest step at ff, 105 C, 1.26 V misses 6 ps by 0.01 ps. The line is
-slower rising than falling on the serializer's edge. That offset is kept,
-because in the lane it cancels part of the comparators' own split: with the
-line balanced to within 2.4 ps, the trained skew at ss grew to 33.7 ps
-(doc/failures.md). Both are listed in signoff/pending.
+The steps shrink by about 17 % from code 0 to code 31, because about half of
+each step is the restorers' response to the slower bus edge, so the window
+leaves little margin at either end: the smallest step at ff, 105 C, 1.26 V is
+6.01 ps against 6 ps. The first restorer's NMOS (0.47 um) is trimmed so that
+the line is as fast rising as falling on the serializer's edge. It had been
+held at 0.40 um while the old comparator's split needed the line's offset to
+cancel it (doc/failures.md).
 
-With the extracted delay lines, the sign-off run of signoff/lane.toml on a
-clean clone of 5697d13 (first restorer NMOS 0.47 um, since put back to
-0.40 um) carried 127 PRBS symbols with no error at tt, ss and ff on
-b_long_2cm, with skews after training of 17.7, 33.7 and 12.7 ps, eyes of
-595.0, 550.9 and 622.0 ps against the model's 635.4, 591.2 and 654.3 ps
-(6.8, 7.3 and 5.2 %) and 19.1, 16.5 and 21.4 pJ a symbol; on ac_long the
-skews were 18.5, 30.2 and 12.7 ps. The skews at ss are what put the first
-restorer back (section 2.1). With it back at 0.40 um, on the final
-extraction at ss, `make lane CORNER=ss` carried 127 PRBS symbols with no error
-at 20.4 ps of skew (eye 551.5 ps against the model's 584.3 ps, 5.9 %,
-16.5 pJ a symbol), and `make lane-ac CORNER=ss` ended training at 18.9 ps.
-The tt and ff lanes were not run again after that change. That run was stopped before its delay crossings
-and faults had finished, so it gave no verdict.
+### 2.4 Logic flow
 
-The eye at the comparator outputs and the training search of the first lane
-are in doc/eye_comparators.png and doc/training_trace.png, and the channel's
-loss in doc/channel_loss.png.
+The logic goes through the stock OpenROAD flow of the ihp-sg13g2 platform
+(flow/run_flow.py, doc/logic_routed.png), timed after routing at the
+platform's slow and fast libraries with a 5 % derate, rx_clk312 at 2.99 ns
+with an uncertainty of S (0.21 ns) for setup and hold. The flow's own
+`make lvs` fails as installed and is not run.
 
-## 3 Training
+| Figure (routed logic) | Value | Limit |
+|---|---|---|
+| Worst setup slack, slow and fast | 0.279 ns | 0 ns or more |
+| Worst hold slack, slow and fast | 0.024 ns | 0 ns or more |
+| Detailed-routing violations | 0 | 0 |
+| Cells (no fillers), cell area, utilisation | 4,105 cells, 69,345 um2, 53.1 % of 130,655 um2 | |
+
+## 3 Use
+
+The project needs these tools on the machine: ngspice 45, the IHP SG13G2 PDK
+under $PDK_ROOT, KLayout 0.30 with its Python module, Icarus Verilog 13,
+OpenROAD and Yosys with read_slang and OpenROAD-flow-scripts under
+$FLOW_HOME, GNU make, Python 3.11, and `signoff`, the sign-off command. Only a
+`signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that every failing item is listed in signoff/pending. Every make target
+that runs Python builds the environment it needs in .venv from
+requirements.txt (numpy, scipy, scikit-rf, matplotlib, pytest, cocotb), with
+no step by hand.
+
+A new user starts with two commands. `make lane` runs the whole trio at tt
+(about 35 minutes of CPU), and `make check` runs the tests and every sign-off
+configuration (about 85 minutes on 8 cores).
+
+| Command | What it does |
+|---|---|
+| `make check` | The test command: the project's tests, then `signoff run` whole on every configuration in signoff/ |
+| `make lane CORNER=ss CHAN=b_long_2cm` | Block benches, the logic trained on the model, then the whole trio on transistors with 127 PRBS symbols; prints the symbols sent, the errors, the skew before and after, the codes and trims, the eye against the model's and the energy of each block |
+| `make lane CHAN=10,11,10` | The same on any three trace lengths in cm |
+| `make train` | The logic under cocotb against the model with nominal figures: training sweeps, a skew beyond the lines' range, calibration limits, entry states, divider phases, register paths |
+| `make layout` | Draws the delay line with the kit's PCells (build/layout/delay_line.gds) and extracts it (build/extracted/delay_line.spice), which the lane, model and bench runs outside signoff then simulate |
+| `make idle` | Idle and wake of the logic against the model: codes kept, error-free symbols within 32 word clocks |
+| `make datasheet` | Writes doc/datasheet.md and doc/bathtub.png from the last sign-off run in build/signoff |
+| `make flow` | The logic through the stock OpenROAD flow; `make flow-image` draws the routed block |
+| `make lane-ac CORNER=tt` | Training pattern only, on the ac_long channel |
+| `make lane-search CORNER=tt` | The search run on the transistor lane itself |
+| `make lane-crossings` | The lane's PRBS at ss, -40 C and ff, 105 C, each at 1.14 and 1.26 V |
+| `make logic` | The logic bench: every case, then the reset test |
+| `make model CORNER=ss` | The model bench at one corner |
+| `make bench BENCH=delay CORNER=ss` | One block bench at one corner |
+| `make channel` | Regenerates the four named channel netlists |
+| `make plots RUN=build/lane/tt_b_long_2cm` | Eye and training plots from a lane run, the channel's loss, and the picture of the drawn delay line |
+
+### 3.1 The specification's targets, as a new user meets them
+
+Each target below was run once in the clean clone of a1277d7 of section 2,
+after its `make check`, with an empty HOME, as a new user would. What it
+printed is shown shortened to its last lines.
+
+`make check` (.ci/run: 184 tests passed, then the three configurations,
+5,599 s on 8 cores) ended with these verdicts:
+
+```
+SIGNOFF OPEN crossings (not signed off): 1 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults
+SIGNOFF PASS delay_line: 5 passed; not applicable: lef, rebuilt, goals, faults
+SIGNOFF OPEN lane (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+```
+
+`make layout` (4 s; the GDS was already drawn by `make check`, so only the
+extraction ran again):
+
+```
+signoff extract signoff/delay_line.toml delay_line
+wrote build/extracted/delay_line.spice
+```
+
+`make train` (109 s):
+
+```
+case skew_sweep_summary               pass  worst_skew_ps=14.42 longest_train_clocks=730
+case beyond_range_b_early             pass  b_skew_ps=-370.0 skew_fail=1 ac_code=0 b_code=31 train_clocks=338
+case beyond_range_b_late              pass  b_skew_ps=370.0 skew_fail=1 ac_code=31 b_code=0 train_clocks=338
+case zq_beyond_high                   pass  zq_ohm=134.58 cal_fail=1 zq_p=0 zq_n=0 reference=[0, 0, 1] timeouts=0
+case handshake_rx_2990ps              pass  requests=13 results=13 intact=1 whole_votes=1 skew_ps=8.89
+worst_skew_ps = 14.42
+train_clocks_max = 730
+failures = 0
+```
+
+`make idle` (8 s):
+
+```
+case idle_wake                        pass  wake_clocks=13 errors=0 codes_kept=1 disabled_in_idle=1 locked=1 timeouts=0
+failures = 0
+```
+
+DATASHEET
+
+LANE
+
+## 4 Training
 
 The logic trains the lane on the model, and the transistor lane then runs at
 the codes that the logic found. At each corner the lane bench measures every
@@ -167,9 +262,12 @@ block through its bench (model/blocks.py), builds the model of that corner,
 runs the logic under cocotb and Icarus against it (tb/run_logic.py) through
 calibration and training, and runs the whole transistor lane with those codes
 and trims: a read at codes 0 for the skew before training, then the training
-pattern, the preamble, the sync word and 127 PRBS symbols. A whole lane holds
-about 1,200 PSP transistors and costs about 30 minutes at a corner (10 of them
-for the block benches), so the three corners run side by side.
+pattern, the preamble, the sync word and 127 PRBS symbols, with the read and
+the PRBS run side by side. A whole lane holds about 1,200 PSP transistors and
+costs about 30 minutes at a corner, so the three corners run side by side. A
+block deck that has run once in a build is not run again: the lane, its
+ac_long training, the model bench and the delay row at one corner share one
+run of each deck, found by the digest of its text (build/ngspice_runs).
 
 zq_cal is a leaf cell of the transmitter and is judged on its own bench. It is
 not instantiated in the lane deck, because it is idle during data and its codes
@@ -181,39 +279,17 @@ CI, to compare its codes with the logic's. A sign read with both lines at code
 rounding read with half a delay step places it within half a step, and the line
 is set to the midpoint of the rising and falling changes, as the logic does.
 
-## 4 Use
-
-The project needs these tools on the machine: ngspice 45, the IHP SG13G2 PDK
-under $PDK_ROOT, KLayout 0.30 with its Python module, Icarus Verilog 13, GNU
-make, Python 3.11, and `signoff`, the sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that every failing item is listed in
-signoff/pending. Every make target builds the Python environment it needs in
-.venv from requirements.txt (numpy, scipy, scikit-rf, matplotlib, pytest,
-cocotb).
-
-| Command | What it does |
-|---|---|
-| `make check` | The test command: the project's tests, then `signoff run` whole on every configuration in signoff/ |
-| `make layout` | Draws the delay line with the kit's PCells (layout/delay_line.py, build/layout/delay_line.gds) and extracts it (build/extracted/delay_line.spice), which the lane, model and bench runs outside signoff then simulate |
-| `make lane CORNER=ss CHAN=b_long_2cm` | Block benches, the logic trained on the model, then the whole trio on transistors with 127 PRBS symbols; prints the symbols sent, the errors, the skew before and after, the codes and trims, the eye against the model's and the energy |
-| `make lane CHAN=10,11,10` | The same on any three trace lengths in cm |
-| `make lane-ac CORNER=tt` | Training pattern only, on the ac_long channel |
-| `make lane-search CORNER=tt` | The search run on the transistor lane itself |
-| `make lane-crossings` | The lane's PRBS at ss, -40 C and ff, 105 C, each at 1.14 and 1.26 V |
-| `make train` | The logic under cocotb against the model with nominal figures: training sweeps, a skew beyond the lines' range, calibration limits, entry states, divider phases, register paths |
-| `make idle` | Idle and wake of the logic against the model: codes kept, error-free symbols within 32 word clocks |
-| `make logic` | The logic bench: every case, then the reset test |
-| `make model CORNER=ss` | The model bench at one corner |
-| `make bench BENCH=delay CORNER=ss` | One block bench at one corner |
-| `make channel` | Regenerates the four named channel netlists |
-| `make plots RUN=build/lane/tt_b_long_2cm` | Eye and training plots from a lane run, the channel's loss, and the picture of the drawn delay line |
-
 ## 5 Open items
 
-Rows not met yet and parts not built yet are listed in signoff/pending, which CI
-prints. The comparator misses 150 ps at 80 mV and its offset and single-input
-split exceed their budgets, the serializer's rise-to-fall exceeds 3 ps at the
-crossings, the drawn delay line keeps a rise-to-fall offset of 3.4 to
-11.7 ps and misses 6 ps by 0.01 ps at ff, 105 C, 1.26 V, and the logic's flow
-and the datasheet are not built yet. Design failures met so far are kept in doc/failures.md, and
-the design review of the plan in doc/design_review.rst.
+Rows not met yet and parts not built yet are listed in signoff/pending, which
+CI prints, each with its best figure. After three recorded attempts the
+comparator misses 150 ps at 80 mV (156 to 203 ps at tt, up to 379 ps at ss,
+-40 C, 1.14 V) and its 15 mV offset budget (18.8 mV at 3 sigma), which would
+need a second stage that starts near its trip point and a trim. The
+serializer's rise-to-fall exceeds 3 ps at the crossings (up to 7.3 ps), and
+the drawn delay line's rise-to-fall reaches 3.36 ps with ff devices against
+wcs passives at 105 C. The energy per symbol misses its 17.4 pJ stretch row
+at tt and ff (section 2.1), and the skew on b_long_2cm misses its 15 ps
+stretch row at tt and ss (17.3 and 19.3 ps). Design failures met so far are
+kept in doc/failures.md, and the design review of the plan in
+doc/design_review.rst.

@@ -105,7 +105,11 @@ eight positions of a word, then compares every following word, aligned to the
 sync word, with its own PRBS7 from the seed. Symbol errors are counted with
 saturation at 65,535. Each new sync word (a toggle of the hunt level) clears the
 lock and the count, and the first clean word after it is reported to the word
-clock domain.
+clock domain. A word arrives every second rx_clk312 cycle, so the check runs
+in four stages (decode, alignment, compare, count), and its outputs follow
+the word by three receive cycles. The upper bits of the count and their
+increment are held in registers, so that no cycle carries through all 16
+bits.
 
 ## 5 Impedance calibration
 
@@ -212,6 +216,26 @@ the flow takes them as its input and output delays.
 The receive domain's clock is at least 2.99 ns and its uncertainty in the flow
 is at least the spread S of the timing budget, because rx_clk312 follows the
 data.
+
+The flow (flow/run_flow.py, `make flow`) takes trio_logic through the stock
+OpenROAD flow of the ihp-sg13g2 platform, with Yosys reading the
+SystemVerilog through read_slang. Its constraints are in
+flow/trio_logic.sdc and are listed below. The flow repairs and times the
+platform's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries together,
+and the figures of setup slack, hold slack and detailed-routing violations
+are read from the routed database with the parasitics extracted by the flow.
+The flow's own `make lvs` fails as installed and is not run, and neither is
+its `make drc`.
+
+| Constraint | Value |
+|---|---|
+| clk156, clk312 | 6.4 ns and 3.2 ns, one related pair, 0.05 ns uncertainty |
+| rx_clk312 | 2.99 ns (4 UI less S), uncertainty S = 0.21 ns for setup and hold |
+| derate | 0.95 early, 1.05 late |
+| register inputs and word-clock outputs | 2.56 ns (40 % of the word clock) on each side |
+| pd_half | output delay 1.2 ns on rx_clk312 |
+| crossings between the word clocks and rx_clk312 | handshakes and synchronisers: max delay 2.99 ns, no hold check |
+| clock tree | CTS_CLUSTER_SIZE 8 |
 
 ## 10 Verification
 
