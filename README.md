@@ -186,7 +186,7 @@ no step by hand.
 
 A new user starts with two commands. `make lane` runs the whole trio at tt
 (about 35 minutes of CPU), and `make check` runs the tests and every sign-off
-configuration (about 85 minutes on 8 cores).
+configuration (about 95 minutes on 8 cores).
 
 | Command | What it does |
 |---|---|
@@ -250,9 +250,23 @@ case idle_wake                        pass  wake_clocks=13 errors=0 codes_kept=1
 failures = 0
 ```
 
-DATASHEET
+`make datasheet` stopped in that clone with a KeyError, because the logic's
+report nests the trained codes in its training record, which the first
+generator did not read. After the clone was updated to eee361e, which mends
+it, the same target on the same sign-off run printed (5 s):
 
-LANE
+```
+.venv/bin/python scripts/datasheet.py --run "make check on a clean clone of a1277d7"
+datasheet: /tmp/ci/main/doc/datasheet.md
+```
+
+and wrote the committed datasheet again, identical but for the words that
+name the run.
+
+`make lane` (CORNER tt, CHAN b_long_2cm) was started in the same clone after
+the targets above. Its output is not shown here, because the run had not
+ended when this README was written. The sign-off run of section 2 ran the same
+script at tt, and its figures are in the first table.
 
 ## 4 Training
 

@@ -269,18 +269,20 @@ unknown on either edge of any clock. tests/test_rtl.py compares the symbol
 source with cphy.py from each start state and runs the register path at both
 clock ratios.
 
-The results below come from `python3 tb/logic_bench.py` with the nominal tt
-figures of tests/cases/model_nominal.json (model, no noise, no random jitter),
-and the channel rows from `python3 tb/run_logic.py --channel NAME`. The bench
-run took 93 s on one core.
+The results below come from `tb/logic_bench.py` with the nominal tt figures
+of tests/cases/model_nominal.json (model, no noise, no random jitter), run as
+the logic bench of the sign-off run of a1277d7, with the symbol checker in
+four stages. The channel rows come from an earlier `python3 tb/run_logic.py
+--channel NAME`, run before the checker was staged, which does not touch the
+training.
 
 | Figure | Result | Limit |
 |---|---|---|
-| Failed cases | 0 of 68 | 0 |
-| Outputs unknown after reset | 0 of 14 | 0 |
+| Failed cases | 0 of 70 | 0 |
+| Outputs unknown after reset | 0 | 0 |
 | Skew left at the codes, skew and step sweeps (worse pair) | 14.4 ps at most | 30 ps |
 | Word clocks from the start of training to the codes set | 730 | 4,096 |
-| Word clocks from wake to error-free symbols | 12 | 32 |
+| Word clocks from wake to error-free symbols | 13 | 32 |
 | Codes on b_long_2cm | ac_code 10, b_code 0, skew 10.9 ps | |
 | Codes on ac_long | ac_code 0, b_code 5, skew 8.6 ps | |
 
