@@ -263,10 +263,28 @@ datasheet: /tmp/ci/main/doc/datasheet.md
 and wrote the committed datasheet again, identical but for the words that
 name the run.
 
-`make lane` (CORNER tt, CHAN b_long_2cm) was started in the same clone after
-the targets above. Its output is not shown here, because the run had not
-ended when this README was written. The sign-off run of section 2 ran the same
-script at tt, and its figures are in the first table.
+`make lane` (CORNER tt, CHAN b_long_2cm; 2,451 s) gave the same figures as
+the sign-off run's lane at tt:
+
+```
+# channel b_long_2cm, corner tt, 2 ngspice runs, codes from the logic on the model
+skew_before_ps = 95.4
+ac_code = 10
+b_code = 0
+zq_p = 3
+zq_n = 3
+skew_rise_ps = -17.3
+skew_fall_ps = 1.552
+skew_ps = 17.3
+symbols = 127
+symbol_errors = 0
+eye_width_ps = 597.7
+energy_pj = 19.05
+energy_driver_pj = 14.78
+energy_comparator_pj = 1.905
+model_eye_width_ps = 634.9
+eye_width_error_pct = 6.218
+```
 
 ## 4 Training
 
