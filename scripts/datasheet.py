@@ -19,6 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 import measure                                  # noqa: E402
+from model import blocks                         # noqa: E402
 from model import channel as model_channel      # noqa: E402
 from model import lane as model_lane            # noqa: E402
 from model import params as model_params        # noqa: E402
@@ -316,10 +317,9 @@ def lane_figures(folder):
         log = folder / "lane" / "spec" / "lane" / corner / "command.log"
         if not log.exists():
             continue
-        for line in log.read_text(errors="replace").splitlines():
-            match = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", line)
-            if match:
-                figures.setdefault(match[1], {})[corner] = float(match[2])
+        for name, values in blocks.parse_figures(log.read_text(errors="replace")).items():
+            if values[-1] is not None:
+                figures.setdefault(name, {})[corner] = values[-1]
     return figures
 
 

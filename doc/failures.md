@@ -77,3 +77,5 @@ was made. Figures name the bench and corner that showed them.
 | logic flow | the symbol checker missed the 2.99 ns receive cycle by 3.2 ns at the slow corner after clock-tree synthesis (flow/run_flow.py, first configuration) | decode, alignment, PRBS compare, mismatch count and a 16-bit saturating add in one cycle | the check split into four stages, a word arriving every second receive cycle; the upper count plus one kept in a register |
 | logic flow | global routing stayed in pin access for more than 10 minutes (first configuration) | the platform's track file swaps the 0.42 and 0.48 um pitches of the cells' grid | the design's own track file with the technology LEF's pitches; pin access in 90 s |
 | logic flow | OpenROAD stopped with signal 11 in sta::max_fanout_violation_count (flow/figures.tcl) | a fault of this OpenROAD build | fanout violators counted from report_check_types -max_fanout -violators |
+| sign-off run | the first shared-run rehearsal ran the delay and zq_cal decks six times at once, one for each lane and ac_long run (rehearsal of 4983665's parent, stopped) | signoff writes a comment naming the bench into each cells file, so the same deck differed by one line between benches; the first pruning also dropped cells defined inside another (the serializer's nand3) because it did not count nested .subckt lines | comments and blank lines outside subcircuits are left out of the pruned deck, and a nested definition stays with its parent; both have unit tests |
+| datasheet | make datasheet stopped with a KeyError in the rehearsal clone of a1277d7 | the logic's report nests the trained codes in its training record | the generator reads the single training record and fails plainly without it |
