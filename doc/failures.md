@@ -79,3 +79,6 @@ was made. Figures name the bench and corner that showed them.
 | logic flow | OpenROAD stopped with signal 11 in sta::max_fanout_violation_count (flow/figures.tcl) | a fault of this OpenROAD build | fanout violators counted from report_check_types -max_fanout -violators |
 | sign-off run | the first shared-run rehearsal ran the delay and zq_cal decks six times at once, one for each lane and ac_long run (rehearsal of 4983665's parent, stopped) | signoff writes a comment naming the bench into each cells file, so the same deck differed by one line between benches; the first pruning also dropped cells defined inside another (the serializer's nand3) because it did not count nested .subckt lines | comments and blank lines outside subcircuits are left out of the pruned deck, and a nested definition stays with its parent; both have unit tests |
 | datasheet | make datasheet stopped with a KeyError in the rehearsal clone of a1277d7 | the logic's report nests the trained codes in its training record | the generator reads the single training record and fails plainly without it |
+| comparator | attempt 4: the mirrors into a small summing node held near its trip point by an inverter with 1.6 kohm rppd feedback, which drives the pin, and 1.5 times the tail current; 80 mV delay 120, 123 and 125 ps at tt and 88 to 95 ps at ff (met), but 169 to 179 ps at ss and 288 ps at ss, -40 C, 1.14 V; wake 265 ps, overdrive change 31 ps (comparator bench, signoff sim at tt, ss, ff and the 12 crossings) | the feedback stage's DC gain is only about 2.5, so at cold ss the pin reaches 0.61 V at 80 mV against a 0.57 V threshold and a 20 mV fall never crosses; systematic offset at 0.36 V grew to -17.5 mV and random offset over 20 samples to 41.5 mV (mean and 3 sigma); supply 1.19 mA at tt and 2.07 mA at ff, 105 C, 1.26 V | not adopted, because the pin no longer makes logic levels at the slow corners; attempt 3 stays; the dead zone near 0.6 V of common mode at 1.14 V and -40 C, where both tails are in triode, sets the slowest figure in every attempt |
+| comparator | the offset rows read -13.5 to 40.7 mV at 0.36 V, -16.9 to 20.7 mV at 0.60 V and -45.3 to 21.0 mV at 0.84 V (mean and 3 sigma of 20 mismatch samples, comparator offset bench at tt), where 27.1, 18.8 and 33.2 mV had been given as 3 sigma alone | the earlier figure left out the mean, which the mismatch samples shift by up to 14 mV at the ends of the range | the offset rows take the mean and 3 sigma; the trim is still to be built |
+| delay bench | running codes 30 to 0 in one transient saved only 11 to 15 % of CPU time (delay bench at tt, ss and ff, timed side by side) | the 10 ps step limit sets the cost, and each code still needs about 1.1 ns of settling around its code step, almost as long as one start-up | not adopted; the bench keeps one transient for each code |
