@@ -35,25 +35,40 @@ XM17  slave             cn                slave_foot  vss sg13_lv_nmos w=0.15u  
 XM18  slave_foot        slave_inv         vss         vss sg13_lv_nmos w=0.15u  l=0.13u ng=1 as=0.051p  ad=0.051p  ps=0.98u  pd=0.98u
 
 * Output inverter
-XM19  q                 slave_inv         vdd         vdd sg13_lv_pmos w=0.8u   l=0.13u ng=1 as=0.272p  ad=0.272p  ps=2.28u  pd=2.28u  $ one slot gate data input, about 3.5 fF
+XM19  q                 slave_inv         vdd         vdd sg13_lv_pmos w=0.8u   l=0.13u ng=1 as=0.272p  ad=0.272p  ps=2.28u  pd=2.28u  $ bit inputs of a NAND3 and a NOR3, about 7 fF
 XM20  q                 slave_inv         vss         vss sg13_lv_nmos w=0.4u   l=0.13u ng=1 as=0.136p  ad=0.136p  ps=1.48u  pd=1.48u
 .ends flop
 
 * ------------------------------------------------------------------------------
-* Slot gate
+* Slot gates
 * ------------------------------------------------------------------------------
-* NAND3 of the retimed bit, the opening clock and the closing clock. The bit
-* sits at the top of the stack so that a 0 cuts the output off from the stack.
-* With the bit at the bottom, the nodes it left charged shared charge with the
-* output when the slot opened and moved the next edge by 1.5 ps.
+* Each slot drives the merge both ways while it is open: the NAND3 pulls its
+* merge PMOS on for a 1 and the NOR3 pulls its merge NMOS on for a 0. Both
+* output edges then start at a slot opening, through a 3-high stack, one merge
+* device and the two inverters, the two paths being mirror images.
+*
+* The clocks sit at the top of each stack and the bit at the bottom. With the
+* bit at the top, the node under it was precharged one threshold below the
+* rail, and the NMOS edge moved 3 ps against the PMOS edge from tt to ff
+* (2 ps with the clocks at the top). With the bit at 0, the stack nodes left
+* floating share charge with a slot output that its bit device holds.
 .subckt nand3 open close data y vdd vss
-XM1   y                 open              vdd         vdd sg13_lv_pmos w=0.72u  l=0.13u ng=1 as=0.2448p ad=0.2448p ps=2.12u  pd=2.12u  $ clock pin 7 to 7.5 fF with two slot gates
-XM2   y                 close             vdd         vdd sg13_lv_pmos w=0.72u  l=0.13u ng=1 as=0.2448p ad=0.2448p ps=2.12u  pd=2.12u
-XM3   y                 data              vdd         vdd sg13_lv_pmos w=0.72u  l=0.13u ng=1 as=0.2448p ad=0.2448p ps=2.12u  pd=2.12u
-XM4   y                 data              stack1      vss sg13_lv_nmos w=1u     l=0.13u ng=1 as=0.34p   ad=0.34p   ps=2.68u  pd=2.68u  $ three in series, 66 ps into the NAND4 at tt
-XM5   stack1            open              stack2      vss sg13_lv_nmos w=1u     l=0.13u ng=1 as=0.34p   ad=0.34p   ps=2.68u  pd=2.68u
-XM6   stack2            close             vss         vss sg13_lv_nmos w=1u     l=0.13u ng=1 as=0.34p   ad=0.34p   ps=2.68u  pd=2.68u
+XM1   y                 open              vdd         vdd sg13_lv_pmos w=0.3u   l=0.13u ng=1 as=0.102p  ad=0.102p  ps=1.28u  pd=1.28u  $ holds the output only, off the edge path
+XM2   y                 close             vdd         vdd sg13_lv_pmos w=1.5u   l=0.13u ng=1 as=0.51p   ad=0.51p   ps=3.68u  pd=3.68u  $ lets the merge PMOS go as the next slot's stack switches
+XM3   y                 data              vdd         vdd sg13_lv_pmos w=0.3u   l=0.13u ng=1 as=0.102p  ad=0.102p  ps=1.28u  pd=1.28u
+XM4   y                 open              stack1      vss sg13_lv_nmos w=1.08u  l=0.13u ng=1 as=0.3672p ad=0.3672p ps=2.84u  pd=2.84u  $ rising slot edge, 36 ps at tt, matched to the NOR3
+XM5   stack1            close             stack2      vss sg13_lv_nmos w=1.08u  l=0.13u ng=1 as=0.3672p ad=0.3672p ps=2.84u  pd=2.84u
+XM6   stack2            data              vss         vss sg13_lv_nmos w=1.08u  l=0.13u ng=1 as=0.3672p ad=0.3672p ps=2.84u  pd=2.84u
 .ends nand3
+
+.subckt nor3 open_n close_n data y vdd vss
+XM1   y                 open_n            stack1      vdd sg13_lv_pmos w=3.1u   l=0.13u ng=1 as=1.054p  ad=1.054p  ps=6.88u  pd=6.88u  $ falling slot edge, 36 ps at tt, matched to the NAND3
+XM2   stack1            close_n           stack2      vdd sg13_lv_pmos w=3.1u   l=0.13u ng=1 as=1.054p  ad=1.054p  ps=6.88u  pd=6.88u
+XM3   stack2            data              vdd         vdd sg13_lv_pmos w=3.1u   l=0.13u ng=1 as=1.054p  ad=1.054p  ps=6.88u  pd=6.88u
+XM4   y                 open_n            vss         vss sg13_lv_nmos w=0.2u   l=0.13u ng=1 as=0.068p  ad=0.068p  ps=1.08u  pd=1.08u  $ holds the output only, off the edge path
+XM5   y                 close_n           vss         vss sg13_lv_nmos w=0.9u   l=0.13u ng=1 as=0.306p  ad=0.306p  ps=2.48u  pd=2.48u  $ lets the merge NMOS go as the next slot's stack switches
+XM6   y                 data              vss         vss sg13_lv_nmos w=0.2u   l=0.13u ng=1 as=0.068p  ad=0.068p  ps=1.08u  pd=1.08u
+.ends nor3
 
 * ------------------------------------------------------------------------------
 * Capture clocks
@@ -77,59 +92,50 @@ Xflop2   d2 q2 ck90_capture_inv  ck90_capture  vdd vss flop
 Xflop3   d3 q3 ck90_capture_inv  ck90_capture  vdd vss flop
 
 * ------------------------------------------------------------------------------
-* Slot gates, active low
+* Slot gates
 * ------------------------------------------------------------------------------
-Xslot0   ck0   ck270 q0 slot0_n vdd vss nand3
-Xslot1   ck90  ck0   q1 slot1_n vdd vss nand3
-Xslot2   ck180 ck90  q2 slot2_n vdd vss nand3
-Xslot3   ck270 ck180 q3 slot3_n vdd vss nand3
+Xslot0_n   ck0   ck270 q0 slot0_n vdd vss nand3
+Xslot1_n   ck90  ck0   q1 slot1_n vdd vss nand3
+Xslot2_n   ck180 ck90  q2 slot2_n vdd vss nand3
+Xslot3_n   ck270 ck180 q3 slot3_n vdd vss nand3
+
+* The NOR3 of each slot takes the complements of its NAND3's clocks
+Xslot0_p   ck180 ck90  q0 slot0_p vdd vss nor3
+Xslot1_p   ck270 ck180 q1 slot1_p vdd vss nor3
+Xslot2_p   ck0   ck270 q2 slot2_p vdd vss nor3
+Xslot3_p   ck90  ck0   q3 slot3_p vdd vss nor3
 
 * ------------------------------------------------------------------------------
 * Merge
 * ------------------------------------------------------------------------------
-XM9   mux               slot0_n           vdd         vdd sg13_lv_pmos w=1.08u  l=0.13u ng=1 as=0.3672p ad=0.3672p ps=2.84u  pd=2.84u  $ 81 ps rise at tt, sets the rising output
-XM10  mux               slot1_n           vdd         vdd sg13_lv_pmos w=1.08u  l=0.13u ng=1 as=0.3672p ad=0.3672p ps=2.84u  pd=2.84u
-XM11  mux               slot2_n           vdd         vdd sg13_lv_pmos w=1.08u  l=0.13u ng=1 as=0.3672p ad=0.3672p ps=2.84u  pd=2.84u
-XM12  mux               slot3_n           vdd         vdd sg13_lv_pmos w=1.08u  l=0.13u ng=1 as=0.3672p ad=0.3672p ps=2.84u  pd=2.84u
-
-* The pull-down is four stacks with the inputs in rotated order, so that every
-* slot sees each stack position once and no slot falls faster than another.
-XM13  mux               slot0_n           chain1a     vss sg13_lv_nmos w=0.48u  l=0.13u ng=1 as=0.1632p ad=0.1632p ps=1.64u  pd=1.64u  $ four stacks act as one 4-high stack of 0.48u
-XM14  chain1a           slot1_n           chain1b     vss sg13_lv_nmos w=0.48u  l=0.13u ng=1 as=0.1632p ad=0.1632p ps=1.64u  pd=1.64u
-XM15  chain1b           slot2_n           chain1c     vss sg13_lv_nmos w=0.48u  l=0.13u ng=1 as=0.1632p ad=0.1632p ps=1.64u  pd=1.64u
-XM16  chain1c           slot3_n           vss         vss sg13_lv_nmos w=0.48u  l=0.13u ng=1 as=0.1632p ad=0.1632p ps=1.64u  pd=1.64u
-XM17  mux               slot1_n           chain2a     vss sg13_lv_nmos w=0.48u  l=0.13u ng=1 as=0.1632p ad=0.1632p ps=1.64u  pd=1.64u
-XM18  chain2a           slot2_n           chain2b     vss sg13_lv_nmos w=0.48u  l=0.13u ng=1 as=0.1632p ad=0.1632p ps=1.64u  pd=1.64u
-XM19  chain2b           slot3_n           chain2c     vss sg13_lv_nmos w=0.48u  l=0.13u ng=1 as=0.1632p ad=0.1632p ps=1.64u  pd=1.64u
-XM20  chain2c           slot0_n           vss         vss sg13_lv_nmos w=0.48u  l=0.13u ng=1 as=0.1632p ad=0.1632p ps=1.64u  pd=1.64u
-XM21  mux               slot2_n           chain3a     vss sg13_lv_nmos w=0.48u  l=0.13u ng=1 as=0.1632p ad=0.1632p ps=1.64u  pd=1.64u
-XM22  chain3a           slot3_n           chain3b     vss sg13_lv_nmos w=0.48u  l=0.13u ng=1 as=0.1632p ad=0.1632p ps=1.64u  pd=1.64u
-XM23  chain3b           slot0_n           chain3c     vss sg13_lv_nmos w=0.48u  l=0.13u ng=1 as=0.1632p ad=0.1632p ps=1.64u  pd=1.64u
-XM24  chain3c           slot1_n           vss         vss sg13_lv_nmos w=0.48u  l=0.13u ng=1 as=0.1632p ad=0.1632p ps=1.64u  pd=1.64u
-XM25  mux               slot3_n           chain4a     vss sg13_lv_nmos w=0.48u  l=0.13u ng=1 as=0.1632p ad=0.1632p ps=1.64u  pd=1.64u
-XM26  chain4a           slot0_n           chain4b     vss sg13_lv_nmos w=0.48u  l=0.13u ng=1 as=0.1632p ad=0.1632p ps=1.64u  pd=1.64u
-XM27  chain4b           slot1_n           chain4c     vss sg13_lv_nmos w=0.48u  l=0.13u ng=1 as=0.1632p ad=0.1632p ps=1.64u  pd=1.64u
-XM28  chain4c           slot2_n           vss         vss sg13_lv_nmos w=0.48u  l=0.13u ng=1 as=0.1632p ad=0.1632p ps=1.64u  pd=1.64u
+XM9   mux               slot0_n           vdd         vdd sg13_lv_pmos w=1u     l=0.13u ng=1 as=0.34p   ad=0.34p   ps=2.68u  pd=2.68u  $ fanout of 1.6 into the first inverter
+XM10  mux               slot1_n           vdd         vdd sg13_lv_pmos w=1u     l=0.13u ng=1 as=0.34p   ad=0.34p   ps=2.68u  pd=2.68u
+XM11  mux               slot2_n           vdd         vdd sg13_lv_pmos w=1u     l=0.13u ng=1 as=0.34p   ad=0.34p   ps=2.68u  pd=2.68u
+XM12  mux               slot3_n           vdd         vdd sg13_lv_pmos w=1u     l=0.13u ng=1 as=0.34p   ad=0.34p   ps=2.68u  pd=2.68u
+XM13  mux               slot0_p           vss         vss sg13_lv_nmos w=0.625u l=0.13u ng=1 as=0.2125p ad=0.2125p ps=1.93u  pd=1.93u  $ falls with the PMOS rise, 51 ps at tt
+XM14  mux               slot1_p           vss         vss sg13_lv_nmos w=0.625u l=0.13u ng=1 as=0.2125p ad=0.2125p ps=1.93u  pd=1.93u
+XM15  mux               slot2_p           vss         vss sg13_lv_nmos w=0.625u l=0.13u ng=1 as=0.2125p ad=0.2125p ps=1.93u  pd=1.93u
+XM16  mux               slot3_p           vss         vss sg13_lv_nmos w=0.625u l=0.13u ng=1 as=0.2125p ad=0.2125p ps=1.93u  pd=1.93u
 
 * ------------------------------------------------------------------------------
 * Output buffer
 * ------------------------------------------------------------------------------
-* Each edge passes two NMOS and two PMOS transitions, so that rise and fall
-* follow the corners together. The slot gate's stack still pushes the rise
-* 2.8 ps later at ff than the scaling predicts, so the last PMOS is trimmed for a
-* rise about 1 ps ahead of the fall at tt, which centres tt, ss and ff.
-XM29  mux_inv           mux               vdd         vdd sg13_lv_pmos w=1.1u   l=0.13u ng=1 as=0.374p  ad=0.374p  ps=2.88u  pd=2.88u  $ fanout of 2 into the last stage
-XM30  mux_inv           mux               vss         vss sg13_lv_nmos w=0.65u  l=0.13u ng=1 as=0.221p  ad=0.221p  ps=1.98u  pd=1.98u
-XM31  out               mux_inv           vdd         vdd sg13_lv_pmos w=2.38u  l=0.13u ng=1 as=0.8092p ad=0.8092p ps=5.44u  pd=5.44u  $ trims rise against fall, about 13 ps per um at tt
-XM32  out               mux_inv           vss         vss sg13_lv_nmos w=1.45u  l=0.13u ng=1 as=0.493p  ad=0.493p  ps=3.58u  pd=3.58u  $ 36 ps edge (20-80 %) into 13 fF at tt
+XM17  mux_inv           mux               vdd         vdd sg13_lv_pmos w=1.02u  l=0.13u ng=1 as=0.3468p ad=0.3468p ps=2.72u  pd=2.72u  $ balanced against XM18 at tt, fanout of 2 into the last stage
+XM18  mux_inv           mux               vss         vss sg13_lv_nmos w=0.65u  l=0.13u ng=1 as=0.221p  ad=0.221p  ps=1.98u  pd=1.98u
+XM19  out               mux_inv           vdd         vdd sg13_lv_pmos w=2.38u  l=0.13u ng=1 as=0.8092p ad=0.8092p ps=5.44u  pd=5.44u  $ 36 ps edge (20-80 %) into 13 fF at tt
+XM20  out               mux_inv           vss         vss sg13_lv_nmos w=1.43u  l=0.13u ng=1 as=0.4862p ad=0.4862p ps=3.54u  pd=3.54u  $ balanced against XM19 at tt
 
 * Wire loads (estimated)
 XC1      ck270_capture  vss  cparasitic c=2f        $ 30 um across two flops
 XC2      ck90_capture   vss  cparasitic c=2f
-XC3      slot0_n        vss  cparasitic c=1f        $ 15 um to the merge gate
+XC3      slot0_n        vss  cparasitic c=1f        $ 15 um to the merge
 XC4      slot1_n        vss  cparasitic c=1f
 XC5      slot2_n        vss  cparasitic c=1f
 XC6      slot3_n        vss  cparasitic c=1f
-XC7      mux            vss  cparasitic c=1f        $ 15 um to the output buffer
-XC8      out            vss  cparasitic c=1f        $ to the block edge
+XC7      slot0_p        vss  cparasitic c=1f
+XC8      slot1_p        vss  cparasitic c=1f
+XC9      slot2_p        vss  cparasitic c=1f
+XC10     slot3_p        vss  cparasitic c=1f
+XC11     mux            vss  cparasitic c=1f        $ 15 um to the output buffer
+XC12     out            vss  cparasitic c=1f        $ to the block edge
 .ends serializer

@@ -39,15 +39,16 @@ set_load 0.010 [all_outputs]
 # ------------------------------------------------------------------------------
 # Serializer and deserializer windows
 # ------------------------------------------------------------------------------
-# tx_data must be valid from 1.3 ps to 1.568 ns after clk312 rises. rx_q
-# changes between -6.6 ps and 58.7 ps after rx_clk312 rises and is taken on the
-# falling edge.
+# tx_data must be valid from 3.3 ps to 1.559 ns after clk312 rises, the
+# serializer's worst hold (ff) and set-up (ss). rx_q changes between -6.6 ps
+# and 58.7 ps after rx_clk312 rises, wider than the deserializer's
+# clock-to-output at every locked corner, and is taken on the falling edge.
 
 set tx_data [get_ports {tx_data[*]}]
 set rx_q    [get_ports {rx_q[*]}]
 
-set_output_delay -clock clk312    -max  1.6320 $tx_data
-set_output_delay -clock clk312    -min -0.0013 $tx_data
+set_output_delay -clock clk312    -max  1.6406 $tx_data
+set_output_delay -clock clk312    -min -0.0033 $tx_data
 set_input_delay  -clock rx_clk312 -max  0.0587 $rx_q
 set_input_delay  -clock rx_clk312 -min -0.0066 $rx_q
 

@@ -82,3 +82,8 @@ was made. Figures name the bench and corner that showed them.
 | comparator | attempt 4: the mirrors into a small summing node held near its trip point by an inverter with 1.6 kohm rppd feedback, which drives the pin, and 1.5 times the tail current; 80 mV delay 120, 123 and 125 ps at tt and 88 to 95 ps at ff (met), but 169 to 179 ps at ss and 288 ps at ss, -40 C, 1.14 V; wake 265 ps, overdrive change 31 ps (comparator bench, signoff sim at tt, ss, ff and the 12 crossings) | the feedback stage's DC gain is only about 2.5, so at cold ss the pin reaches 0.61 V at 80 mV against a 0.57 V threshold and a 20 mV fall never crosses; systematic offset at 0.36 V grew to -17.5 mV and random offset over 20 samples to 41.5 mV (mean and 3 sigma); supply 1.19 mA at tt and 2.07 mA at ff, 105 C, 1.26 V | not adopted, because the pin no longer makes logic levels at the slow corners; attempt 3 stays; the dead zone near 0.6 V of common mode at 1.14 V and -40 C, where both tails are in triode, sets the slowest figure in every attempt |
 | comparator | the offset rows read -13.5 to 40.7 mV at 0.36 V, -16.9 to 20.7 mV at 0.60 V and -45.3 to 21.0 mV at 0.84 V (mean and 3 sigma of 20 mismatch samples, comparator offset bench at tt), where 27.1, 18.8 and 33.2 mV had been given as 3 sigma alone | the earlier figure left out the mean, which the mismatch samples shift by up to 14 mV at the ends of the range | the offset rows take the mean and 3 sigma; the trim is still to be built |
 | delay bench | running codes 30 to 0 in one transient saved only 11 to 15 % of CPU time (delay bench at tt, ss and ff, timed side by side) | the 10 ps step limit sets the cost, and each code still needs about 1.1 ns of settling around its code step, almost as long as one start-up | not adopted; the bench keeps one transient for each code |
+| serializer | rise-to-fall of 7.11 ps at ss, -40 C, 1.14 V and 7.04 ps at ff, 105 C, 1.14 V (serializer bench at the crossings) | the NAND3 stage moved -7.7 to +3.7 ps with process and supply and the NAND4 merge -2.2 to +5.7 ps with temperature, and only the locked corners paired them with opposite signs | mirrored slot gate and merge (a NAND3 and a NOR3 for each slot, each driving its own merge device); worst 4.62 ps at the lane crossings and 4.65 ps at ss_rc_bcs_cold, rows still open |
+| serializer | a tristate merge (four clocked inverters on one node, bit at the top) gave slot delays of 113 to 162 ps and up to 70 ps of rise-to-fall (serializer pattern deck run by hand, tt and ss) | the shared node carried eight stack drains plus the stack nodes that each slot's bit hung on it, so its load followed the word | not adopted; NAND3 and NOR3 for each slot drive separate merge devices |
+| serializer | mirrored merge at -7.9 ps at ss, -40 C, 1.14 V and +6.9 ps at ff, 105 C (serializer pattern deck run by hand) | the NOR3's 0.3 um close NMOS released the merge NMOS 122 ps after the opening, later than the next slot's 48 ps stack, so every rising edge fought the old slot | close devices 1.5 um (NAND3 PMOS) and 0.9 um (NOR3 NMOS) |
+| serializer | NMOS slot edge 3 ps later against the PMOS edge at ff than at tt with the bit at the top of the stacks (serializer pattern deck run by hand) | the node under the bit was precharged one threshold below the rail, and the thresholds move differently at ff | clocks at the top of each stack, bit at the bottom (2 ps) |
+| serializer | after balancing at tt the slot gate still leaves +3.8 ps at ff, 105 C, 1.14 V, and the merge -3.4 to -4.9 ps at ss (serializer pattern deck run by hand) | a stack driven by a clock edge of fixed length moves by about 10 % of its delay from tt to ff, and the merge NMOS follows the slow edge of the NOR3's PMOS stack at ss | open; a buffer on each clock phase ahead of the slot gates cancelled it (-3.1 against +2.1 ps at ff, 105 C, 1.14 V) but left 4 ps between slots and 58 % more energy |

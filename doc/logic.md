@@ -202,14 +202,16 @@ The serializer retimes d0 and d1 on ck270 and d2 and d3 on ck90, so tx_data may
 change only between 0.8 and 2.4 ns after ck0 rises, less the serializer's
 set-up and hold. The logic launches tx_data on clk312, which is ck90 (0.8 ns
 after ck0). The deserializer's q changes shortly after its clk312 rises and is
-read on the falling edge, at least 1.495 ns later. The windows below use the
-serializer and deserializer benches at tt (serializer set-up 32.3 ps and hold
-1.3 ps, deserializer clock-to-output 58.7 ps at most and -6.6 ps at least), and
-the flow takes them as its input and output delays.
+read on the falling edge, at least 1.495 ns later. The transmit window takes
+the serializer bench's worst set-up (40.6 ps at ss) and hold (3.3 ps at ff) over
+the locked corners. The receive window (-6.6 to 58.7 ps) is wider than the
+deserializer bench's clock-to-output at every locked corner (-3.3 to 17.3 ps in
+the sign-off run of a1277d7). The flow takes both as its input and output
+delays.
 
 | Path | Reference | Earliest | Latest | Flow constraint |
 |---|---|---|---|---|
-| tx_data valid | clk312 rising (ck90) | 0.0013 ns | 1.568 ns | output delay max 1.632 ns, min -0.0013 ns on a 3.2 ns clk312 |
+| tx_data valid | clk312 rising (ck90) | 0.0033 ns | 1.559 ns | output delay max 1.6406 ns, min -0.0033 ns on a 3.2 ns clk312 |
 | rx_q change | rx_clk312 rising | -0.0066 ns | 0.0587 ns | input delay max 0.0587 ns, min -0.0066 ns, captured on the falling edge |
 | late_rise, late_fall, zq_hi | none | | | asynchronous, false path to the first synchroniser flop |
 
