@@ -329,7 +329,9 @@ def deck(header, netlist, channel_path, channel_name, states, codes, half, stop,
     lines += data_sources(states, vdd)
     lines.append("")
 
-    # Static controls through 1 kohm
+    # Static controls through 1 kohm into 20 fF, a register output and its
+    # route. With the route left out, en_rx was a node of gate capacitance
+    # alone, and ngspice stopped at ff with its step too small there.
     statics = {}
     for bit in range(5):
         statics[f"ac_code{bit}"] = (ac_code >> bit) & 1
@@ -340,8 +342,10 @@ def deck(header, netlist, channel_path, channel_name, states, codes, half, stop,
     statics.update({"en_tx": 1, "en_rx": 1, "half": int(half)})
     for node, value in statics.items():
         lines.append(f"R{node} {node} {'hi' if value else '0'} 1k")
+        lines.append(f"C{node} {node} 0 20f")
     lines.append(f"Vrst s_rst 0 pwl(0 {vdd} {RESET_END:.4e} {vdd} {RESET_END + EDGE:.4e} 0)")
     lines.append("Rrst s_rst rst 1k")
+    lines.append("Crst rst 0 20f")
     lines.append("")
 
     # Lane
