@@ -88,3 +88,4 @@ was made. Figures name the bench and corner that showed them.
 | serializer | NMOS slot edge 3 ps later against the PMOS edge at ff than at tt with the bit at the top of the stacks (serializer pattern deck run by hand) | the node under the bit was precharged one threshold below the rail, and the thresholds move differently at ff | clocks at the top of each stack, bit at the bottom (2 ps) |
 | serializer | after balancing at tt the slot gate still leaves +3.8 ps at ff, 105 C, 1.14 V, and the merge -3.4 to -4.9 ps at ss (serializer pattern deck run by hand) | a stack driven by a clock edge of fixed length moves by about 10 % of its delay from tt to ff, and the merge NMOS follows the slow edge of the NOR3's PMOS stack at ss | open; a buffer on each clock phase ahead of the slot gates cancelled it (-3.1 against +2.1 ps at ff, 105 C, 1.14 V) but left 4 ps between slots and 58 % more energy |
 | lane | with the mirrored serializer, ngspice stopped the ff lane at 15.78 ns with its step too small at en_rx (make lane CORNER=ff CHAN=b_long_2cm, rehearsal clone) | each static control of the lane deck was a 1 kohm source into gate capacitance alone; the trap is numerical and moved with the serializer's edge times (a run to 17 ns passed it with trtol 7, with gear integration, or with 20 fF on en_rx) | each static control and the reset drive 20 fF, a register output's route |
+| pad | signoff 1.6c noted that nothing fails under the pad_rparasitic tool row | the pad's route is written as a plain resistor, so no row can fail on it; with the kit's Rparasitic put back in a scratch copy, `signoff sim signoff/lane.toml pad --corner tt` still stopped with "the schematic of pad has no .subckt Rparasitic" | the tool row stays in signoff/pending |
