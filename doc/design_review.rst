@@ -187,7 +187,10 @@ the runs named in README section 2.
        the crossings.
      - cdr rows with at in the lane configuration and in the crossings
        configuration. The lane's PRBS at the four crossings of ss and ff
-       (make lane-crossings) is a recorded target.
+       (make lane-crossings) is a recorded target: run again with the third
+       comparator and the mirrored serializer, it carried 127 symbols with
+       no error at three crossings and made 6 errors at ss, -40 C, 1.14 V,
+       each a comparator output still at the previous state (pending).
      - partly
    * - R7
      - An offset moves one edge of a pair early and the other late, so it
@@ -199,8 +202,10 @@ the runs named in README section 2.
        with 20 comparator offset samples at the corner's 3-sigma spread.
        Own row comparator_single_split (one input swinging against a held
        mid): 2.4, 3.4 and 5.9 ps at tt, ss and ff with the third comparator,
-       against 6 ps. The offset (18.8 mV at 3 sigma at 0.60 V) stays above
-       its 15 mV budget after three attempts.
+       against 6 ps. Own rows comparator_offset_cm_low, _mid and _high on a
+       DC bench (mean and 3 sigma of 20 mismatch samples): -16.9 to 20.7 mV
+       at 0.60 V and up to 40.7 and -45.3 mV at 0.36 and 0.84 V at tt, above
+       the 15 mV budget after four attempts; the trim is not built.
      - partly
    * - R8
      - Each arbiter's change is known to half a step, and rounding the
@@ -220,14 +225,15 @@ the runs named in README section 2.
        driver's input, and the step is re-centred with the extracted line.
      - The delay bench drives each path from a serializer through the
        lane's 5 fF route and loads it with a driver and pad through 10 fF.
-       On the extracted line (sign-off run of a1277d7) the largest step is
-       13.89 ps at ss, -40 C, 1.14 V and the smallest 6.01 ps at ff,
-       105 C, 1.26 V, and the line is within 2.4 ps rising against falling
-       at the locked corners and the crossings of ss and ff. The first
+       On the extracted line (sign-off run of 2877be2, mirrored serializer
+       as source) the largest step is 13.93 ps at ss, -40 C, 1.14 V and the
+       smallest 6.09 ps at ff, 105 C, 1.26 V, and the line is within 2.5 ps
+       rising against falling at the locked corners and every crossing of
+       tt, ss and ff. The first
        restorer's NMOS is trimmed to 0.47 um for the serializer's edge; the
        trim waited for the third comparator, because the line's offset had
        been cancelling part of the old comparator's split. With ff devices
-       against wcs passives at 105 C the rise-to-fall is 3.36 ps, open.
+       against wcs passives at 105 C the rise-to-fall is 3.35 ps, open.
      - partly
    * - R10
      - driver_impedance is printed from the driver bench at fixed codes, so

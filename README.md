@@ -37,8 +37,9 @@ and the channel's S-parameters, and the logic is trained on it.
 ## 2 Results
 
 The figures below come from one run of `.ci/run` (the project's tests, then
-`signoff run` on every configuration) on a clean clone of commit a1277d7
-beside a copy of the shared documents, with an empty HOME. The delay lines
+`signoff run` on every configuration) on a clean clone of commit 2877be2
+beside a copy of the shared documents, with an empty HOME (2,295 s on 8
+cores). The delay lines
 are simulated as extracted from their layout, and every other block from its
 schematic with estimated wire loads. The codes and trims are the ones that
 the logic found on the model of the same corner, built from that corner's
@@ -56,16 +57,16 @@ below (transistors, extracted delay lines).
 | Trims found by the logic (zq_p, zq_n) | 3, 3 | 5, 5 | 0, 0 | |
 | PRBS symbols compared | 127 | 127 | 127 | at least 127 |
 | Symbol errors | 0 | 0 | 0 | 0 |
-| Skew before training (worse pair) | 95.4 ps | 86.1 ps | 97.9 ps | |
-| Skew after training, rising and falling pair | -17.3, +1.6 ps | -19.3, +6.7 ps | -14.3, -2.1 ps | 30 ps (stretch 15 ps) |
-| Eye width at the comparator outputs | 597.7 ps | 541.3 ps | 625.4 ps | |
-| Eye width of the model at the same codes | 634.9 ps | 585.2 ps | 653.8 ps | |
-| Model against transistors | 6.2 % | 8.1 % | 4.5 % | within 20 % |
-| Energy per symbol, transmitter and receiver | 19.05 pJ | 16.44 pJ | 21.30 pJ | 17.4 pJ (stretch) |
+| Skew before training (worse pair) | 95.1 ps | 87.3 ps | 98.9 ps | |
+| Skew after training, rising and falling pair | -16.3, +1.4 ps | -20.6, +8.1 ps | -13.2, -0.1 ps | 30 ps (stretch 15 ps) |
+| Eye width at the comparator outputs | 596.9 ps | 540.2 ps | 626.3 ps | |
+| Eye width of the model at the same codes | 634.7 ps | 585.5 ps | 653.7 ps | |
+| Model against transistors | 6.3 % | 8.4 % | 4.4 % | within 20 % |
+| Energy per symbol, transmitter and receiver | 19.09 pJ | 16.48 pJ | 21.35 pJ | 17.4 pJ (stretch) |
 
 On ac_long (10.6, 10 and 10.6 cm) the logic moved wire B's line (b_code 6 at
-tt and ss, 7 at ff), and the skew on the training pattern went from 79.0,
-96.7 and 64.1 ps to 14.9, 14.5 and 7.5 ps at tt, ss and ff (transistors),
+tt and ss, 7 at ff), and the skew on the training pattern went from 78.0,
+97.0 and 64.6 ps to 13.8, 14.5 and 7.6 ps at tt, ss and ff (transistors),
 within the 15 ps stretch row at every corner.
 
 The model bench of the same run gave the figures below (model, no noise and
@@ -75,10 +76,10 @@ no random jitter).
 |---|---|---|---|---|
 | Driver impedance at the calibrated codes, calibration offset +-2.3 mV | 49.98 to 50.43 ohm | 51.48 to 52.31 ohm | 51.75 to 52.69 ohm | 45 to 55 ohm |
 | Word clocks to converge, -140 to +140 ps of B skew | 730 | 730 | 730 | 4,096 |
-| Worst skew left over that sweep | 9.3 ps | 9.4 ps | 4.1 ps | 30 ps |
+| Worst skew left over that sweep | 9.3 ps | 6.9 ps | 6.3 ps | 30 ps |
 | Word clocks from wake to error-free symbols | 13 | 13 | 13 | 32 |
-| Worst skew left, 20 comparator offset samples | 12.3 ps | 19.4 ps | 10.4 ps | 30 ps |
-| Skew-induced jitter before and after correction, b_long_2cm | 259.4, 165.9 ps | 312.2, 218.3 ps | 243.1, 146.6 ps | |
+| Worst skew left, 20 comparator offset samples | 12.3 ps | 18.2 ps | 10.9 ps | 30 ps |
+| Skew-induced jitter before and after correction, b_long_2cm | 259.4, 166.0 ps | 312.3, 218.2 ps | 243.1, 146.6 ps | |
 
 The jitter is the peak-to-peak spread of every comparator output edge of the
 PRBS about its ideal instant, so it holds the C-PHY crossing spread and the
@@ -92,22 +93,22 @@ symbol).
 
 | Block | tt | ss | ff |
 |---|---|---|---|
-| Drivers (3), with the channel and termination current | 14.78 | 13.04 | 15.83 |
+| Drivers (3), with the channel and termination current | 14.79 | 13.04 | 15.83 |
 | Comparators (3) | 1.91 | 1.31 | 2.79 |
 | Delay lines (3) | 0.99 | 0.90 | 1.10 |
 | Clock recovery | 0.57 | 0.48 | 0.68 |
 | Deserializer | 0.43 | 0.39 | 0.49 |
-| Serializers (6) | 0.25 | 0.22 | 0.28 |
+| Serializers (6) | 0.29 | 0.26 | 0.32 |
 | Phase detector | 0.12 | 0.11 | 0.13 |
 | Pads (6) | 0.00 | 0.00 | 0.00 |
-| Total | 19.05 | 16.44 | 21.30 |
+| Total | 19.09 | 16.48 | 21.35 |
 
 The drivers take 78 % at tt. About 11.5 pJ of it is the static current of
 the source-series termination at 1.2 V, about 12 mA in all (design review),
 which flows in every symbol whatever the data, and the rest is the
 pre-drivers' switching. The 17.4 pJ stretch row would need the driver's swing
 from a lower supply, which the specification's single 1.2 V rail does not
-give, so the stretch row stays missed at tt and ff (16.44 pJ at ss). The
+give, so the stretch row stays missed at tt and ff (16.48 pJ at ss). The
 comparators take the next share, and their current sets their delay, which
 already misses its row.
 
@@ -120,8 +121,13 @@ three-times-wider PMOS input pair and narrower mirrors) brought its
 single-input split, which sets the gap between the rising and falling pairs
 on the training pattern, from 16.4, 20.0 and 12.5 ps to 2.4, 3.4 and 5.9 ps
 at tt, ss and ff (`signoff sim signoff/lane.toml comparator`). Its 80 mV
-delay is 156 to 203 ps at tt against 150 ps, and its offset 18.8 mV at
-3 sigma at 0.60 V against 15 mV (20 mismatch samples at tt, doc/failures.md).
+delay is 156 to 203 ps at tt against 150 ps. Its offset, the mean and 3 sigma
+of 20 mismatch samples on its own DC bench, runs from -16.9 to 20.7 mV at
+0.60 V, -13.5 to 40.7 mV at 0.36 V and -45.3 to 21.0 mV at 0.84 V at tt
+against 15 mV (`signoff sim signoff/lane.toml comparator_offset`). The
+serializer's mirrored slot gate and merge (a NAND3 and a NOR3 for each slot,
+each driving its own merge device) brought its rise-to-fall to 1.22, 2.39
+and 2.10 ps at tt, ss and ff, and at the crossings from 7.11 to 4.62 ps.
 The calibration comparator's offset is 2.32 mV at 3 sigma (20 mismatch
 samples at tt). The logic bench (`make logic`) ran 70 cases with no failure
 and found no output unknown after reset.
@@ -143,16 +149,16 @@ scripts/run_deck.py), in the same sign-off run.
 
 | Figure (extracted layout) | tt | ss | ff | ss, -40 C, 1.14 V | ff, 105 C, 1.26 V | Limit |
 |---|---|---|---|---|---|---|
-| Range, smaller path and edge | 271.1 ps | 339.8 ps | 214.6 ps | 388.9 ps | 207.4 ps | 150 ps or more |
-| Smallest step | 7.85 ps | 9.90 ps | 6.13 ps | 11.31 ps | 6.01 ps | 6 ps or more |
-| Largest step | 9.74 ps | 12.11 ps | 7.79 ps | 13.89 ps | 7.28 ps | 14 ps or less |
+| Range, smaller path and edge | 271.0 ps | 339.9 ps | 214.8 ps | 388.9 ps | 207.3 ps | 150 ps or more |
+| Smallest step | 7.89 ps | 9.88 ps | 6.30 ps | 11.28 ps | 6.09 ps | 6 ps or more |
+| Largest step | 9.68 ps | 12.18 ps | 7.67 ps | 13.93 ps | 7.26 ps | 14 ps or less |
 | Path 1 against path 2 | 0.02 ps | 0.04 ps | 0.01 ps | 0.04 ps | 0.02 ps | 3 ps |
-| Rise-to-fall difference | 0.34 ps | 0.32 ps | 0.96 ps | 1.71 ps | 2.39 ps | 3 ps |
+| Rise-to-fall difference | 0.17 ps | 0.63 ps | 1.37 ps | 1.36 ps | 2.48 ps | 3 ps |
 
 The steps shrink by about 17 % from code 0 to code 31, because about half of
 each step is the restorers' response to the slower bus edge, so the window
 leaves little margin at either end: the smallest step at ff, 105 C, 1.26 V is
-6.01 ps against 6 ps. The first restorer's NMOS (0.47 um) is trimmed so that
+6.09 ps against 6 ps. The first restorer's NMOS (0.47 um) is trimmed so that
 the line is as fast rising as falling on the serializer's edge. It had been
 held at 0.40 um while the old comparator's split needed the line's offset to
 cancel it (doc/failures.md).
@@ -185,8 +191,9 @@ requirements.txt (numpy, scipy, scikit-rf, matplotlib, pytest, cocotb), with
 no step by hand.
 
 A new user starts with two commands. `make lane` runs the whole trio at tt
-(about 35 minutes of CPU), and `make check` runs the tests and every sign-off
-configuration (about 95 minutes on 8 cores).
+(20 minutes in the clone of section 3.1), and `make check` runs the tests
+and every sign-off configuration (40 minutes on 8 cores in the run of
+section 3.1).
 
 | Command | What it does |
 |---|---|
@@ -209,12 +216,16 @@ configuration (about 95 minutes on 8 cores).
 
 ### 3.1 The specification's targets, as a new user meets them
 
-Each target below was run once in the clean clone of a1277d7 of section 2,
-after its `make check`, with an empty HOME, as a new user would. What it
-printed is shown shortened to its last lines.
+Each target below was run once in a clean clone of 2cff6ec, after its
+`make check`, with an empty HOME, as a new user would; `make layout` ran in
+a second fresh clone of the same commit, because `make lane`, started first
+in the other, had already extracted the line there. The sign-off run of
+2cff6ec differs from that of section 2 only by the delay rows at the
+crossings of tt, which it did not yet hold. What each target printed is shown shortened to
+its last lines.
 
 `make check` (.ci/run: 184 tests passed, then the three configurations,
-5,599 s on 8 cores) ended with these verdicts:
+2,402 s on 8 cores) ended with these verdicts:
 
 ```
 SIGNOFF OPEN crossings (not signed off): 1 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults
@@ -222,68 +233,61 @@ SIGNOFF PASS delay_line: 5 passed; not applicable: lef, rebuilt, goals, faults
 SIGNOFF OPEN lane (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 ```
 
-`make layout` (4 s; the GDS was already drawn by `make check`, so only the
-extraction ran again):
+`make layout` (3.7 s, fresh clone):
 
 ```
+KLAYOUT_PATH=/opt/pdk/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/delay_line.py -rd gds=build/layout/delay_line.gds
+wrote build/layout/delay_line.gds
 signoff extract signoff/delay_line.toml delay_line
 wrote build/extracted/delay_line.spice
 ```
 
-`make train` (109 s):
+`make train` (37 s):
 
 ```
-case skew_sweep_summary               pass  worst_skew_ps=14.42 longest_train_clocks=730
-case beyond_range_b_early             pass  b_skew_ps=-370.0 skew_fail=1 ac_code=0 b_code=31 train_clocks=338
-case beyond_range_b_late              pass  b_skew_ps=370.0 skew_fail=1 ac_code=31 b_code=0 train_clocks=338
-case zq_beyond_high                   pass  zq_ohm=134.58 cal_fail=1 zq_p=0 zq_n=0 reference=[0, 0, 1] timeouts=0
+case divider_phase_3                  pass  ac_code=10 b_code=0 zq_p=3 zq_n=3 train_clocks=730 skew_fail=0 cal_fail=0 skew_ps=10.93 errors=0 locked=1 timeouts=0 reference_codes=[10, 0] reference_zq=[3, 3] sync_offset=7
 case handshake_rx_2990ps              pass  requests=13 results=13 intact=1 whole_votes=1 skew_ps=8.89
+case handshake_rx_3400ps              pass  requests=13 results=13 intact=1 whole_votes=1 skew_ps=8.89
 worst_skew_ps = 14.42
 train_clocks_max = 730
 failures = 0
 ```
 
-`make idle` (8 s):
+`make idle` (2.4 s):
 
 ```
 case idle_wake                        pass  wake_clocks=13 errors=0 codes_kept=1 disabled_in_idle=1 locked=1 timeouts=0
 failures = 0
 ```
 
-`make datasheet` stopped in that clone with a KeyError, because the logic's
-report nests the trained codes in its training record, which the first
-generator did not read. After the clone was updated to eee361e, which mends
-it, the same target on the same sign-off run printed (5 s):
+`make datasheet RUN_NAME="..."` (1.8 s) on that clone's sign-off run:
 
 ```
-.venv/bin/python scripts/datasheet.py --run "make check on a clean clone of a1277d7"
+.venv/bin/python scripts/datasheet.py --run "the sign-off run of .ci/run on a clean clone of commit 2cff6ec (make check, 2,402 s on 8 cores)"
 datasheet: /tmp/ci/main/doc/datasheet.md
 ```
 
-and wrote the committed datasheet again, identical but for the words that
-name the run.
-
-`make lane` (CORNER tt, CHAN b_long_2cm; 2,451 s) gave the same figures as
+`make lane` (CORNER tt, CHAN b_long_2cm; 1,191 s) gave the same figures as
 the sign-off run's lane at tt:
 
 ```
 # channel b_long_2cm, corner tt, 2 ngspice runs, codes from the logic on the model
-skew_before_ps = 95.4
+skew_before_ps = 95.12
 ac_code = 10
 b_code = 0
 zq_p = 3
 zq_n = 3
-skew_rise_ps = -17.3
-skew_fall_ps = 1.552
-skew_ps = 17.3
+skew_rise_ps = -16.27
+skew_fall_ps = 1.422
+skew_ps = 16.27
 symbols = 127
 symbol_errors = 0
-eye_width_ps = 597.7
-energy_pj = 19.05
-energy_driver_pj = 14.78
+eye_width_ps = 596.9
+energy_pj = 19.09
+energy_driver_pj = 14.79
 energy_comparator_pj = 1.905
-model_eye_width_ps = 634.9
-eye_width_error_pct = 6.218
+model_eye_width_ps = 634.7
+eye_width_error_pct = 6.326
 ```
 
 ## 4 Training
@@ -314,14 +318,24 @@ is set to the midpoint of the rising and falling changes, as the logic does.
 ## 5 Open items
 
 Rows not met yet and parts not built yet are listed in signoff/pending, which
-CI prints, each with its best figure. After three recorded attempts the
+CI prints, each with its best figure. After four recorded attempts the
 comparator misses 150 ps at 80 mV (156 to 203 ps at tt, up to 379 ps at ss,
--40 C, 1.14 V) and its 15 mV offset budget (18.8 mV at 3 sigma), which would
-need a second stage that starts near its trip point and a trim. The
-serializer's rise-to-fall exceeds 3 ps at the crossings (up to 7.3 ps), and
-the drawn delay line's rise-to-fall reaches 3.36 ps with ff devices against
-wcs passives at 105 C. The energy per symbol misses its 17.4 pJ stretch row
-at tt and ff (section 2.1), and the skew on b_long_2cm misses its 15 ps
-stretch row at tt and ss (17.3 and 19.3 ps). Design failures met so far are
+-40 C, 1.14 V), which would need a second stage that starts near its trip
+point and keeps its gain at cold ss. Its offset misses 15 mV at every common
+mode (mean and 3 sigma of 20 mismatch samples: -16.9 to 20.7 mV at 0.60 V,
+up to 41.8 mV at 0.36 V and -52.8 mV at 0.84 V). One trim found at 0.60 V
+would still leave up to 27.3 and -33.2 mV at the ends of the range (the same
+samples), because each end is served by one input pair alone, so the trim
+needs a code for each pair and the logic that searches them; neither is
+built.
+At ss, -40 C, 1.14 V the lane made 6 symbol errors in 127 (`make
+lane-crossings`), each a state read with one comparator output still at the
+previous state, where that comparator's 80 mV delay reaches 379 ps. The
+serializer's rise-to-fall exceeds 3 ps at the crossings (up to 4.62 ps with
+the mirrored slot gate and merge, 7.11 ps before), and the drawn delay line's
+rise-to-fall reaches 3.35 ps with ff devices against wcs passives at 105 C.
+The energy per symbol misses its 17.4 pJ stretch row at tt and ff (section
+2.1), and the skew on b_long_2cm misses its 15 ps stretch row at tt and ss.
+Design failures met so far are
 kept in doc/failures.md, and the design review of the plan in
 doc/design_review.rst.
