@@ -31,37 +31,19 @@ set halfv = "$&half"
 * Each sweep covers 80 mV either way, several times the expected spread. A
 * sweep that never puts out at half supply stops the run, because a failed
 * meas keeps the value of the last one.
-alter Vcm dc = 0.36
-dc Vdif -80m 80m 0.1m
-let vos = 1
-meas dc vos when v(out)=$halfv cross=1
-if abs(vos) > 0.08
-  echo "ERROR: no crossing of half supply at 0.36 V of common mode"
-  quit 1
+foreach tag 036 060 084
+  let cm = $tag / 100
+  alter Vcm dc = $&cm
+  dc Vdif -80m 80m 0.1m
+  let vos = 1
+  meas dc vos when v(out)=$halfv cross=1
+  if abs(vos) > 0.08
+    echo "ERROR: no crossing of half supply at $&cm V of common mode"
+    quit 1
+  end
+  let offset = vos * 1e3
+  set name = "offset_cm{$tag}_mv"
+  echo "$name = $&offset"
 end
-let offset = vos * 1e3
-echo "offset_cm036_mv = $&offset"
-
-alter Vcm dc = 0.60
-dc Vdif -80m 80m 0.1m
-let vos = 1
-meas dc vos when v(out)=$halfv cross=1
-if abs(vos) > 0.08
-  echo "ERROR: no crossing of half supply at 0.60 V of common mode"
-  quit 1
-end
-let offset = vos * 1e3
-echo "offset_cm060_mv = $&offset"
-
-alter Vcm dc = 0.84
-dc Vdif -80m 80m 0.1m
-let vos = 1
-meas dc vos when v(out)=$halfv cross=1
-if abs(vos) > 0.08
-  echo "ERROR: no crossing of half supply at 0.84 V of common mode"
-  quit 1
-end
-let offset = vos * 1e3
-echo "offset_cm084_mv = $&offset"
 .endc
 .end
