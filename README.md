@@ -114,23 +114,26 @@ already misses its row.
 
 ### 2.2 Blocks
 
+The figures of this section are from the sign-off run of section 2, on
+schematics with estimated wire loads, unless a sentence names another run.
 The blocks' own rows are met at the locked corners except the comparator's
 delay at 80 mV and its offset, and the crossings of temperature and supply
 add the misses listed in section 5. The comparator's third attempt (a
 three-times-wider PMOS input pair and narrower mirrors) brought its
 single-input split, which sets the gap between the rising and falling pairs
-on the training pattern, from 16.4, 20.0 and 12.5 ps to 2.4, 3.4 and 5.9 ps
-at tt, ss and ff (`signoff sim signoff/lane.toml comparator`). Its 80 mV
-delay is 156 to 203 ps at tt against 150 ps. Its offset, the mean and 3 sigma
-of 20 mismatch samples on its own DC bench, runs from -16.9 to 20.7 mV at
-0.60 V, -13.5 to 40.7 mV at 0.36 V and -45.3 to 21.0 mV at 0.84 V at tt
-against 15 mV (`signoff sim signoff/lane.toml comparator_offset`). The
-serializer's mirrored slot gate and merge (a NAND3 and a NOR3 for each slot,
-each driving its own merge device) brought its rise-to-fall to 1.22, 2.39
-and 2.10 ps at tt, ss and ff, and at the crossings from 7.11 to 4.62 ps.
-The calibration comparator's offset is 2.32 mV at 3 sigma (20 mismatch
-samples at tt). The logic bench (`make logic`) ran 70 cases with no failure
-and found no output unknown after reset.
+on the training pattern, to 2.4, 3.4 and 5.9 ps at tt, ss and ff, from 16.4,
+20.0 and 12.5 ps before it (comparator bench on the first attempt's
+schematic). Its 80 mV delay is 156 to 203 ps at tt
+against 150 ps. Its offset, the mean and 3 sigma of 20 mismatch samples on
+its own DC bench, runs from -16.9 to 20.7 mV at 0.60 V, -13.5 to 40.7 mV at
+0.36 V and -45.3 to 21.0 mV at 0.84 V at tt against 15 mV. The serializer's
+mirrored slot gate and merge (a NAND3 and a NOR3 for each slot, each driving
+its own merge device) brought its rise-to-fall to 1.22, 2.39 and 2.10 ps at
+tt, ss and ff, and its worst at the crossings to 4.62 ps, from 7.11 ps in
+the serializer bench run by hand on the old design. The calibration
+comparator's offset is 2.32 mV at 3 sigma (20 mismatch samples at tt). The
+logic bench (`make logic`) ran 70 cases with no failure and found no output
+unknown after reset.
 
 ### 2.3 Drawn delay line
 
@@ -318,24 +321,28 @@ is set to the midpoint of the rising and falling changes, as the logic does.
 ## 5 Open items
 
 Rows not met yet and parts not built yet are listed in signoff/pending, which
-CI prints, each with its best figure. After four recorded attempts the
-comparator misses 150 ps at 80 mV (156 to 203 ps at tt, up to 379 ps at ss,
--40 C, 1.14 V), which would need a second stage that starts near its trip
-point and keeps its gain at cold ss. Its offset misses 15 mV at every common
-mode (mean and 3 sigma of 20 mismatch samples: -16.9 to 20.7 mV at 0.60 V,
-up to 41.8 mV at 0.36 V and -52.8 mV at 0.84 V). One trim found at 0.60 V
-would still leave up to 27.3 and -33.2 mV at the ends of the range (the same
-samples), because each end is served by one input pair alone, so the trim
-needs a code for each pair and the logic that searches them; neither is
-built.
+CI prints, each with its best figure. The figures below are from the
+sign-off run of section 2 on schematics unless a sentence names another run.
+After four recorded attempts the comparator misses 150 ps at 80 mV (156 to
+203 ps at tt, up to 379 ps at ss, -40 C, 1.14 V), which would need a second
+stage that starts near its trip point and keeps its gain at cold ss. Its
+offset misses 15 mV at every common mode (mean and 3 sigma of 20 mismatch
+samples: -16.9 to 20.7 mV at 0.60 V, up to 41.8 mV at 0.36 V and -52.8 mV at
+0.84 V). One trim found at 0.60 V would still leave up to 27.3 and -33.2 mV
+at the ends of the range (computed from the same samples at tt), because
+each end is served by one input pair alone, so the trim needs a code for
+each pair and the logic that searches them; neither is built.
+
 At ss, -40 C, 1.14 V the lane made 6 symbol errors in 127 (`make
-lane-crossings`), each a state read with one comparator output still at the
-previous state, where that comparator's 80 mV delay reaches 379 ps. The
-serializer's rise-to-fall exceeds 3 ps at the crossings (up to 4.62 ps with
-the mirrored slot gate and merge, 7.11 ps before), and the drawn delay line's
-rise-to-fall reaches 3.35 ps with ff devices against wcs passives at 105 C.
-The energy per symbol misses its 17.4 pJ stretch row at tt and ff (section
-2.1), and the skew on b_long_2cm misses its 15 ps stretch row at tt and ss.
-Design failures met so far are
-kept in doc/failures.md, and the design review of the plan in
-doc/design_review.rst.
+lane-crossings`, run by hand outside CI on a clone of c74dbeb with the
+mirrored serializer; transistors, extracted delay lines), each a state read
+with one comparator output still at the previous state, where that
+comparator's 80 mV delay reaches 379 ps. The serializer's rise-to-fall
+exceeds 3 ps at the crossings (up to 4.62 ps), and the drawn delay line's
+rise-to-fall reaches 3.35 ps with ff devices against wcs passives at 105 C
+(extracted layout). The energy per symbol misses its 17.4 pJ stretch row at
+tt and ff (section 2.1, transistors), and the skew on b_long_2cm misses its
+15 ps stretch row at tt and ss (section 2).
+
+Design failures met so far are kept in doc/failures.md, and the design
+review of the plan in doc/design_review.rst.
