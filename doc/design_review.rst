@@ -225,7 +225,7 @@ the runs named in README section 2.
        driver's input, and the step is re-centred with the extracted line.
      - The delay bench drives each path from a serializer through the
        lane's 5 fF route and loads it with a driver and pad through 10 fF.
-       On the extracted line (sign-off run of 2877be2, mirrored serializer
+       On the extracted line (sign-off run of 7bbdf25, mirrored serializer
        as source) the largest step is 13.93 ps at ss, -40 C, 1.14 V and the
        smallest 6.09 ps at ff, 105 C, 1.26 V, and the line is within 2.5 ps
        rising against falling at the locked corners and every crossing of

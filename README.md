@@ -37,8 +37,8 @@ and the channel's S-parameters, and the logic is trained on it.
 ## 2 Results
 
 The figures below come from one run of `.ci/run` (the project's tests, then
-`signoff run` on every configuration) on a clean clone of commit 2877be2
-beside a copy of the shared documents, with an empty HOME (2,295 s on 8
+`signoff run` on every configuration) on a clean clone of commit 7bbdf25
+beside a copy of the shared documents, with an empty HOME (2,298 s on 8
 cores). The delay lines
 are simulated as extracted from their layout, and every other block from its
 schematic with estimated wire loads. The codes and trims are the ones that
@@ -126,7 +126,8 @@ on the training pattern, to 2.4, 3.4 and 5.9 ps at tt, ss and ff, from 16.4,
 schematic). Its 80 mV delay is 156 to 203 ps at tt
 against 150 ps. Its offset, the mean and 3 sigma of 20 mismatch samples on
 its own DC bench, runs from -16.9 to 20.7 mV at 0.60 V, -13.5 to 40.7 mV at
-0.36 V and -45.3 to 21.0 mV at 0.84 V at tt against 15 mV. The serializer's
+0.36 V and -45.3 to 21.0 mV at 0.84 V at tt against 15 mV, and up to 41.8 and -52.8 mV
+at ss. The serializer's
 mirrored slot gate and merge (a NAND3 and a NOR3 for each slot, each driving
 its own merge device) brought its rise-to-fall to 1.22, 2.39 and 2.10 ps at
 tt, ss and ff, and its worst at the crossings to 4.62 ps, from 7.11 ps in
@@ -224,7 +225,8 @@ Each target below was run once in a clean clone of 2cff6ec, after its
 a second fresh clone of the same commit, because `make lane`, started first
 in the other, had already extracted the line there. The sign-off run of
 2cff6ec differs from that of section 2 only by the delay rows at the
-crossings of tt, which it did not yet hold. What each target printed is shown shortened to
+crossings of tt and the offset samples at ss and ff, which it did not yet
+hold. What each target printed is shown shortened to
 its last lines.
 
 `make check` (.ci/run: 184 tests passed, then the three configurations,
