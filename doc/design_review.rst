@@ -112,7 +112,7 @@ the runs named in README section 2.
      - Logic bench case training_entry: from reset with each of the six start
        states and from data at seven points, +x and -x alternate with C at
        mid from the first pattern slot to the sync word. tests/test_rtl.py
-       checks the symbol source against scripts/cphy.py.
+       checks the symbol source against model/cphy.py.
      - done
    * - DR8
      - A bare mutex grant returns to 0 between edges, so votes alias with the

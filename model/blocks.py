@@ -3,23 +3,20 @@
 # ==============================================================================
 
 import argparse
-import fcntl
-import hashlib
 import json
 import math
 import os
 import re
 import resource
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "scripts"))
-import lane  # noqa: E402
+from model import spice
+
+ROOT = spice.ROOT
 
 UI_PS = 800.0
 DRIVER_CODE = 3
@@ -103,24 +100,24 @@ def corner_from_environment(asked):
             raise BlockError(f"--corner {asked} differs from SIGNOFF_CORNER {name}")
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
         try:
-            netlist = lane.simulation_netlist(Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
+            netlist = spice.simulation_netlist(Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
                                               os.environ.get("SIGNOFF_WIRE_CAP"))
-        except lane.LaneError as error:
+        except spice.SpiceError as error:
             raise BlockError(str(error)) from None
         return Corner(name, header, netlist, float(os.environ["SIGNOFF_VDD"]), Path(os.environ["SIGNOFF_DIR"]),
                       "signoff command bench", os.environ.get("SIGNOFF_SEED", ""))
     if not asked:
         raise BlockError("no corner: give --corner outside signoff")
     try:
-        header, vdd = lane.corner_header(asked)
-    except lane.LaneError as error:
+        header, vdd = spice.corner_header(asked)
+    except spice.SpiceError as error:
         raise BlockError(str(error)) from None
-    cells = list(dict.fromkeys(list(lane.CELLS) + ["zq_cal"]))
+    cells = list(dict.fromkeys(list(spice.CELLS) + ["zq_cal"]))
     try:
-        netlist = lane.simulation_netlist(lane.cells_netlist(cells), lane.corner_wire_cap(asked))
-    except lane.LaneError as error:
+        netlist = spice.simulation_netlist(spice.cells_netlist(cells), spice.corner_wire_cap(asked))
+    except spice.SpiceError as error:
         raise BlockError(str(error)) from None
-    return Corner(asked, header, netlist, vdd, ROOT / "build" / "blocks" / asked, "scripts/lane.py corner_header")
+    return Corner(asked, header, netlist, vdd, ROOT / "build" / "blocks" / asked, "model/spice.py corner_header")
 
 
 def mismatch_header(header, seed):
@@ -131,212 +128,6 @@ def mismatch_header(header, seed):
         raise BlockError(f"the header holds {sections} of the 5 model sections that have mismatch "
                          f"and {seeds} seed options, so no sample can be drawn from it")
     return text
-
-
-# ------------------------------------------------------------------------------
-# Deck
-# ------------------------------------------------------------------------------
-
-INCLUDE = re.compile(r"""^\s*\.inc\w*\s+['"]?([^'"\s]+)['"]?\s*$""", re.I)
-LIBRARY = re.compile(r"^\s*\.lib\s", re.I)
-END = re.compile(r"^\s*\.end\s*$", re.I)
-PARAM = re.compile(r"^\s*\.param\s", re.I)
-
-
-def deck_text(bench_text, header, netlist, title, bench_folder=ROOT / "benches", overrides=None):
-    """A runnable deck: the corner's header, the cells, and the bench less its own copies of the cells.
-
-    The header's parameters are stated again after the bench, because the last
-    .param wins and a bench may hold defaults for running it by hand. ngspice
-    then loses one of the parameters that are defined twice unless more
-    parameters follow, so a row of spares closes the list, as signoff does.
-    """
-    circuits = Path(bench_folder).resolve().parent / "circuits"
-    body = []
-    for line in re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), bench_text).splitlines():
-        match = INCLUDE.match(line)
-        if match:
-            target = (Path(bench_folder) / match[1]).resolve()
-            if target.parent != circuits:
-                body.append(f".include {target}")
-            continue
-        if LIBRARY.match(line):
-            raise BlockError(f"{title}: a bench loads no library of its own: {line.strip()}")
-        if END.match(line):
-            continue
-        body.append(line)
-    params = [line.strip() for line in header.splitlines() if PARAM.match(line)]
-    params += [f".param {name}={value}" for name, value in (overrides or {}).items()]
-    spares = ".param " + " ".join(f"blocks_spare{index}=0" for index in range(100))
-    return "\n".join([f"* {title}", header.rstrip(), netlist.rstrip(), *body, *params, spares, ".end"]) + "\n"
-
-
-SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.I)
-ENDS = re.compile(r"^\s*\.ends\b", re.I)
-
-
-def spice_lines(text):
-    """Logical lines of a netlist: continuation lines (+) joined to the line before."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
-def instance_cell(line):
-    """The subcircuit that an X line instantiates: its last word that is no parameter."""
-    words = re.split(r"\s[$;]", line, maxsplit=1)[0].split()
-    if not words or words[0][:1].lower() != "x":
-        return None
-    names = [word for word in words[1:] if "=" not in word]
-    return names[-1].lower() if names else None
-
-
-def used_cells(netlist, bench_text):
-    """The netlist with only the subcircuits that the bench instantiates, directly or inside others.
-
-    A deck elaborates only what it instantiates, so the figures do not change;
-    the deck is smaller, and it changes only when a cell that it uses changes.
-    Lines outside any subcircuit are kept, less comments and blank lines,
-    which signoff words for each bench, and so is every subcircuit defined
-    inside a kept one.
-    """
-    cells, outside, current, depth = {}, [], None, 0
-    for line in spice_lines(netlist):
-        match = SUBCKT.match(line)
-        if current is None:
-            if match:
-                current, depth = match[1].lower(), 1
-                cells[current] = [line]
-            elif line.strip() and not line.lstrip().startswith("*"):
-                outside.append(line)
-            continue
-        # A subcircuit defined inside another belongs to it
-        cells[current].append(line)
-        if match:
-            depth += 1
-        elif ENDS.match(line):
-            depth -= 1
-            if depth == 0:
-                current = None
-    if current is not None:
-        raise BlockError(f"the netlist's subcircuit {current} has no .ends")
-    wanted, todo = set(), [instance_cell(line) for line in spice_lines(bench_text)]
-    while todo:
-        name = todo.pop()
-        if name in cells and name not in wanted:
-            wanted.add(name)
-            todo += [instance_cell(line) for line in cells[name][1:]]
-    kept = outside + [line for name, lines in cells.items() if name in wanted for line in lines]
-    return "\n".join(kept) + "\n"
-
-
-# ------------------------------------------------------------------------------
-# Runs shared within a build
-# ------------------------------------------------------------------------------
-# At one corner the lane, its ac_long training and the model bench each
-# measure the blocks, and the delay row runs the same delay deck: these are
-# the same ngspice deck run up to four times. A run that exits 0 is kept
-# under build/ngspice_runs by the digest of its deck (less its title line)
-# and .spiceinit, and a process that asks for the same deck waits for the
-# first and takes its log. A deck that differs in any byte, another corner,
-# seed or cell netlist among them, runs anew.
-
-SHARED = ROOT / "build" / "ngspice_runs"
-
-
-def shared_run(deck, folder, name):
-    """Log text, CPU seconds, exit status and the folder of the run that made the log.
-
-    The deck is written to folder/name.sp and its log to folder/name.log,
-    whether it runs here or was run before in this build.
-    """
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    init = lane.spiceinit()
-    (folder / ".spiceinit").write_text(init)
-    (folder / f"{name}.sp").write_text(deck)
-    log = folder / f"{name}.log"
-    body = deck.split("\n", 1)[1] if "\n" in deck else deck
-    key = hashlib.sha256((init + "\0" + body).encode()).hexdigest()[:32]
-    SHARED.mkdir(parents=True, exist_ok=True)
-    with open(SHARED / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        kept = SHARED / f"{key}.json"
-        if kept.exists():
-            record = json.loads(kept.read_text())
-            log.write_text(record["log"])
-            return record["log"], record["cpu_s"], 0, record["folder"]
-        # Line-buffered, so that a message on stderr never splits a printed number
-        with open(log, "w") as output:
-            process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", f"{name}.sp"], cwd=folder,
-                                       stdout=output, stderr=subprocess.STDOUT)
-            _, status, usage = os.wait4(process.pid, 0)
-        status = os.waitstatus_to_exitcode(status)
-        text = log.read_text(errors="replace")
-        cpu = usage.ru_utime + usage.ru_stime
-        if status == 0:
-            kept.write_text(json.dumps({"folder": str(folder), "cpu_s": cpu, "log": text}))
-        return text, cpu, status, None
-
-
-# ------------------------------------------------------------------------------
-# Log
-# ------------------------------------------------------------------------------
-
-ERROR = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|timestep too small|simulation\(s\) aborted|"
-                   r"interrupted due to error|no such (command|variable|vector)|undefined parameter|"
-                   r"can't evaluate|is not available|unable to (open|find)|unknown subckt|"
-                   r"could not find|is not a valid .* line|too (few|many) parameters|"
-                   r"warning: (upper|lower) limit|ic on non-existent node", re.I)
-FAILED_MEASURE = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas\w*\s+\w+\s+(\S+).*failed!)", re.I)
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
-
-
-def failed_measures(text):
-    names = [match[1] or match[2] for match in map(FAILED_MEASURE.match, text.splitlines()) if match]
-    return list(dict.fromkeys(name.lower() for name in names))
-
-
-def log_errors(text):
-    return [line.strip()[:160] for line in text.splitlines() if ERROR.search(line)]
-
-
-def parse_figures(text):
-    """{name: [every value printed]} of the 'name = value' lines; None where a value is no number."""
-    printed = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        words = match[2].split()
-        value = None
-        if words and NUMBER.fullmatch(words[0]):
-            value = float(words[0])
-        printed.setdefault(match[1].lower(), []).append(value)
-    return printed
-
-
-def read_figures(text, wanted, where):
-    """The wanted figures of a log, each its last value; any error, failed measure or bad figure raises."""
-    problems = [f"measure {name} failed" for name in failed_measures(text)]
-    problems += [f"ngspice: {line}" for line in log_errors(text) if not FAILED_MEASURE.match(line)]
-    if problems:
-        raise BlockError(f"{where}: " + "; ".join(dict.fromkeys(problems[:4])))
-    printed = parse_figures(text)
-    figures = {}
-    for name in wanted:
-        values = printed.get(name.lower())
-        if values is None:
-            raise BlockError(f"{where}: no figure {name}")
-        if any(value is None or not math.isfinite(value) for value in values):
-            raise BlockError(f"{where}: figure {name} is no number")
-        figures[name] = values[-1]
-    return figures
 
 
 # ------------------------------------------------------------------------------
@@ -356,18 +147,20 @@ def run_bench(bench, corner, seed=None, overrides=None):
     folder = corner.folder / name
     header = corner.header if seed is None else mismatch_header(corner.header, seed)
     bench_text = source.read_text()
-    deck = deck_text(bench_text, header, used_cells(corner.netlist, bench_text), f"{name} at {corner.name}",
-                     source.parent, overrides)
-    text, cpu, status, earlier = shared_run(deck, folder, name)
+    try:
+        deck = spice.deck_text(bench_text, header, spice.used_cells(corner.netlist, bench_text),
+                               f"{name} at {corner.name}", source.parent, overrides)
+    except spice.SpiceError as error:
+        raise BlockError(str(error)) from None
+    text, cpu, status = spice.run(deck, folder, name)
     where = f"bench {name} at {corner.name} ({folder / (name + '.log')})"
     if status != 0:
         raise BlockError(f"{where}: ngspice exit code {status}")
-    if earlier:
-        where += f", the same deck's log from {earlier}"
-        print(f"# bench {name} at {corner.name}: the same deck ran in {earlier} in this build; "
-              "its log is taken", file=sys.stderr)
-    wanted = (bench.spread,) if seed is not None else bench.figures or tuple(parse_figures(text))
-    return read_figures(text, wanted, where), (0.0 if earlier else cpu)
+    wanted = (bench.spread,) if seed is not None else bench.figures or tuple(spice.parse_figures(text))
+    try:
+        return spice.read_figures(text, wanted, where), cpu
+    except spice.SpiceError as error:
+        raise BlockError(str(error)) from None
 
 
 def run_channel(name, corner):
@@ -530,9 +323,9 @@ def params_of(figures, corner, spreads=None, samples=0):
 
 def describe(header):
     """Sections, temperature and parameters of a header, in a few words."""
-    words = [line.split()[-1] for line in header.splitlines() if LIBRARY.match(line)]
+    words = [line.split()[-1] for line in header.splitlines() if spice.LIBRARY.match(line)]
     words += [line.split(None, 1)[1].strip() + " C" for line in header.splitlines() if re.match(r"\s*\.temp\s", line)]
-    words += [line.split(None, 1)[1].strip() for line in header.splitlines() if PARAM.match(line)]
+    words += [line.split(None, 1)[1].strip() for line in header.splitlines() if spice.PARAM.match(line)]
     return ", ".join(dict.fromkeys(words))
 
 

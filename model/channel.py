@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 import skrf
 
-from model import ModelError, script
+from model import ModelError, spice
 
 ROOT    = Path(__file__).resolve().parent.parent
 NOMINAL = ROOT / "tests" / "cases" / "model_channels.npz"
@@ -50,10 +50,9 @@ def frequencies():
 
 def corner_files(corner):
     """Model lines and cell netlists of a corner, for runs outside signoff."""
-    lane = script("lane")
     try:
-        header, _ = lane.corner_header(corner)
-    except lane.LaneError as error:
+        header, _ = spice.corner_header(corner)
+    except spice.SpiceError as error:
         raise ModelError(str(error)) from None
     cells = "\n".join((ROOT / "circuits" / f"{cell}.sp").read_text()
                       for cell in ("pad", "rx_term", "comparator"))
@@ -128,15 +127,8 @@ def sp_deck(header, cells, flex_path, flex_name):
 
 
 def run_ngspice(deck, folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    lane = script("lane")
-    (folder / ".spiceinit").write_text(lane.spiceinit())
-    (folder / "run.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*error", log, re.I | re.M):
+    log, _, status = spice.run(deck, folder, "run")
+    if status != 0 or re.search(r"^\s*error", log, re.I | re.M):
         raise ModelError(f"ngspice failed in {folder}")
 
 

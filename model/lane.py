@@ -6,10 +6,8 @@ import math
 
 import numpy as np
 
-from model import ModelError, channel as channel_module, params as params_module, script
+from model import ModelError, channel as channel_module, cphy, measure, params as params_module
 
-cphy = script("cphy")
-measure = script("measure")
 
 WIRES       = 3
 PAIRS       = ((0, 1), (1, 2), (2, 0))        # AB, BC, CA: positive input, negative input

@@ -17,9 +17,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "scripts"))
-import measure                                  # noqa: E402
-from model import blocks                         # noqa: E402
+from model import spice                         # noqa: E402
 from model import channel as model_channel      # noqa: E402
 from model import lane as model_lane            # noqa: E402
 from model import params as model_params        # noqa: E402
@@ -317,7 +315,7 @@ def lane_figures(folder):
         log = folder / "lane" / "spec" / "lane" / corner / "command.log"
         if not log.exists():
             continue
-        for name, values in blocks.parse_figures(log.read_text(errors="replace")).items():
+        for name, values in spice.parse_figures(log.read_text(errors="replace")).items():
             if values[-1] is not None:
                 figures.setdefault(name, {})[corner] = values[-1]
     return figures

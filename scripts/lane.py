@@ -15,13 +15,9 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import cphy      # noqa: E402
-import measure   # noqa: E402
-
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["serializer", "delay_line", "driver", "pad", "rx_term",
-         "comparator", "cdr", "deserializer", "phase_detector", "zq_cal"]
+sys.path.insert(0, str(ROOT))
+from model import cphy, measure, spice      # noqa: E402
 NAMED_CHANNELS = {"matched", "b_long", "ac_long", "b_long_2cm"}
 
 # ------------------------------------------------------------------------------
@@ -54,170 +50,6 @@ class LaneError(Exception):
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
-
-def corner_header(corner, temp=None, vdd=None):
-    """Model lines of a corner of the locked limits, for runs outside signoff.
-
-    temp and vdd move a corner to a crossing of the specification's range.
-    """
-    limits = tomllib.loads((ROOT / "signoff" / "lane.limits.toml").read_text())
-    table = {entry["name"]: entry for entry in limits["corner"]}
-    if corner not in table:
-        raise LaneError(f"corner {corner} is not one of {sorted(table)}")
-    entry = dict(table[corner])
-    if temp is not None:
-        entry["temp"] = temp
-    if vdd is not None:
-        if not 1.14 <= vdd <= 1.26:
-            raise LaneError(f"supply {vdd} V is outside 1.14 to 1.26 V")
-        entry["vdd"] = vdd
-    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
-    process = entry["process"]
-    res, cap, hbt = (entry.get(key, "typ") for key in ("res", "cap", "hbt"))
-    lines = [
-        f"* {corner}",
-        f".lib {models}/cornerMOSlv.lib mos_{process}",
-        f".lib {models}/cornerMOShv.lib mos_{process}",
-        f".lib {models}/cornerRES.lib res_{res}",
-        f".lib {models}/cornerCAP.lib cap_{cap}",
-        f".lib {models}/cornerHBT.lib hbt_{hbt}",
-        f".lib {models}/cornerDIO.lib dio_{process}",
-        ".option seed=1 klu",
-        f".temp {entry['temp']}",
-        f".param vdd={entry['vdd']}",
-    ]
-    lines += [f".param {key}={value}" for key, value in entry.get("params", {}).items()]
-    return "\n".join(lines) + "\n", float(entry["vdd"])
-
-
-# ------------------------------------------------------------------------------
-# Cells: schematics, and the delay line as extracted from its layout
-# ------------------------------------------------------------------------------
-
-EXTRACTED = {"delay_line": ROOT / "build" / "extracted" / "delay_line.spice"}
-WIRE_CAPACITOR = re.compile(r"^(Cw\S*\s+\S+\s+\S+\s+)(\S+)(.*)$")
-
-
-def scaled_wires(netlist, wire_cap):
-    """The netlist with every extracted wire capacitor scaled by the corner's wire_cap.
-
-    Extracted capacitors are plain values that the kit's cap corner does not
-    move, so they are scaled here as the kit scales its own wire loads.
-    """
-    lines = netlist.splitlines()
-    wires = [index for index, line in enumerate(lines) if WIRE_CAPACITOR.match(line)]
-    if not wires:
-        return netlist
-    if wire_cap is None:
-        raise LaneError("the netlist holds extracted wire capacitors but the corner gives no wire_cap")
-    factor = float(wire_cap)
-    for index in wires:
-        head, value, tail = WIRE_CAPACITOR.match(lines[index]).groups()
-        try:
-            farads = float(value)
-        except ValueError:
-            raise LaneError(f"extracted capacitor with no plain value: {lines[index][:80]}") from None
-        lines[index] = f"{head}{farads * factor:.6g}{tail}"
-    return "\n".join(lines) + "\n"
-
-
-SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-SPICE_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.I)
-FINGER = re.compile(r"^(X\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\s+(.*)$")
-
-
-def spice_value(text):
-    match = SPICE_NUMBER.match(text)
-    if not match:
-        raise LaneError(f"no SPICE number: {text}")
-    return float(match[1]) * SUFFIX.get((match[2] or "").lower(), 1.0)
-
-
-def merged_fingers(netlist):
-    """The netlist with parallel transistor fingers of the same size as one instance with m.
-
-    An extraction gives every finger its own instance, which costs a model
-    evaluation each. Fingers with the same gate, bulk, size and pair of
-    source and drain nets are one device of m fingers: the junction areas and
-    perimeters are averaged with each finger turned to the same orientation,
-    so m times them is the sum. Only the extraction's own lines (pre_layout=0,
-    with as, ad, ps and pd) are touched.
-    """
-    out, groups, order = [], {}, []
-    for line in netlist.splitlines():
-        match = FINGER.match(line)
-        if not match or " m=" in f" {match[7]}":
-            if line.lower().startswith(".ends"):
-                out.extend(merged_lines(groups, order))
-                groups, order = {}, []
-            out.append(line)
-            continue
-        name, drain, gate, source, bulk, model, rest = match.groups()
-        items = rest.split()
-        params = dict(item.split("=", 1) for item in items if "=" in item)
-        if len(params) != len(items) or params.get("pre_layout") != "0" \
-                or not {"as", "ad", "ps", "pd", "w", "l"} <= set(params):
-            out.append(line)
-            continue
-        swap = drain > source
-        key = (model, min(drain, source), gate, max(drain, source), bulk, params["w"], params["l"],
-               params.get("pre_layout", ""))
-        area = {"as": spice_value(params["as"]), "ad": spice_value(params["ad"]),
-                "ps": spice_value(params["ps"]), "pd": spice_value(params["pd"])}
-        if swap:
-            area = {"as": area["ad"], "ad": area["as"], "ps": area["pd"], "pd": area["ps"]}
-        if key not in groups:
-            groups[key] = {"name": name, "areas": []}
-            order.append(key)
-        groups[key]["areas"].append(area)
-    out.extend(merged_lines(groups, order))
-    return "\n".join(out) + "\n"
-
-
-def merged_lines(groups, order):
-    lines = []
-    for key in order:
-        model, terminal_a, gate, terminal_b, bulk, width, length, pre_layout = key
-        areas = groups[key]["areas"]
-        count = len(areas)
-        mean = {name: sum(area[name] for area in areas) / count for name in ("as", "ad", "ps", "pd")}
-        line = (f"{groups[key]['name']} {terminal_a} {gate} {terminal_b} {bulk} {model} w={width} l={length} "
-                f"as={mean['as']:.6g} ad={mean['ad']:.6g} ps={mean['ps']:.6g} pd={mean['pd']:.6g}")
-        if pre_layout:
-            line += f" pre_layout={pre_layout}"
-        lines.append(line + (f" m={count}" if count > 1 else ""))
-    return lines
-
-
-def simulation_netlist(netlist, wire_cap):
-    """The cells as simulated: extracted wires scaled to the corner, parallel fingers merged."""
-    return merged_fingers(scaled_wires(netlist, wire_cap))
-
-
-def cells_netlist(cells=CELLS):
-    """Every cell for a run outside signoff: drawn cells as extracted, the rest as schematics."""
-    texts = []
-    for cell in cells:
-        path = EXTRACTED.get(cell, ROOT / "circuits" / f"{cell}.sp")
-        if not path.exists():
-            hint = " (make layout extracts it)" if cell in EXTRACTED else ""
-            raise LaneError(f"no netlist for {cell}: {path.relative_to(ROOT)}{hint}")
-        texts.append(path.read_text())
-    return "\n".join(texts)
-
-
-def corner_wire_cap(corner):
-    limits = tomllib.loads((ROOT / "signoff" / "lane.limits.toml").read_text())
-    entry = {entry["name"]: entry for entry in limits["corner"]}[corner]
-    return entry.get("params", {}).get("wire_cap")
-
-
-def spiceinit():
-    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    lines += [f"osdi {osdi}/{name}.osdi" for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc")]
-    return "\n".join(lines) + "\n"
-
 
 def channel_netlist(channel, folder):
     """Path and subcircuit name of the channel, generating any other lengths."""
@@ -383,44 +215,29 @@ def deck(header, netlist, channel_path, channel_name, states, codes, half, stop,
     return "\n".join(lines) + "\n"
 
 
-def parse_figures(text, wanted):
-    """name = value lines of a command's output; every wanted name must be there."""
-    figures = {}
-    for line in text.splitlines():
-        match = re.fullmatch(r"\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*", line)
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise LaneError(f"figure {match.group(1)} is not a number: {match.group(2)}") from None
-    missing = [name for name in wanted if name not in figures]
-    if missing:
-        raise LaneError(f"no figure {', '.join(missing)} in the output")
-    return figures
-
-
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
 
 class Lane:
     def __init__(self, corner, channel, folder, temp=None, vdd=None):
-        self.folder = Path(folder)
+        # ngspice runs inside the folder, so the paths that its decks name are absolute
+        self.folder = Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
-        (self.folder / ".spiceinit").write_text(spiceinit())
+        (self.folder / ".spiceinit").write_text(spice.spiceinit())
         self.corner, self.channel = corner, channel
         if os.environ.get("SIGNOFF_HEADER"):
             if temp is not None or vdd is not None:
                 raise LaneError("a crossing is set by signoff's own corner, not by --temp or --vdd")
             self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-            self.netlist = simulation_netlist(Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
+            self.netlist = spice.simulation_netlist(Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
                                               os.environ.get("SIGNOFF_WIRE_CAP"))
             self.vdd = float(os.environ["SIGNOFF_VDD"])
             self.environment = dict(os.environ)
         else:
-            self.header, self.vdd = corner_header(corner, temp, vdd)
-            self.raw_netlist = cells_netlist()
-            self.netlist = simulation_netlist(self.raw_netlist, corner_wire_cap(corner))
+            self.header, self.vdd = spice.corner_header(corner, temp, vdd)
+            self.raw_netlist = spice.cells_netlist()
+            self.netlist = spice.simulation_netlist(self.raw_netlist, spice.corner_wire_cap(corner))
             self.environment = self.signoff_environment(temp)
         self.channel_path, self.channel_name = channel_netlist(channel, self.folder)
         self.trim = dict(NOMINAL_TRIM)
@@ -470,8 +287,8 @@ class Lane:
                                "--responses", str(parameters.with_name(parameters.stem + "_channels.npz")),
                                "--build", str(self.folder / "logic")],
                               "logic", self.environment)
-        figures = parse_figures(output, ["ac_code", "b_code", "zq_p", "zq_n", "skew_fail", "cal_fail",
-                                         "train_clocks"])
+        figures = spice.printed_figures(output, ["ac_code", "b_code", "zq_p", "zq_n", "skew_fail",
+                                                 "cal_fail", "train_clocks"])
         codes = (int(figures["ac_code"]), int(figures["b_code"]))
         self.trim = {"zq_p": int(figures["zq_p"]), "zq_n": int(figures["zq_n"])}
         return codes, figures, parameters
@@ -685,7 +502,6 @@ def model_channel(channel):
 
 
 def model_eye(parameters, channel, codes):
-    sys.path.insert(0, str(ROOT))
     from model import lane as model_lane, params as model_params
     model = model_lane.LaneModel(model_params.load(parameters), channel=model_channel(channel))
     return model.eye(*codes)["eye_width_ps"]
@@ -735,7 +551,7 @@ def main():
             figures["model_eye_width_ps"] = model_eye(parameters, args.chan, codes)
             figures["eye_width_error_pct"] = (100 * abs(figures["model_eye_width_ps"] - figures["eye_width_ps"])
                                               / figures["eye_width_ps"])
-    except (LaneError, measure.MeasureError) as error:
+    except (LaneError, spice.SpiceError, measure.MeasureError) as error:
         print(f"lane: {error}", file=sys.stderr)
         return 1
 

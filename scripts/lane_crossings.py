@@ -11,8 +11,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "scripts"))
-import lane  # noqa: E402
+sys.path.insert(0, str(ROOT))
+from model import spice  # noqa: E402
 
 # The locked corners pair slow with hot and fast with cold; these take each
 # process to the other end of the temperature range at both supplies.
@@ -38,8 +38,8 @@ def run(chan, corner, temp, vdd):
     if result.returncode != 0:
         return None, f"lane failed (exit {result.returncode}), see {folder / 'lane.log'}"
     try:
-        return lane.parse_figures(result.stdout, ["symbols", "symbol_errors", "skew_ps"]), None
-    except lane.LaneError as error:
+        return spice.printed_figures(result.stdout, ["symbols", "symbol_errors", "skew_ps"]), None
+    except spice.SpiceError as error:
         return None, str(error)
 
 

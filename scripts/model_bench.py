@@ -14,9 +14,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "scripts"))
-import lane                                     # noqa: E402
-from model import ModelError, blocks            # noqa: E402
+from model import ModelError, blocks, measure, spice     # noqa: E402
 from model import channel as model_channel      # noqa: E402
 from model import lane as model_lane            # noqa: E402
 from model import params as model_params        # noqa: E402
@@ -54,8 +52,8 @@ class Logic:
         if result.returncode != 0:
             raise BenchError(f"logic run {name} failed (exit {result.returncode}), see {log}")
         try:
-            return lane.parse_figures(result.stdout, wanted)
-        except lane.LaneError as error:
+            return spice.printed_figures(result.stdout, wanted)
+        except spice.SpiceError as error:
             raise BenchError(f"logic run {name}: {error}, see {log}") from None
 
 
@@ -77,7 +75,7 @@ def driver_at(corner, zq_p, zq_n):
 # ------------------------------------------------------------------------------
 
 def print_figure(name, value):
-    print(f"{name} = {lane.measure.decimal(float(value))}")
+    print(f"{name} = {measure.decimal(float(value))}")
 
 
 def main():

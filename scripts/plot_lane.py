@@ -14,8 +14,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np               # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import lane      # noqa: E402
-import measure   # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import lane                  # noqa: E402
+from model import cphy, measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -28,7 +29,7 @@ def eye(folder, output, title):
     time = data["time"]
     vdd = float(np.max(data["v(ab)"]))
     flight = lane.Lane.flight_time(time, data, vdd / 2, lane.TRAINING + lane.PREAMBLE)
-    first = lane.FIRST_TX + (lane.TRAINING + lane.PREAMBLE + len(lane.cphy.SYNC_WORD)) * lane.UI + flight
+    first = lane.FIRST_TX + (lane.TRAINING + lane.PREAMBLE + len(cphy.SYNC_WORD)) * lane.UI + flight
     stop = first + lane.PRBS * lane.UI
     keep = (time >= first) & (time < stop)
 

@@ -14,8 +14,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "scripts"))
-from model import blocks         # noqa: E402
+from model import blocks, spice  # noqa: E402
 
 
 def main():
@@ -32,16 +31,14 @@ def main():
     folder = corner.folder / source.stem
     bench_text = source.read_text()
     try:
-        deck = blocks.deck_text(bench_text, corner.header, blocks.used_cells(corner.netlist, bench_text),
-                                f"{source.stem} at {corner.name}", source.parent)
-        text, _, status, earlier = blocks.shared_run(deck, folder, source.stem)
-    except blocks.BlockError as error:
+        deck = spice.deck_text(bench_text, corner.header, spice.used_cells(corner.netlist, bench_text),
+                               f"{source.stem} at {corner.name}", source.parent)
+    except spice.SpiceError as error:
         sys.exit(f"run_deck: {error}")
-    if earlier:
-        print(f"# the same deck ran in {earlier} in this build; its log is taken")
+    text, _, status = spice.run(deck, folder, source.stem)
     sys.stdout.write(text)
-    problems = [f"measure {name} failed" for name in blocks.failed_measures(text)]
-    problems += [f"ngspice: {line}" for line in blocks.log_errors(text)]
+    problems = [f"measure {name} failed" for name in spice.failed_measures(text)]
+    problems += [f"ngspice: {line}" for line in spice.log_errors(text)]
     if status != 0:
         problems.insert(0, f"ngspice exit code {status}")
     if problems:

@@ -13,9 +13,7 @@ from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "scripts"))
-import cphy                       # noqa: E402
-from model import ModelError, lane, params    # noqa: E402
+from model import ModelError, cphy, lane, params    # noqa: E402
 from model import channel as channel_module   # noqa: E402
 
 # ------------------------------------------------------------------------------

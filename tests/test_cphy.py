@@ -6,7 +6,7 @@ import itertools
 
 import pytest
 
-import cphy
+from model import cphy
 
 
 def test_every_state_and_symbol_round_trips():

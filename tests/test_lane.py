@@ -5,8 +5,8 @@
 import numpy as np
 import pytest
 
-import cphy
 import lane
+from model import cphy
 
 UI = lane.UI
 
@@ -88,58 +88,6 @@ def test_named_channel_is_the_committed_netlist(tmp_path):
     assert name == "flex_b_long_2cm" and path.parent.name == "channel"
 
 
-# ------------------------------------------------------------------------------
-# Extracted netlists: wire scaling and merged fingers
-# ------------------------------------------------------------------------------
-
-EXTRACTED = """* delay_line, extracted by Magic
-.subckt cell a b vdd vss
-X0 a g b vss sg13_lv_nmos ad=55.5f pd=0.74u as=0.1005p ps=1.34u w=0.15u l=0.13u pre_layout=0
-X1 b g a vss sg13_lv_nmos ad=0.1005p pd=1.34u as=55.5f ps=0.74u w=0.15u l=0.13u pre_layout=0
-X2 a g2 b vss sg13_lv_nmos ad=55.5f pd=0.74u as=55.5f ps=0.74u w=0.3u l=0.13u pre_layout=0
-Cw0 a vss 1.2e-15
-Cw1 a b 2.5e-16
-.ends cell
-"""
-
-
-def test_wire_capacitors_follow_wire_cap():
-    scaled = lane.scaled_wires(EXTRACTED, "1.1")
-    values = {line.split()[0]: float(line.split()[3]) for line in scaled.splitlines() if line.startswith("Cw")}
-    assert values == {"Cw0": pytest.approx(1.32e-15), "Cw1": pytest.approx(2.75e-16)}
-
-
-def test_extracted_wires_need_a_wire_cap():
-    with pytest.raises(lane.LaneError, match="wire_cap"):
-        lane.scaled_wires(EXTRACTED, None)
-
-
-def test_schematic_needs_no_wire_cap():
-    schematic = ".subckt cell a b\nXC1 a b cparasitic c=5f\n.ends cell\n"
-    assert lane.scaled_wires(schematic, None) == schematic
-
-
-def test_parallel_fingers_merge_with_the_sum_of_their_junctions():
-    merged = [line for line in lane.merged_fingers(EXTRACTED).splitlines() if line.startswith("X")]
-    assert len(merged) == 2
-    words = dict(item.split("=") for item in merged[0].split()[6:])
-    assert merged[0].split()[1:4] == ["a", "g", "b"] and words["m"] == "2"
-    # Each terminal keeps the sum over the fingers of what it had in each
-    assert 2 * lane.spice_value(words["ad"]) == pytest.approx(2 * 55.5e-15)
-    assert 2 * lane.spice_value(words["as"]) == pytest.approx(2 * 0.1005e-12)
-    assert 2 * lane.spice_value(words["pd"]) == pytest.approx(2 * 0.74e-6)
-    assert 2 * lane.spice_value(words["ps"]) == pytest.approx(2 * 1.34e-6)
-    assert "m=" not in merged[1] and merged[1].split()[2] == "g2"
-
-
-def test_schematic_devices_are_not_merged():
-    schematic = (".subckt inv a y vdd vss\n"
-                 "XM1 y a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2u pd=2u   $ note\n"
-                 "XM2 y a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2u pd=2u\n"
-                 ".ends inv\n")
-    assert lane.merged_fingers(schematic) == schematic
-
-
 def test_metered_level_puts_each_block_supply_behind_a_source():
     level = """.subckt tx_lane d a vdd vss
 + more
@@ -154,3 +102,11 @@ Xdrv  s a vdd vss driver
     assert "Xser d s vdd_ser vss serializer" in lines and "Xdrv s a vdd_drv vss driver" in lines
     assert lines.index("vm_ser vdd vdd_ser 0") < lines.index(".ends tx_lane")
     assert "Xws   s vss cparasitic c=5f" in lines and ".subckt tx_lane d a vdd vss" in lines
+
+
+def test_relative_run_folder_is_made_absolute(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    run = lane.Lane("tt", "10,11,10", "build/x")
+    assert run.folder == tmp_path / "build" / "x"
+    assert run.channel_path.is_absolute() and run.channel_path.exists()

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-import measure
+from model import measure
 
 UI = 800e-12
 

@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 from model import ModelError, channel, params       # noqa: E402
 from model import lane as lane_module               # noqa: E402
 from model.lane import NOT_A_STATE, LaneModel       # noqa: E402
-import cphy                                         # noqa: E402
+from model import cphy                              # noqa: E402
 
 NOMINAL = ROOT / "tests" / "cases" / "model_nominal.json"
 

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-import cphy
+from model import cphy
 
 ROOT = Path(__file__).resolve().parent.parent
 STATE_NAMES = {0b000: "+x", 0b001: "+y", 0b010: "+z", 0b100: "-x", 0b101: "-y", 0b110: "-z"}

@@ -25,7 +25,7 @@ released by a synchroniser on each clock.
 Wire states are coded as {minus, pair} with pair 0, 1 and 2 for x, y and z.
 Symbols, the sync word 3 4 4 4 4 4 3 and the PRBS7 source (x^7 + x^6 + 1, seed
 7'h7F, three bits a symbol with the first bit most significant, 5 to 7 folded
-onto 0 to 2) are bit-exact with scripts/cphy.py.
+onto 0 to 2) are bit-exact with model/cphy.py.
 
 ## 2 Ports
 

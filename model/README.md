@@ -27,7 +27,7 @@ print the same thing.
 | Figure | Definition |
 |---|---|
 | `skew` | Mean of t_bc - t_ca over the rising pairs and over the falling pairs of 24 training states after the first six, positive when B is late; worst is the larger magnitude |
-| `eye_width_ps` | Largest gap of all comparator output edges of the PRBS symbols folded onto one UI, as in scripts/measure.py |
+| `eye_width_ps` | Largest gap of all comparator output edges of the PRBS symbols folded onto one UI, as in model/measure.py |
 | `jitter_pp_ps` | Peak-to-peak spread of the same edges about their ideal instants (each edge's slot plus one latency common to all edges) |
 
 ## 3 Use
