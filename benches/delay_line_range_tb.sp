@@ -1,5 +1,5 @@
 * ==============================================================================
-* delay_line_range_tb.sp   range of the delay line alone, both paths and edges
+* delay_line_range_tb.sp   range and path match of the line alone
 * ==============================================================================
 
 .include ../circuits/delay_line.sp
@@ -104,5 +104,11 @@ let r1  = (r1r + r1f - abs(r1r - r1f)) / 2
 let r2  = (r2r + r2f - abs(r2r - r2f)) / 2
 let range_ps = (r1 + r2 - abs(r1 - r2)) / 2
 echo "range_ps = $&range_ps"
+
+* Path 1 against path 2 at both codes and edges
+let pmr = vecmax(abs(d1r - d2r))
+let pmf = vecmax(abs(d1f - d2f))
+let path_mismatch_ps = (pmr + pmf + abs(pmr - pmf)) / 2
+echo "path_mismatch_ps = $&path_mismatch_ps"
 .endc
 .end

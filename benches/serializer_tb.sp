@@ -85,6 +85,10 @@ XMln  line  out  0    0    sg13_lv_nmos w=1.3u l=0.13u ng=1 as=0.442p ad=0.442p 
 XCw   out   0    cparasitic c=5f
 XCl   line  0    cparasitic c=10f
 
+* The model reads the slot delays alone, so it runs the bench with windows 0
+.param windows = 1
+.csparam windows = {windows}
+
 .tran 5p {t0 + 5*period}
 
 .control
@@ -234,74 +238,76 @@ echo "d_in_ff = $&d_in_ff"
 * Each search run stops in slot 0 of frame 0 and reads the captured bit there.
 * A search whose pass or fail bound never moved left its range, and prints no
 * figure.
-setplot const
-let t_read = t0 + 450p
-let t_stop = t0 + 600p
+if windows = 1
+  setplot const
+  let t_read = t0 + 450p
+  let t_stop = t0 + 600p
 
-* Set-up search, d0 rising
-let fail = -150p
-let pass = 250p
-let n = 0
-while n lt 9
-  let probe = (fail + pass) / 2
-  alterparam setup_probe = $&probe
-  reset
-  tran 5p $&t_stop
-  meas tran v_read find v(out) at=$&t_read
-  if v_read gt half
-    let pass = probe
-  else
-    let fail = probe
+  * Set-up search, d0 rising
+  let fail = -150p
+  let pass = 250p
+  let n = 0
+  while n lt 9
+    let probe = (fail + pass) / 2
+    alterparam setup_probe = $&probe
+    reset
+    tran 5p $&t_stop
+    meas tran v_read find v(out) at=$&t_read
+    if v_read gt half
+      let pass = probe
+    else
+      let fail = probe
+    end
+    destroy
+    let n = n + 1
   end
-  destroy
-  let n = n + 1
-end
-let inside = (pass lt 250p) * (fail gt -150p)
-if inside
-  alterparam setup_probe = $&pass
-  reset
-  tran 5p $&t_stop
-  let ta = capture - 500p
-  meas tran t_d0  when v(d0)=$&half    td=$&ta rise=1
-  meas tran t_clk when v(ck270)=$&half td=$&ta rise=1
-  let d_setup_ps = 1e12 * (t_clk - t_d0)
-  echo "d_setup_ps = $&d_setup_ps"
-  destroy
-else
-  echo "set-up search left its range"
-end
+  let inside = (pass lt 250p) * (fail gt -150p)
+  if inside
+    alterparam setup_probe = $&pass
+    reset
+    tran 5p $&t_stop
+    let ta = capture - 500p
+    meas tran t_d0  when v(d0)=$&half    td=$&ta rise=1
+    meas tran t_clk when v(ck270)=$&half td=$&ta rise=1
+    let d_setup_ps = 1e12 * (t_clk - t_d0)
+    echo "d_setup_ps = $&d_setup_ps"
+    destroy
+  else
+    echo "set-up search left its range"
+  end
 
-* Hold search, d0 falling
-alterparam setup_probe = 400p
-let fail = -250p
-let pass = 150p
-let n = 0
-while n lt 9
-  let probe = (fail + pass) / 2
-  alterparam hold_probe = $&probe
-  reset
-  tran 5p $&t_stop
-  meas tran v_read find v(out) at=$&t_read
-  if v_read gt half
-    let pass = probe
-  else
-    let fail = probe
+  * Hold search, d0 falling
+  alterparam setup_probe = 400p
+  let fail = -250p
+  let pass = 150p
+  let n = 0
+  while n lt 9
+    let probe = (fail + pass) / 2
+    alterparam hold_probe = $&probe
+    reset
+    tran 5p $&t_stop
+    meas tran v_read find v(out) at=$&t_read
+    if v_read gt half
+      let pass = probe
+    else
+      let fail = probe
+    end
+    destroy
+    let n = n + 1
   end
-  destroy
-  let n = n + 1
-end
-let inside = (pass lt 150p) * (fail gt -250p)
-if inside
-  alterparam hold_probe = $&pass
-  reset
-  tran 5p $&t_stop
-  let ta = capture - 500p
-  meas tran t_d0  when v(d0)=$&half    td=$&ta fall=1
-  meas tran t_clk when v(ck270)=$&half td=$&ta rise=1
-  let d_hold_ps = 1e12 * (t_d0 - t_clk)
-  echo "d_hold_ps = $&d_hold_ps"
-else
-  echo "hold search left its range"
+  let inside = (pass lt 150p) * (fail gt -250p)
+  if inside
+    alterparam hold_probe = $&pass
+    reset
+    tran 5p $&t_stop
+    let ta = capture - 500p
+    meas tran t_d0  when v(d0)=$&half    td=$&ta fall=1
+    meas tran t_clk when v(ck270)=$&half td=$&ta rise=1
+    let d_hold_ps = 1e12 * (t_d0 - t_clk)
+    echo "d_hold_ps = $&d_hold_ps"
+  else
+    echo "hold search left its range"
+  end
 end
 .endc
 .end

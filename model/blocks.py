@@ -40,11 +40,13 @@ class Bench:
     figures: tuple
     cost: float = 60.0          # CPU seconds at tt, for the order of the runs
     spread: str = ""            # figure whose mismatch spread the model takes
+    settings: tuple = ()        # bench parameters that leave out what the model does not read
 
 
 BENCHES = [
     Bench("serializer", "serializer_tb.sp",
-          tuple(f"t_slot{slot}_{edge}_ps" for slot in range(4) for edge in ("rise", "fall")), cost=49),
+          tuple(f"t_slot{slot}_{edge}_ps" for slot in range(4) for edge in ("rise", "fall")), cost=10,
+          settings=(("windows", 0),)),
     Bench("delay", "delay_line_tb.sp",
           tuple(f"d1{edge}_c{code:02d}_ps" for edge in "rf" for code in LINE_CODES), cost=83),
     Bench("driver", "driver_tb.sp",
@@ -147,9 +149,10 @@ def run_bench(bench, corner, seed=None, overrides=None):
     folder = corner.folder / name
     header = corner.header if seed is None else mismatch_header(corner.header, seed)
     bench_text = source.read_text()
+    settings = dict(bench.settings) | (overrides or {})
     try:
         deck = spice.deck_text(bench_text, header, spice.used_cells(corner.netlist, bench_text),
-                               f"{name} at {corner.name}", source.parent, overrides)
+                               f"{name} at {corner.name}", source.parent, settings)
     except spice.SpiceError as error:
         raise BlockError(str(error)) from None
     text, cpu, status = spice.run(deck, folder, name)
