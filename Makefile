@@ -2,6 +2,7 @@
 # Makefile   benches, lane runs, logic, model and sign-off of aloft-trio
 # ==============================================================================
 
+SHELL   := /bin/bash
 VENV    := .venv
 PYTHON  ?= $(VENV)/bin/python
 CORNER  ?= tt
@@ -26,12 +27,17 @@ check: test signoff
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
-# Each configuration runs whole, and the first failure is kept as the status
+# Each configuration runs whole, and the first failure is kept as the status.
+# bash's time gives each configuration's wall time and the CPU time of every
+# process under it, and scripts/run_times.py each bench's.
 signoff: $(STAMP) $(LAYOUT)
 	@status=0; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
-	    PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $$config || status=1; \
-	done; exit $$status
+	    TIMEFORMAT="== $$config: %R s wall, %U s user and %S s system CPU"; \
+	    time PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $$config || status=1; \
+	done; \
+	$(PYTHON) scripts/run_times.py build/signoff || echo "signoff: no table of bench times"; \
+	exit $$status
 
 # ------------------------------------------------------------------------------
 # Drawn delay line: layout, then its extraction for runs outside signoff

@@ -9,7 +9,9 @@ The plan of the lane was reviewed by reading, before any design work, for
 ordinary operation, limits and mode changes, and its budgets. A second reading
 of the plan and the specification added the cases R1 to R4. After the first
 lane had landed, the revised plan was read again and the lane was run at the
-other corners and at crossings of the corners, which added R5 to R11. Each
+other corners and at crossings of the corners, which added R5 to R11. A
+third reading, of the plan's sign-off cost and of the landed lane's sign-off
+run, added R14, R17, R21 and R22. Each
 finding is kept below with its failing case, its severity, the fix and the
 test or run that covers it. No limit of the specification was eased by a fix.
 
@@ -256,6 +258,51 @@ the runs named in README section 2.
      - flow/trio_logic.sdc times rx_clk312 at 2.99 ns with an uncertainty
        of S (0.21 ns) for setup and hold; the logic bench runs the receive
        domain at 2.99 and 3.4 ns.
+     - done
+   * - R14
+     - The CPU table added to 16,000 s, not 14,000 s, the front end's
+       offset samples had no line, and none of the model, lane and lane_ac
+       benches can borrow another's block measurement.
+     - medium
+     - Table recomputed (14,800 s), the block measurement cut where a bench
+       runs more than the model reads, offset samples and crossing rows on
+       lines of their own.
+     - README section 4 gives each configuration's wall and CPU time and
+       each bench's, from the run of section 2 (make signoff prints them
+       through scripts/run_times.py). The measurement is still above its
+       200 CPU s a corner, listed in signoff/pending.
+     - partly
+   * - R17
+     - model/blocks.py kept every block deck that exited 0 under
+       build/ngspice_runs and handed its log to any later bench that built
+       the same deck, so a bench's figures were another bench's.
+     - high
+     - No run is kept for another bench. model/spice.py runs each deck anew
+       in the bench's own folder, and the block measurement is cut in the
+       benches themselves.
+     - tests/test_spice.py runs the same deck twice and reads the second
+       run's own log; no code path reads a run made for another bench.
+     - done
+   * - R21
+     - The bathtub scanned a sampling phase about the eye centre, but the
+       receiver samples a fixed delay after the first edge of each symbol,
+       so the plot could not show how far the cdr's delay sits from either
+       edge of its window.
+     - medium
+     - A margin scan of the delay at each corner from the model, with the
+       cdr bench's delay marked.
+     - model.margin_early_ps and model.margin_late_ps from the model bench
+       at every corner, and the margin-scan plot of the datasheet.
+     - done
+   * - R22
+     - The model printed 259.4 ps before and 166.0 ps after correction on
+       b_long_2cm at tt, but a matched trio alone gives 148.4 ps, so most of
+       the figure after correction was not skew.
+     - medium
+     - The skew-induced part is printed as the spread less the matched
+       trio's at the same corner, before and after correction.
+     - model.skew_jitter_before_ps and skew_jitter_after_ps on b_long_2cm,
+       and the same on b_long, from the model bench at every corner.
      - done
 
 3 Checked and found to hold

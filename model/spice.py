@@ -5,6 +5,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import tomllib
 from pathlib import Path
@@ -305,6 +306,12 @@ def run(deck, folder, name):
                                    stdout=output, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
     return log.read_text(errors="replace"), usage.ru_utime + usage.ru_stime, os.waitstatus_to_exitcode(status)
+
+
+def cpu_line():
+    """A comment line with the CPU seconds of this process and of every child it has waited for."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return f"# cpu_s {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.1f}"
 
 
 # ------------------------------------------------------------------------------

@@ -172,4 +172,6 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    print(spice.cpu_line())
+    sys.exit(status)

@@ -41,6 +41,7 @@ def main():
     problems += [f"ngspice: {line}" for line in spice.log_errors(text)]
     if status != 0:
         problems.insert(0, f"ngspice exit code {status}")
+    print(spice.cpu_line())
     if problems:
         sys.exit(f"run_deck: {source.name} at {corner.name}: " + "; ".join(dict.fromkeys(problems[:4])))
 

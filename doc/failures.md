@@ -89,3 +89,5 @@ was made. Figures name the bench and corner that showed them.
 | serializer | after balancing at tt the slot gate still leaves +3.8 ps at ff, 105 C, 1.14 V, and the merge -3.4 to -4.9 ps at ss (serializer pattern deck run by hand) | a stack driven by a clock edge of fixed length moves by about 10 % of its delay from tt to ff, and the merge NMOS follows the slow edge of the NOR3's PMOS stack at ss | open; a buffer on each clock phase ahead of the slot gates cancelled it (-3.1 against +2.1 ps at ff, 105 C, 1.14 V) but left 4 ps between slots and 58 % more energy |
 | lane | with the mirrored serializer, ngspice stopped the ff lane at 15.78 ns with its step too small at en_rx (make lane CORNER=ff CHAN=b_long_2cm, rehearsal clone) | each static control of the lane deck was a 1 kohm source into gate capacitance alone; the trap is numerical and moved with the serializer's edge times (a run to 17 ns passed it with trtol 7, with gear integration, or with 20 fF on en_rx) | each static control and the reset drive 20 fF, a register output's route |
 | pad | signoff 1.6c noted that nothing fails under the pad_rparasitic tool row | the pad's route is written as a plain resistor, so no row can fail on it; with the kit's Rparasitic put back in a scratch copy, `signoff sim signoff/lane.toml pad --corner tt` still stopped with "the schematic of pad has no .subckt Rparasitic" | the tool row stays in signoff/pending |
+| sign-off run | in a clean-clone run of 4259995 the model bench at tt measured 3.2 CPU s of blocks and took every other block log from the lane, lane_ac and delay runs, so each of those benches' figures rested on a run made for another bench | the digest-keyed store of block runs under build/ngspice_runs, added to bring the run inside its 7,200 s | the store and every path that read it are gone; each deck runs anew in its own bench's folder (model/spice.py), and the cost is cut in the benches instead (the serializer's capture-window searches left out of the model's run, the layout fault moved to the drawn line's two-code bench) |
+| model | the delay line read at codes 0, 1, 2, 3, 4, 7, 8, 15, 16 and 31, with the other codes from the binary-weighted sum of the single groups and a pairwise term fitted to the carries, missed the full bench by up to 0.87 ps at tt, 1.16 ps at ss and 0.89 ps at ff (codes 14 and 29 worst; full 32-code delay bench on the extracted line at each corner, both paths and edges), against the 1 ps that the model's skew budget allows; a quadratic law of the summed load did no better (1.20 ps at ss), and sums from the nearest measured code still missed by 1.19 ps with 24 of the 32 codes | each step depends on which groups are on as well as on the total load (steps run 9.9 to 12.2 ps at ss with jumps after each carry), which no law of the single-group steps holds to 1 ps | not adopted; the model keeps all 32 codes of the delay bench |
