@@ -5,6 +5,7 @@
 import math
 
 import numpy as np
+from scipy.special import ndtr
 
 from model import ModelError, channel as channel_module, cphy, measure, params as params_module
 
@@ -31,6 +32,11 @@ COMMON_MODES   = (0.36, 0.60, 0.84)
 SINGLE_SPAN_PS = 100        # each side of a crossing, to tell which input moved
 SINGLE_SHARE   = 0.2        # the other input moves less than this share
 NOT_A_STATE    = (0, 0, 0)  # sample given while the receiver settles after wake
+
+# Margin scan of the cdr delay
+MARGIN_JITTER_PS = 3.0      # rms of a data edge less its clocking edge
+MARGIN_TARGET    = 1e-12    # symbol error ratio at the margin
+MARGIN_STEP_PS   = 1.0      # scan step, each margin then bisected to 0.01 ps
 
 
 class LaneModel:
@@ -440,7 +446,7 @@ class LaneModel:
         return (*codes(int(math.floor(sum(balance) / 2 + 0.5))), False)
 
     def eye(self, ac_code, b_code, symbols=127):
-        """Eye width and skew-induced jitter at the comparator outputs over the PRBS.
+        """Eye width and edge spread at the comparator outputs over the PRBS.
 
         The stream is the lane run's: 8 training states, 4 flips, the sync word,
         the PRBS symbols and 8 flips. Every comparator output edge of the PRBS
@@ -460,6 +466,26 @@ class LaneModel:
         return {"eye_width_ps": measure.eye_width(times, self.ui),
                 "jitter_pp_ps": float(np.ptp(error)),
                 "crossings": times}
+
+    def margin_scan(self, ac_code, b_code, jitter_ps=MARGIN_JITTER_PS, symbols=127, target=MARGIN_TARGET):
+        """Estimated symbol error ratio against the cdr's delay D, and the margins about the bench's D.
+
+        The stream is eye()'s. The cdr clocks on the first comparator edge
+        after its mask and samples all three outputs D later, with the mask
+        kept at the bench's mask_ps. D runs from 0 to a UI. jitter_ps is the
+        rms of a Gaussian jitter on a data edge less its clocking edge, and
+        no amplitude noise enters.
+        """
+        states, first = cphy.lane_stream(8, 4, symbols, 8)
+        edges, latency = self._run(states, ac_code, b_code)
+        cdr = self.params["cdr"]
+        earliest, latest = sample_windows(edges, states, range(first, first + symbols), latency, self.ui, cdr)
+        delays = np.arange(0.0, self.ui + MARGIN_STEP_PS / 2, MARGIN_STEP_PS)
+        ratio = symbol_error_ratio(earliest, latest, delays, jitter_ps)
+        early, late = delay_margins(earliest, latest, cdr["delay_ps"], jitter_ps, self.ui, target)
+        return {"delays_ps": delays, "ratio": ratio, "delay_ps": cdr["delay_ps"], "early_ps": early,
+                "late_ps": late, "jitter_ps": float(jitter_ps), "target": target,
+                "earliest_ps": earliest, "latest_ps": latest}
 
     # --------------------------------------------------------------------------
     # Continuous stream for the logic
@@ -577,8 +603,162 @@ class LaneModel:
 
 
 # ------------------------------------------------------------------------------
+# Margin of the cdr delay
+# ------------------------------------------------------------------------------
+
+def cdr_clocks(edges, mask_ps):
+    """Times of the edges that clock the cdr, each the first edge after the last clock's mask."""
+    clocks, mask_end = [], -math.inf
+    for at, _, _ in edges:
+        if at >= mask_end:
+            clocks.append(at)
+            mask_end = at + mask_ps
+    return np.array(clocks)
+
+
+def sample_windows(edges, states, symbols, latency_ps, ui_ps, cdr):
+    """Span of the cdr delay D over which each sample of each symbol is right.
+
+    edges are the comparator output edges (time, comparator, value) of the
+    whole stream of states, sorted in time, with the first state held before
+    them. A clock belongs to the symbol its time less latency_ps rounds to.
+    For symbol k clocked at t_k, with the next clock at t_n, comparator c is
+    sampled right for earliest <= D <= latest, where
+
+        earliest = t_last - t_k + setup_ps
+        latest   = t_next - t_k - hold_ps
+
+    t_last is the comparator's last edge before t_n and t_next its first
+    edge from t_n on. A sample is never right (earliest inf, latest -inf)
+    when the comparator does not hold the state's value after t_last, and
+    neither are the samples of a symbol with no clock or with more than one.
+    Returns earliest and latest, each of shape (symbols, 3).
+    """
+    symbols = list(symbols)
+    times, held = _check_edges(edges, states)
+    clocks = cdr_clocks(edges, cdr["mask_ps"])
+    owners = np.round((clocks - latency_ps) / ui_ps).astype(int)
+    earliest = np.full((len(symbols), 3), math.inf)
+    latest = np.full((len(symbols), 3), -math.inf)
+    for row, symbol in enumerate(symbols):
+        if not 0 <= symbol < len(states):
+            raise ModelError(f"symbol {symbol} is not in a stream of {len(states)} states")
+        own = clocks[owners == symbol]
+        if len(own) != 1:
+            continue
+        clock = own[0]
+        following = clocks[clocks > clock]
+        boundary = following[0] if len(following) else math.inf
+        wanted = cphy.COMPARATORS[states[symbol]]
+        for index in range(3):
+            before = times[index] < boundary
+            last = times[index][before][-1] if before.any() else -math.inf
+            value = held[index][before][-1] if before.any() else cphy.COMPARATORS[states[0]][index]
+            if value != wanted[index]:
+                continue
+            after = times[index][~before]
+            following_edge = after[0] if len(after) else math.inf
+            earliest[row, index] = last - clock + cdr["setup_ps"]
+            latest[row, index] = following_edge - clock - cdr["hold_ps"]
+    return earliest, latest
+
+
+def symbol_error_ratio(earliest, latest, delays_ps, jitter_ps):
+    """Estimated symbol error ratio at each delay D, from the sample windows.
+
+    With sigma the rms of a data edge less its clocking edge, a sample is
+    wrong when either tail crosses its window:
+
+        p = Q((D - earliest) / sigma) + Q((latest - D) / sigma)
+
+    A symbol is wrong when any of its three samples is (their sum, at most
+    1), and the ratio is the mean over the symbols.
+    """
+    if not jitter_ps > 0:
+        raise ModelError(f"jitter of {jitter_ps} ps rms: the estimate needs a jitter above zero")
+    earliest, latest = np.asarray(earliest, float), np.asarray(latest, float)
+    if earliest.ndim != 2 or earliest.shape[1] != 3 or earliest.shape != latest.shape or not len(earliest):
+        raise ModelError("sample windows must be two arrays of one row of three a symbol")
+    delays = np.asarray(delays_ps, float)[:, None, None]
+    wrong = ndtr((earliest - delays) / jitter_ps) + ndtr((delays - latest) / jitter_ps)
+    return np.minimum(wrong.sum(axis=2), 1.0).mean(axis=1)
+
+
+def delay_margins(earliest, latest, delay_ps, jitter_ps, ui_ps, target=MARGIN_TARGET):
+    """Largest decrease and increase of delay_ps that keep the ratio below target.
+
+    Each end of the span is found in MARGIN_STEP_PS steps from delay_ps,
+    within 0 to a UI, and bisected. A delay_ps whose own ratio is not below
+    target is measured against the widest span of the scan, so that one
+    margin comes out negative.
+    """
+    def ratio(delay):
+        return symbol_error_ratio(earliest, latest, [delay], jitter_ps)[0]
+
+    def bisect(inside, outside):
+        while abs(outside - inside) > 0.01:
+            middle = (inside + outside) / 2
+            if ratio(middle) < target:
+                inside = middle
+            else:
+                outside = middle
+        return inside
+
+    def reach(start, direction):
+        inside = start
+        while True:
+            probe = min(max(inside + direction * MARGIN_STEP_PS, 0.0), ui_ps)
+            if probe == inside:
+                return inside
+            if ratio(probe) >= target:
+                return bisect(inside, probe)
+            inside = probe
+
+    start = float(delay_ps)
+    if not ratio(start) < target:
+        delays = np.arange(0.0, ui_ps + MARGIN_STEP_PS / 2, MARGIN_STEP_PS)
+        passing = symbol_error_ratio(earliest, latest, delays, jitter_ps) < target
+        if not passing.any():
+            raise ModelError(f"no delay from 0 to {ui_ps:g} ps keeps the estimate below {target:g}")
+        change = np.diff(np.concatenate([[0], passing.astype(int), [0]]))
+        starts, ends = np.nonzero(change == 1)[0], np.nonzero(change == -1)[0]
+        widest = int(np.argmax(ends - starts))
+        start = delays[(starts[widest] + ends[widest] - 1) // 2]
+    return float(delay_ps - reach(start, -1)), float(reach(start, +1) - delay_ps)
+
+
+# ------------------------------------------------------------------------------
 # Helpers
 # ------------------------------------------------------------------------------
+
+def _check_edges(edges, states):
+    """Edge times and values of each comparator, after checking that they make a record."""
+    for state in states:
+        if state not in cphy.LEVELS:
+            raise ModelError(f"{state!r} is not a wire state")
+    if not len(states):
+        raise ModelError("no states")
+    times, held = [[], [], []], [[], [], []]
+    previous = -math.inf
+    for edge in edges:
+        try:
+            at, index, value = edge
+            at = float(at)
+        except (TypeError, ValueError):
+            raise ModelError(f"edge {edge!r} is not (time, comparator, value)") from None
+        if not math.isfinite(at) or at < previous:
+            raise ModelError(f"edge at {at} ps is not finite or comes before the previous edge")
+        if index not in (0, 1, 2) or value not in (0, 1):
+            raise ModelError(f"edge at {at:.1f} ps names comparator {index!r} and value {value!r}")
+        index, value = int(index), int(value)
+        was = held[index][-1] if held[index] else cphy.COMPARATORS[states[0]][index]
+        if value == was:
+            raise ModelError(f"comparator {index} moves to {value} at {at:.1f} ps, the value it holds")
+        times[index].append(at)
+        held[index].append(value)
+        previous = at
+    return [np.array(column) for column in times], [np.array(column, int) for column in held]
+
 
 def _code(value, top, name):
     if isinstance(value, bool) or int(value) != value or not 0 <= value <= top:

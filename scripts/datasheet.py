@@ -17,7 +17,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from model import spice                         # noqa: E402
+from model import ModelError, spice             # noqa: E402
 from model import channel as model_channel      # noqa: E402
 from model import lane as model_lane            # noqa: E402
 from model import params as model_params        # noqa: E402
@@ -26,17 +26,12 @@ CONFIGS = ("lane", "crossings", "delay_line")
 CORNERS = ("tt", "ss", "ff")
 UI_PS = 800.0
 
-# Bathtub assumptions: no amplitude noise, Gaussian random jitter on every
-# comparator edge, and the bit error ratio read at 1e-12
-RANDOM_JITTER_PS = 3.0
-TARGET_BER = 1e-12
-
 PLOTS = [
     ("channel_loss.png", "Insertion loss of the four flex channels (channel/plot_loss.py, RLGC model)"),
     ("eye_comparators.png", "Comparator outputs folded on one UI (scripts/plot_lane.py from a make lane run at tt, "
                             "transistors, named in the plot)"),
     ("training_trace.png", "Arbiter reads of the training search (scripts/plot_lane.py, same run)"),
-    ("bathtub.png", "Bathtub of the comparator edges at each corner (this generator, model of this run)"),
+    ("margin_scan.png", "Margin scan of the cdr delay at each corner (this generator, model of this run)"),
     ("layout_delay_line.png", "Delay line layout, both paths and the code buffers (layout/delay_line.py)"),
     ("logic_routed.png", "Routed logic (flow/run_flow.py --image)"),
 ]
@@ -200,84 +195,66 @@ def row_table(rows, values, names):
 
 
 # ------------------------------------------------------------------------------
-# Bathtub from the model
+# Margin of the cdr delay from the model
 # ------------------------------------------------------------------------------
 
-def q_function(x):
-    return 0.5 * np.vectorize(math.erfc)(np.asarray(x) / math.sqrt(2))
-
-
-def bathtub(edges_ps, symbols, sigma_ps):
-    """Phases across the UI and the estimated error ratio of a sample taken at each.
-
-    Every comparator edge is folded onto the UI. An edge spreads as a normal
-    law of sigma_ps, and a sample errs when that edge moves past it from
-    either side. The ratio is per comparator sample (three a symbol).
-    """
-    phases = np.sort(np.mod(np.asarray(edges_ps, float), UI_PS))
-
-    # The widest gap between folded edges is the eye; its middle goes to mid-UI
-    gaps = np.diff(np.concatenate([phases, [phases[0] + UI_PS]]))
-    widest = int(np.argmax(gaps))
-    middle = phases[widest] + gaps[widest] / 2
-    phases = np.mod(phases - middle + UI_PS / 2, UI_PS)
-    grid = np.linspace(0, UI_PS, 801)
-    forward = np.mod(grid[:, None] - phases[None, :], UI_PS)
-    backward = np.mod(phases[None, :] - grid[:, None], UI_PS)
-    errors = (q_function(forward / sigma_ps) + q_function(backward / sigma_ps)).sum(axis=1)
-    return grid, np.clip(errors / (3 * symbols), 1e-300, None)
-
-
-def opening(grid, ratio, target):
-    """Width of the widest span where the ratio stays below target."""
-    below = ratio < target
-    if below.all():
-        return UI_PS
-    shifted = np.roll(below, -int(np.argmin(below)))
-    widest = run = 0
-    for value in shifted:
-        run = run + 1 if value else 0
-        widest = max(widest, run)
-    return widest * (grid[1] - grid[0])
-
-
-def corner_bathtubs(folder):
-    """Model edges at each corner's trained codes, from the sign-off run's model bench."""
-    results = {}
-    for corner in CORNERS:
-        run = folder / "lane" / "spec" / "model" / corner
-        params_path, trained = run / "params.json", run / "logic" / "b_long_2cm.json"
-        if not params_path.exists() or not trained.exists():
-            raise DatasheetError(f"{run} holds no params.json or logic/b_long_2cm.json")
-        records = [record for record in json.loads(trained.read_text()).get("records", [])
+def trained_codes(path):
+    """Codes (ac, b) of the single training record of a logic report."""
+    if not path.exists():
+        raise DatasheetError(f"{path} is missing")
+    try:
+        records = [record for record in json.loads(path.read_text()).get("records", [])
                    if record.get("case") == "training"]
-        if len(records) != 1 or "ac_code" not in records[0]:
-            raise DatasheetError(f"{trained} holds no single training record with its codes")
-        ac_code, b_code = int(records[0]["ac_code"]), int(records[0]["b_code"])
-        responses = model_channel.load("b_long_2cm", params_path.with_name("params_channels.npz"))
-        lane = model_lane.LaneModel(model_params.load(params_path), channel="b_long_2cm", responses=responses)
-        eye = lane.eye(ac_code, b_code)
-        grid, ratio = bathtub(eye["crossings"], 127, RANDOM_JITTER_PS)
-        results[corner] = {"codes": (ac_code, b_code), "eye_ps": eye["eye_width_ps"], "grid": grid,
-                           "ratio": ratio, "open_ps": opening(grid, ratio, TARGET_BER),
-                           "edges": len(eye["crossings"])}
+        if len(records) == 1:
+            return int(records[0]["ac_code"]), int(records[0]["b_code"])
+    except (ValueError, TypeError, AttributeError, KeyError):
+        pass
+    raise DatasheetError(f"{path} holds no single training record with its codes")
+
+
+def corner_margins(folder, corners=CORNERS):
+    """Model eye and cdr delay scan at each corner's trained codes, from the sign-off run's model bench."""
+    results = {}
+    for corner in corners:
+        run = folder / "lane" / "spec" / "model" / corner
+        params_path = run / "params.json"
+        if not params_path.exists():
+            raise DatasheetError(f"{params_path} is missing")
+        codes = trained_codes(run / "logic" / "b_long_2cm.json")
+        try:
+            responses = model_channel.load("b_long_2cm", params_path.with_name("params_channels.npz"))
+            lane = model_lane.LaneModel(model_params.load(params_path), channel="b_long_2cm", responses=responses)
+            eye = lane.eye(*codes)
+            scan = lane.margin_scan(*codes)
+        except ModelError as error:
+            raise DatasheetError(f"model at {corner}: {error}") from None
+        results[corner] = {"codes": codes, "eye_ps": eye["eye_width_ps"], **scan}
     return results
 
 
-def plot_bathtubs(results, path, run):
+def plot_margins(results, path, run):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
     for corner, result in results.items():
-        axes.semilogy(result["grid"], result["ratio"], label=f"{corner}, open {result['open_ps']:.0f} ps")
-    axes.axhline(TARGET_BER, color="grey", linestyle=":", linewidth=1)
-    axes.set_ylim(1e-18, 1)
+        low, high = result["delay_ps"] - result["early_ps"], result["delay_ps"] + result["late_ps"]
+        line, = axes.semilogy(result["delays_ps"], np.clip(result["ratio"], 1e-300, None),
+                              label=f"{corner}: D {result['delay_ps']:.0f} ps, "
+                                    f"-{result['early_ps']:.0f} / +{result['late_ps']:.0f} ps")
+        axes.axvline(result["delay_ps"], color=line.get_color(), linestyle="--", linewidth=0.8)
+        axes.plot([low, high], [result["target"]] * 2, color=line.get_color(), linestyle="none", marker="o",
+                  markersize=4)
+    target = next(iter(results.values()))["target"]
+    jitter = next(iter(results.values()))["jitter_ps"]
+    axes.axhline(target, color="grey", linestyle=":", linewidth=1)
+    axes.set_ylim(1e-18, 2)
     axes.set_xlim(0, UI_PS)
-    axes.set_xlabel("sampling phase, eye centre at 400 ps (ps)")
-    axes.set_ylabel("error ratio (estimate)")
-    axes.set_title(f"Model bathtub, b_long_2cm, {RANDOM_JITTER_PS:g} ps rms random jitter", fontsize=9)
+    axes.set_xlabel("cdr delay D after the first comparator edge (ps)")
+    axes.set_ylabel("symbol error ratio (model estimate)")
+    axes.set_title(f"Model scan of the cdr delay, b_long_2cm at the trained codes\n{jitter:g} ps rms Gaussian "
+                   "jitter on a data edge less its clocking edge, no noise", fontsize=9)
     axes.legend(fontsize=8, loc="lower center")
     figure.text(0.01, 0.01, run, fontsize=6, color="grey")
     figure.tight_layout()
@@ -329,9 +306,9 @@ def write(folder, out, run, plot):
     limits = tomllib.loads((ROOT / "signoff" / "lane.limits.toml").read_text())
     locked = [row["name"] for row in limits.get("spec", [])]
     own = [name for name in lane_rows if name not in locked]
-    bathtubs = corner_bathtubs(folder)
+    margins = corner_margins(folder)
     if plot:
-        plot_bathtubs(bathtubs, ROOT / "doc" / "bathtub.png", run)
+        plot_margins(margins, ROOT / "doc" / "margin_scan.png", run)
     figures = lane_figures(folder)
     pending = pending_rows()
 
@@ -411,19 +388,26 @@ def write(folder, out, run, plot):
             add(f"| {corner} | {number(total.get(corner))} |")
         add("")
 
-    add("## 8 Eye and bathtub\n")
-    add(f"The bathtub below is an estimate from the model at each corner's trained codes on b_long_2cm: the "
-        f"model's comparator edges over the 127 PRBS symbols, each spread by {RANDOM_JITTER_PS:g} ps rms of "
-        f"Gaussian random jitter, with no amplitude noise, read at an error ratio of {TARGET_BER:g}. A 127-symbol "
-        "transistor run proves no low error rate.\n")
-    add("| Corner | Codes (ac, b) | Model eye | Open at 1e-12 | Transistor eye | Symbols, errors (transistors) |")
-    add("|---|---|---|---|---|---|")
-    for corner, result in bathtubs.items():
+    add("## 8 Eye and sampling margin\n")
+    scan = next(iter(margins.values()))
+    add("The receiver samples its three comparator outputs a fixed delay D after the first comparator edge of "
+        "each symbol, so its bathtub is a scan of D, drawn in margin_scan.png. The scan is an estimate from the "
+        "model at each corner's trained codes on b_long_2cm, over the 127 PRBS symbols with the mask at the cdr "
+        "bench's figure. A sample is taken as wrong when jitter carries its comparator's last edge past the "
+        "flops' set-up point or the next edge past the hold point. The estimate assumes no amplitude noise and "
+        f"{scan['jitter_ps']:g} ps rms of Gaussian jitter on a data edge less its clocking edge. The margins are "
+        "the moves of D, earlier and later from the cdr bench's D, that keep the estimated symbol error ratio "
+        f"below {scan['target']:g}. A 127-symbol transistor run proves no low error rate.\n")
+    add("| Corner | Codes (ac, b) | Model eye | cdr delay D | Model margin earlier | Model margin later | "
+        "Transistor eye | Symbols, errors (transistors) |")
+    add("|---|---|---|---|---|---|---|---|")
+    for corner, result in margins.items():
         eye = figures.get("eye_width_ps", {}).get(corner)
         symbols = figures.get("symbols", {}).get(corner)
         errors = figures.get("symbol_errors", {}).get(corner)
         add(f"| {corner} | {result['codes'][0]}, {result['codes'][1]} | {result['eye_ps']:.1f} ps | "
-            f"{result['open_ps']:.0f} ps | {number(eye)} ps | {number(symbols)}, {number(errors)} |")
+            f"{result['delay_ps']:.1f} ps | {result['early_ps']:.1f} ps | {result['late_ps']:.1f} ps | "
+            f"{number(eye)} ps | {number(symbols)}, {number(errors)} |")
     add("")
     add("The plots committed beside this datasheet are listed below with the script that drew each.\n")
     add("| Plot | Content |\n|---|---|")
@@ -455,7 +439,7 @@ def main():
     parser.add_argument("--signoff", default=str(ROOT / "build" / "signoff"), help="sign-off output folder")
     parser.add_argument("--run", help="words naming the run, for example the commit of a clean clone")
     parser.add_argument("--out", default=str(ROOT / "doc" / "datasheet.md"))
-    parser.add_argument("--no-plot", action="store_true", help="leave doc/bathtub.png as it is")
+    parser.add_argument("--no-plot", action="store_true", help="leave doc/margin_scan.png as it is")
     args = parser.parse_args()
     run = args.run
     if not run:

@@ -114,6 +114,9 @@ def main():
                              "wake_clocks", "failures"])
         print_figure("wake_clocks", trained["wake_clocks"])
 
+        # Training on b_long, for its codes
+        trained_b_long = logic.run("b_long", ["--channel", "b_long"], ["ac_code", "b_code", "skew_fail", "failures"])
+
         # Calibration with the comparator's offset in each sign, then the driver at the codes picked
         offset = figures["zq_cal"]["offset_mv_3sigma"]
         calibrated = []
@@ -140,9 +143,11 @@ def main():
         print_figure("sweep_skew_ps", sweep["worst_skew_ps"])
         print_figure("sweep_failures", sweep["failures"])
 
-        # Skew-induced jitter on b_long_2cm before and after correction
-        model = model_lane.LaneModel(figures, channel="b_long_2cm",
-                                     responses=model_channel.load("b_long_2cm", responses))
+        # Edge spread on b_long_2cm before and after correction
+        def lane_on(channel):
+            return model_lane.LaneModel(figures, channel=channel, responses=model_channel.load(channel, responses))
+
+        model = lane_on("b_long_2cm")
         codes = (int(trained["ac_code"]), int(trained["b_code"]))
         before, after = model.eye(0, 0), model.eye(*codes)
         print(f"# b_long_2cm trained to ac_code {codes[0]}, b_code {codes[1]}; model eye "
@@ -151,6 +156,27 @@ def main():
         print_figure("jitter_before_ps", before["jitter_pp_ps"])
         print_figure("jitter_after_ps", after["jitter_pp_ps"])
         print_figure("train_skew_ps", model.skew(*codes)["worst"])
+
+        # Skew-induced part: the spread less the matched trio's at codes 0, 0
+        matched = lane_on("matched").eye(0, 0)["jitter_pp_ps"]
+        long_model = lane_on("b_long")
+        long_codes = (int(trained_b_long["ac_code"]), int(trained_b_long["b_code"]))
+        long_before, long_after = long_model.eye(0, 0), long_model.eye(*long_codes)
+        print(f"# matched trio spread {matched:.1f} ps at codes 0, 0; b_long trained to ac_code {long_codes[0]}, "
+              f"b_code {long_codes[1]} (skew_fail {int(trained_b_long['skew_fail'])}); no noise and no random jitter")
+        print_figure("skew_jitter_before_ps", before["jitter_pp_ps"] - matched)
+        print_figure("skew_jitter_after_ps", after["jitter_pp_ps"] - matched)
+        print_figure("skew_jitter_b_long_before_ps", long_before["jitter_pp_ps"] - matched)
+        print_figure("skew_jitter_b_long_after_ps", long_after["jitter_pp_ps"] - matched)
+
+        # Margin of the cdr delay on b_long_2cm at the trained codes
+        scan = model.margin_scan(*codes)
+        print(f"# margin scan of the cdr delay on b_long_2cm at ac_code {codes[0]}, b_code {codes[1]}: estimate "
+              f"with no noise and {scan['jitter_ps']:g} ps rms Gaussian jitter on a data edge less its clocking "
+              f"edge, symbol error ratio below {scan['target']:g}")
+        print_figure("margin_delay_ps", scan["delay_ps"])
+        print_figure("margin_early_ps", scan["early_ps"])
+        print_figure("margin_late_ps", scan["late_ps"])
 
         # Skew after training with comparator offsets drawn at the corner's 3-sigma spread
         spread = figures["comparator"]["offset_mv_3sigma"] / 3
@@ -164,7 +190,7 @@ def main():
             worst = max(worst, abs(result["skew_ps"]))
         print(f"# {OFFSET_SAMPLES} comparator offset samples, seed {OFFSET_SEED}, {spread:.2f} mV rms")
         print_figure("offset_skew_ps", worst)
-    except (BenchError, blocks.BlockError, ModelError) as error:
+    except (BenchError, blocks.BlockError, ModelError, measure.MeasureError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
     (folder / "calibration.json").write_text(json.dumps(calibrated, indent=1) + "\n")

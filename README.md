@@ -207,7 +207,7 @@ section 3.1).
 | `make train` | The logic under cocotb against the model with nominal figures: training sweeps, a skew beyond the lines' range, calibration limits, entry states, divider phases, register paths |
 | `make layout` | Draws the delay line with the kit's PCells (build/layout/delay_line.gds) and extracts it (build/extracted/delay_line.spice), which the lane, model and bench runs outside signoff then simulate |
 | `make idle` | Idle and wake of the logic against the model: codes kept, error-free symbols within 32 word clocks |
-| `make datasheet` | Writes doc/datasheet.md and doc/bathtub.png from the last sign-off run in build/signoff |
+| `make datasheet` | Writes doc/datasheet.md and doc/margin_scan.png from the last sign-off run in build/signoff |
 | `make flow` | The logic through the stock OpenROAD flow; `make flow-image` draws the routed block |
 | `make lane-ac CORNER=tt` | Training pattern only, on the ac_long channel |
 | `make lane-search CORNER=tt` | The search run on the transistor lane itself |
@@ -305,10 +305,13 @@ calibration and training, and runs the whole transistor lane with those codes
 and trims: a read at codes 0 for the skew before training, then the training
 pattern, the preamble, the sync word and 127 PRBS symbols, with the read and
 the PRBS run side by side. A whole lane holds about 1,200 PSP transistors and
-costs about 30 minutes at a corner, so the three corners run side by side. A
-block deck that has run once in a build is not run again: the lane, its
-ac_long training, the model bench and the delay row at one corner share one
-run of each deck, found by the digest of its text (build/ngspice_runs).
+costs about 30 minutes at a corner, so the three corners run side by side.
+Benches share no results. The model bench, the lane and its ac_long training
+each measure every block at their own corner in their own run folder, and
+the plain block benches run once more under their own rows. Each block deck
+holds only the cells that it instantiates, and the model's run of the
+serializer bench leaves out the capture-window searches that it does not
+read.
 
 zq_cal is a leaf cell of the transmitter and is judged on its own bench. It is
 not instantiated in the lane deck, because it is idle during data and its codes

@@ -6,7 +6,9 @@ The model carries wire states through the transmitter, the flex and the
 receiver as superposed step responses, and takes every figure from the block
 benches of one corner. It is deterministic: no noise and no random jitter
 enter a figure unless `random_jitter_ps` gives the rms of a seeded normal
-jitter on every driver edge. A rate taken from it is an estimate.
+jitter on every driver edge. The margin scan of the cdr delay takes its
+Gaussian jitter analytically instead, with no draws. A rate taken from the
+model is an estimate, given with the noise (none) and the jitter it assumes.
 
 | Part | Law |
 |---|---|
@@ -22,13 +24,40 @@ jitter on every driver edge. A rate taken from it is an estimate.
 ## 2 Figures
 
 The figures below are defined so that the model bench and the transistor lane
-print the same thing.
+print the same thing. Those from `jitter_before_ps` on are the model bench's
+own.
 
 | Figure | Definition |
 |---|---|
 | `skew` | Mean of t_bc - t_ca over the rising pairs and over the falling pairs of 24 training states after the first six, positive when B is late; worst is the larger magnitude |
 | `eye_width_ps` | Largest gap of all comparator output edges of the PRBS symbols folded onto one UI, as in model/measure.py |
 | `jitter_pp_ps` | Peak-to-peak spread of the same edges about their ideal instants (each edge's slot plus one latency common to all edges) |
+| `jitter_before_ps`, `jitter_after_ps` | `jitter_pp_ps` on b_long_2cm at codes 0, 0 and at the codes that the logic found. It holds the C-PHY crossing spread and the ISI of a matched trio as well as the skew |
+| `skew_jitter_before_ps`, `skew_jitter_after_ps` | Skew-induced jitter on b_long_2cm: its `jitter_pp_ps` less that of the matched trio at codes 0, 0 at the same corner, before and after correction as above |
+| `skew_jitter_b_long_before_ps`, `skew_jitter_b_long_after_ps` | The same on b_long, after correction at the codes that the logic found on b_long |
+| `margin_delay_ps` | The cdr bench's delay D from the first comparator edge of a symbol to the sampling clock |
+| `margin_early_ps`, `margin_late_ps` | Largest decrease and increase of D that keep the estimated symbol error ratio below 1e-12, on b_long_2cm at the trained codes (section 2.1) |
+
+### 2.1 Margin scan of the cdr delay
+
+The cdr clocks on the first comparator edge after its mask and samples all
+three outputs D later, so the receiver's bathtub is a scan of D rather than of
+a phase. Over the 127 PRBS symbols of the eye stream, with the mask at
+`mask_ps`, comparator c of symbol k (clocked at t_k, next clock at t_n) is
+sampled right for earliest <= D <= latest:
+
+    earliest = t_last - t_k + setup_ps
+    latest   = t_next - t_k - hold_ps
+
+Here t_last is the comparator's last edge before t_n and t_next its first edge
+from t_n on. A sample whose comparator does not hold the state's value, and
+every sample of a symbol with no clock or with two, is never right. With
+sigma the rms of a Gaussian jitter on a data edge less its clocking edge (3 ps
+in the model bench and the datasheet), a sample is wrong with
+Q((D - earliest) / sigma) + Q((latest - D) / sigma). A symbol is wrong when
+any of its three samples is (their sum, at most 1), and the estimate is the
+mean over the symbols. No amplitude noise enters. The clocking comparator's
+own edge takes the jitter too, which errs on the safe side.
 
 ## 3 Use
 
@@ -36,7 +65,7 @@ print the same thing.
 from model import params, lane
 figures = params.load("tests/cases/model_nominal.json")
 trio = lane.LaneModel(figures, channel="b_long_2cm")
-trio.skew(0, 0), trio.search(), trio.eye(9, 0)
+trio.skew(0, 0), trio.search(), trio.eye(9, 0), trio.margin_scan(9, 0)
 ```
 
 Without ngspice the responses come from tests/cases/model_channels.npz, which
