@@ -8,6 +8,7 @@ import json
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -82,7 +83,7 @@ def main():
     parser = argparse.ArgumentParser(description="Block figures, model and logic at one corner.")
     parser.add_argument("--corner", default=None, help="tt, ss or ff; under signoff SIGNOFF_CORNER")
     parser.add_argument("--folder", help="run folder; under signoff SIGNOFF_DIR")
-    parser.add_argument("--jobs", type=int, default=2, help="block benches run at once")
+    parser.add_argument("--jobs", type=int, default=2, help="block benches and logic runs at once")
     parser.add_argument("--params", help="an earlier run's params file, in place of measuring the blocks "
                                          "(its channel responses beside it)")
     args = parser.parse_args()
@@ -181,13 +182,16 @@ def main():
         # Skew after training with comparator offsets drawn at the corner's 3-sigma spread
         spread = figures["comparator"]["offset_mv_3sigma"] / 3
         draws = np.random.default_rng(OFFSET_SEED).normal(0.0, spread, (OFFSET_SAMPLES, 3))
-        worst = 0.0
-        for index, offsets in enumerate(draws):
-            result = logic.run(f"offsets_{index:02d}",
-                               ["--channel", "b_long_2cm",
-                                "--comparator-offset-mv=" + ",".join(f"{value:.3f}" for value in offsets)],
-                               ["ac_code", "b_code", "skew_ps"])
-            worst = max(worst, abs(result["skew_ps"]))
+
+        def offset_run(index, offsets):
+            return logic.run(f"offsets_{index:02d}",
+                             ["--channel", "b_long_2cm",
+                              "--comparator-offset-mv=" + ",".join(f"{value:.3f}" for value in offsets)],
+                             ["ac_code", "b_code", "skew_ps"])
+
+        with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+            results = list(pool.map(offset_run, range(len(draws)), draws))
+        worst = max(abs(result["skew_ps"]) for result in results)
         print(f"# {OFFSET_SAMPLES} comparator offset samples, seed {OFFSET_SEED}, {spread:.2f} mV rms")
         print_figure("offset_skew_ps", worst)
     except (BenchError, blocks.BlockError, ModelError, measure.MeasureError) as error:
