@@ -107,6 +107,7 @@ Xdrv  s a vdd vss driver
 def test_relative_run_folder_is_made_absolute(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setattr(lane.spice, "cells_netlist", lambda: "* cells\n")
     run = lane.Lane("tt", "10,11,10", "build/x")
     assert run.folder == tmp_path / "build" / "x"
     assert run.channel_path.is_absolute() and run.channel_path.exists()
