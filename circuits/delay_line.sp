@@ -89,8 +89,8 @@ XM30  cn4  c4    vss  vss  sg13_lv_nmos w=5u    l=0.13u ng=1 as=1.7p   ad=1.7p  
 * that they cancel on the serializer's edge.
 
 * Restorers
-XM31  p1a1 in1  vdd  vdd  sg13_lv_pmos w=1.15u l=0.13u ng=1 as=0.391p ad=0.391p ps=2.98u  pd=2.98u   $ 3 fF input, p/n trimmed for the serializer's edge
-XM32  p1a1 in1  vss  vss  sg13_lv_nmos w=0.47u l=0.13u ng=1 as=0.16p  ad=0.16p  ps=1.62u  pd=1.62u
+XM31  p1a1 in1  vdd  vdd  sg13_lv_pmos w=1.16u l=0.13u ng=1 as=0.394p ad=0.394p ps=3u     pd=3u      $ 3 fF input, p/n trimmed on the serializer's edge between cold ss and hot ff
+XM32  p1a1 in1  vss  vss  sg13_lv_nmos w=0.455u l=0.13u ng=1 as=0.155p ad=0.155p ps=1.59u pd=1.59u
 XM33  p1a2 p1b1 vdd  vdd  sg13_lv_pmos w=0.65u l=0.13u ng=1 as=0.221p ad=0.221p ps=1.98u  pd=1.98u   $ p/n for equal delay on a slow bus edge
 XM34  p1a2 p1b1 vss  vss  sg13_lv_nmos w=0.4u  l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u  pd=1.48u
 XM35  p1a3 p1b2 vdd  vdd  sg13_lv_pmos w=0.65u l=0.13u ng=1 as=0.221p ad=0.221p ps=1.98u  pd=1.98u
@@ -115,8 +115,8 @@ XM42  out1 p1a5 vss  vss  sg13_lv_nmos w=0.8u  l=0.13u ng=1 as=0.272p ad=0.272p 
 * ------------------------------------------------------------------------------
 
 * Restorers
-XM43  p2a1 in2  vdd  vdd  sg13_lv_pmos w=1.15u l=0.13u ng=1 as=0.391p ad=0.391p ps=2.98u  pd=2.98u
-XM44  p2a1 in2  vss  vss  sg13_lv_nmos w=0.47u l=0.13u ng=1 as=0.16p  ad=0.16p  ps=1.62u  pd=1.62u
+XM43  p2a1 in2  vdd  vdd  sg13_lv_pmos w=1.16u l=0.13u ng=1 as=0.394p ad=0.394p ps=3u     pd=3u
+XM44  p2a1 in2  vss  vss  sg13_lv_nmos w=0.455u l=0.13u ng=1 as=0.155p ad=0.155p ps=1.59u pd=1.59u
 XM45  p2a2 p2b1 vdd  vdd  sg13_lv_pmos w=0.65u l=0.13u ng=1 as=0.221p ad=0.221p ps=1.98u  pd=1.98u
 XM46  p2a2 p2b1 vss  vss  sg13_lv_nmos w=0.4u  l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u  pd=1.48u
 XM47  p2a3 p2b2 vdd  vdd  sg13_lv_pmos w=0.65u l=0.13u ng=1 as=0.221p ad=0.221p ps=1.98u  pd=1.98u

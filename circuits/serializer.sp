@@ -52,21 +52,29 @@ XM20  q                 slave_inv         vss         vss sg13_lv_nmos w=0.4u   
 * rail, and the NMOS edge moved 3 ps against the PMOS edge from tt to ff
 * (2 ps with the clocks at the top). With the bit at 0, the stack nodes left
 * floating share charge with a slot output that its bit device holds.
+*
+* The two edges are balanced as whole paths, not stage by stage. Balanced
+* stage by stage, the falling edge lost about 3 % of the delay against the
+* rising one from ff to ss, because the PMOS stack slows more than the NMOS
+* stack and the merge NMOS follows its slow edge. The rising merge is
+* therefore slow (0.72 um PMOS), the falling edge fights the old merge PMOS
+* for about 15 ps, and the first inverter's NMOS takes the difference back at
+* tt. Both edges then move alike over process, and supply is what is left.
 .subckt nand3 open close data y vdd vss
 XM1   y                 open              vdd         vdd sg13_lv_pmos w=0.3u   l=0.13u ng=1 as=0.102p  ad=0.102p  ps=1.28u  pd=1.28u  $ holds the output only, off the edge path
-XM2   y                 close             vdd         vdd sg13_lv_pmos w=1.5u   l=0.13u ng=1 as=0.51p   ad=0.51p   ps=3.68u  pd=3.68u  $ lets the merge PMOS go as the next slot's stack switches
+XM2   y                 close             vdd         vdd sg13_lv_pmos w=0.75u  l=0.13u ng=1 as=0.255p  ad=0.255p  ps=2.18u  pd=2.18u  $ lets the merge PMOS go 15 ps after the next slot's stack, see above
 XM3   y                 data              vdd         vdd sg13_lv_pmos w=0.3u   l=0.13u ng=1 as=0.102p  ad=0.102p  ps=1.28u  pd=1.28u
-XM4   y                 open              stack1      vss sg13_lv_nmos w=1.08u  l=0.13u ng=1 as=0.3672p ad=0.3672p ps=2.84u  pd=2.84u  $ rising slot edge, 36 ps at tt, matched to the NOR3
+XM4   y                 open              stack1      vss sg13_lv_nmos w=1.08u  l=0.13u ng=1 as=0.3672p ad=0.3672p ps=2.84u  pd=2.84u  $ rising slot edge, 32 ps at tt
 XM5   stack1            close             stack2      vss sg13_lv_nmos w=1.08u  l=0.13u ng=1 as=0.3672p ad=0.3672p ps=2.84u  pd=2.84u
 XM6   stack2            data              vss         vss sg13_lv_nmos w=1.08u  l=0.13u ng=1 as=0.3672p ad=0.3672p ps=2.84u  pd=2.84u
 .ends nand3
 
 .subckt nor3 open_n close_n data y vdd vss
-XM1   y                 open_n            stack1      vdd sg13_lv_pmos w=3.1u   l=0.13u ng=1 as=1.054p  ad=1.054p  ps=6.88u  pd=6.88u  $ falling slot edge, 36 ps at tt, matched to the NAND3
+XM1   y                 open_n            stack1      vdd sg13_lv_pmos w=2.4u   l=0.13u ng=1 as=0.816p  ad=0.816p  ps=5.48u  pd=5.48u  $ falling slot edge, 34 ps at tt, less drain and clock kick on y
 XM2   stack1            close_n           stack2      vdd sg13_lv_pmos w=3.1u   l=0.13u ng=1 as=1.054p  ad=1.054p  ps=6.88u  pd=6.88u
 XM3   stack2            data              vdd         vdd sg13_lv_pmos w=3.1u   l=0.13u ng=1 as=1.054p  ad=1.054p  ps=6.88u  pd=6.88u
 XM4   y                 open_n            vss         vss sg13_lv_nmos w=0.2u   l=0.13u ng=1 as=0.068p  ad=0.068p  ps=1.08u  pd=1.08u  $ holds the output only, off the edge path
-XM5   y                 close_n           vss         vss sg13_lv_nmos w=0.9u   l=0.13u ng=1 as=0.306p  ad=0.306p  ps=2.48u  pd=2.48u  $ lets the merge NMOS go as the next slot's stack switches
+XM5   y                 close_n           vss         vss sg13_lv_nmos w=0.75u  l=0.13u ng=1 as=0.255p  ad=0.255p  ps=2.18u  pd=2.18u  $ lets the merge NMOS go as the next slot's stack switches, trimmed with the NAND3's
 XM6   y                 data              vss         vss sg13_lv_nmos w=0.2u   l=0.13u ng=1 as=0.068p  ad=0.068p  ps=1.08u  pd=1.08u
 .ends nor3
 
@@ -108,11 +116,11 @@ Xslot3_p   ck90  ck0   q3 slot3_p vdd vss nor3
 * ------------------------------------------------------------------------------
 * Merge
 * ------------------------------------------------------------------------------
-XM9   mux               slot0_n           vdd         vdd sg13_lv_pmos w=1u     l=0.13u ng=1 as=0.34p   ad=0.34p   ps=2.68u  pd=2.68u  $ fanout of 1.6 into the first inverter
-XM10  mux               slot1_n           vdd         vdd sg13_lv_pmos w=1u     l=0.13u ng=1 as=0.34p   ad=0.34p   ps=2.68u  pd=2.68u
-XM11  mux               slot2_n           vdd         vdd sg13_lv_pmos w=1u     l=0.13u ng=1 as=0.34p   ad=0.34p   ps=2.68u  pd=2.68u
-XM12  mux               slot3_n           vdd         vdd sg13_lv_pmos w=1u     l=0.13u ng=1 as=0.34p   ad=0.34p   ps=2.68u  pd=2.68u
-XM13  mux               slot0_p           vss         vss sg13_lv_nmos w=0.625u l=0.13u ng=1 as=0.2125p ad=0.2125p ps=1.93u  pd=1.93u  $ falls with the PMOS rise, 51 ps at tt
+XM9   mux               slot0_n           vdd         vdd sg13_lv_pmos w=0.72u  l=0.13u ng=1 as=0.2448p ad=0.2448p ps=2.12u  pd=2.12u  $ slow rising merge, see the slot gates
+XM10  mux               slot1_n           vdd         vdd sg13_lv_pmos w=0.72u  l=0.13u ng=1 as=0.2448p ad=0.2448p ps=2.12u  pd=2.12u
+XM11  mux               slot2_n           vdd         vdd sg13_lv_pmos w=0.72u  l=0.13u ng=1 as=0.2448p ad=0.2448p ps=2.12u  pd=2.12u
+XM12  mux               slot3_n           vdd         vdd sg13_lv_pmos w=0.72u  l=0.13u ng=1 as=0.2448p ad=0.2448p ps=2.12u  pd=2.12u
+XM13  mux               slot0_p           vss         vss sg13_lv_nmos w=0.625u l=0.13u ng=1 as=0.2125p ad=0.2125p ps=1.93u  pd=1.93u  $ 48 ps at tt, follows the NOR3's slow edge at ss
 XM14  mux               slot1_p           vss         vss sg13_lv_nmos w=0.625u l=0.13u ng=1 as=0.2125p ad=0.2125p ps=1.93u  pd=1.93u
 XM15  mux               slot2_p           vss         vss sg13_lv_nmos w=0.625u l=0.13u ng=1 as=0.2125p ad=0.2125p ps=1.93u  pd=1.93u
 XM16  mux               slot3_p           vss         vss sg13_lv_nmos w=0.625u l=0.13u ng=1 as=0.2125p ad=0.2125p ps=1.93u  pd=1.93u
@@ -120,8 +128,8 @@ XM16  mux               slot3_p           vss         vss sg13_lv_nmos w=0.625u 
 * ------------------------------------------------------------------------------
 * Output buffer
 * ------------------------------------------------------------------------------
-XM17  mux_inv           mux               vdd         vdd sg13_lv_pmos w=1.02u  l=0.13u ng=1 as=0.3468p ad=0.3468p ps=2.72u  pd=2.72u  $ balanced against XM18 at tt, fanout of 2 into the last stage
-XM18  mux_inv           mux               vss         vss sg13_lv_nmos w=0.65u  l=0.13u ng=1 as=0.221p  ad=0.221p  ps=1.98u  pd=1.98u
+XM17  mux_inv           mux               vdd         vdd sg13_lv_pmos w=1.02u  l=0.13u ng=1 as=0.3468p ad=0.3468p ps=2.72u  pd=2.72u  $ fanout of 2 into the last stage
+XM18  mux_inv           mux               vss         vss sg13_lv_nmos w=0.965u l=0.13u ng=1 as=0.3281p ad=0.3281p ps=2.61u  pd=2.61u  $ takes back the slow rising merge, centres the corners
 XM19  out               mux_inv           vdd         vdd sg13_lv_pmos w=2.38u  l=0.13u ng=1 as=0.8092p ad=0.8092p ps=5.44u  pd=5.44u  $ 36 ps edge (20-80 %) into 13 fF at tt
 XM20  out               mux_inv           vss         vss sg13_lv_nmos w=1.43u  l=0.13u ng=1 as=0.4862p ad=0.4862p ps=3.54u  pd=3.54u  $ balanced against XM19 at tt
 

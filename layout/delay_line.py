@@ -71,7 +71,7 @@ LOAD_UM = {
 }
 
 # Devices: (nmos total w, fingers, pmos total w, fingers)
-RESTORER_FIRST = (0.47, 1, 1.15, 1)
+RESTORER_FIRST = (0.455, 1, 1.16, 1)
 RESTORER       = (0.4, 1, 0.65, 1)
 MID            = (0.8, 1, 2.0, 2)
 BUS_DRIVER     = (5.0, 4, 12.5, 10)

@@ -91,3 +91,5 @@ was made. Figures name the bench and corner that showed them.
 | pad | signoff 1.6c noted that nothing fails under the pad_rparasitic tool row | the pad's route is written as a plain resistor, so no row can fail on it; with the kit's Rparasitic put back in a scratch copy, `signoff sim signoff/lane.toml pad --corner tt` still stopped with "the schematic of pad has no .subckt Rparasitic" | the tool row stays in signoff/pending |
 | sign-off run | in a clean-clone run of 4259995 the model bench at tt measured 3.2 CPU s of blocks and took every other block log from the lane, lane_ac and delay runs, so each of those benches' figures rested on a run made for another bench | the digest-keyed store of block runs under build/ngspice_runs, added to bring the run inside its 7,200 s | the store and every path that read it are gone; each deck runs anew in its own bench's folder (model/spice.py), and the cost is cut in the benches instead (the serializer's capture-window searches left out of the model's run, the layout fault moved to the drawn line's two-code bench) |
 | model | the delay line read at codes 0, 1, 2, 3, 4, 7, 8, 15, 16 and 31, with the other codes from the binary-weighted sum of the single groups and a pairwise term fitted to the carries, missed the full bench by up to 0.87 ps at tt, 1.16 ps at ss and 0.89 ps at ff (codes 14 and 29 worst; full 32-code delay bench on the extracted line at each corner, both paths and edges), against the 1 ps that the model's skew budget allows; a quadratic law of the summed load did no better (1.20 ps at ss), and sums from the nearest measured code still missed by 1.19 ps with 24 of the 32 codes | each step depends on which groups are on as well as on the total load (steps run 9.9 to 12.2 ps at ss with jumps after each carry), which no law of the single-group steps holds to 1 ps | not adopted; the model keeps all 32 codes of the delay bench |
+| serializer | rise-to-fall of 4.62 ps at ss, -40 C, 1.26 V, 4.20 ps at ff, 105 C, 1.14 V and 4.08 ps at ss, -40 C, 1.14 V (serializer bench at the crossings), and 4.65 ps with ss devices against bcs passives at -40 C (serializer bench, crossings configuration) | with the slot gate and merge balanced stage by stage, the falling edge slowed against the rising one by about 3 % of the delay from ff to ss; at 27 C and 1.2 V the PMOS stack moved 4.4 ps against the NMOS stack, and the merge NMOS, which follows the stack's slow edge, 3.8 ps against the merge PMOS; an inverter ratio moves every corner by the same share of the delay and cannot narrow the spread | the two edges balanced as whole paths: merge PMOS 1 to 0.72 um, NOR3 open PMOS 3.1 to 2.4 um, NAND3 close PMOS 1.5 to 0.75 um (the falling edge fights the old merge PMOS for about 15 ps) and NOR3 close NMOS 0.9 to 0.75 um, with the first inverter's NMOS 0.65 to 0.965 um to centre the corners; worst 2.78 ps at ss, 1.26 V over the 12 crossings (-40 and 105 C), 1.87 to 2.25 ps in the crossings configuration, 0.87, 1.18 and 1.68 ps at tt, ss and ff, no bit error, and 46.8 fJ a symbol from the block's supply at tt against 48.7 fJ |
+| delay_line | with the rebalanced serializer as its source, rise-to-fall of 3.32 ps at ff, 105 C, 1.14 V and 3.29 ps at ff, 105 C, 1.26 V (delay bench at the crossings), 4.00 ps with ff devices against wcs passives at 105 C (crossings configuration), and a smallest step of 6.01 ps at ff, 105 C, 1.26 V (extracted line, first restorer 0.47 um NMOS and 1.15 um PMOS) | the serializer's sharper rising edge moved the line about 1 ps towards a late fall at every corner, and the first restorer is trimmed on that edge; either restorer width moves cold ss about 1.75 times as far as hot ff, so a retrim can only centre the residue | first restorer retrimmed to 0.455 um NMOS and 1.16 um PMOS, in the schematic and in layout/delay_line.py: worst 2.48 ps at ss, -40 C, 1.14 V over the 12 crossings, 0.72 to 0.95 ps at the locked corners, 2.77 ps with ss devices against bcs passives at -40 C and 2.69 ps with ff devices against wcs passives at 105 C in the crossings configuration (3.35 ps there before either change); smallest step 6.04 ps at ff, 105 C, 1.26 V and largest 13.91 ps at ss, -40 C, 1.14 V; SIGNOFF PASS of signoff/delay_line.toml |
