@@ -93,3 +93,13 @@ was made. Figures name the bench and corner that showed them.
 | model | the delay line read at codes 0, 1, 2, 3, 4, 7, 8, 15, 16 and 31, with the other codes from the binary-weighted sum of the single groups and a pairwise term fitted to the carries, missed the full bench by up to 0.87 ps at tt, 1.16 ps at ss and 0.89 ps at ff (codes 14 and 29 worst; full 32-code delay bench on the extracted line at each corner, both paths and edges), against the 1 ps that the model's skew budget allows; a quadratic law of the summed load did no better (1.20 ps at ss), and sums from the nearest measured code still missed by 1.19 ps with 24 of the 32 codes | each step depends on which groups are on as well as on the total load (steps run 9.9 to 12.2 ps at ss with jumps after each carry), which no law of the single-group steps holds to 1 ps | not adopted; the model keeps all 32 codes of the delay bench |
 | serializer | rise-to-fall of 4.62 ps at ss, -40 C, 1.26 V, 4.20 ps at ff, 105 C, 1.14 V and 4.08 ps at ss, -40 C, 1.14 V (serializer bench at the crossings), and 4.65 ps with ss devices against bcs passives at -40 C (serializer bench, crossings configuration) | with the slot gate and merge balanced stage by stage, the falling edge slowed against the rising one by about 3 % of the delay from ff to ss; at 27 C and 1.2 V the PMOS stack moved 4.4 ps against the NMOS stack, and the merge NMOS, which follows the stack's slow edge, 3.8 ps against the merge PMOS; an inverter ratio moves every corner by the same share of the delay and cannot narrow the spread | the two edges balanced as whole paths: merge PMOS 1 to 0.72 um, NOR3 open PMOS 3.1 to 2.4 um, NAND3 close PMOS 1.5 to 0.75 um (the falling edge fights the old merge PMOS for about 15 ps) and NOR3 close NMOS 0.9 to 0.75 um, with the first inverter's NMOS 0.65 to 0.965 um to centre the corners; worst 2.78 ps at ss, 1.26 V over the 12 crossings (-40 and 105 C), 1.87 to 2.25 ps in the crossings configuration, 0.87, 1.18 and 1.68 ps at tt, ss and ff, no bit error, and 46.8 fJ a symbol from the block's supply at tt against 48.7 fJ |
 | delay_line | with the rebalanced serializer as its source, rise-to-fall of 3.32 ps at ff, 105 C, 1.14 V and 3.29 ps at ff, 105 C, 1.26 V (delay bench at the crossings), 4.00 ps with ff devices against wcs passives at 105 C (crossings configuration), and a smallest step of 6.01 ps at ff, 105 C, 1.26 V (extracted line, first restorer 0.47 um NMOS and 1.15 um PMOS) | the serializer's sharper rising edge moved the line about 1 ps towards a late fall at every corner, and the first restorer is trimmed on that edge; either restorer width moves cold ss about 1.75 times as far as hot ff, so a retrim can only centre the residue | first restorer retrimmed to 0.455 um NMOS and 1.16 um PMOS, in the schematic and in layout/delay_line.py: worst 2.48 ps at ss, -40 C, 1.14 V over the 12 crossings, 0.72 to 0.95 ps at the locked corners, 2.77 ps with ss devices against bcs passives at -40 C and 2.69 ps with ff devices against wcs passives at 105 C in the crossings configuration (3.35 ps there before either change); smallest step 6.04 ps at ff, 105 C, 1.26 V and largest 13.91 ps at ss, -40 C, 1.14 V; SIGNOFF PASS of signoff/delay_line.toml |
+| comparator | attempt 5a, wires halved toward vdd by rppd dividers (6 kohm legs, 4 um wide, 59 and 49 fF MIM) into two resistor-loaded nmos stages, a mirror converter and two inverters: 80 mV delay 573 to 580 ps after 300 mV, input capacitance 61 fF (comparator bench, hand run at tt) | the wide legs carry about 30 fF of their own, so the edge gain of the divider was 0.35 against 0.50 at DC and the pair saw most of the step only after the divider's 450 ps time constant; stage gains were 2.8 and 2.0 | legs narrowed (2 um, later 1.2 um at 10 kohm) and the shunt MIM cut until the edge gain matched; not adopted |
+| comparator | attempt 5b, the same with the divider matched: 80 mV after 630 mV 308 ps rising and 281 ps falling, 630 mV 194 and 165 ps (single-comparator delay deck at 0.60 V, tt) | the converter node swings rail to rail on 200 uA and the two inverters behind it took about 130 ps; two stages of gain 2.4 and 2.2 left the converter partly switched at 80 mV | not adopted |
+| comparator | attempt 5c, second stage loaded to half supply into a pair of inverters with a cross-coupled keeper: 357 and 289 ps at tt (same deck); without the keeper 398 and 209 ps | the second stage settled at 0.51 V against an inverter trip near 0.6 V, so both inverters sat high at balance; the trip point does not track the stage, as attempt 2 had found | not adopted |
+| comparator | attempt 5d, mirror converter into an inverter with 2 to 4 kohm rppd feedback: 401 and 210 ps at tt, 1,282 ps rising at ss, -40 C, 1.14 V (same deck) | a 2u/1u inverter could not sink the converter's current through the feedback resistor, and at 4 kohm the node still swung too slowly | not adopted |
+| comparator | the extended comparator bench first gave 1,223 ps for 80 mV after 630 mV at 0.36 V (an extended comparator bench, hand run at tt) | the new step sources and comparators were named Xf036 and XF036, which ngspice reads as one instance, so the source's node sp was shorted to the divider's node sp | instances renamed Xg and Xh; the figures of the present design taken before the fix were discarded |
+| comparator | attempt 5e, not committed: halving divider, one resistor-loaded nmos stage and a push-pull output from three-times mirrors; 80 mV delay 138 ps at tt but 179 ps at ss and 171 ps at ss, -40 C, 1.14 V, change from 630 to 80 mV 28 to 50 ps, single-input split 23 ps at ss, -40 C, 1.14 V and 20 ps at ff, 105 C, 1.26 V, 3.0 pJ a symbol at tt and 4.5 pJ at ff, 105 C, 1.26 V, no wake within the bench's 6 ns (8.4 ns at tt and 12.6 ns at ss, -40 C, 1.14 V on a wake deck), 31 uA with en low at ff, 105 C, 1.26 V, offset -53 to +45 mV untrimmed (mean and 3 sigma of 20 samples at ss, offset bench) (comparator bench at tt, ss, ff, the 12 crossings, sf and fs; offset bench at tt, ss and ff) | the pin's 37 fF charged by three times the output tail current sets 70 to 100 ps at cold ss; the reference (vdd - Vgs)/R gives 1.9 times more current at hot ff than at cold ss; the 1 um tails that the split needs put about 3 pF of gate on nbias, which the 34 uA reference charges; with en low the pair and the mirrors stay connected to vdd and leak through the 240 um tails | not adopted; the present comparator stays |
+| comparator | single-input split of -57 ps at ss, -40 C, 1.14 V with 0.3 um tails (single-input deck of the attempt); -42 ps with an ideal divider, -0.7 ps with an ideal tail current as well, -6.8 ps with 20 fF and -23 ps with 60 fF on the ideal tail (diagnostic decks only) | on the training pattern the tail node follows the higher input and moves about 0.13 V each edge, so the tail's capacitance and output resistance make the input stage resolve a rising common mode faster than a falling one | 1 um tails gave -23 ps at cold ss and -1.6 ps at tt, but see the wake in the row above; capacitors from the divider nodes to the tail did not help |
+| comparator | systematic offset of -33 mV at the wire at tt (comparator bench, first push-pull output) | the pull-down passes two mirrors, and their channel-length error follows vdd/2 minus the nmos diode's Vgs | the last nmos widened from 1 to 1.25 um: 3.0 mV at tt, but -4.2 mV at cold ss and +10.6 mV at hot ff (offset bench without mismatch); longer mirrors cut the spread only at 25 to 60 ps of delay |
+| comparator | a 70 fF series capacitor (edge gain 0.64 against 0.50 at DC) brought the 80 mV delay after 630 mV to within 19 ps of the 630 mV delay, but a step from -630 to -80 mV drove the output to 0.63 V at ss, -40 C, 1.14 V, a false edge (single-comparator delay deck) | the divider's peaking adds an edge of the other sign that outlasts the small overdrive | edge gain held at 0.58 in the attempt (0.43 V peak on that step at cold ss) |
+| comparator | the present comparator on the new rows: 80 mV after 630 mV 184 to 220 ps at tt and up to 449 ps at ss, -40 C, 1.14 V, change from 630 to 80 mV 122 ps at tt, 184 ps at ss and 327 ps at ss, -40 C, 1.14 V (comparator bench extended with the 630 mV cases, hand runs at tt, ss, ff, ss, -40 C, 1.14 V, ff, 105 C, 1.26 V, sf and fs) | the 630 mV step resolves in 74 to 175 ps while 80 mV needs the slewing output node described above | none; listed for the overdrive-change row |
