@@ -10,8 +10,8 @@ ordinary operation, limits and mode changes, and its budgets. A second reading
 of the plan and the specification added the cases R1 to R4. After the first
 lane had landed, the revised plan was read again and the lane was run at the
 other corners and at crossings of the corners, which added R5 to R11. A
-third reading, of the plan's sign-off cost and of the landed lane's sign-off
-run, added R14, R17, R21 and R22. Each
+third reading, of the plan's new sections and of the landed lane's runs at
+its corners and at sf and fs, added R12 to R22. Each
 finding is kept below with its failing case, its severity, the fix and the
 test or run that covers it. No limit of the specification was eased by a fix.
 
@@ -262,6 +262,30 @@ the runs named in README section 2.
        of S (0.21 ns) for setup and hold; the logic bench runs the receive
        domain at 2.99 and 3.4 ns.
      - done
+   * - R12
+     - With the BC comparator at -15 mV and the CA comparator at +15 mV and
+       3 ps of rise-to-fall a wire, the pairs split by 25.6 ps and the worse
+       pair keeps 12.8 ps where the skew line carried 3 ps.
+     - high
+     - Every term in the skew line, systematic ones added and random ones
+       in quadrature; the front end aims at 10 mV of offset, with a trim.
+     - The model bench's skew after training over 20 comparator offset
+       samples (model.offset_skew_ps) draws them with a 3-sigma spread of
+       29.2 mV, a stand-in from an earlier mismatch run at tt, and not yet
+       with the offset bench's own mean; the front end and its trim are not
+       built (signoff/pending).
+     - open
+   * - R13
+     - The comparator rows measured 80 mV only after 300 mV, so neither the
+       slowest recovery (after 630 mV) nor the fastest first edge was
+       simulated.
+     - medium
+     - Delay at 80 mV also after 630 mV of the other sign, and a row of
+       30 ps on the change from 630 to 80 mV, at every corner and crossing.
+     - Not yet in a row: the present comparator takes 184 to 449 ps after
+       630 mV and changes by up to 327 ps (comparator bench extended by
+       hand, doc/failures.md), and the rows come with the rebuilt front end.
+     - open
    * - R14
      - The CPU table added to 16,000 s, not 14,000 s, the front end's
        offset samples had no line, and none of the model, lane and lane_ac
@@ -275,6 +299,23 @@ the runs named in README section 2.
        through scripts/run_times.py). The measurement is still above its
        200 CPU s a corner, listed in signoff/pending.
      - partly
+   * - R15
+     - Four trios finish training 13 to 26 word clocks apart, so their sync
+       words arrive far beyond 32 UI apart and deskew_fail is raised on
+       matched traces.
+     - medium
+     - The link sequencer holds every trio after training until all four
+       are done and sends the sync words in one word clock.
+     - Not built (mapper_four_trios in signoff/pending).
+     - open
+   * - R16
+     - A receive ready that nothing can honour: FIFOs overflow and words are
+       lost with no flag.
+     - medium
+     - Received words leave with valid alone, and fifo_error is raised on
+       overflow or underflow.
+     - Not built (mapper_four_trios in signoff/pending).
+     - open
    * - R17
      - model/blocks.py kept every block deck that exited 0 under
        build/ngspice_runs and handed its log to any later bench that built
@@ -286,6 +327,37 @@ the runs named in README section 2.
      - tests/test_spice.py runs the same deck twice and reads the second
        run's own log; no code path reads a run made for another bench.
      - done
+   * - R18
+     - make lane-crossings at ss, -40 C, 1.14 V made 6 symbol errors in 127,
+       and the locked ss corner is hot, so CI never saw it.
+     - high
+     - The rebuilt front end, and the lane at that crossing as a row in CI.
+     - Rows lane_cold_ss_symbols, lane_cold_ss_errors and lane_cold_ss_skew
+       run the lane bench at ss, -40 C, 1.14 V beside the locked lanes; it
+       still makes 6 errors in 127 with the present front end (pending).
+     - partly
+   * - R19
+     - At sf and fs the drawn line's rise-to-fall was 5.5 and 4.8 ps, the
+       driver's 3.1 ps at fs and the comparator's delay 159 to 220 ps, where
+       the locked corners never part nmos and pmos.
+     - medium
+     - The short benches of every block that rests on the balance of the
+       two device types run at sf and fs.
+     - signoff/skewed.toml runs the serializer, delay, driver, comparator,
+       cdr and deserializer benches at sf and fs (27 C, 1.2 V) with the
+       block rows of signoff/rows/block_rows.toml; the misses are listed in
+       signoff/pending.
+     - partly
+   * - R20
+     - On transistors the rising and falling pairs split by 17.7 to 28.6 ps
+       after training, where the blocks' own rows add to about 10 ps and the
+       model's split is under 8 ps.
+     - high
+     - The source found on a short bench and closed to 6 ps, and the model
+       made to carry it.
+     - Not yet: the lane's skew rows and their stretch rows print the split
+       (skew_b_long_stretch missed at ss).
+     - open
    * - R21
      - The bathtub scanned a sampling phase about the eye centre, but the
        receiver samples a fixed delay after the first edge of each symbol,
