@@ -22,7 +22,7 @@ from model import channel as model_channel      # noqa: E402
 from model import lane as model_lane            # noqa: E402
 from model import params as model_params        # noqa: E402
 
-CONFIGS = ("lane", "crossings", "delay_line")
+CONFIGS = ("lane", "crossings", "skewed", "delay_line")
 CORNERS = ("tt", "ss", "ff")
 UI_PS = 800.0
 
@@ -368,6 +368,9 @@ def write(folder, out, run, plot):
     add("The crossings configuration runs the block benches with slow devices against fast passives and the "
         "reverse, at both ends of the temperature range. Its rows are listed below.\n")
     add(row_table(cross_rows, cross_values, list(cross_rows)) + "\n")
+    add("The skewed configuration runs the short benches of the blocks that rest on the balance of nmos and "
+        "pmos at the sf and fs process corners, at 27 C and 1.2 V. Its rows are listed below.\n")
+    add(row_table(rows_of("skewed"), values_of(folder, "skewed"), list(rows_of("skewed"))) + "\n")
     add("The drawn delay line's own configuration judges its rules, its match with the schematic and its range "
         "on the extracted netlist, as listed below.\n")
     add(row_table(rows_of("delay_line"), line_values, list(rows_of("delay_line"))) + "\n")
