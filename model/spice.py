@@ -58,6 +58,12 @@ def corner_header(corner, temp=None, vdd=None):
     return "\n".join(lines) + "\n", float(entry["vdd"])
 
 
+def corner_wire_cap(corner):
+    limits = tomllib.loads((ROOT / "signoff" / "lane.limits.toml").read_text())
+    entry = {entry["name"]: entry for entry in limits["corner"]}[corner]
+    return entry.get("params", {}).get("wire_cap")
+
+
 # ------------------------------------------------------------------------------
 # Cells: schematics, and the delay line as extracted from its layout
 # ------------------------------------------------------------------------------
@@ -174,12 +180,6 @@ def cells_netlist(cells=CELLS):
     return "\n".join(texts)
 
 
-def corner_wire_cap(corner):
-    limits = tomllib.loads((ROOT / "signoff" / "lane.limits.toml").read_text())
-    entry = {entry["name"]: entry for entry in limits["corner"]}[corner]
-    return entry.get("params", {}).get("wire_cap")
-
-
 def spiceinit():
     osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
@@ -221,7 +221,7 @@ def deck_text(bench_text, header, netlist, title, bench_folder=ROOT / "benches",
         body.append(line)
     params = [line.strip() for line in header.splitlines() if PARAM.match(line)]
     params += [f".param {name}={value}" for name, value in (overrides or {}).items()]
-    spares = ".param " + " ".join(f"blocks_spare{index}=0" for index in range(100))
+    spares = ".param " + " ".join(f"deck_spare{index}=0" for index in range(100))
     return "\n".join([f"* {title}", header.rstrip(), netlist.rstrip(), *body, *params, spares, ".end"]) + "\n"
 
 

@@ -5,19 +5,7 @@
 import pytest
 
 from model import blocks
-
-HEADER = """* tt
-.lib /kit/cornerMOSlv.lib mos_tt
-.option seed=1
-.temp 27
-.param vdd=1.2
-.param wire_cap=1.0
-"""
-
-NETLIST = """.subckt comparator inp inn en out vdd vss
-R1 inp inn 1k
-.ends comparator
-"""
+from test_spice import HEADER, NETLIST
 
 # ------------------------------------------------------------------------------
 # Params mapping

@@ -62,7 +62,7 @@ def test_deck_states_the_corner_parameters_after_the_bench(tmp_path):
     bench = BENCH.replace("Vdd   vdd  0    {vdd}", ".param vdd=9.9\nVdd   vdd  0    {vdd}")
     lines = spice.deck_text(bench, HEADER, NETLIST, "comparator at tt", tmp_path).splitlines()
     assert max(index for index, line in enumerate(lines) if line.startswith(".param vdd=")) > lines.index(".param vdd=9.9")
-    assert lines[-2].startswith(".param blocks_spare0=0")
+    assert lines[-2].startswith(".param deck_spare0=0")
 
 
 def test_deck_overrides_follow_the_bench_defaults(tmp_path):
@@ -71,7 +71,7 @@ def test_deck_overrides_follow_the_bench_defaults(tmp_path):
                              {"code_p": 5, "code_n": 6}).splitlines()
     assert lines.index(".param code_p=5") > lines.index(".param code_p = 3")
     assert lines.index(".param code_n=6") > lines.index(".param code_n = 3")
-    assert lines[-2].startswith(".param blocks_spare0=0")
+    assert lines[-2].startswith(".param deck_spare0=0")
 
 
 def test_deck_refuses_a_library_of_its_own(tmp_path):

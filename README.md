@@ -37,53 +37,67 @@ and the channel's S-parameters, and the logic is trained on it.
 ## 2 Results
 
 The figures below come from one run of `.ci/run` (the project's tests, then
-`signoff run` on every configuration) on a clean clone of commit 7bbdf25
-beside a copy of the shared documents, with an empty HOME (2,298 s on 8
-cores). The delay lines
-are simulated as extracted from their layout, and every other block from its
-schematic with estimated wire loads. The codes and trims are the ones that
-the logic found on the model of the same corner, built from that corner's
-block benches. The lane carried 127 PRBS symbols at each corner, which proves
-no low error rate, and ngspice's devices are silent in transient. The full
-table of every row, with its limit and margin at each corner and crossing, is
-in the datasheet (doc/datasheet.md, `make datasheet`).
+`signoff run` on every configuration) on a clean clone of commit 66960c8
+beside a copy of the shared documents, with an empty HOME, on 8 cores with
+nothing else running ({RUN_WALL}; section 6 gives its time by bench). The
+delay lines are simulated as extracted from their layout, and every other
+block from its schematic with estimated wire loads. The codes and trims are
+the ones that the logic found on the model of the same corner, built from
+that corner's block benches. The lane carried 127 PRBS symbols at each
+corner, which proves no low error rate, and ngspice's devices are silent in
+transient. The full table of every row, with its limit and margin at each
+corner and crossing, is in the datasheet (doc/datasheet.md, `make
+datasheet`).
 
 The BC-to-CA skew and the PRBS on b_long_2cm (10, 12 and 10 cm) are given
-below (transistors, extracted delay lines).
+below (transistors, extracted delay lines). The last column is the lane at
+ss, -40 C and 1.14 V, which runs beside the locked lanes.
 
-| Figure | tt | ss | ff | Limit |
-|---|---|---|---|---|
-| Codes found by the logic (ac_code, b_code) | 10, 0 | 7, 0 | 14, 0 | |
-| Trims found by the logic (zq_p, zq_n) | 3, 3 | 5, 5 | 0, 0 | |
-| PRBS symbols compared | 127 | 127 | 127 | at least 127 |
-| Symbol errors | 0 | 0 | 0 | 0 |
-| Skew before training (worse pair) | 95.1 ps | 87.3 ps | 98.9 ps | |
-| Skew after training, rising and falling pair | -16.3, +1.4 ps | -20.6, +8.1 ps | -13.2, -0.1 ps | 30 ps (stretch 15 ps) |
-| Eye width at the comparator outputs | 596.9 ps | 540.2 ps | 626.3 ps | |
-| Eye width of the model at the same codes | 634.7 ps | 585.5 ps | 653.7 ps | |
-| Model against transistors | 6.3 % | 8.4 % | 4.4 % | within 20 % |
-| Energy per symbol, transmitter and receiver | 19.09 pJ | 16.48 pJ | 21.35 pJ | 17.4 pJ (stretch) |
+| Figure | tt | ss | ff | ss, -40 C, 1.14 V | Limit |
+|---|---|---|---|---|---|
+| Codes found by the logic (ac_code, b_code) | 10, 0 | 7, 0 | 14, 0 | 6, 0 | |
+| Trims found by the logic (zq_p, zq_n) | 3, 3 | 5, 5 | 0, 0 | 5, 5 | |
+| PRBS symbols compared | 127 | 127 | 127 | 127 | at least 127 |
+| Symbol errors | 0 | 0 | 0 | 6 | 0 |
+| Skew before training (worse pair) | 93.2 ps | 84.5 ps | 98.7 ps | 104.6 ps | |
+| Skew after training, rising and falling pair | -14.4, -0.4 ps | -17.5, +5.3 ps | -13.6, -1.1 ps | -16.4, +6.3 ps | 30 ps (stretch 15 ps) |
+| Eye width at the comparator outputs | 596.7 ps | 540.1 ps | 626.6 ps | 488.6 ps | |
+| Eye width of the model at the same codes | 634.7 ps | 585.0 ps | 653.7 ps | 450.4 ps | |
+| Model against transistors | 6.4 % | 8.3 % | 4.3 % | 7.8 % | within 20 % |
+| Energy per symbol, transmitter and receiver | 19.08 pJ | 16.47 pJ | 21.33 pJ | 16.34 pJ | 17.4 pJ (stretch) |
 
 On ac_long (10.6, 10 and 10.6 cm) the logic moved wire B's line (b_code 6 at
-tt and ss, 7 at ff), and the skew on the training pattern went from 78.0,
-97.0 and 64.6 ps to 13.8, 14.5 and 7.6 ps at tt, ss and ff (transistors),
-within the 15 ps stretch row at every corner.
+tt and ss, 7 at ff), and the skew on the training pattern went from 75.6,
+93.5 and 65.4 ps to 12.0, 11.2 and 8.0 ps at tt, ss and ff (transistors),
+within the 15 ps stretch row at every corner. On b_long_2cm the stretch row
+is met at tt and ff and missed at ss (17.5 ps).
 
-The model bench of the same run gave the figures below (model, no noise and
-no random jitter).
+The model bench of the same run gave the figures below (model). The
+training, calibration and skew figures assume no noise and no random
+jitter. The margins are estimates that assume no amplitude noise and 3 ps
+rms of Gaussian jitter on a data edge against its clocking edge.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | Driver impedance at the calibrated codes, calibration offset +-2.3 mV | 49.98 to 50.43 ohm | 51.48 to 52.31 ohm | 51.75 to 52.69 ohm | 45 to 55 ohm |
 | Word clocks to converge, -140 to +140 ps of B skew | 730 | 730 | 730 | 4,096 |
-| Worst skew left over that sweep | 9.3 ps | 6.9 ps | 6.3 ps | 30 ps |
+| Worst skew left over that sweep | 5.2 ps | 11.4 ps | 6.4 ps | 30 ps |
 | Word clocks from wake to error-free symbols | 13 | 13 | 13 | 32 |
-| Worst skew left, 20 comparator offset samples | 12.3 ps | 18.2 ps | 10.9 ps | 30 ps |
-| Skew-induced jitter before and after correction, b_long_2cm | 259.4, 166.0 ps | 312.3, 218.2 ps | 243.1, 146.6 ps | |
+| Worst skew left, 20 comparator offset samples | 12.6 ps | 21.0 ps | 11.0 ps | 30 ps |
+| Edge spread before and after correction, b_long_2cm | 259.5, 166.1 ps | 312.0, 218.6 ps | 243.1, 146.7 ps | |
+| Skew-induced jitter before and after correction, b_long_2cm | 111.5, 18.1 ps | 127.1, 33.7 ps | 106.0, 9.6 ps | |
+| Skew-induced jitter before and after correction, b_long | 23.2, 17.1 ps | 22.2, 22.2 ps | 22.1, 12.6 ps | |
+| Sampling delay D of the cdr bench | 378.3 ps | 429.8 ps | 326.0 ps | |
+| Margin of D, earlier and later, at 1e-12 | 161.7, 374.7 ps | 138.9, 320.5 ps | 130.9, 421.5 ps | |
 
-The jitter is the peak-to-peak spread of every comparator output edge of the
-PRBS about its ideal instant, so it holds the C-PHY crossing spread and the
-channel's ISI as well as the skew (model/README.md).
+The edge spread is the peak-to-peak spread of every comparator output edge of
+the PRBS about its ideal instant, so it holds the C-PHY crossing spread and
+the channel's ISI as well as the skew. The skew-induced jitter is that spread
+less the spread of a matched trio at codes 0 at the same corner, as the
+reference paper reports it. On b_long at ss the logic kept both lines at
+code 0, so the figure is the same before and after. The receiver samples a
+fixed delay D after the first edge of each symbol, so its margin is a scan of
+D, drawn for each corner in doc/margin_scan.png (model/README.md).
 
 ### 2.1 Energy
 
@@ -98,17 +112,17 @@ symbol).
 | Delay lines (3) | 0.99 | 0.90 | 1.10 |
 | Clock recovery | 0.57 | 0.48 | 0.68 |
 | Deserializer | 0.43 | 0.39 | 0.49 |
-| Serializers (6) | 0.29 | 0.26 | 0.32 |
+| Serializers (6) | 0.28 | 0.25 | 0.30 |
 | Phase detector | 0.12 | 0.11 | 0.13 |
 | Pads (6) | 0.00 | 0.00 | 0.00 |
-| Total | 19.09 | 16.48 | 21.35 |
+| Total | 19.08 | 16.47 | 21.33 |
 
 The drivers take 78 % at tt. About 11.5 pJ of it is the static current of
 the source-series termination at 1.2 V, about 12 mA in all (design review),
 which flows in every symbol whatever the data, and the rest is the
 pre-drivers' switching. The 17.4 pJ stretch row would need the driver's swing
 from a lower supply, which the specification's single 1.2 V rail does not
-give, so the stretch row stays missed at tt and ff (16.48 pJ at ss). The
+give, so the stretch row stays missed at tt and ff (16.47 pJ at ss). The
 comparators take the next share, and their current sets their delay, which
 already misses its row.
 
@@ -116,25 +130,26 @@ already misses its row.
 
 The figures of this section are from the sign-off run of section 2, on
 schematics with estimated wire loads, unless a sentence names another run.
-The blocks' own rows are met at the locked corners except the comparator's
-delay at 80 mV and its offset, and the crossings of temperature and supply
-add the misses listed in section 5. The comparator's third attempt (a
-three-times-wider PMOS input pair and narrower mirrors) brought its
-single-input split, which sets the gap between the rising and falling pairs
-on the training pattern, to 2.4, 3.4 and 5.9 ps at tt, ss and ff, from 16.4,
-20.0 and 12.5 ps before it (comparator bench on the first attempt's
-schematic). Its 80 mV delay is 156 to 203 ps at tt
-against 150 ps. Its offset, the mean and 3 sigma of 20 mismatch samples on
-its own DC bench, runs from -16.9 to 20.7 mV at 0.60 V, -13.5 to 40.7 mV at
-0.36 V and -45.3 to 21.0 mV at 0.84 V at tt against 15 mV, and up to 41.8 and -52.8 mV
-at ss. The serializer's
-mirrored slot gate and merge (a NAND3 and a NOR3 for each slot, each driving
-its own merge device) brought its rise-to-fall to 1.22, 2.39 and 2.10 ps at
-tt, ss and ff, and its worst at the crossings to 4.62 ps, from 7.11 ps in
-the serializer bench run by hand on the old design. The calibration
-comparator's offset is 2.32 mV at 3 sigma (20 mismatch samples at tt). The
-logic bench (`make logic`) ran 70 cases with no failure and found no output
-unknown after reset.
+The blocks' own rows are met at the locked corners and at the crossings of
+temperature and supply, except the comparator's delay at 80 mV and its
+offset (section 5). The serializer's two output edges are balanced as whole
+paths: its rise-to-fall is 0.87, 1.18 and 1.68 ps at tt, ss and ff and at
+most 2.78 ps at the crossings (ss, 105 C, 1.26 V), from 4.62 ps before the
+rebalance. The comparator's single-input split, which sets the gap between
+the rising and falling pairs on the training pattern, is 2.4, 3.4 and 5.9 ps
+at tt, ss and ff. Its 80 mV delay is 112 to 146 ps at ff but 156 to 203 ps at
+tt and up to 379 ps at ss, -40 C, 1.14 V, against 150 ps. Its offset, the
+mean and 3 sigma of 20 mismatch samples on its own DC bench at each of tt, ss
+and ff, runs up to -52.8 and +41.8 mV against 15 mV. The calibration
+comparator's offset runs from -2.15 to 2.32 mV (mean and 3 sigma of 20
+mismatch samples at tt).
+The logic bench ran every case with no failure and found no output unknown
+after reset.
+
+At the skewed process corners sf and fs (27 C, 1.2 V, signoff/skewed.toml)
+the serializer reaches 3.15 ps, the drawn line 5.50 ps and the driver
+3.11 ps of rise-to-fall at fs, and the comparator's 80 mV delay 159 to
+220 ps, all listed in signoff/pending.
 
 ### 2.3 Drawn delay line
 
@@ -145,27 +160,29 @@ transmission-gate group carries its own load as shielded Metal2 lines over
 its gates, so the 1:2:4:8:16 ratio is set by line length, and grounded Metal3
 columns separate the groups' code lines. It passes the kit's DRC deck with no
 error and matches its schematic in LVS (signoff/delay_line.toml ends SIGNOFF
-PASS, with the line's range on a bench of the line alone). Every delay figure
-below is simulated on its capacitance extraction, with the wire capacitors
+PASS, with the line's range and the match of its two paths at codes 0 and 31
+on a bench of the line alone, where the planted layout fault is caught).
+Every delay figure below is simulated on its capacitance extraction, with
+the wire capacitors
 scaled by the corner's wire_cap, driven from a serializer and loaded by a
 driver and pad as in the lane (benches/delay_line_tb.sp through
 scripts/run_deck.py), in the same sign-off run.
 
 | Figure (extracted layout) | tt | ss | ff | ss, -40 C, 1.14 V | ff, 105 C, 1.26 V | Limit |
 |---|---|---|---|---|---|---|
-| Range, smaller path and edge | 271.0 ps | 339.9 ps | 214.8 ps | 388.9 ps | 207.3 ps | 150 ps or more |
-| Smallest step | 7.89 ps | 9.88 ps | 6.30 ps | 11.28 ps | 6.09 ps | 6 ps or more |
-| Largest step | 9.68 ps | 12.18 ps | 7.67 ps | 13.93 ps | 7.26 ps | 14 ps or less |
+| Range, smaller path and edge | 270.9 ps | 339.9 ps | 214.7 ps | 388.9 ps | 207.2 ps | 150 ps or more |
+| Smallest step | 7.89 ps | 9.89 ps | 6.25 ps | 11.29 ps | 6.04 ps | 6 ps or more |
+| Largest step | 9.70 ps | 12.09 ps | 7.64 ps | 13.91 ps | 7.41 ps | 14 ps or less |
 | Path 1 against path 2 | 0.02 ps | 0.04 ps | 0.01 ps | 0.04 ps | 0.02 ps | 3 ps |
-| Rise-to-fall difference | 0.17 ps | 0.63 ps | 1.37 ps | 1.36 ps | 2.48 ps | 3 ps |
+| Rise-to-fall difference | 0.72 ps | 0.95 ps | 0.84 ps | 2.48 ps | 2.07 ps | 3 ps |
 
 The steps shrink by about 17 % from code 0 to code 31, because about half of
 each step is the restorers' response to the slower bus edge, so the window
 leaves little margin at either end: the smallest step at ff, 105 C, 1.26 V is
-6.09 ps against 6 ps. The first restorer's NMOS (0.47 um) is trimmed so that
-the line is as fast rising as falling on the serializer's edge. It had been
-held at 0.40 um while the old comparator's split needed the line's offset to
-cancel it (doc/failures.md).
+6.04 ps against 6 ps. The first restorer (0.455 um NMOS, 1.16 um PMOS) is
+trimmed so that the line's residual rise-to-fall is centred between cold ss
+and hot ff on the serializer's edge, and with passives against transistors
+the line stays within 2.77 ps (signoff/crossings.toml).
 
 ### 2.4 Logic flow
 
@@ -328,26 +345,38 @@ is set to the midpoint of the rising and falling changes, as the logic does.
 Rows not met yet and parts not built yet are listed in signoff/pending, which
 CI prints, each with its best figure. The figures below are from the
 sign-off run of section 2 on schematics unless a sentence names another run.
-After four recorded attempts the comparator misses 150 ps at 80 mV (156 to
-203 ps at tt, up to 379 ps at ss, -40 C, 1.14 V), which would need a second
-stage that starts near its trip point and keeps its gain at cold ss. Its
-offset misses 15 mV at every common mode (mean and 3 sigma of 20 mismatch
-samples: -16.9 to 20.7 mV at 0.60 V, up to 41.8 mV at 0.36 V and -52.8 mV at
-0.84 V). One trim found at 0.60 V would still leave up to 27.3 and -33.2 mV
-at the ends of the range (computed from the same samples at tt), because
-each end is served by one input pair alone, so the trim needs a code for
-each pair and the logic that searches them; neither is built.
 
-At ss, -40 C, 1.14 V the lane made 6 symbol errors in 127 (`make
-lane-crossings`, run by hand outside CI on a clone of c74dbeb with the
-mirrored serializer; transistors, extracted delay lines), each a state read
-with one comparator output still at the previous state, where that
-comparator's 80 mV delay reaches 379 ps. The serializer's rise-to-fall
-exceeds 3 ps at the crossings (up to 4.62 ps), and the drawn delay line's
-rise-to-fall reaches 3.35 ps with ff devices against wcs passives at 105 C
-(extracted layout). The energy per symbol misses its 17.4 pJ stretch row at
-tt and ff (section 2.1, transistors), and the skew on b_long_2cm misses its
-15 ps stretch row at tt and ss (section 2).
+The comparator is the open block. After five recorded attempts it misses
+150 ps at 80 mV (156 to 203 ps at tt, up to 379 ps at ss, -40 C, 1.14 V, and
+159 to 220 ps at sf and fs), and its offset misses 15 mV at every common
+mode (mean and 3 sigma of 20 mismatch samples, up to -52.8 and +41.8 mV).
+The fifth attempt, wires halved toward vdd into one resistor-loaded nmos
+stage, removed the dead zone near 0.6 V of common mode but still took 171 ps
+at ss, -40 C, 1.14 V, split the training pairs by up to 23 ps and needs a
+trim of about 5 bits for its offset (doc/failures.md). With the present
+comparator the lane at ss, -40 C, 1.14 V, which now runs in CI, makes 6
+symbol errors in 127 with 16.4 ps of skew after training (section 2).
+
+The skewed process corners add rise-to-fall misses of 3.15 ps in the
+serializer, 5.50 ps in the drawn line and 3.11 ps in the driver, all at fs.
+The energy per symbol misses its 17.4 pJ stretch row at tt and ff (section
+2.1, transistors), and the skew on b_long_2cm misses its 15 ps stretch row
+at ss (17.5 ps). The block measurement that each of the model, lane and
+lane_ac benches makes at its corner costs about 450 CPU s in the sign-off
+run against the 200 CPU s of the plan's budget (section 6).
 
 Design failures met so far are kept in doc/failures.md, and the design
 review of the plan in doc/design_review.rst.
+
+## 6 Sign-off run time
+
+Benches share no results. The model bench, the lane and lane_ac each
+measure every block at their own corner, and the plain block benches run
+again under their own rows. The run of section 2 took the times below,
+printed by `make signoff` (bash's time for each configuration, and
+scripts/run_times.py for each bench from its run folders). A command bench
+prints its own CPU time and that of every process it waited for. A plain
+deck is one ngspice process of one thread, so its wall time stands for its
+CPU time.
+
+{RUN_TIMES}
