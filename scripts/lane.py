@@ -276,8 +276,10 @@ class Lane:
             blocks_folder = self.folder / "blocks"
             blocks_folder.mkdir(exist_ok=True)
             environment = dict(self.environment, SIGNOFF_DIR=str(blocks_folder))
+
+            # Four at a time, because the transistor lane waits for the measurement
             self.command([sys.executable, "-m", "model.blocks", "--corner", self.corner, "--out",
-                          str(parameters), "--jobs", "2"], "blocks", environment)
+                          str(parameters), "--jobs", "4"], "blocks", environment)
         else:
             parameters = Path(parameters).resolve()
             print(f"# block figures from {parameters}, not measured in this run", file=sys.stderr)
