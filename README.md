@@ -39,7 +39,7 @@ and the channel's S-parameters, and the logic is trained on it.
 The figures below come from one run of `.ci/run` (the project's tests, then
 `signoff run` on every configuration) on a clean clone of commit 66960c8
 beside a copy of the shared documents, with an empty HOME, on 8 cores with
-nothing else running ({RUN_WALL}; section 6 gives its time by bench). The
+little else running (3,868 s; section 6 gives its time by bench). The
 delay lines are simulated as extracted from their layout, and every other
 block from its schematic with estimated wire loads. The codes and trims are
 the ones that the logic found on the model of the same corner, built from
@@ -362,7 +362,7 @@ serializer, 5.50 ps in the drawn line and 3.11 ps in the driver, all at fs.
 The energy per symbol misses its 17.4 pJ stretch row at tt and ff (section
 2.1, transistors), and the skew on b_long_2cm misses its 15 ps stretch row
 at ss (17.5 ps). The block measurement that each of the model, lane and
-lane_ac benches makes at its corner costs about 450 CPU s in the sign-off
+lane_ac benches makes at its corner costs about 500 CPU s in the sign-off
 run against the 200 CPU s of the plan's budget (section 6).
 
 Design failures met so far are kept in doc/failures.md, and the design
@@ -379,4 +379,60 @@ prints its own CPU time and that of every process it waited for. A plain
 deck is one ngspice process of one thread, so its wall time stands for its
 CPU time.
 
-{RUN_TIMES}
+The configurations ran one after another and took the times below (bash's
+time of each `signoff run`, the CPU time of every process under it).
+
+| Configuration | Wall time (s) | CPU time (s) |
+|---|---|---|
+| crossings | 233 | 1,726 |
+| delay_line | 23 | 62 |
+| lane | 3,350 | 21,334 |
+| skewed | 197 | 705 |
+
+The whole of `.ci/run`, set-up and tests included, took 3,868 s of wall
+time and 23,900 CPU s. Each bench took the times below, summed over its
+corners, crossings and mismatch samples. The runs of the planted faults
+belong to the faults check and are not in this table.
+
+| Configuration | Bench | Runs | Wall time (s) | CPU time (s) |
+|---|---|---|---|---|
+| crossings | cdr | 4 | 196 | 196 (one thread) |
+| crossings | comparator | 4 | 123 | 123 (one thread) |
+| crossings | delay | 4 | 852 | 829 |
+| crossings | deserializer | 4 | 157 | 157 (one thread) |
+| crossings | driver | 4 | 75 | 75 (one thread) |
+| crossings | pd | 4 | 168 | 168 (one thread) |
+| crossings | rx_port | 4 | 2 | 2 (one thread) |
+| crossings | rx_term | 4 | 1 | 1 (one thread) |
+| crossings | serializer | 4 | 193 | 193 (one thread) |
+| delay_line | range | 3 | 16 | 16 |
+| lane | cdr | 15 | 960 | 960 (one thread) |
+| lane | comparator | 15 | 495 | 495 (one thread) |
+| lane | comparator_offset | 60 | 84 | 84 (one thread) |
+| lane | delay | 15 | 3,487 | 3,027 |
+| lane | deserializer | 15 | 559 | 559 (one thread) |
+| lane | driver | 15 | 261 | 261 (one thread) |
+| lane | flow | 1 | 603 | 731 |
+| lane | lane | 4 | 7,012 | 6,867 |
+| lane | lane_ac | 3 | 2,057 | 2,386 |
+| lane | logic | 1 | 110 | 53 |
+| lane | model | 3 | 1,565 | 2,271 |
+| lane | pd | 23 | 1,003 | 1,003 (one thread) |
+| lane | rx_port | 3 | 4 | 4 (one thread) |
+| lane | rx_term | 3 | 1 | 1 (one thread) |
+| lane | serializer | 15 | 601 | 601 (one thread) |
+| lane | zq_cal | 3 | 244 | 244 (one thread) |
+| lane | zq_cal_offset | 20 | 88 | 88 (one thread) |
+| skewed | cdr | 2 | 100 | 100 (one thread) |
+| skewed | comparator | 2 | 58 | 58 (one thread) |
+| skewed | delay | 2 | 380 | 379 |
+| skewed | deserializer | 2 | 73 | 73 (one thread) |
+| skewed | driver | 2 | 29 | 29 (one thread) |
+| skewed | serializer | 2 | 62 | 62 (one thread) |
+
+Each lane and lane_ac bench spent 487 to 519 CPU s of its time measuring
+the blocks at its corner (delay bench 211, zq_cal 78, cdr 56, pd 41,
+deserializer 36, comparator 32, driver 19 and serializer 9 CPU s at tt,
+from the lane bench's blocks log), against 200 CPU s in the plan's budget.
+The lane at ss, -40 C, 1.14 V is the longest single bench and sets the
+lane configuration's 2,709 s of rows, and the planted faults took 640 s more.
