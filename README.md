@@ -213,8 +213,8 @@ no step by hand.
 
 A new user starts with two commands. `make lane` runs the whole trio at tt
 (20 minutes in the clone of section 3.1), and `make check` runs the tests
-and every sign-off configuration (40 minutes on 8 cores in the run of
-section 3.1).
+and every sign-off configuration (64 minutes on 8 cores in the run of
+section 2).
 
 | Command | What it does |
 |---|---|
