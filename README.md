@@ -39,7 +39,9 @@ and the channel's S-parameters, and the logic is trained on it.
 The figures below come from one run of `.ci/run` (the project's tests, then
 `signoff run` on every configuration) on a clean clone of commit 66960c8
 beside a copy of the shared documents, with an empty HOME, on 8 cores with
-little else running (3,868 s; section 6 gives its time by bench). The
+little else running (3,868 s; section 6 gives its time by bench). A second
+run on a clean clone of e64851f, whose lane benches measure their blocks
+four at a time, gave the same figures in 3,666 s. The
 delay lines are simulated as extracted from their layout, and every other
 block from its schematic with estimated wire loads. The codes and trims are
 the ones that the logic found on the model of the same corner, built from
