@@ -100,6 +100,39 @@ X160  p160 n160 en out160 vdd 0 comparator
 Xl160 out160 vdd 0 next
 
 * ------------------------------------------------------------------------------
+* After 630 mV of the other sign
+* ------------------------------------------------------------------------------
+* In every wire state one pair holds high against low, up to 630 mV with the
+* drivers at their limits, and a rotation takes it to 80 mV of the other sign.
+* The 630 mV steps after 630 mV give the fastest edge, against which the
+* overdrive change is taken.
+.param od_full = 0.63
+.subckt full p n cm=0.6
+.param hs = {od_small/2}
+.param hf = {od_full/2}
+Vp    sp   0    pwl(0 {cm-hf} 1n {cm-hf} 1.05n {cm+hs} 2.2n {cm+hs} 2.25n {cm+hf}
++                   3.4n {cm+hf} 3.45n {cm-hs} 4.6n {cm-hs} 4.65n {cm-hf}
++                   5.8n {cm-hf} 5.85n {cm+hf} 7n {cm+hf} 7.05n {cm-hf})
+Vn    sn   0    pwl(0 {cm+hf} 1n {cm+hf} 1.05n {cm-hs} 2.2n {cm-hs} 2.25n {cm-hf}
++                   3.4n {cm-hf} 3.45n {cm+hs} 4.6n {cm+hs} 4.65n {cm+hf}
++                   5.8n {cm+hf} 5.85n {cm-hf} 7n {cm-hf} 7.05n {cm+hf})
+Rp    sp   p    50
+Rn    sn   n    50
+.ends full
+
+Xg036 pg036 ng036 full cm=0.36
+Xh036 pg036 ng036 en outg036 vdd 0 comparator
+Xk036 outg036 vdd 0 next
+
+Xg060 pg060 ng060 full cm=0.60
+Xh060 pg060 ng060 en outg060 vdd 0 comparator
+Xk060 outg060 vdd 0 next
+
+Xg084 pg084 ng084 full cm=0.84
+Xh084 pg084 ng084 en outg084 vdd 0 comparator
+Xk084 outg084 vdd 0 next
+
+* ------------------------------------------------------------------------------
 * Single input against a held mid
 * ------------------------------------------------------------------------------
 * On the training pattern the BC comparator sees B swing between low and high
@@ -210,6 +243,33 @@ echo "delay_od040_ps = $&delay_od040"
 echo "delay_od160_rise_ps = $&delay_od160_rise"
 echo "delay_od160_fall_ps = $&delay_od160_fall"
 echo "delay_od160_ps = $&delay_od160"
+
+* After 630 mV: 80 mV on the first rise and fall, 630 mV on the second
+let change = -1000
+foreach cm 036 060 084
+  let dg = v(pg$cm) - v(ng$cm)
+  meas tran ra trig dg val=0 rise=1 targ v(outg$cm) val=$&half rise=1
+  meas tran fa trig dg val=0 fall=1 targ v(outg$cm) val=$&half fall=1
+  meas tran rf trig dg val=0 rise=2 targ v(outg$cm) val=$&half rise=2
+  meas tran ff trig dg val=0 fall=2 targ v(outg$cm) val=$&half fall=2
+  let after_rise = ra * 1e12
+  let after_fall = fa * 1e12
+  let full_rise  = rf * 1e12
+  let full_fall  = ff * 1e12
+  let after = max(after_rise, after_fall)
+  let full  = max(full_rise, full_fall)
+  let change_cm = max(after_rise - full_rise, after_fall - full_fall)
+  let change = max(change, change_cm)
+  echo "delay_cm{$cm}_after630_rise_ps = $&after_rise"
+  echo "delay_cm{$cm}_after630_fall_ps = $&after_fall"
+  echo "delay_cm{$cm}_after630_ps = $&after"
+  echo "delay_cm{$cm}_od630_rise_ps = $&full_rise"
+  echo "delay_cm{$cm}_od630_fall_ps = $&full_fall"
+  echo "delay_cm{$cm}_od630_ps = $&full"
+  echo "overdrive_change_cm{$cm}_ps = $&change_cm"
+  unlet ra fa rf ff after_rise after_fall full_rise full_fall after full change_cm dg
+end
+echo "overdrive_change_630_ps = $&change"
 
 * Single input, third rise and fall of the pattern, named by the output edge.
 * The pair split is what the comparators add between the rising pair (BC and

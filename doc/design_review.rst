@@ -282,10 +282,13 @@ the runs named in README section 2.
      - medium
      - Delay at 80 mV also after 630 mV of the other sign, and a row of
        30 ps on the change from 630 to 80 mV, at every corner and crossing.
-     - Not yet in a row: the present comparator takes 184 to 449 ps after
-       630 mV and changes by up to 327 ps (comparator bench extended by
-       hand, doc/failures.md), and the rows come with the rebuilt front end.
-     - open
+     - Rows comparator_after630_cm_low, _mid and _high and
+       comparator_overdrive_change on the comparator bench at every corner,
+       at the twelve crossings, at sf and fs and against the crossed
+       passives. The present comparator takes 137 to 449 ps after 630 mV
+       and changes by 88 to 327 ps (comparator bench runs of 2026-12-22),
+       listed in signoff/pending.
+     - partly
    * - R14
      - The CPU table added to 16,000 s, not 14,000 s, the front end's
        offset samples had no line, and none of the model, lane and lane_ac

@@ -26,6 +26,9 @@ PLATEAU_PS     = 200        # driver edge measured on the first plateau, before 
 EARLY_PS       = 200        # driver output taken from before its ramp, as the band limit spreads it
 OVERDRIVE_AT   = 250        # ps after the input crossing
 OVERDRIVE_LOW  = 20.0       # mV, slowest overdrive the delay law is extended to
+PRIOR_PS       = 400        # ps before the input crossing searched for the prior swing
+PRIOR_LOW      = 150.0      # mV, prior swings the recovery law is extended to
+PRIOR_HIGH     = 700.0
 GLITCH_PS      = 25         # crossing pairs closer than this never reach the comparator output
 BENCH_LOAD_OHM = 50.0       # driver bench load, to vdd/2
 COMMON_MODES   = (0.36, 0.60, 0.84)
@@ -311,25 +314,46 @@ class LaneModel:
         base = sum((self._base(sources, *key) for key, sources in settled.items()), np.zeros(WIRES))
         return base, kept
 
-    def comparator_delay_ps(self, overdrive_mv, common_mode, rising, single=None):
+    def comparator_delay_ps(self, overdrive_mv, common_mode, rising, single=None, prior_mv=None):
         """Input crossing to output edge (ps).
 
         The delay follows log overdrive between the bench's overdrives (held
         at the ends) and is scaled with common mode by the 80 mV delays. single is "inp" or "inn"
         for a crossing made by one input alone, which shifts the delay by that
-        input's own figure against the differential one at 300 mV.
+        input's own figure against the differential one at 300 mV. prior_mv is
+        the swing of the other sign before the crossing, which the bench's
+        overdrives all follow at 300 mV.
         """
         comparator = self.params["comparator"]
         delays = comparator["delay_ps"]
         slow = np.interp(common_mode, COMMON_MODES, [delays["cm036"], delays["cm060"], delays["cm084"]])
         at_centre = np.interp(math.log(max(overdrive_mv, OVERDRIVE_LOW)), *self._overdrive_law)
         delay = at_centre * slow / delays["cm060"]
+        if prior_mv is not None:
+            delay += self._recovery_ps(overdrive_mv, common_mode, prior_mv, slow / delays["cm060"])
         split = comparator["rise_fall_ps"]
         delay -= max(0.0, -split) if rising else max(0.0, split)
         if single:
             edge = "rise" if rising else "fall"
             delay += comparator["single_ps"][f"{single}_{edge}"] - delays["od300"]
         return delay
+
+    def _recovery_ps(self, overdrive_mv, common_mode, prior_mv, scale):
+        """Delay added by a prior swing other than 300 mV (ps).
+
+        The bench gives the delay after 630 mV at 80 and 630 mV of overdrive.
+        Their excess over the 300 mV law is taken linear in log overdrive
+        between the two and in log prior swing through zero at 300 mV.
+        """
+        comparator = self.params["comparator"]
+        after = np.interp(common_mode, COMMON_MODES, [comparator["after630_ps"][f"cm{cm}"] for cm in ("036", "060", "084")])
+        full = np.interp(common_mode, COMMON_MODES, [comparator["od630_ps"][f"cm{cm}"] for cm in ("036", "060", "084")])
+        excess_80 = after - self._overdrive_law[1][2] * scale
+        excess_630 = full - self._overdrive_law[1][-1] * scale
+        where = np.clip(math.log(max(overdrive_mv, 80.0) / 80.0) / math.log(630.0 / 80.0), 0.0, 1.0)
+        excess = excess_80 + (excess_630 - excess_80) * where
+        prior = min(max(prior_mv, PRIOR_LOW), PRIOR_HIGH)
+        return excess * math.log(prior / 300.0) / math.log(630.0 / 300.0)
 
     def _comparator_edges(self, start_ps, volts):
         """Output edges (time, comparator, value) of the three comparators, sorted in time."""
@@ -351,7 +375,10 @@ class LaneModel:
                 later = min(int(at) + OVERDRIVE_AT, count - 1)
                 overdrive = abs(difference[later]) * 1000
                 common = (volts[plus][int(at)] + volts[minus][int(at)]) / 2
-                delay = self.comparator_delay_ps(overdrive, common, rising, _single(volts[plus], volts[minus], at))
+                before = difference[max(0, int(at) - PRIOR_PS):int(at) + 1]
+                prior = float(np.max(-before if rising else before)) * 1000 if len(before) else None
+                delay = self.comparator_delay_ps(overdrive, common, rising, _single(volts[plus], volts[minus], at),
+                                                 prior)
                 edges.append((start_ps + at + delay, index, int(rising)))
         edges.sort()
         return edges

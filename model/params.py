@@ -21,7 +21,9 @@ from model import ModelError
 # a falling one at 0.60 V common mode, and the delay_ps figures at 80 mV
 # overdrive are the slower of the two edges, as the comparator bench prints
 # them. comparator.overdrive_ps holds the delay at five overdrives at 0.60 V,
-# and single_ps the delay with one input swinging against the other held at
+# after630_ps and od630_ps the delay at 80 and 630 mV after 630 mV of the
+# other sign at each common mode, and single_ps the delay with one input
+# swinging against the other held at
 # mid, named by the moving input and the output edge, as on the training
 # pattern. phase_detector thresholds are the skew t_bc - t_ca at which an
 # arbiter's decision flips.
@@ -58,6 +60,8 @@ SCHEMA = {
         "rise_fall_ps":     SIGNED,
         "offset_mv_3sigma": (0.0, 200.0),
         "overdrive_ps":     {"od020": TIME, "od040": TIME, "od080": TIME, "od160": TIME, "od300": TIME},
+        "after630_ps":      {"cm036": TIME, "cm060": TIME, "cm084": TIME},
+        "od630_ps":         {"cm036": TIME, "cm060": TIME, "cm084": TIME},
         "single_ps":        {"inp_rise": TIME, "inp_fall": TIME, "inn_rise": TIME, "inn_fall": TIME,
                              "inp_split": SIGNED, "inn_split": SIGNED},
     },

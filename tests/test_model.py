@@ -252,6 +252,20 @@ def test_comparator_delay_law(nominal, matched):
     assert lane.comparator_delay_ps(80, 0.60, False) == pytest.approx(delays["cm060"])
 
 
+def test_comparator_recovery_follows_the_prior_swing(nominal, matched):
+    lane = model(nominal, matched)
+    comparator = nominal["comparator"]
+    delays = comparator["delay_ps"]
+    for cm, common in (("036", 0.36), ("060", 0.60), ("084", 0.84)):
+        assert lane.comparator_delay_ps(80, common, True, prior_mv=300) == pytest.approx(delays[f"cm{cm}"])
+        assert lane.comparator_delay_ps(80, common, True, prior_mv=630) == pytest.approx(comparator["after630_ps"][f"cm{cm}"])
+        assert lane.comparator_delay_ps(630, common, True, prior_mv=630) == pytest.approx(comparator["od630_ps"][f"cm{cm}"])
+    slower = lane.comparator_delay_ps(80, 0.60, True, prior_mv=450)
+    assert delays["cm060"] < slower < comparator["after630_ps"]["cm060"]
+    assert lane.comparator_delay_ps(80, 0.60, True, prior_mv=2000) == lane.comparator_delay_ps(80, 0.60, True,
+                                                                                                  prior_mv=700)
+
+
 # ------------------------------------------------------------------------------
 # Skew and arbiters
 # ------------------------------------------------------------------------------

@@ -105,3 +105,4 @@ was made. Figures name the bench and corner that showed them.
 | comparator | the present comparator on the new rows: 80 mV after 630 mV 184 to 220 ps at tt and up to 449 ps at ss, -40 C, 1.14 V, change from 630 to 80 mV 122 ps at tt, 184 ps at ss and 327 ps at ss, -40 C, 1.14 V (comparator bench extended with the 630 mV cases, hand runs at tt, ss, ff, ss, -40 C, 1.14 V, ff, 105 C, 1.26 V, sf and fs) | the 630 mV step resolves in 74 to 175 ps while 80 mV needs the slewing output node described above | none; listed for the overdrive-change row |
 | sign-off run | the delay bench with a 20 ps time step in place of 10 ps took 119 CPU s where the 10 ps bench took 150 to 190 s, but moved the delays by up to 3.8 ps (codes 29 and 30), the smallest step from 7.89 to 7.06 ps and the rise-to-fall from 0.17 to 1.57 ps (delay bench at tt on the extracted line, run by hand) | the bus and restorer edges are 50 to 100 ps long, and a 20 ps step leaves too few points on them for the line's 0.1 ps figures | not adopted; the bench keeps its 10 ps step |
 | sign-off run | the zq_cal bench spends 51 of its 60 to 68 CPU s in about 40 operating points and short DC sweeps, each of which needs dynamic gmin stepping after a singular matrix at the replica's rppd node (zq_cal bench at tt, run by hand with the transients left out); with a teraohm shunt on every node it took 68 s, with the sparse solver 78 s and with noopiter longer still, with the figures moved in the fifth digit and the off current by 0.3 % | the replica half whose legs are all off leaves its rppd node on off devices only, so the direct solution fails at every code change | not adopted; the block measurement stays at about 355 CPU s a corner on an idle machine and 440 to 470 CPU s in the sign-off run, against the 200 CPU s that the plan's budget gives it |
+| comparator bench | the first run of the 630 mV cases stopped at tt with "no such plot ra" (comparator bench, signoff sim at tt and the crossings) | the loop over common modes cleared its measures with destroy, which removes plots, not vectors | the loop clears them with unlet, so a failed measure in a later pass cannot print an earlier value |
