@@ -77,7 +77,7 @@ lane-crossings: $(STAMP) $(EXTRACT)
 # The logic under cocotb against the model with the nominal figures of tests/cases
 train: $(STAMP)
 	$(PYTHON) tb/run_logic.py --build build/train \
-	    --cases skew_sweep,step_sweep,beyond_range,zq_limits,training_entry,divider_phase,handshake
+	    --cases skew_sweep,step_sweep,beyond_range,zq_limits,training_entry,divider_phase,handshake,trim_search,trim_beyond
 
 idle: $(STAMP)
 	$(PYTHON) tb/run_logic.py --build build/idle --cases idle_wake

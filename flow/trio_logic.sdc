@@ -62,7 +62,8 @@ set_input_delay  -clock rx_clk312 -min -0.0066 $rx_q
 set register_inputs [get_ports {reg_addr[*] reg_wdata[*] reg_we}]
 set word_outputs    [get_ports {reg_rdata[*] ac_code[*] b_code[*] tx_en rx_en
                                 zq_p[*] zq_n[*] zq_sel zq_chop zq_round_up
-                                zq_round_down zq_en}]
+                                zq_round_down zq_en trim_ab[*] trim_bc[*]
+                                trim_ca[*]}]
 
 set_input_delay  -clock clk156    -max 2.56 $register_inputs
 set_input_delay  -clock clk156    -min 0.00 $register_inputs
@@ -74,10 +75,10 @@ set_output_delay -clock rx_clk312 -min 0.00 [get_ports pd_half]
 # ------------------------------------------------------------------------------
 # Asynchronous inputs and crossings
 # ------------------------------------------------------------------------------
-# late_rise, late_fall and zq_hi feed only the first flop of a two-flop
-# synchroniser, and rst_n only the reset synchronisers, which release it on
-# each clock.
-set_false_path -from [get_ports {late_rise late_fall zq_hi rst_n}]
+# late_rise, late_fall, zq_hi and cmp_raw feed only the first flop of a
+# two-flop synchroniser, and rst_n only the reset synchronisers, which release
+# it on each clock.
+set_false_path -from [get_ports {late_rise late_fall zq_hi cmp_raw[*] rst_n}]
 
 # Every crossing between the word clocks and rx_clk312 is a toggle handshake
 # whose word is held from the request to the acknowledge, or a two-flop

@@ -35,6 +35,7 @@ COMMON_MODES   = (0.36, 0.60, 0.84)
 SINGLE_SPAN_PS = 100        # each side of a crossing, to tell which input moved
 SINGLE_SHARE   = 0.2        # the other input moves less than this share
 NOT_A_STATE    = (0, 0, 0)  # sample given while the receiver settles after wake
+TRIM_STEP_MV   = 4.0        # comparator trim step at the wire, a stand-in until the comparator bench has one
 
 # Margin scan of the cdr delay
 MARGIN_JITTER_PS = 3.0      # rms of a data edge less its clocking edge
@@ -47,10 +48,15 @@ class LaneModel:
 
     Noise: none. Jitter: none, unless random_jitter_ps gives the rms of a seeded
     normal jitter on every driver edge.
+
+    comparator_offset_mv is each comparator's offset at the wire, the input
+    difference at which its output changes. A trim set by set_trims moves it
+    by trim_step_mv a step.
     """
 
     def __init__(self, params, channel="matched", b_skew_ps=0.0, zq_ohm=None, cal_offset_mv=0.0,
-                 comparator_offset_mv=(0.0, 0.0, 0.0), responses=None, random_jitter_ps=0.0, seed=1):
+                 comparator_offset_mv=(0.0, 0.0, 0.0), responses=None, random_jitter_ps=0.0, seed=1,
+                 trim_step_mv=TRIM_STEP_MV):
         self.params = params_module.check(params)
         if responses is None:
             if isinstance(channel, str) and channel in channel_module.NAMED:
@@ -72,7 +78,10 @@ class LaneModel:
         offsets = tuple(float(value) for value in comparator_offset_mv)
         if len(offsets) != 3:
             raise ModelError("comparator_offset_mv takes three offsets (AB, BC, CA)")
-        self.offsets = np.array(offsets) / 1000
+        self.comparator_offsets = np.array(offsets) / 1000
+        self.trim_step_mv = float(trim_step_mv)
+        self.trims = (0, 0, 0)
+        self.offsets = self.comparator_offsets.copy()
         if random_jitter_ps < 0:
             raise ModelError("random_jitter_ps must not be negative")
         self.random_jitter_ps = float(random_jitter_ps)
@@ -135,6 +144,32 @@ class LaneModel:
                   / sum(1 / total[name] for name in LEVEL_NAMES))
         levels = {name: centre + (sources[name] - centre) * leg / total[name] for name in LEVEL_NAMES}
         return levels, centre
+
+    # --------------------------------------------------------------------------
+    # Comparator trims
+    # --------------------------------------------------------------------------
+
+    def set_trims(self, codes):
+        """Trim codes of the AB, BC and CA comparators, sign and magnitude (see trim_steps).
+
+        Each comparator's offset becomes its own less its trim in steps times
+        trim_step_mv, wherever the model applies it.
+        """
+        steps = tuple(trim_steps(code) for code in codes)
+        if len(steps) != 3:
+            raise ModelError("set_trims takes three codes (AB, BC, CA)")
+        if steps != self.trims:
+            self.trims = steps
+            self.offsets = self.comparator_offsets - np.array(steps) * self.trim_step_mv / 1000
+            self._skews.clear()
+
+    def mid_outputs(self):
+        """Comparator outputs (ab, bc, ca) with all three wires held at mid, at the present trims.
+
+        Every pair then has no difference, so each output shows the sign of
+        its trimmed offset. Noise: none.
+        """
+        return tuple(int(-offset > 0) for offset in self.offsets)
 
     # --------------------------------------------------------------------------
     # Calibration comparator
@@ -785,6 +820,12 @@ def _check_edges(edges, states):
         held[index].append(value)
         previous = at
     return [np.array(column) for column in times], [np.array(column, int) for column in held]
+
+
+def trim_steps(code):
+    """Signed steps of a 5-bit trim code: bit 4 set is +bits 3:0, clear is -bits 3:0."""
+    code = _code(code, 31, "trim code")
+    return code & 15 if code & 16 else -(code & 15)
 
 
 def _code(value, top, name):

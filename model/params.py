@@ -26,7 +26,8 @@ from model import ModelError
 # swinging against the other held at
 # mid, named by the moving input and the output edge, as on the training
 # pattern. phase_detector thresholds are the skew t_bc - t_ca at which an
-# arbiter's decision flips.
+# arbiter's decision flips. comparator.offset_mv, the offsets of the AB, BC
+# and CA comparators at the wire, is the one key that may be left out.
 
 TIME     = (0.0, 5000.0)
 EDGE     = (1.0, 1000.0)
@@ -59,6 +60,7 @@ SCHEMA = {
         "delay_ps":   {"cm036": TIME, "cm060": TIME, "cm084": TIME, "od300": TIME},
         "rise_fall_ps":     SIGNED,
         "offset_mv_3sigma": (0.0, 200.0),
+        "offset_mv":        ("list", 3, *SIGNED),
         "overdrive_ps":     {"od020": TIME, "od040": TIME, "od080": TIME, "od160": TIME, "od300": TIME},
         "after630_ps":      {"cm036": TIME, "cm060": TIME, "cm084": TIME},
         "od630_ps":         {"cm036": TIME, "cm060": TIME, "cm084": TIME},
@@ -91,7 +93,8 @@ SCHEMA = {
     "settle_ns": (0.0, 100000.0),
 }
 
-INTEGER_KEYS = {"driver.codes.zq_p", "driver.codes.zq_n"}
+INTEGER_KEYS  = {"driver.codes.zq_p", "driver.codes.zq_n"}
+OPTIONAL_KEYS = {"comparator.offset_mv"}
 
 # ------------------------------------------------------------------------------
 # Checks
@@ -117,13 +120,13 @@ def _check(value, schema, path):
     if isinstance(schema, dict):
         if not isinstance(value, dict):
             raise ModelError(f"{path or 'the file'} is not a table")
-        missing = sorted(set(schema) - set(value))
+        missing = sorted(key for key in set(schema) - set(value) if _join(path, key) not in OPTIONAL_KEYS)
         unknown = sorted(set(value) - set(schema))
         if missing:
             raise ModelError(f"missing {', '.join(_join(path, key) for key in missing)}")
         if unknown:
             raise ModelError(f"unknown {', '.join(_join(path, key) for key in unknown)}")
-        return {key: _check(value[key], schema[key], _join(path, key)) for key in schema}
+        return {key: _check(value[key], schema[key], _join(path, key)) for key in schema if key in value}
     if schema[0] == "list":
         _, length, low, high = schema
         if not isinstance(value, list) or len(value) != length:

@@ -24,6 +24,8 @@ module registers
   input  logic        code_load,
   input  logic [4:0]  ac_value,
   input  logic [4:0]  b_value,
+  input  logic        trim_load,
+  input  logic [14:0] trim_value,       // {ca, bc, ab}
 
   input  logic [15:0] status,
   input  logic [15:0] error_count,
@@ -34,9 +36,13 @@ module registers
   output logic [4:0]  b_code,
   output logic [2:0]  zq_p,
   output logic [2:0]  zq_n,
+  output logic [4:0]  trim_ab,
+  output logic [4:0]  trim_bc,
+  output logic [4:0]  trim_ca,
   output logic [7:0]  settle_wake,
   output logic [5:0]  settle_cal,
   output logic        override,
+  output logic        trim_override,
   output wire_state_t start_state,
   output logic        command_start,
   output logic        command_train,
@@ -58,6 +64,7 @@ module registers
   localparam logic [3:0] ADDR_TRAIN   = 4'h7;
   localparam logic [3:0] ADDR_SETTLE  = 4'h8;
   localparam logic [3:0] ADDR_WAKE    = 4'h9;
+  localparam logic [3:0] ADDR_TRIM    = 4'hA;
 
   logic write_control;
 
@@ -66,8 +73,8 @@ module registers
   // ----------------------------------------------------------------------------
   // Storage
   // ----------------------------------------------------------------------------
-  // The calibration and the skew search load their codes over any write of
-  // the same cycle.
+  // The calibration, the trim and the skew search load their codes over any
+  // write of the same cycle.
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -75,9 +82,13 @@ module registers
       b_code        <= '0;
       zq_p          <= 3'd3;
       zq_n          <= 3'd3;
+      trim_ab       <= '0;
+      trim_bc       <= '0;
+      trim_ca       <= '0;
       settle_wake   <= SETTLE_WAKE;
       settle_cal    <= SETTLE_CAL;
       override      <= 1'b0;
+      trim_override <= 1'b0;
       start_state   <= STATE_PX;
       command_start <= 1'b0;
       command_train <= 1'b0;
@@ -92,13 +103,15 @@ module registers
       if (reg_we) begin
         case (reg_addr)
           ADDR_CONTROL: begin
-            override    <= reg_wdata[4];
-            start_state <= reg_wdata[10:8];
+            override      <= reg_wdata[4];
+            trim_override <= reg_wdata[5];
+            start_state   <= reg_wdata[10:8];
           end
           ADDR_AC_CODE: ac_code <= reg_wdata[4:0];
           ADDR_B_CODE:  b_code  <= reg_wdata[4:0];
           ADDR_ZQ_P:    zq_p    <= reg_wdata[2:0];
           ADDR_ZQ_N:    zq_n    <= reg_wdata[2:0];
+          ADDR_TRIM:    {trim_ca, trim_bc, trim_ab} <= reg_wdata[14:0];
           ADDR_SETTLE: begin
             settle_wake <= reg_wdata[7:0];
             settle_cal  <= reg_wdata[13:8];
@@ -113,6 +126,7 @@ module registers
         ac_code <= ac_value;
         b_code  <= b_value;
       end
+      if (trim_load) {trim_ca, trim_bc, trim_ab} <= trim_value;
     end
   end
 
@@ -125,7 +139,7 @@ module registers
       reg_rdata <= '0;
     end else begin
       case (reg_addr)
-        ADDR_CONTROL: reg_rdata <= {5'd0, start_state, 3'd0, override, 4'd0};
+        ADDR_CONTROL: reg_rdata <= {5'd0, start_state, 2'd0, trim_override, override, 4'd0};
         ADDR_STATUS:  reg_rdata <= status;
         ADDR_AC_CODE: reg_rdata <= {11'd0, ac_code};
         ADDR_B_CODE:  reg_rdata <= {11'd0, b_code};
@@ -135,6 +149,7 @@ module registers
         ADDR_TRAIN:   reg_rdata <= train_clocks;
         ADDR_SETTLE:  reg_rdata <= {2'd0, settle_cal, settle_wake};
         ADDR_WAKE:    reg_rdata <= wake_clocks;
+        ADDR_TRIM:    reg_rdata <= {1'b0, trim_ca, trim_bc, trim_ab};
         default:      reg_rdata <= '0;
       endcase
     end

@@ -15,11 +15,15 @@ module sequencer
   input  logic         command_idle,
   input  logic         command_wake,
   input  logic         override,
+  input  logic         trim_override,
   input  logic [7:0]   settle_wake,
 
   output logic         cal_start,
   output logic         cal_abort,
   input  logic         cal_done,
+  output logic         trim_start,
+  output logic         trim_abort,
+  input  logic         trim_done,
   output logic         search_start,
   output logic         search_abort,
   input  logic         search_done,
@@ -33,7 +37,7 @@ module sequencer
   output logic         rx_en,
   output logic         hunt,
   output logic         check_enable,
-  output logic [3:0]   timeouts,      // {sync, train, cal, unused}
+  output logic [4:0]   timeouts,      // {trim, sync, train, cal, unused}
   output logic [15:0]  train_clocks,
   output logic [15:0]  wake_clocks
 );
@@ -43,6 +47,7 @@ module sequencer
   // ----------------------------------------------------------------------------
 
   localparam logic [12:0] CAL_LIMIT   = 13'd4095;
+  localparam logic [12:0] TRIM_LIMIT  = 13'd1023;
   localparam logic [12:0] TRAIN_LIMIT = 13'd4096;
   localparam logic [12:0] SYNC_LIMIT  = 13'd63;
   localparam logic [1:0]  SYNC_TRIES  = 2'd3;     // further sync words after a time-out
@@ -50,7 +55,7 @@ module sequencer
   logic [12:0] clocks;         // time in the present state
   logic        lead;           // sync word sent
   logic [1:0]  tries;
-  logic        launch;
+  logic        launch;         // start pulse of the engine of a new state
   logic        waking;
   logic        training;
   logic        synced;
@@ -66,6 +71,7 @@ module sequencer
     case (state)
       SEQ_RESET: mode = SRC_PRESET;
       SEQ_CAL:   mode = SRC_FLIP;
+      SEQ_TRIM:  mode = SRC_MID;
       SEQ_TRAIN: mode = SRC_TRAIN;
       SEQ_SYNC: begin
         if (lead) mode = SRC_PRBS;
@@ -85,6 +91,20 @@ module sequencer
   // States
   // ----------------------------------------------------------------------------
 
+  // Training follows the trim, unless the code override skips it
+  task automatic leave_trim();
+    if (override) begin
+      state <= SEQ_SYNC;
+      lead  <= 1'b0;
+      hunt  <= ~hunt;
+    end else begin
+      state        <= SEQ_TRAIN;
+      search_start <= 1'b1;
+      training     <= 1'b1;
+      train_clocks <= '0;
+    end
+  endtask
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state        <= SEQ_RESET;
@@ -97,6 +117,8 @@ module sequencer
       hunt         <= 1'b0;
       cal_start    <= 1'b0;
       cal_abort    <= 1'b0;
+      trim_start   <= 1'b0;
+      trim_abort   <= 1'b0;
       search_start <= 1'b0;
       search_abort <= 1'b0;
       timeouts     <= '0;
@@ -105,6 +127,8 @@ module sequencer
     end else begin
       cal_start    <= 1'b0;
       cal_abort    <= 1'b0;
+      trim_start   <= 1'b0;
+      trim_abort   <= 1'b0;
       search_start <= 1'b0;
       search_abort <= 1'b0;
       clocks       <= (clocks == 13'h1FFF) ? clocks : clocks + 13'd1;
@@ -114,7 +138,7 @@ module sequencer
       if (training && train_clocks != 16'hFFFF) train_clocks <= train_clocks + 16'd1;
 
       if (command_start) begin
-        // Both engines are stopped first, so a start from any state begins
+        // Every engine is stopped first, so a start from any state begins
         // with a clean calibration
         state        <= SEQ_CAL;
         clocks       <= '0;
@@ -123,6 +147,7 @@ module sequencer
         training     <= 1'b0;
         timeouts     <= '0;
         cal_abort    <= 1'b1;
+        trim_abort   <= 1'b1;
         search_abort <= 1'b1;
       end else begin
         case (state)
@@ -135,16 +160,27 @@ module sequencer
                 cal_abort   <= 1'b1;
               end
               clocks <= '0;
-              if (override) begin
-                state <= SEQ_SYNC;
-                lead  <= 1'b0;
-                hunt  <= ~hunt;
+              if (!trim_override) begin
+                state  <= SEQ_TRIM;
+                launch <= 1'b1;
               end else begin
-                state        <= SEQ_TRAIN;
-                search_start <= 1'b1;
-                training     <= 1'b1;
-                train_clocks <= '0;
+                leave_trim();
               end
+            end
+          end
+
+          // A comparator that fails its trim keeps its end code and training
+          // goes on, as after cal_fail
+          SEQ_TRIM: begin
+            launch     <= 1'b0;
+            trim_start <= launch;
+            if (trim_done || (!launch && clocks >= TRIM_LIMIT)) begin
+              if (!trim_done) begin
+                timeouts[4] <= 1'b1;
+                trim_abort  <= 1'b1;
+              end
+              clocks <= '0;
+              leave_trim();
             end
           end
 

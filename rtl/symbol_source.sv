@@ -45,6 +45,7 @@ module symbol_source
         SRC_PRESET: state = preset;
         SRC_HOLD:   state = last;
         SRC_TRAIN:  state = (i % 2 == 0) ? pattern : {~pattern[2], pattern[1:0]};
+        SRC_MID:    state = STATE_MID;
         default:    state = next_state(state, symbols[3 * i +: 3]);
       endcase
       word_states[3 * i +: 3] = state;
@@ -56,7 +57,9 @@ module symbol_source
   // ----------------------------------------------------------------------------
   // Word register
   // ----------------------------------------------------------------------------
-  // The PRBS restarts from the seed in every word that carries no PRBS.
+  // The PRBS restarts from the seed in every word that carries no PRBS. Mid
+  // is no wire state, so the last state sent before it is kept, and the
+  // pattern, the flips or the sync word that follow continue from there.
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -67,7 +70,7 @@ module symbol_source
     end else begin
       word        <= next_word;
       word_parity <= ~word_parity;
-      last_state  <= next_word[23:21];
+      last_state  <= (mode == SRC_MID) ? last_state : next_word[23:21];
       prbs        <= (mode == SRC_PRBS) ? prbs7_advance(prbs, 24) : PRBS_SEED;
     end
   end

@@ -8,7 +8,9 @@ module trio_logic
   import trio_pkg::*;
 #(
   parameter logic [7:0] SETTLE_WAKE = 8'd1,          // word clocks, comparator wake and driver enable
-  parameter logic [5:0] SETTLE_CAL  = 6'd3           // word clocks, zq_cal settles in 13.5 ns at ss, -40 C
+  parameter logic [5:0] SETTLE_CAL  = 6'd3,          // word clocks, zq_cal settles in 13.5 ns at ss, -40 C
+  parameter logic [4:0] SETTLE_TRIM = 5'd4,          // word clocks after a comparator trim change
+  parameter logic [5:0] TRIM_VOTES  = 6'd16          // comparator samples a trim read
 ) (
   input  logic        clk156,
   input  logic        clk312,
@@ -34,6 +36,11 @@ module trio_logic
   output logic        zq_round_down,
   output logic        zq_en,
   input  logic        zq_hi,
+
+  input  logic [2:0]  cmp_raw,          // {ca, bc, ab}
+  output logic [4:0]  trim_ab,
+  output logic [4:0]  trim_bc,
+  output logic [4:0]  trim_ca,
 
   input  logic [3:0]  reg_addr,
   input  logic [15:0] reg_wdata,
@@ -62,6 +69,7 @@ module trio_logic
   logic [7:0]   settle_wake;
   logic [5:0]   settle_cal;
   logic         override;
+  logic         trim_override;
   wire_state_t  start_state;
   logic         command_start;
   logic         command_train;
@@ -77,6 +85,14 @@ module trio_logic
   logic [2:0]   zq_value;
   logic         zq_hi_seen;
 
+  logic         trim_start;
+  logic         trim_abort;
+  logic         trim_done;
+  logic         trim_fail;
+  logic         trim_load;
+  logic [14:0]  trim_value;
+  logic [2:0]   cmp_seen;
+
   logic         search_start;
   logic         search_abort;
   logic         search_done;
@@ -88,7 +104,7 @@ module trio_logic
 
   logic         hunt;
   logic         check_enable;
-  logic [3:0]   timeouts;
+  logic [4:0]   timeouts;
   logic [15:0]  train_clocks;
   logic [15:0]  wake_clocks;
   logic [15:0]  status;
@@ -125,6 +141,8 @@ module trio_logic
     .code_load     (code_load),
     .ac_value      (ac_value),
     .b_value       (b_value),
+    .trim_load     (trim_load),
+    .trim_value    (trim_value),
     .status        (status),
     .error_count   (error_count),
     .train_clocks  (train_clocks),
@@ -133,9 +151,13 @@ module trio_logic
     .b_code        (b_code),
     .zq_p          (zq_p),
     .zq_n          (zq_n),
+    .trim_ab       (trim_ab),
+    .trim_bc       (trim_bc),
+    .trim_ca       (trim_ca),
     .settle_wake   (settle_wake),
     .settle_cal    (settle_cal),
     .override      (override),
+    .trim_override (trim_override),
     .start_state   (start_state),
     .command_start (command_start),
     .command_train (command_train),
@@ -143,7 +165,7 @@ module trio_logic
     .command_wake  (command_wake)
   );
 
-  assign status = {4'd0, timeouts[3:1], path_timeout, 2'd0, rx_locked, skew_fail, cal_fail, state};
+  assign status = {3'd0, timeouts[4:1], path_timeout, 1'b0, trim_fail, rx_locked, skew_fail, cal_fail, state};
 
   sequencer sequencer (
     .clk           (clk156),
@@ -153,10 +175,14 @@ module trio_logic
     .command_idle  (command_idle),
     .command_wake  (command_wake),
     .override      (override),
+    .trim_override (trim_override),
     .settle_wake   (settle_wake),
     .cal_start     (cal_start),
     .cal_abort     (cal_abort),
     .cal_done      (cal_done),
+    .trim_start    (trim_start),
+    .trim_abort    (trim_abort),
+    .trim_done     (trim_done),
     .search_start  (search_start),
     .search_abort  (search_abort),
     .search_done   (search_done),
@@ -193,6 +219,24 @@ module trio_logic
     .round_up   (zq_round_up),
     .round_down (zq_round_down),
     .enable     (zq_en)
+  );
+
+  // Comparator offset trim
+  sync2 #(.WIDTH(3)) cmp_sync (.clk(clk156), .rst_n(rst156_n), .d(cmp_raw), .q(cmp_seen));
+
+  offset_trim #(
+    .SETTLE (SETTLE_TRIM),
+    .VOTES  (TRIM_VOTES)
+  ) trim (
+    .clk   (clk156),
+    .rst_n (rst156_n),
+    .start (trim_start),
+    .abort (trim_abort),
+    .high  (cmp_seen),
+    .done  (trim_done),
+    .fail  (trim_fail),
+    .load  (trim_load),
+    .value (trim_value)
   );
 
   // Skew search

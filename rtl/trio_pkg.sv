@@ -20,6 +20,9 @@ package trio_pkg;
   localparam wire_state_t STATE_MY = 3'b101;
   localparam wire_state_t STATE_MZ = 3'b110;
 
+  // All three wires at mid, sent only while the comparators are trimmed
+  localparam wire_state_t STATE_MID = 3'b011;
+
   localparam logic [2:0] FLIP    = 3'd4;
   localparam logic [2:0] NO_SYMBOL = 3'd7;
   localparam logic [6:0] PRBS_SEED = 7'h7F;
@@ -32,7 +35,8 @@ package trio_pkg;
     SEQ_SYNC  = 3'd3,
     SEQ_DATA  = 3'd4,
     SEQ_IDLE  = 3'd5,
-    SEQ_WAKE  = 3'd6
+    SEQ_WAKE  = 3'd6,
+    SEQ_TRIM  = 3'd7
   } seq_state_t;
 
   // Word contents of the symbol source
@@ -42,7 +46,8 @@ package trio_pkg;
     SRC_FLIP   = 3'd2,
     SRC_TRAIN  = 3'd3,
     SRC_SYNC   = 3'd4,
-    SRC_PRBS   = 3'd5
+    SRC_PRBS   = 3'd5,
+    SRC_MID    = 3'd6
   } source_mode_t;
 
   // Vote requests to the receive side
@@ -79,7 +84,8 @@ package trio_pkg;
     case (state[1:0])
       2'd0:    plus = {2'd2, 2'd0, 2'd1};
       2'd1:    plus = {2'd1, 2'd2, 2'd0};
-      default: plus = {2'd0, 2'd1, 2'd2};
+      2'd2:    plus = {2'd0, 2'd1, 2'd2};
+      default: plus = {2'd1, 2'd1, 2'd1};
     endcase
     if (state[2]) wire_levels = {2'd2 - plus[5:4], 2'd2 - plus[3:2], 2'd2 - plus[1:0]};
     else          wire_levels = plus;

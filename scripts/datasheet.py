@@ -345,7 +345,7 @@ def write(folder, out, run, plot):
     add("## 4 Logic ports and registers\n")
     add("The logic (rtl/, top trio_logic) is described in doc/logic.md, from which these tables are taken.\n")
     add(logic_section(2) + "\n")
-    add(logic_section(8) + "\n")
+    add(logic_section(9) + "\n")
 
     add("## 5 Operating conditions\n")
     add("The corners of the specification are listed below. The crossings configuration pairs each process "

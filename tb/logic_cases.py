@@ -29,21 +29,25 @@ PIPELINE      = 12                # slots from a sequencer state to tx_data
 DONE_CLOCKS   = 12000             # longest wait for a start to reach data
 DATA_WORDS    = 40                # words checked after sync
 
-SEQ = {"reset": 0, "cal": 1, "train": 2, "sync": 3, "data": 4, "idle": 5, "wake": 6}
+TRIM_RANGE    = 15                # steps each way
+
+SEQ = {"reset": 0, "cal": 1, "train": 2, "sync": 3, "data": 4, "idle": 5, "wake": 6, "trim": 7}
 ADDR = {"control": 0x0, "status": 0x1, "ac_code": 0x2, "b_code": 0x3, "zq_p": 0x4,
-        "zq_n": 0x5, "errors": 0x6, "train_clocks": 0x7, "settle": 0x8, "wake_clocks": 0x9}
+        "zq_n": 0x5, "errors": 0x6, "train_clocks": 0x7, "settle": 0x8, "wake_clocks": 0x9,
+        "trim": 0xA}
 STATE_CODE = {"+x": 0b000, "+y": 0b001, "+z": 0b010, "-x": 0b100, "-y": 0b101, "-z": 0b110}
 
 # The logic reads no receive word before the sync state, and the model's
 # receive costs about half a millisecond a slot, so slots sent in reset,
-# calibration and training get the comparator bits of their wire states
-# unless LOGIC_EVERY_SLOT is set.
-IDEAL_STATES = (SEQ["reset"], SEQ["cal"], SEQ["train"])
+# calibration, the trim and training get the comparator bits of their wire
+# states unless LOGIC_EVERY_SLOT is set.
+IDEAL_STATES = (SEQ["reset"], SEQ["cal"], SEQ["trim"], SEQ["train"])
 EVERY_SLOT   = bool(os.environ.get("LOGIC_EVERY_SLOT"))
 
 # Wire state of each 6-bit slot {a_d1, a_d2, b_d1, b_d2, c_d1, c_d2}
 LEVEL_OF_BITS = {(0, 0): 0, (1, 0): 1, (1, 1): 2}
 STATE_OF_LEVELS = {levels: state for state, levels in cphy.LEVELS.items()}
+ALL_MID = 0x0F0F0F               # d1 set and d2 clear on every wire and slot
 
 
 def slot_states(data):
@@ -61,16 +65,19 @@ def slot_states(data):
 TEST = {"name": None}           # cocotb test that the records belong to
 
 
-# A corner's own channel responses and comparator offsets, where the runner gives them
+# A corner's own channel responses, comparator offsets and trim step, where
+# the runner gives them
 RESPONSES = os.environ.get("LOGIC_RESPONSES")
 COMPARATOR_OFFSETS = tuple(float(value) for value in
                            os.environ.get("LOGIC_COMPARATOR_OFFSET_MV", "0,0,0").split(","))
+TRIM_STEP_MV = float(os.environ.get("LOGIC_TRIM_STEP_MV", repr(lane.TRIM_STEP_MV)))
 
 
 def new_model(figures, channel="matched", **settings):
     if RESPONSES and channel in channel_module.NAMED:
         settings["responses"] = channel_module.load(channel, RESPONSES)
     settings.setdefault("comparator_offset_mv", COMPARATOR_OFFSETS)
+    settings.setdefault("trim_step_mv", TRIM_STEP_MV)
     return lane.LaneModel(figures, channel=channel, **settings)
 
 
@@ -97,7 +104,13 @@ def record(name, passed, **figures):
 # ------------------------------------------------------------------------------
 
 class Analog:
-    """Plays the serializers, wires, comparators, deserializer, arbiters and zq_cal."""
+    """Plays the serializers, wires, comparators, deserializer, arbiters and zq_cal.
+
+    The comparator outputs reach cmp_raw as well. While every wire is at mid
+    each is high when its offset less its trim is below zero
+    (LaneModel.mid_outputs), otherwise they are the comparator bits of the
+    last slot's wire state.
+    """
 
     def __init__(self, dut):
         self.dut = dut
@@ -111,6 +124,7 @@ class Analog:
         self.rx_was = False
         self.arbiter_key = None
         self.zq_key = None
+        self.trims = None
 
     def prefill(self):
         self.queue = [None] * (LATENCY + self.phase)
@@ -125,7 +139,7 @@ class Analog:
         self.model = model
         self.phase = phase
         self.stream, self.marks = [], []
-        self.arbiter_key = self.zq_key = None
+        self.arbiter_key = self.zq_key = self.trims = None
         self.prefill()
 
     async def transmit(self):
@@ -135,6 +149,7 @@ class Analog:
             try:
                 data = int(dut.tx_data.value)
                 controls = int(dut.controls.value)
+                trims = int(dut.trims.value)
             except ValueError:
                 self.stream.extend([None] * 4)
                 continue
@@ -161,8 +176,23 @@ class Analog:
             if self.model is None:
                 continue
 
-            # Arbiters and calibration comparator, held levels
-            key = (ac_code, b_code, half)
+            # Comparator trims, and the outputs that the synchronisers take
+            trims = (trims & 31, (trims >> 5) & 31, (trims >> 10) & 31)
+            if trims != self.trims:
+                self.trims = trims
+                self.model.set_trims(trims)
+            if not (tx_en and rx_en):
+                dut.cmp_raw.value = 0
+            elif data == ALL_MID:
+                ab, bc, ca = self.model.mid_outputs()
+                dut.cmp_raw.value = ab | (bc << 1) | (ca << 2)
+            elif states[-1] is not None:
+                ab, bc, ca = cphy.COMPARATORS[states[-1]]
+                dut.cmp_raw.value = ab | (bc << 1) | (ca << 2)
+
+            # Arbiters and calibration comparator, held levels; the arbiters
+            # see the comparator edges, so a trim change reads them again
+            key = (ac_code, b_code, half, trims)
             if key != self.arbiter_key:
                 self.arbiter_key = key
                 rise, fall = self.model.arbiters(ac_code, b_code, bool(half))
@@ -176,10 +206,15 @@ class Analog:
                 dut.zq_hi.value = int(bool(hi))
 
             # Wires and comparators; tx_data holds a level code that no driver
-            # takes only before the first reset
-            if None in states:
+            # takes only before the first reset. Mid on every wire is no state
+            # of the model's stream and makes no comparator edge, so the cdr
+            # gives no sample, and the stream goes on as if the mid slots had
+            # not been sent.
+            if data == ALL_MID:
+                bits = [None] * 4
+            elif None in states:
                 continue
-            if state in IDEAL_STATES and not EVERY_SLOT:
+            elif state in IDEAL_STATES and not EVERY_SLOT:
                 bits = [cphy.COMPARATORS[name] if tx_en and rx_en else None for name in states]
             else:
                 bits = self.model.receive(states, ac_code, b_code, zq_p, zq_n,
@@ -220,11 +255,13 @@ class Analog:
                    None)
         if end is None:
             return None, False, "training never ended"
-        # The sync word starts after one flip, which continues the pattern
+        # The sync word starts after one flip, which continues the pattern.
+        # The entry state is the last one sent before it, past the mid slots
+        # of the trim.
         first, last = train_mark + PIPELINE, end + PIPELINE + 1
         if last >= len(self.stream):
             return None, False, "stream too short"
-        entry = self.stream[first - 1]
+        entry = next((state for state in reversed(self.stream[:first]) if state is not None), None)
         for index in range(first, last):
             state = self.stream[index]
             if state not in ("+x", "-x") or state == self.stream[index - 1]:
@@ -234,8 +271,14 @@ class Analog:
         return entry, True, ""
 
     def prbs_check(self, from_slot, count=127):
-        """Symbols sent after the first sync word from from_slot, against cphy's PRBS7."""
+        """Symbols sent after the first sync word from from_slot, against cphy's PRBS7.
+
+        The mid slots of the trim that are still in the pipeline at from_slot
+        are passed over.
+        """
         states = self.stream[from_slot:]
+        while states and states[0] is None:
+            states = states[1:]
         if any(state is None for state in states):
             return False
         symbols = []
@@ -284,6 +327,7 @@ async def reset(dut):
     dut.late_rise.value = 0
     dut.late_fall.value = 0
     dut.zq_hi.value = 0
+    dut.cmp_raw.value = 0
     dut.rx_q.value = 0
     await ClockCycles(dut.clk156, 4)
     await FallingEdge(dut.clk156)
@@ -297,15 +341,19 @@ def settle_clocks(figures):
     return wake, calibration
 
 
-async def configure(dut, figures, start_state="+x", override=False):
+def control_word(start_state, override, trim_override):
+    return (STATE_CODE[start_state] << 8) | (int(trim_override) << 5) | (int(override) << 4)
+
+
+async def configure(dut, figures, start_state="+x", override=False, trim_override=False):
     wake, calibration = settle_clocks(figures)
     await write(dut, "settle", (calibration << 8) | wake)
-    await write(dut, "control", (STATE_CODE[start_state] << 8) | (int(override) << 4))
+    await write(dut, "control", control_word(start_state, override, trim_override))
 
 
-async def command(dut, name, start_state="+x", override=False):
+async def command(dut, name, start_state="+x", override=False, trim_override=False):
     bit = {"start": 0, "train": 1, "idle": 2, "wake": 3}[name]
-    await write(dut, "control", (STATE_CODE[start_state] << 8) | (int(override) << 4) | (1 << bit))
+    await write(dut, "control", control_word(start_state, override, trim_override) | (1 << bit))
 
 
 async def wait_state(dut, analog, wanted, limit, skip=0):
@@ -325,19 +373,27 @@ async def wait_state(dut, analog, wanted, limit, skip=0):
 
 async def registers(dut):
     values = {name: await read(dut, name) for name in
-              ("status", "ac_code", "b_code", "zq_p", "zq_n", "errors", "train_clocks", "wake_clocks")}
-    status = values["status"]
+              ("status", "ac_code", "b_code", "zq_p", "zq_n", "errors", "train_clocks", "wake_clocks", "trim")}
+    status, trim = values["status"], values.pop("trim")
     values.update(state=status & 7, cal_fail=(status >> 3) & 1, skew_fail=(status >> 4) & 1,
-                  locked=(status >> 5) & 1, timeouts=(status >> 8) & 15)
+                  locked=(status >> 5) & 1, trim_fail=(status >> 6) & 1, timeouts=(status >> 8) & 31,
+                  trim_ab=trim & 31, trim_bc=(trim >> 5) & 31, trim_ca=(trim >> 10) & 31)
     return values
 
 
-async def bring_up(dut, analog, model, figures, phase=0, start_state="+x"):
-    """Reset, start, and wait for data. Returns the analog side, or None on a hang."""
+async def bring_up(dut, analog, model, figures, phase=0, start_state="+x", trims=None):
+    """Reset, start, and wait for data. Returns the analog side, or None on a hang.
+
+    trims (AB, BC, CA codes) are written with the trim override set, so that
+    the start skips the trim and keeps them.
+    """
     await reset(dut)
     analog.use(model, phase)
-    await configure(dut, figures, start_state)
-    await command(dut, "start", start_state)
+    override = trims is not None
+    await configure(dut, figures, start_state, trim_override=override)
+    if override:
+        await write(dut, "trim", trims[0] | (trims[1] << 5) | (trims[2] << 10))
+    await command(dut, "start", start_state, trim_override=override)
     clocks = await wait_state(dut, analog, SEQ["data"], DONE_CLOCKS)
     return analog if clocks is not None else None
 
@@ -401,6 +457,36 @@ def reference_calibration(model):
     return codes[0], codes[1], int(fail)
 
 
+def reference_trim(model):
+    """Trim codes (AB, BC, CA) and trim_fail of the logic's search on the model's comparators.
+
+    Each code is the lowest trim from -15 to +15 steps at which the output
+    reads high with the wires at mid. A comparator high already at -15 or
+    still low at +15 keeps that end code and fails.
+    """
+    codes, fail = [], 0
+    for offset in model.comparator_offsets * 1000:
+        high = [steps for steps in range(-TRIM_RANGE, TRIM_RANGE + 1) if steps * model.trim_step_mv - offset > 0]
+        steps = high[0] if high else TRIM_RANGE
+        fail |= int(not high or steps == -TRIM_RANGE)
+        codes.append(16 + steps if steps >= 0 else -steps)
+    return codes, fail
+
+
+def residual_mv(model, code, index):
+    """Offset left at the wire by one comparator's trim code."""
+    return model.comparator_offsets[index] * 1000 - lane.trim_steps(code) * model.trim_step_mv
+
+
+def trim_clocks(analog):
+    """Word clocks in the trim state of the last start, from the sequencer marks, or None."""
+    marks = analog.marks
+    for index, (slot, state) in enumerate(marks):
+        if state == SEQ["trim"] and index + 1 < len(marks):
+            return (marks[index + 1][0] - slot) // 8
+    return None
+
+
 def begin(name, dut):
     """Parameters and analog side of one cocotb test."""
     TEST["name"] = name
@@ -410,25 +496,35 @@ def begin(name, dut):
 
 
 async def training_run(dut, analog, figures, channel="matched", b_skew_ps=0.0, zq_ohm=None,
-                       cal_offset_mv=0.0, phase=0, start_state="+x", check_prbs=False, check_data=True):
-    """One start to data at a model setting; returns (passed, figures, analog side)."""
+                       cal_offset_mv=0.0, phase=0, start_state="+x", check_prbs=False, check_data=True,
+                       trim_fail=0, **settings):
+    """One start to data at a model setting; returns (passed, figures, analog side).
+
+    settings go to the model (comparator_offset_mv, trim_step_mv). trim_fail
+    is the flag that the case expects, which the reference trim must give too.
+    """
     model = new_model(figures, channel=channel, b_skew_ps=b_skew_ps, zq_ohm=zq_ohm,
-                           cal_offset_mv=cal_offset_mv)
+                      cal_offset_mv=cal_offset_mv, **settings)
     if await bring_up(dut, analog, model, figures, phase, start_state) is None:
         return False, {"reason": "no data state within the limit"}, None
     values = await data_errors(dut)
     skew = model.skew(values["ac_code"], values["b_code"])
     reference = reference_search(model)
     calibration = reference_calibration(model)
+    trims, reference_fail = reference_trim(model)
     result = {"ac_code": values["ac_code"], "b_code": values["b_code"], "zq_p": values["zq_p"],
               "zq_n": values["zq_n"], "train_clocks": values["train_clocks"],
               "skew_fail": values["skew_fail"], "cal_fail": values["cal_fail"],
               "skew_ps": round(skew["worst"], 2), "errors": values["errors"],
               "locked": values["locked"], "timeouts": values["timeouts"],
               "reference_codes": list(reference[:2]), "reference_zq": list(calibration[:2]),
+              "trim_ab": values["trim_ab"], "trim_bc": values["trim_bc"], "trim_ca": values["trim_ca"],
+              "trim_fail": values["trim_fail"], "reference_trim": trims, "trim_clocks": trim_clocks(analog),
               "sync_offset": int(dut.dut.check.offset.value)}
     passed = ((values["ac_code"], values["b_code"], values["skew_fail"]) == reference
               and (values["zq_p"], values["zq_n"], values["cal_fail"]) == calibration
+              and [values["trim_ab"], values["trim_bc"], values["trim_ca"]] == trims
+              and values["trim_fail"] == reference_fail == trim_fail
               and values["skew_fail"] == 0 and values["cal_fail"] == 0 and values["timeouts"] == 0
               and skew["worst"] <= SKEW_LIMIT_PS and values["train_clocks"] <= TRAIN_LIMIT
               and (not check_data or (values["errors"] == 0 and values["locked"] == 1)))
@@ -688,3 +784,70 @@ async def training(dut):
     wake_passed, wake = await idle_wake_run(dut, analog, figures, new_model(figures, **settings))
     result["wake_clocks"] = wake.get("wake_clocks")
     record("training", passed and wake_passed, channel=channel, **result)
+
+
+# ------------------------------------------------------------------------------
+# Comparator offset trim
+# ------------------------------------------------------------------------------
+
+# Offsets (AB, BC, CA) in mV at the wire, and the B skew trained with them.
+# The trim reaches -60 to just under +60 mV at the nominal 4 mV step.
+TRIM_OFFSETS = [
+    ((10.3, -22.7, 2.1), 50.0),
+    ((-41.5, 37.9, -5.2), -70.0),
+    ((57.3, -58.6, 0.9), 0.0),
+    ((-0.7, 13.2, -29.9), 120.0),
+]
+TRIM_BEYOND = {
+    "trim_beyond_high": (75.0, -12.4, 6.6),
+    "trim_beyond_low":  (3.1, 8.8, -75.0),
+}
+TRIM_WRITTEN = (16 + 2, 3, 16 + 1)
+
+
+@cocotb.test()
+async def trim_search(dut):
+    """Offsets inside the trim range: codes as the reference, residual within a step, then training."""
+    figures, analog = begin("trim_search", dut)
+    for offsets, skew in TRIM_OFFSETS:
+        passed, result, _ = await training_run(dut, analog, figures, b_skew_ps=skew,
+                                               comparator_offset_mv=offsets)
+        model = new_model(figures, comparator_offset_mv=offsets)
+        codes = [result.get(name) for name in ("trim_ab", "trim_bc", "trim_ca")]
+        residual = ([round(residual_mv(model, code, index), 2) for index, code in enumerate(codes)]
+                    if None not in codes else None)
+        within = residual is not None and all(abs(value) <= model.trim_step_mv for value in residual)
+        name = "trim_search_" + "_".join(f"{value:+g}" for value in offsets)
+        record(name, passed and within, offsets_mv=list(offsets), b_skew_ps=skew, residual_mv=residual,
+               **result)
+
+    # Codes written with the trim override are kept and the trim is skipped
+    model = new_model(figures)
+    if await bring_up(dut, analog, model, figures, trims=TRIM_WRITTEN) is None:
+        record("trim_override", False, reason="no data state within the limit")
+        return
+    values = await data_errors(dut)
+    kept = [values["trim_ab"], values["trim_bc"], values["trim_ca"]] == list(TRIM_WRITTEN)
+    skipped = all(state != SEQ["trim"] for _, state in analog.marks)
+    reference = reference_search(model)
+    passed = (kept and skipped and model.trims == tuple(lane.trim_steps(code) for code in TRIM_WRITTEN)
+              and (values["ac_code"], values["b_code"], values["skew_fail"]) == reference
+              and values["trim_fail"] == 0 and values["timeouts"] == 0 and values["errors"] == 0
+              and values["locked"] == 1)
+    record("trim_override", passed, written=list(TRIM_WRITTEN), trim_ab=values["trim_ab"],
+           trim_bc=values["trim_bc"], trim_ca=values["trim_ca"], trim_state_skipped=int(skipped),
+           ac_code=values["ac_code"], b_code=values["b_code"], reference_codes=list(reference[:2]),
+           errors=values["errors"], locked=values["locked"], timeouts=values["timeouts"])
+
+
+@cocotb.test()
+async def trim_beyond(dut):
+    """An offset beyond the trim range raises trim_fail with the end code kept; training goes on."""
+    figures, analog = begin("trim_beyond", dut)
+    for name, offsets in TRIM_BEYOND.items():
+        passed, result, _ = await training_run(dut, analog, figures, comparator_offset_mv=offsets, trim_fail=1)
+        beyond = next(index for index, value in enumerate(offsets) if abs(value) > 60)
+        field = ("trim_ab", "trim_bc", "trim_ca")[beyond]
+        end_code = 31 if offsets[beyond] > 0 else 15
+        record(name, passed and result.get(field) == end_code, offsets_mv=list(offsets), end_code=end_code,
+               **result)

@@ -6,7 +6,7 @@
 
 module reset_tb;
 
-  localparam int OUTPUTS = 14;
+  localparam int OUTPUTS = 17;
   localparam int CLOCKS  = 3000;       // word clocks after the reset is released
 
   logic clk156    = 1'b0;
@@ -27,6 +27,9 @@ module reset_tb;
   logic        zq_round_up;
   logic        zq_round_down;
   logic        zq_en;
+  logic [4:0]  trim_ab;
+  logic [4:0]  trim_bc;
+  logic [4:0]  trim_ca;
   logic [15:0] reg_rdata;
 
   logic [3:0]  reg_addr  = 4'h0;
@@ -82,6 +85,10 @@ module reset_tb;
     .zq_round_down (zq_round_down),
     .zq_en         (zq_en),
     .zq_hi         (1'b0),
+    .cmp_raw       (3'b000),
+    .trim_ab       (trim_ab),
+    .trim_bc       (trim_bc),
+    .trim_ca       (trim_ca),
     .reg_addr      (reg_addr),
     .reg_wdata     (reg_wdata),
     .reg_we        (reg_we),
@@ -99,7 +106,8 @@ module reset_tb;
     now = {$isunknown(tx_data), $isunknown(ac_code), $isunknown(b_code), $isunknown(tx_en),
            $isunknown(rx_en), $isunknown(pd_half), $isunknown(zq_p), $isunknown(zq_n),
            $isunknown(zq_sel), $isunknown(zq_chop), $isunknown(zq_round_up),
-           $isunknown(zq_round_down), $isunknown(zq_en), $isunknown(reg_rdata)};
+           $isunknown(zq_round_down), $isunknown(zq_en), $isunknown(trim_ab), $isunknown(trim_bc),
+           $isunknown(trim_ca), $isunknown(reg_rdata)};
     unknown = unknown | now;
     checks  = checks + 1;
   endtask
@@ -110,7 +118,8 @@ module reset_tb;
   // Sequence
   // ----------------------------------------------------------------------------
   // Reset from time 0, released after eight word clocks, then a start through
-  // the register port so that calibration and training run on the held inputs.
+  // the register port so that calibration, the trim and training run on the
+  // held inputs.
 
   initial begin
     rst_n = 1'b0;
@@ -126,7 +135,7 @@ module reset_tb;
     reg_wdata = 16'h0000;
     for (int i = 0; i < CLOCKS; i++) begin
       @(negedge clk156);
-      reg_addr = 4'(i % 10);
+      reg_addr = 4'(i % 11);
     end
     checking = 1'b0;
     $display("checks = %0d", checks);

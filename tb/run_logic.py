@@ -15,12 +15,13 @@ TB = ROOT / "tb"
 
 RTL = ["trio_pkg.sv", "sync2.sv", "reset_sync.sv", "reg_path.sv", "symbol_source.sv",
        "tx_gearbox.sv", "rx_gearbox.sv", "symbol_checker.sv", "vote_counter.sv",
-       "zq_calibration.sv", "skew_search.sv", "registers.sv", "sequencer.sv", "trio_logic.sv"]
+       "zq_calibration.sv", "offset_trim.sv", "skew_search.sv", "registers.sv", "sequencer.sv",
+       "trio_logic.sv"]
 
 CASES = ["skew_sweep", "step_sweep", "beyond_range", "zq_limits", "training_entry",
-         "divider_phase", "idle_wake", "handshake"]
+         "divider_phase", "idle_wake", "handshake", "trim_search", "trim_beyond"]
 TRAINING_FIGURES = ["ac_code", "b_code", "zq_p", "zq_n", "train_clocks", "skew_fail", "cal_fail",
-                    "skew_ps", "wake_clocks"]
+                    "skew_ps", "wake_clocks", "trim_ab", "trim_bc", "trim_ca", "trim_fail"]
 
 
 class RunError(Exception):
@@ -81,7 +82,10 @@ def main():
     parser.add_argument("--zq-ohm", type=float)
     parser.add_argument("--cal-offset-mv", type=float)
     parser.add_argument("--responses", help="channel responses of a corner (model/blocks.py), in place of the nominal ones")
-    parser.add_argument("--comparator-offset-mv", help="offsets of the AB, BC and CA comparators, with commas")
+    parser.add_argument("--comparator-offset-mv",
+                        help="offsets of the AB, BC and CA comparators, with commas, in place of the "
+                             "params file's comparator.offset_mv (0 where it has none)")
+    parser.add_argument("--trim-step-mv", type=float, help="comparator trim step at the wire (model default 4 mV)")
     parser.add_argument("--every-slot", action="store_true",
                         help="pass the slots of reset, calibration and training through the model too")
     parser.add_argument("--build", default=str(ROOT / "build" / "logic"))
@@ -122,6 +126,11 @@ def main():
             print("run_logic: --comparator-offset-mv takes three numbers", file=sys.stderr)
             return 2
         environment["LOGIC_COMPARATOR_OFFSET_MV"] = ",".join(repr(value) for value in offsets)
+    if args.trim_step_mv is not None:
+        if not args.trim_step_mv > 0:
+            print("run_logic: --trim-step-mv must be above 0", file=sys.stderr)
+            return 2
+        environment["LOGIC_TRIM_STEP_MV"] = repr(args.trim_step_mv)
     if args.every_slot:
         environment["LOGIC_EVERY_SLOT"] = "1"
 
@@ -130,9 +139,12 @@ def main():
         sys.path.insert(0, str(ROOT))
         from model import ModelError, params
         try:
-            params.load(params_path)
+            figures = params.load(params_path)
         except ModelError as error:
             raise RunError(f"params {params_path}: {error}")
+        if "LOGIC_COMPARATOR_OFFSET_MV" not in environment and "offset_mv" in figures["comparator"]:
+            environment["LOGIC_COMPARATOR_OFFSET_MV"] = ",".join(repr(value) for value in
+                                                                 figures["comparator"]["offset_mv"])
         runner = build(build_dir)
         tests, records = simulate(runner, build_dir, cases, environment)
     except RunError as error:

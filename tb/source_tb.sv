@@ -54,6 +54,12 @@ module source_tb;
       @(negedge clk);
       mode = SRC_TRAIN;
       repeat (2) show(starts[n]);
+      @(negedge clk);
+      mode = SRC_MID;
+      repeat (2) show(starts[n]);
+      @(negedge clk);
+      mode = SRC_TRAIN;
+      show(starts[n]);
     end
     $finish;
   end

@@ -81,6 +81,10 @@ module trio_tb;
   logic        zq_round_down;
   logic        zq_en;
   logic        zq_hi = 1'b0;
+  logic [2:0]  cmp_raw = '0;
+  logic [4:0]  trim_ab;
+  logic [4:0]  trim_bc;
+  logic [4:0]  trim_ca;
   logic [3:0]  reg_addr  = '0;
   logic [15:0] reg_wdata = '0;
   logic        reg_we    = 1'b0;
@@ -108,6 +112,10 @@ module trio_tb;
     .zq_round_down (zq_round_down),
     .zq_en         (zq_en),
     .zq_hi         (zq_hi),
+    .cmp_raw       (cmp_raw),
+    .trim_ab       (trim_ab),
+    .trim_bc       (trim_bc),
+    .trim_ca       (trim_ca),
     .reg_addr      (reg_addr),
     .reg_wdata     (reg_wdata),
     .reg_we        (reg_we),
@@ -123,6 +131,7 @@ module trio_tb;
   wire [31:0] controls = {dut.state, tx_en, rx_en, pd_half,
                           zq_en, zq_sel, zq_chop, zq_round_up, zq_round_down, zq_p, zq_n,
                           ac_code, b_code};
+  wire [14:0] trims    = {trim_ca, trim_bc, trim_ab};
 
   // Register-path words on both sides, for the handshake cases
   wire        request_sent     = dut.request_valid & dut.request_ready;

@@ -335,6 +335,39 @@ def test_worst_pair_in_both_orders(nominal, matched):
         assert skew["worst"] == pytest.approx(abs(worse))
 
 
+def test_trim_cancels_the_comparator_offset(nominal, matched):
+    assert [lane_module.trim_steps(code) for code in (0, 5, 16, 21, 31, 15)] == [0, -5, 0, 5, 15, -15]
+    base = model(nominal, matched).skew(0, 0)
+    lane = model(nominal, matched, comparator_offset_mv=(0.0, 30.0, 0.0), trim_step_mv=5.0)
+    assert lane.mid_outputs() == (0, 0, 0)
+    split = lane.skew(0, 0)
+
+    # Six steps of 5 mV toward high take the BC offset back to 0, and the
+    # cached skew is dropped with the old trim
+    lane.set_trims((0, 16 + 6, 0))
+    assert lane.trims == (0, 6, 0)
+    assert lane.mid_outputs() == (0, 0, 0)
+    assert lane.skew(0, 0) == pytest.approx(base)
+    lane.set_trims((0, 16 + 7, 16 + 1))
+    assert lane.mid_outputs() == (0, 1, 1)
+    lane.set_trims((0, 0, 0))
+    assert lane.skew(0, 0) == pytest.approx(split)
+    with pytest.raises(ModelError):
+        lane.set_trims((0, 32, 0))
+
+
+def test_comparator_offsets_may_be_given_in_the_params(nominal, tmp_path):
+    figures = copy.deepcopy(nominal)
+    figures["comparator"]["offset_mv"] = [4.5, -3.0, 0.0]
+    params.save(figures, tmp_path / "p.json")
+    assert params.load(tmp_path / "p.json")["comparator"]["offset_mv"] == [4.5, -3.0, 0.0]
+    assert "offset_mv" not in nominal["comparator"]
+    figures["comparator"]["offset_mv"] = [4.5, -3.0]
+    (tmp_path / "q.json").write_text(json.dumps(figures))
+    with pytest.raises(ModelError, match="offset_mv"):
+        params.load(tmp_path / "q.json")
+
+
 def test_arbiter_thresholds_and_half_shift(nominal, matched):
     base = model(nominal, matched).skew(0, 0)
 

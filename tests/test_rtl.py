@@ -14,8 +14,8 @@ import pytest
 from model import cphy
 
 ROOT = Path(__file__).resolve().parent.parent
-STATE_NAMES = {0b000: "+x", 0b001: "+y", 0b010: "+z", 0b100: "-x", 0b101: "-y", 0b110: "-z"}
-SOURCE_SYNC, SOURCE_PRBS, SOURCE_TRAIN = 4, 5, 3
+STATE_NAMES = {0b000: "+x", 0b001: "+y", 0b010: "+z", 0b100: "-x", 0b101: "-y", 0b110: "-z", 0b011: "mid"}
+SOURCE_SYNC, SOURCE_PRBS, SOURCE_TRAIN, SOURCE_MID = 4, 5, 3, 6
 
 
 def simulate(tmp_path, name, sources, plusargs=()):
@@ -97,6 +97,16 @@ def test_training_pattern_holds_c_at_mid(source_words):
             assert cphy.LEVELS[state][2] == 1
 
 
+def test_mid_words_keep_the_last_state_sent(source_words):
+    for start, words in source_words.items():
+        modes = [mode for mode, _ in words]
+        first = modes.index(SOURCE_MID)
+        assert modes[first:first + 3] == [SOURCE_MID, SOURCE_MID, SOURCE_TRAIN]
+        assert words[first][1] == words[first + 1][1] == ["mid"] * 8
+        before, after = words[first - 1][1][-1], words[first + 2][1][0]
+        assert after in ("+x", "-x") and after != before
+
+
 # ------------------------------------------------------------------------------
 # Register path
 # ------------------------------------------------------------------------------
@@ -127,9 +137,11 @@ def test_settle_defaults_cover_the_nominal_model():
     text = (ROOT / "rtl" / "trio_logic.sv").read_text()
     defaults = {name: int(value) for name, value in
                 re.findall(r"parameter logic \[\d+:0\] (SETTLE_\w+)\s*=\s*\d+'d(\d+)", text)}
-    assert set(defaults) == {"SETTLE_WAKE", "SETTLE_CAL"}
+    assert set(defaults) == {"SETTLE_WAKE", "SETTLE_CAL", "SETTLE_TRIM"}
     assert defaults["SETTLE_WAKE"] >= math.ceil(figures["settle_ns"] / 6.4)
     assert defaults["SETTLE_CAL"] >= math.ceil(figures["zq_cal"]["settle_ns"] / 6.4)
+    # The comparator's wake time stands in for its settle after a trim change
+    assert defaults["SETTLE_TRIM"] >= math.ceil(figures["settle_ns"] / 6.4)
 
 
 def test_settle_defaults_cover_the_slowest_crossing():

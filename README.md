@@ -223,7 +223,7 @@ section 2).
 | `make check` | The test command: the project's tests, then `signoff run` whole on every configuration in signoff/ |
 | `make lane CORNER=ss CHAN=b_long_2cm` | Block benches, the logic trained on the model, then the whole trio on transistors with 127 PRBS symbols; prints the symbols sent, the errors, the skew before and after, the codes and trims, the eye against the model's and the energy of each block |
 | `make lane CHAN=10,11,10` | The same on any three trace lengths in cm |
-| `make train` | The logic under cocotb against the model with nominal figures: training sweeps, a skew beyond the lines' range, calibration limits, entry states, divider phases, register paths |
+| `make train` | The logic under cocotb against the model with nominal figures: training sweeps, a skew beyond the lines' range, calibration limits, entry states, divider phases, register paths, comparator offset trims |
 | `make layout` | Draws the delay line with the kit's PCells (build/layout/delay_line.gds) and extracts it (build/extracted/delay_line.spice), which the lane, model and bench runs outside signoff then simulate |
 | `make idle` | Idle and wake of the logic against the model: codes kept, error-free symbols within 32 word clocks |
 | `make datasheet` | Writes doc/datasheet.md and doc/margin_scan.png from the last sign-off run in build/signoff |

@@ -3,13 +3,14 @@
 ## 1 Design
 
 The lane logic is synthesisable SystemVerilog in rtl/, with trio_logic as its
-top. It runs the lane from reset through impedance calibration and training to
-data, idles it and wakes it, generates the transmit symbols and checks the
-received ones. It works in three clock domains:
+top. It runs the lane from reset through impedance calibration, comparator
+offset trim and training to data, idles it and wakes it, generates the
+transmit symbols and checks the received ones. It works in three clock
+domains:
 
 - The word clock clk156 (156.25 MHz, eight symbols a word) holds the
-  sequencer, the registers, the calibration, the skew search and the symbol
-  source.
+  sequencer, the registers, the calibration, the offset trim, the skew search
+  and the symbol source.
 - clk312 (312.5 MHz, the bench phase ck90) holds the transmit 2:1 stage, which
   feeds the serializers four wire states a cycle.
 - rx_clk312, the deserializer's clk312 (recovered rclk divided by four), holds
@@ -18,7 +19,7 @@ received ones. It works in three clock domains:
 clk156 and clk312 are one clock pair and rise together. rx_clk312 is
 asynchronous to both, its cycles run from 2.99 to 3.4 ns, and it stops while
 the receiver is disabled. Every crossing between the word clock and the receive
-domain goes through a register path (section 7) or a two-flop synchroniser.
+domain goes through a register path (section 8) or a two-flop synchroniser.
 The asynchronous active-low reset rst_n is asserted at once in every domain and
 released by a synchroniser on each clock.
 
@@ -52,6 +53,8 @@ for the blocks named in the architecture.
 | zq_round_up, zq_round_down | out | 1 each | clk156 | reference moved half a trim step up or down |
 | zq_en | out | 1 | clk156 | zq_cal enabled |
 | zq_hi | in | 1 | async | zq_cal answer, 1 when the replica is too strong |
+| cmp_raw | in | 3 | async | comparator outputs, bit 0 ab, 1 bc, 2 ca |
+| trim_ab, trim_bc, trim_ca | out | 5 each | clk156 | comparator offset trims, bit 4 the sign (1 moves the output toward high, as a positive input difference would), bits 3:0 the steps |
 | reg_addr | in | 4 | clk156 | register address |
 | reg_wdata | in | 16 | clk156 | write data |
 | reg_we | in | 1 | clk156 | write enable |
@@ -72,14 +75,23 @@ no state hangs.
 | 4 | data | PRBS | 1 | train or idle |
 | 5 | idle | last state held | 0 | wake |
 | 6 | wake | flips | 1 | settle time |
+| 7 | trim | mid on every wire | 1 | trim done, or 1,023 word clocks |
 
-A sync word that the receiver has not answered with a clean word within 63
-word clocks is sent again, up to three times, before the sync time-out is set
-and the sequencer moves to data. A start is accepted in any state and begins
-with calibration. With the code override set, training is skipped and the
-codes written to the registers are used. A read of the register path that gets
-no answer within 255 word clocks ends the skew search with its own time-out
-bit.
+A start is accepted in any state and runs calibration, then the trim (state
+7), then training. With the trim override set, the trim is skipped and the
+codes written to the trim register are used. With the code override set,
+training is skipped and the codes written to the registers are used. A sync
+word that the receiver has not answered with a clean word within 63 word
+clocks is sent again, up to three times, before the sync time-out is set and
+the sequencer moves to data. A read of the register path that gets no answer
+within 255 word clocks ends the skew search with its own time-out bit.
+
+A failed calibration or trim is only flagged. As after cal_fail, a comparator
+that raises trim_fail keeps its end code and the sequencer goes on to
+training, because a residual offset beyond the trim range may still leave the
+lane working, and the flag in the status register leaves the decision to the
+host. Training and wake do not trim again, so the codes hold until the next
+start.
 
 In idle the drivers are at high impedance and the receiver is off, while every
 code stays in its register. On wake the sequencer waits the settle time of the
@@ -97,6 +109,11 @@ follows one flip, which continues the pattern, and the encoder continues from
 the last pattern state. After wake the flips sent while the analog side settles
 take the place of the pattern. The PRBS restarts from the seed in every word
 that carries no PRBS.
+
+In the trim state every slot drives all three wires at mid (d1 set and d2
+clear). Mid on every wire is no wire state, so the source keeps the last
+state sent before it, and the pattern, flips or sync word that follow
+continue from that state.
 
 The checker decodes the comparator bits (ab, bc, ca) of each sample to a wire
 state, and each pair of states to a symbol. Bits 000 and 111, and equal
@@ -131,7 +148,42 @@ two codes around the change, as listed below.
 A part whose right code is an end code therefore passes, and cal_fail is raised
 only when the rounding read also finds the target beyond that end.
 
-## 6 Skew search
+## 6 Comparator offset trim
+
+With every wire at mid, each pair's difference is zero near 0.6 V of common
+mode, so a comparator's output is high when its trim (t steps) moves it
+further than its offset, the input difference at which it changes. No
+transition reaches the cdr, so the outputs come in on cmp_raw, which is taken
+into the word clock domain through a two-flop synchroniser. The trim searches
+the three codes at once, with signed trims t from -15 to +15 steps (about 4 mV
+a step at the wire, a figure of the comparator bench).
+
+A read applies the three codes, waits SETTLE_TRIM word clocks plus three for
+the code register and the synchroniser, and counts the synchronised output of
+each comparator once a word clock over TRIM_VOTES word clocks. A comparator
+reads high when more than half of its samples are high. The first read also
+waits four word clocks for the transmit pipeline and the wires to reach mid.
+
+Each comparator has its own binary search for the lowest t that reads high, in
+five reads at t = 0, then plus or minus 8, 4, 2 and 1 steps. The search keeps
+the highest t read low, starting from -16, which no code holds, and the code
+is set one step above it. With a monotonic output the offset left at the wire
+is then within one step. The ends are handled as listed below.
+
+| Search result | Code kept | trim_fail |
+|---|---|---|
+| high at -15 | -15 (5'b01111) | raised |
+| low at t and high at t + 1, for t from -15 to +14 | t + 1 | not raised |
+| low at +15 | +15 (5'b11111) | raised |
+
+The defaults (SETTLE_TRIM 4 and TRIM_VOTES 16) make a read 24 word clocks, so
+the trim takes 127 word clocks from the start of the state to the codes
+loaded. With training's 730 that is 857 word clocks from the end of
+calibration to the codes set, well within the 4,096 that the architecture
+allows training. The trim state's time-out of 1,023 word clocks is reached
+only by a hang, because the largest parameters (31 and 63) take about 500.
+
+## 7 Skew search
 
 The search follows the architecture's training plan and makes the same
 decisions as the search of scripts/lane.py. A read applies the codes, sends a
@@ -150,7 +202,7 @@ computed in quarter steps and rounded to the nearest code. When a binary search
 ends at code 31 the line is left there and skew_fail is raised. A training
 takes one sign read and twelve search reads, about 730 word clocks.
 
-## 7 Register path
+## 8 Register path
 
 Each register path carries one word from a source clock to a destination clock
 with a toggle handshake. The source holds the word and toggles its request, the
@@ -168,18 +220,18 @@ paths:
 | status | rx_clk312 | clk156 | lock and error count, sent again after every acknowledge |
 
 The hunt toggle and the check enable go to the receive domain, and the arbiter
-levels into it, through two-flop synchronisers, and zq_hi goes into the word
-clock domain the same way.
+levels into it, through two-flop synchronisers, and zq_hi and cmp_raw go into
+the word clock domain the same way.
 
-## 8 Registers
+## 9 Registers
 
 The registers are 16 bits wide, on the word clock, and are listed below.
 Command bits of the control register act for one clock and read as 0.
 
 | Address | Name | Access | Bits | Reset | Content |
 |---|---|---|---|---|---|
-| 0x0 | control | W, R | 0 start, 1 train, 2 idle and 3 wake (commands), 4 code override, 10:8 start state | 0 | commands, override, state held in reset |
-| 0x1 | status | R | 2:0 state, 3 cal_fail, 4 skew_fail, 5 lock, 8 register path time-out, 9 calibration time-out, 10 training time-out, 11 sync time-out | 0 | |
+| 0x0 | control | W, R | 0 start, 1 train, 2 idle and 3 wake (commands), 4 code override, 5 trim override, 10:8 start state | 0 | commands, overrides, state held in reset |
+| 0x1 | status | R | 2:0 state, 3 cal_fail, 4 skew_fail, 5 lock, 6 trim_fail, 8 register path time-out, 9 calibration time-out, 10 training time-out, 11 sync time-out, 12 trim time-out | 0 | |
 | 0x2 | ac_code | R, W | 4:0 | 0 | loaded by the search |
 | 0x3 | b_code | R, W | 4:0 | 0 | loaded by the search |
 | 0x4 | zq_p | R, W | 2:0 | 3 | loaded by calibration |
@@ -188,15 +240,19 @@ Command bits of the control register act for one clock and read as 0.
 | 0x7 | train_clocks | R | 15:0 | 0 | word clocks from the start of training to the codes set |
 | 0x8 | settle | R, W | 7:0 wake settle, 13:8 calibration settle, in word clocks | parameters | |
 | 0x9 | wake_clocks | R | 15:0 | 0 | word clocks from wake to the first clean receive word |
+| 0xA | trim | R, W | 4:0 trim_ab, 9:5 trim_bc, 14:10 trim_ca | 0 | loaded by the trim |
 
-The settle defaults are the parameters SETTLE_WAKE and SETTLE_CAL of
-trio_logic. SETTLE_WAKE is the model's nominal settle_ns rounded up to whole
+Addresses 0xB to 0xF read as 0. The settle defaults are the parameters
+SETTLE_WAKE and SETTLE_CAL of trio_logic. SETTLE_WAKE is the model's nominal settle_ns rounded up to whole
 word clocks. SETTLE_CAL is three word clocks (19.2 ns), because the zq_cal
 bench settles in up to 9.7 ns at the locked corners and 13.5 ns at ss, -40 C,
 1.14 V (tests/test_rtl.py holds both defaults to cover these figures). The
-bench writes both from the params file of its run.
+bench writes both from the params file of its run. SETTLE_TRIM and TRIM_VOTES
+are parameters only. The comparator bench prints no settle time after a trim
+change yet, so tests/test_rtl.py holds SETTLE_TRIM to cover the comparator's
+wake time (settle_ns of the model).
 
-## 9 Timing windows
+## 10 Timing windows
 
 The serializer retimes d0 and d1 on ck270 and d2 and d3 on ck90, so tx_data may
 change only between 0.8 and 2.4 ns after ck0 rises, less the serializer's
@@ -213,7 +269,7 @@ delays.
 |---|---|---|---|---|
 | tx_data valid | clk312 rising (ck90) | 0.0033 ns | 1.559 ns | output delay max 1.6406 ns, min -0.0033 ns on a 3.2 ns clk312 |
 | rx_q change | rx_clk312 rising | -0.0066 ns | 0.0587 ns | input delay max 0.0587 ns, min -0.0066 ns, captured on the falling edge |
-| late_rise, late_fall, zq_hi | none | | | asynchronous, false path to the first synchroniser flop |
+| late_rise, late_fall, zq_hi, cmp_raw | none | | | asynchronous, false path to the first synchroniser flop |
 
 The receive domain's clock is at least 2.99 ns and its uncertainty in the flow
 is at least the spread S of the timing budget, because rx_clk312 follows the
@@ -239,7 +295,7 @@ its `make drc`.
 | crossings between the word clocks and rx_clk312 | handshakes and synchronisers: max delay 2.99 ns, no hold check |
 | clock tree | CTS_CLUSTER_SIZE 8 |
 
-## 10 Verification
+## 11 Verification
 
 The cocotb bench in tb/ runs the logic under Icarus against the model
 (model.lane.LaneModel) with nominal block figures from
@@ -248,8 +304,16 @@ tx_data word through LaneModel.receive and presents the comparator bits as
 rx_q words with a fixed latency of eight slots plus the divider's start-up
 phase. It drives late_rise and late_fall from LaneModel.arbiters at the present
 codes and pd_half, and zq_hi from LaneModel.zq_answer, each a clock cycle after
-the controls change. Every training case also checks that the codes equal
-those of the lane script's search run on the model's arbiters.
+the controls change. The model holds an offset for each comparator, and the
+bench hands it the trim codes (LaneModel.set_trims), which take t times the
+trim step (4 mV unless the runner's `--trim-step-mv` sets another) off each
+offset wherever the model applies it. While every wire is at mid the bench
+drives cmp_raw from LaneModel.mid_outputs, high when the trimmed offset is
+below zero, and otherwise from the comparator bits of the last wire state
+sent. An offset is the input difference at which the output changes, as the
+model takes it. Every training case also checks that the codes equal those of
+the lane script's search run on the model's arbiters, and that the trims and
+trim_fail equal a reference search on the model's offsets.
 
 | Case | Checked |
 |---|---|
@@ -261,42 +325,54 @@ those of the lane script's search run on the model's arbiters.
 | divider_phase | training and error-free data on b_long_2cm from each of the four start-up phases of the divider |
 | idle_wake | codes kept through idle, both sides disabled, error-free symbols within 32 word clocks of wake |
 | handshake | training with rx_clk312 at 2.99 and 3.4 ns: every request and result crosses once and intact, every vote count whole |
+| trim_search | four offset triples from -58.6 to +57.3 mV, each trained at its own B skew: trims as the reference, offset left within one step for each comparator, no trim_fail, then training and error-free data as in skew_sweep; codes written with the trim override are kept and the trim state is skipped |
+| trim_beyond | +75 mV on AB and -75 mV on CA, each with the other two inside the range: trim_fail raised, the end code kept (+15, -15), the other two trimmed, then training and error-free data |
 
 `tb/run_logic.py` runs these cases (`--cases all`, the default) or a training
-on a named channel (`--channel`, with `--zq-ohm` and `--cal-offset-mv`), which
-also idles and wakes the lane. `tb/logic_bench.py` runs the whole case list
-and then the reset test (tb/reset_tb.sv), which holds every input at a known
-value through reset, starts the sequencer and counts the outputs that are ever
-unknown on either edge of any clock. tests/test_rtl.py compares the symbol
-source with cphy.py from each start state and runs the register path at both
-clock ratios.
+on a named channel (`--channel`, with `--zq-ohm`, `--cal-offset-mv` and
+`--comparator-offset-mv`), which also idles and wakes the lane and prints the
+codes, the trims and the flags. The comparator offsets are taken from
+comparator.offset_mv of the params file (three figures in mV, AB, BC and CA)
+where it has one, and are 0 otherwise. `--comparator-offset-mv` overrides
+them. `tb/logic_bench.py` runs the whole case list and then the reset test
+(tb/reset_tb.sv), which holds every input at a known value through reset,
+starts the sequencer and counts the outputs that are ever unknown on either
+edge of any clock. tests/test_rtl.py compares the symbol source with cphy.py
+from each start state, checks that mid words keep the last state sent, and
+runs the register path at both clock ratios.
 
-The results below come from `tb/logic_bench.py` with the nominal tt figures
-of tests/cases/model_nominal.json (model, no noise, no random jitter), run as
-the logic bench of the sign-off run of a1277d7, with the symbol checker in
-four stages. The channel rows come from an earlier `python3 tb/run_logic.py
---channel NAME`, run before the checker was staged, which does not touch the
-training.
+The results below come from `tb/logic_bench.py` and `tb/run_logic.py
+--channel NAME` with the nominal tt figures of tests/cases/model_nominal.json
+(model, no noise, no random jitter), run on the change that added the trim,
+outside a sign-off run.
 
 | Figure | Result | Limit |
 |---|---|---|
-| Failed cases | 0 of 70 | 0 |
+| Failed cases | 0 of 77 | 0 |
 | Outputs unknown after reset | 0 | 0 |
 | Skew left at the codes, skew and step sweeps (worse pair) | 14.4 ps at most | 30 ps |
+| Word clocks of the trim, from its state to the codes loaded | 127 | 1,023 |
 | Word clocks from the start of training to the codes set | 730 | 4,096 |
 | Word clocks from wake to error-free symbols | 13 | 32 |
-| Codes on b_long_2cm | ac_code 10, b_code 0, skew 10.9 ps | |
-| Codes on ac_long | ac_code 0, b_code 5, skew 8.6 ps | |
+| Offset left by the trim, trim_search (worst comparator) | -3.1 mV | one step (4 mV) |
+| Codes on b_long_2cm | ac_code 10, b_code 0, skew 11.8 ps | |
+| Codes on ac_long | ac_code 0, b_code 5, skew 8.1 ps | |
 
-The slots of reset, calibration and training reach rx_q as the comparator bits
-of their wire states, because the logic reads no receive word there and the
-model's receive costs about 0.5 ms a slot. `--every-slot` passes them through
-the model as well. A run of the whole list so (8.4 minutes) passed every case
-but the seven retraining cases of training_entry, in which the model's clock
-recovery starts taking extra clocks after that long a history and the symbols
-have errors or never lock.
+With no offset, each comparator reads low at t = 0 and is trimmed to +1, so
+the model then trains with -4 mV on every comparator. Against the same bench
+run on d44e9ac, before the trim, every code is the same and the skew left
+moves by 0.85 ps at most (b_long_2cm, 10.9 to 11.8 ps).
+
+The slots of reset, calibration, the trim and training reach rx_q as the
+comparator bits of their wire states, because the logic reads no receive word
+there and the model's receive costs about 0.5 ms a slot. `--every-slot`
+passes them through the model as well, except the mid slots of the trim,
+which are no state of the model's stream and give no sample, so the stream
+goes on as if they had not been sent. A run of the whole list so (3.6
+minutes of one core) passed every case, and so did the list before the trim
+(3.3 minutes).
 
 The planted fault tests/faults/logic_rounding_side.patch, which takes the
 rounding read on the early side of the change, fails 13 cases on a patched
-copy of the project, with codes one step off the lane search and up to 21.5 ps
-left.
+copy of the project (one of them a trim_search case), with codes one step off
+the lane search and up to 21.3 ps left.
