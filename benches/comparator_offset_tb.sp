@@ -1,5 +1,5 @@
 * ==============================================================================
-* comparator_offset_tb.sp   input offset of the comparator at three common modes
+* comparator_offset_tb.sp   trimmed input offset at three common modes
 * ==============================================================================
 
 .include ../circuits/comparator.sp
@@ -13,7 +13,15 @@ Vdd   vdd  0    {vdd}
 Ven   en   0    {vdd}
 Vcm   cm   0    0.6
 Vdif  p    cm   0
-X1    p    cm   en   out  vdd  0  comparator
+* Trim code from one level, 1 to 31 for -15 to +15 steps, so that a DC sweep
+* of the level reads the comparator at every code
+Vlevel level 0  16
+Bt0   t0   0    v = {vdd} * (floor(abs(v(level) - 16) / 1) - 2 * floor(abs(v(level) - 16) / 2))
+Bt1   t1   0    v = {vdd} * (floor(abs(v(level) - 16) / 2) - 2 * floor(abs(v(level) - 16) / 4))
+Bt2   t2   0    v = {vdd} * (floor(abs(v(level) - 16) / 4) - 2 * floor(abs(v(level) - 16) / 8))
+Bt3   t3   0    v = {vdd} * (floor(abs(v(level) - 16) / 8) - 2 * floor(abs(v(level) - 16) / 16))
+Bts   ts   0    v = {vdd} * (v(level) > 16.5 ? 1 : 0)
+X1    p    cm   en   t0 t1 t2 t3 ts out  vdd  0  comparator
 
 XMP   load out  vdd  vdd  sg13_lv_pmos w=6u l=0.13u ng=1
 XMN   load out  0    0    sg13_lv_nmos w=3u l=0.13u ng=1
@@ -23,22 +31,61 @@ XCW   out  0    cparasitic c=10f
 .control
 op
 let half = v(vdd) / 2
+let top = v(vdd)
 set halfv = "$&half"
+set topv = "$&top"
 
 * ------------------------------------------------------------------------------
-* Sweeps
+* Untrimmed offset at 0.60 V
+* ------------------------------------------------------------------------------
+dc Vdif -80m 80m 0.1m
+let vos = 1
+meas dc vos when v(out)=$halfv cross=1
+if abs(vos) > 0.08
+  echo "ERROR: no crossing of half supply untrimmed"
+  quit 1
+end
+let untrimmed = vos * 1e3
+echo "offset_untrimmed_mv = $&untrimmed"
+
+* ------------------------------------------------------------------------------
+* Trim search
+* ------------------------------------------------------------------------------
+* As the logic does it with every wire at mid: no input difference at 0.60 V
+* and the lowest level that reads high. The output is monotonic in the level,
+* so the logic's binary search ends at the same level as this sweep.
+alter Vdif dc = 0
+dc Vlevel 1 31 1
+let low = v(out) lt $halfv
+let low_count = length(low) * mean(low)
+let level = low_count + 1
+if low_count = 31
+  let level = 31
+end
+let steps = level - 16
+echo "trim_steps = $&steps"
+if low_count = 0
+  echo "trim at its lower end"
+end
+if low_count = 31
+  echo "trim at its upper end"
+end
+alter Vlevel dc = $&level
+
+* ------------------------------------------------------------------------------
+* Trimmed sweeps
 * ------------------------------------------------------------------------------
 * Each sweep covers 80 mV either way, several times the expected spread. A
 * sweep that never puts out at half supply stops the run, because a failed
 * meas keeps the value of the last one.
 foreach tag 036 060 084
-  let cm = $tag / 100
-  alter Vcm dc = $&cm
+  let common = $tag / 100
+  alter Vcm dc = $&common
   dc Vdif -80m 80m 0.1m
   let vos = 1
   meas dc vos when v(out)=$halfv cross=1
   if abs(vos) > 0.08
-    echo "ERROR: no crossing of half supply at $&cm V of common mode"
+    echo "ERROR: no crossing of half supply at $&common V of common mode"
     quit 1
   end
   let offset = vos * 1e3

@@ -40,19 +40,20 @@ XCW   in   vss  cparasitic c=10f
 * ------------------------------------------------------------------------------
 * Comparators at three common modes
 * ------------------------------------------------------------------------------
+* Every instance but the offset one has its trim at zero (all five bits low).
 Vi036 vdd  vdd036 0
 Xs036 p036 n036 step cm=0.36
-X036  p036 n036 en out036 vdd036 0 comparator
+X036  p036 n036 en 0 0 0 0 0 out036 vdd036 0 comparator
 Xl036 out036 vdd 0 next
 
 Vi060 vdd  vdd060 0
 Xs060 p060 n060 step cm=0.60
-X060  p060 n060 en out060 vdd060 0 comparator
+X060  p060 n060 en 0 0 0 0 0 out060 vdd060 0 comparator
 Xl060 out060 vdd 0 next
 
 Vi084 vdd  vdd084 0
 Xs084 p084 n084 step cm=0.84
-X084  p084 n084 en out084 vdd084 0 comparator
+X084  p084 n084 en 0 0 0 0 0 out084 vdd084 0 comparator
 Xl084 out084 vdd 0 next
 
 * Wake from disabled, 80 mV held at 0.60 V
@@ -60,7 +61,7 @@ Vwp   wp   0    {0.6 + od_small/2}
 Vwn   wn   0    {0.6 - od_small/2}
 Vwen  wen_src 0 pwl(0 0 2n 0 2.05n {vdd})
 Rwen  wen_src wen 1k
-Xw    wp   wn   wen  outw vdd 0 comparator
+Xw    wp   wn   wen 0 0 0 0 0 outw vdd 0 comparator
 Xlw   outw vdd  0    next
 
 * Offset, input capacitance and disable
@@ -68,7 +69,12 @@ Vcmo  cmo  0    0.6
 Vdo   po   cmo  0 ac 1
 Vio   vdd  vddo 0
 Veno  eno  0    {vdd}
-Xo    po   cmo  eno outo vddo 0 comparator
+Vt0   t0   0    0
+Vt1   t1   0    0
+Vt2   t2   0    0
+Vt3   t3   0    0
+Vts   ts   0    0
+Xo    po   cmo  eno t0 t1 t2 t3 ts outo vddo 0 comparator
 Xlo   outo vdd  0 next
 
 * ------------------------------------------------------------------------------
@@ -88,15 +94,15 @@ Rn    sn   n    50
 .ends overdrive
 
 Xs020 p020 n020 overdrive od=0.02
-X020  p020 n020 en out020 vdd 0 comparator
+X020  p020 n020 en 0 0 0 0 0 out020 vdd 0 comparator
 Xl020 out020 vdd 0 next
 
 Xs040 p040 n040 overdrive od=0.04
-X040  p040 n040 en out040 vdd 0 comparator
+X040  p040 n040 en 0 0 0 0 0 out040 vdd 0 comparator
 Xl040 out040 vdd 0 next
 
 Xs160 p160 n160 overdrive od=0.16
-X160  p160 n160 en out160 vdd 0 comparator
+X160  p160 n160 en 0 0 0 0 0 out160 vdd 0 comparator
 Xl160 out160 vdd 0 next
 
 * ------------------------------------------------------------------------------
@@ -121,15 +127,15 @@ Rn    sn   n    50
 .ends full
 
 Xg036 pg036 ng036 full cm=0.36
-Xh036 pg036 ng036 en outg036 vdd 0 comparator
+Xh036 pg036 ng036 en 0 0 0 0 0 outg036 vdd 0 comparator
 Xk036 outg036 vdd 0 next
 
 Xg060 pg060 ng060 full cm=0.60
-Xh060 pg060 ng060 en outg060 vdd 0 comparator
+Xh060 pg060 ng060 en 0 0 0 0 0 outg060 vdd 0 comparator
 Xk060 outg060 vdd 0 next
 
 Xg084 pg084 ng084 full cm=0.84
-Xh084 pg084 ng084 en outg084 vdd 0 comparator
+Xh084 pg084 ng084 en 0 0 0 0 0 outg084 vdd 0 comparator
 Xk084 outg084 vdd 0 next
 
 * ------------------------------------------------------------------------------
@@ -156,12 +162,12 @@ Rs    s    out  50
 
 Xsip  psp  swing
 Xsin  nsp  held
-Xsp   psp  nsp  en outsp vdd 0 comparator
+Xsp   psp  nsp  en 0 0 0 0 0 outsp vdd 0 comparator
 Xlsp  outsp vdd 0 next
 
 Xsnp  psn  held
 Xsnn  nsn  swing
-Xsn   psn  nsn  en outsn vdd 0 comparator
+Xsn   psn  nsn  en 0 0 0 0 0 outsn vdd 0 comparator
 Xlsn  outsn vdd 0 next
 
 .tran 1p 8.2n
@@ -308,6 +314,12 @@ meas tran iavg avg i(vi060) from=0 to=8.2n
 let supply = iavg * 1e6
 echo "supply_ua = $&supply"
 
+* Energy of three comparators a symbol, supply and the power the inputs draw
+let input_power = v(p060) * (-i(v.xs060.vp)) + v(n060) * (-i(v.xs060.vn))
+meas tran pin avg input_power from=0 to=8.2n
+let energy = 3 * (iavg * v(vdd)[0] + pin) * 0.8e-9 * 1e12
+echo "energy_lane_pj = $&energy"
+
 * Offset, input difference that puts out at half supply
 dc Vdo -50m 50m 0.1m
 meas dc vos when v(outo)=$halfv cross=1
@@ -326,6 +338,30 @@ meas dc vos084 when v(outo)=$halfv cross=1
 let offset084 = vos084 * 1e3
 echo "offset_cm084_mv = $&offset084"
 alter Vcmo dc = 0.6
+
+* Trim step at 0.60 V, from the offsets at +15 and -15 steps
+let vtop = v(vdd)[0]
+alter Vt0 dc = $&vtop
+alter Vt1 dc = $&vtop
+alter Vt2 dc = $&vtop
+alter Vt3 dc = $&vtop
+alter Vts dc = $&vtop
+dc Vdo -300m 300m 0.5m
+meas dc vosp when v(outo)=$halfv cross=1
+set top = "$&vosp"
+alter Vts dc = 0
+dc Vdo -300m 300m 0.5m
+meas dc vosm when v(outo)=$halfv cross=1
+let trim_step = (vosm - $top) / 30 * 1e3
+let trim_top = $top * 1e3
+let trim_bottom = vosm * 1e3
+echo "trim_top_mv = $&trim_top"
+echo "trim_bottom_mv = $&trim_bottom"
+echo "trim_step_mv = $&trim_step"
+alter Vt0 dc = 0
+alter Vt1 dc = 0
+alter Vt2 dc = 0
+alter Vt3 dc = 0
 
 * Input capacitance of inp with inn held
 ac lin 1 100meg 100meg

@@ -27,9 +27,9 @@ Xpc   pc   c    vdd  0    pad
 Xterm a    b    c    ctr  0    rx_term
 
 * Comparators, two inputs on every wire
-Xab   a    b    en   ab   vdd  0    comparator
-Xbc   b    c    en   bc   vdd  0    comparator
-Xca   c    a    en   ca   vdd  0    comparator
+Xab   a    b    en   0 0 0 0 0  ab   vdd  0    comparator
+Xbc   b    c    en   0 0 0 0 0  bc   vdd  0    comparator
+Xca   c    a    en   0 0 0 0 0  ca   vdd  0    comparator
 
 * Next stage on every output
 .subckt next in vdd vss

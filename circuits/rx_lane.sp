@@ -3,6 +3,9 @@
 * ==============================================================================
 
 .subckt rx_lane a b c en rst half
++ trim_ab0 trim_ab1 trim_ab2 trim_ab3 trim_ab4
++ trim_bc0 trim_bc1 trim_bc2 trim_bc3 trim_bc4
++ trim_ca0 trim_ca1 trim_ca2 trim_ca3 trim_ca4
 + ab bc ca rclk late_rise late_fall
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 clk312
 + vdd vss
@@ -18,9 +21,10 @@ Xterm   ra rb rc  ctr  vss  rx_term
 * ------------------------------------------------------------------------------
 * Wire-pair comparators
 * ------------------------------------------------------------------------------
-Xcmp_ab  ra rb  en  ab  vdd vss  comparator
-Xcmp_bc  rb rc  en  bc  vdd vss  comparator
-Xcmp_ca  rc ra  en  ca  vdd vss  comparator
+* Trim bits 0 to 3 are the magnitude and bit 4 the sign
+Xcmp_ab  ra rb  en  trim_ab0 trim_ab1 trim_ab2 trim_ab3 trim_ab4  ab  vdd vss  comparator
+Xcmp_bc  rb rc  en  trim_bc0 trim_bc1 trim_bc2 trim_bc3 trim_bc4  bc  vdd vss  comparator
+Xcmp_ca  rc ra  en  trim_ca0 trim_ca1 trim_ca2 trim_ca3 trim_ca4  ca  vdd vss  comparator
 
 * Comparator outputs to clock recovery and phase detector (estimated)
 Xw_ab  ab  vss  cparasitic c=10f                   $ 120 um of Metal2

@@ -269,12 +269,14 @@ the runs named in README section 2.
      - high
      - Every term in the skew line, systematic ones added and random ones
        in quadrature; the front end aims at 10 mV of offset, with a trim.
-     - The model bench's skew after training over 20 comparator offset
-       samples (model.offset_skew_ps) draws them with a 3-sigma spread of
-       29.2 mV, a stand-in from an earlier mismatch run at tt, and not yet
-       with the offset bench's own mean; the front end and its trim are not
-       built (signoff/pending).
-     - open
+     - The model bench runs the comparator offset bench on 20 mismatch
+       samples at its own corner, draws three offsets for each of 20 runs
+       at their mean and spread, and reports the skew left after the
+       logic's trim and training (model.offset_skew_ps). The trim holds the
+       offset row at 0.60 V; the rows at 0.36 and 0.84 V stay open because
+       the present comparator's offset moves with common mode
+       (signoff/pending).
+     - partly
    * - R13
      - The comparator rows measured 80 mV only after 300 mV, so neither the
        slowest recovery (after 630 mV) nor the fastest first edge was
@@ -336,8 +338,11 @@ the runs named in README section 2.
      - high
      - The rebuilt front end, and the lane at that crossing as a row in CI.
      - Rows lane_cold_ss_symbols, lane_cold_ss_errors and lane_cold_ss_skew
-       run the lane bench at ss, -40 C, 1.14 V beside the locked lanes; it
-       still makes 6 errors in 127 with the present front end (pending).
+       run the lane bench at ss, -40 C, 1.14 V beside the locked lanes. With
+       the comparators trimmed by the logic the lane carried 127 PRBS
+       symbols there with no error and 13.1 ps of skew (lane bench, signoff
+       sim at ss and that crossing, 2026-12-22), but the comparator's 80 mV
+       delay still reaches 386 ps there, so the front end is not rebuilt.
      - partly
    * - R19
      - At sf and fs the drawn line's rise-to-fall was 5.5 and 4.8 ps, the

@@ -58,7 +58,7 @@ BENCHES = [
            "delay_cm060_rise_ps", "delay_cm060_fall_ps", "offset_mv", "wake_ps",
            "delay_od020_ps", "delay_od040_ps", "delay_od160_ps",
            "single_inp_rise_ps", "single_inp_fall_ps", "single_inn_rise_ps", "single_inn_fall_ps",
-           "single_inp_split_ps", "single_inn_split_ps")
+           "single_inp_split_ps", "single_inn_split_ps", "trim_step_mv")
           + tuple(f"delay_cm{cm}_{case}_ps" for case in ("after630", "od630") for cm in ("036", "060", "084")),
           cost=53, spread="offset_mv"),
     Bench("cdr", "cdr_tb.sp", ("delay_ps", "mask_ps", "setup_ps", "hold_ps", "clock_to_out_ps"), cost=75),
@@ -273,6 +273,8 @@ def params_of(figures, corner, spreads=None, samples=0):
                          "cm084": comparator["delay_cm084_ps"], "od300": comparator["delay_od300_ps"]},
             "rise_fall_ps": round(comparator["delay_cm060_rise_ps"] - comparator["delay_cm060_fall_ps"], 6),
             "offset_mv_3sigma": COMPARATOR_OFFSET_STAND_IN[0],
+            "offset_mv": [comparator["offset_mv"]] * 3,
+            "trim_step_mv": comparator["trim_step_mv"],
             "overdrive_ps": {"od020": comparator["delay_od020_ps"], "od040": comparator["delay_od040_ps"],
                              "od080": comparator["delay_cm060_ps"], "od160": comparator["delay_od160_ps"],
                              "od300": comparator["delay_od300_ps"]},
@@ -319,7 +321,8 @@ def params_of(figures, corner, spreads=None, samples=0):
     if corner.seed:
         source.append(f"mismatch sample {corner.seed}")
     source.append("serializer delay is the mean of its four slots; phase_detector half_shift_ps is the mean of "
-                  "both arbiters; settle_ns is the slower of comparator wake_ps and driver enable_ps")
+                  "both arbiters; settle_ns is the slower of comparator wake_ps and driver enable_ps; comparator "
+                  "offset_mv is the comparator bench's offset without mismatch, the same for all three")
     if measured:
         source.append(f"offset_mv_3sigma of {' and '.join(measured)} is 3 standard deviations of offset_mv over "
                       f"{samples} mismatch samples (seeds 1 to {samples})")

@@ -105,9 +105,9 @@ def trio_deck(header, cells, flex_path, flex_name, analysis):
         f"Xflex pa pb pc qa qb qc 0 {flex_name}",
         "Xpra  qa   ra   vdd 0  pad", "Xprb  qb   rb   vdd 0  pad", "Xprc  qc   rc   vdd 0  pad",
         "Xterm ra rb rc ctr 0 rx_term",
-        "Xab   ra rb en ab vdd 0 comparator",
-        "Xbc   rb rc en bc vdd 0 comparator",
-        "Xca   rc ra en ca vdd 0 comparator",
+        "Xab   ra rb en 0 0 0 0 0 ab vdd 0 comparator",
+        "Xbc   rb rc en 0 0 0 0 0 bc vdd 0 comparator",
+        "Xca   rc ra en 0 0 0 0 0 ca vdd 0 comparator",
     ]
     return lines
 

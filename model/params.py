@@ -27,7 +27,8 @@ from model import ModelError
 # mid, named by the moving input and the output edge, as on the training
 # pattern. phase_detector thresholds are the skew t_bc - t_ca at which an
 # arbiter's decision flips. comparator.offset_mv, the offsets of the AB, BC
-# and CA comparators at the wire, is the one key that may be left out.
+# and CA comparators at the wire, and comparator.trim_step_mv, the trim's
+# step at the wire, are the keys that may be left out.
 
 TIME     = (0.0, 5000.0)
 EDGE     = (1.0, 1000.0)
@@ -61,6 +62,7 @@ SCHEMA = {
         "rise_fall_ps":     SIGNED,
         "offset_mv_3sigma": (0.0, 200.0),
         "offset_mv":        ("list", 3, *SIGNED),
+        "trim_step_mv":     (0.1, 50.0),
         "overdrive_ps":     {"od020": TIME, "od040": TIME, "od080": TIME, "od160": TIME, "od300": TIME},
         "after630_ps":      {"cm036": TIME, "cm060": TIME, "cm084": TIME},
         "od630_ps":         {"cm036": TIME, "cm060": TIME, "cm084": TIME},
@@ -94,7 +96,7 @@ SCHEMA = {
 }
 
 INTEGER_KEYS  = {"driver.codes.zq_p", "driver.codes.zq_n"}
-OPTIONAL_KEYS = {"comparator.offset_mv"}
+OPTIONAL_KEYS = {"comparator.offset_mv", "comparator.trim_step_mv"}
 
 # ------------------------------------------------------------------------------
 # Checks

@@ -49,6 +49,8 @@ PINS = [
     ("rx_lane", "en", "in", "comparators, clock recovery and deserializer enabled"),
     ("rx_lane", "rst", "in", "deserializer divider reset"),
     ("rx_lane", "half", "in", "half a delay step added to the phase detector's CA input"),
+    ("rx_lane", "trim_ab0 .. 4, trim_bc0 .. 4, trim_ca0 .. 4", "in",
+     "comparator offset trims, bits 0 to 3 the steps and bit 4 the sign (1 moves the output toward high)"),
     ("rx_lane", "ab, bc, ca", "out", "comparator outputs"),
     ("rx_lane", "rclk", "out", "recovered symbol clock"),
     ("rx_lane", "late_rise, late_fall", "out", "arbiter decisions, 1 when CA leads BC"),

@@ -31,7 +31,8 @@ FIRST_TX  = 3.0e-9           # slot 0 of word 0 opens on this ck0 edge
 DATA_LEAD = 2 * UI           # a word is presented 2 UI before its slot 0
 RESET_END = 2.0e-9           # receiver divider reset released
 SETTLE    = 3.6e-9           # simulated after the last slot, more than the flight time
-NOMINAL_TRIM = {"zq_p": 3, "zq_n": 3}
+NOMINAL_TRIM = {"zq_p": 3, "zq_n": 3, "trim_ab": 0, "trim_bc": 0, "trim_ca": 0}
+TRIM_BITS    = {"zq_p": 3, "zq_n": 3, "trim_ab": 5, "trim_bc": 5, "trim_ca": 5}
 WIRE_NAMES = "abc"
 
 # Stream lengths in symbols
@@ -169,7 +170,7 @@ def deck(header, netlist, channel_path, channel_name, states, codes, half, stop,
         statics[f"ac_code{bit}"] = (ac_code >> bit) & 1
         statics[f"b_code{bit}"] = (b_code >> bit) & 1
     for name, code in trim.items():
-        for bit in range(3):
+        for bit in range(TRIM_BITS[name]):
             statics[f"{name}{bit}"] = (code >> bit) & 1
     statics.update({"en_tx": 1, "en_rx": 1, "half": int(half)})
     for node, value in statics.items():
@@ -191,7 +192,9 @@ def deck(header, netlist, channel_path, channel_name, states, codes, half, stop,
     tx_ports += ["a_tx", "b_tx", "c_tx", "vdd_tx", "0"]
     lines.append("Xtx " + " ".join(tx_ports) + " tx_lane")
     lines.append(f"Xchan a_tx b_tx c_tx a_rx b_rx c_rx 0 {channel_name}")
-    rx_ports = ["a_rx", "b_rx", "c_rx", "en_rx", "rst", "half", "ab", "bc", "ca", "rclk",
+    rx_ports = ["a_rx", "b_rx", "c_rx", "en_rx", "rst", "half"]
+    rx_ports += [f"trim_{pair}{bit}" for pair in ("ab", "bc", "ca") for bit in range(5)]
+    rx_ports += ["ab", "bc", "ca", "rclk",
                 "late_rise", "late_fall"] + [f"q{bit}" for bit in range(12)] + ["clk312", "vdd_rx", "0"]
     lines.append("Xrx " + " ".join(rx_ports) + " rx_lane")
     lines.append("")
@@ -290,9 +293,10 @@ class Lane:
                                "--build", str(self.folder / "logic")],
                               "logic", self.environment)
         figures = spice.printed_figures(output, ["ac_code", "b_code", "zq_p", "zq_n", "skew_fail",
-                                                 "cal_fail", "train_clocks"])
+                                                 "cal_fail", "train_clocks", "trim_ab", "trim_bc", "trim_ca",
+                                                 "trim_fail"])
         codes = (int(figures["ac_code"]), int(figures["b_code"]))
-        self.trim = {"zq_p": int(figures["zq_p"]), "zq_n": int(figures["zq_n"])}
+        self.trim = {name: int(figures[name]) for name in NOMINAL_TRIM}
         return codes, figures, parameters
 
     def command(self, arguments, name, environment):
@@ -571,8 +575,10 @@ def main():
     print(f"b_code = {codes[1]}")
     print(f"zq_p = {lane.trim['zq_p']}")
     print(f"zq_n = {lane.trim['zq_n']}")
+    for pair in ("ab", "bc", "ca"):
+        print(f"trim_{pair} = {lane.trim[f'trim_{pair}']}")
     print(f"skew_fail = {int(skew_fail)}")
-    for key in ("cal_fail", "train_clocks"):
+    for key in ("cal_fail", "train_clocks", "trim_fail"):
         if key in logic:
             print(f"{key} = {int(logic[key])}")
     for key, value in figures.items():

@@ -64,6 +64,10 @@ class Logic:
 
 DRIVER = blocks.Bench("driver_codes", "driver_tb.sp", ("z_low_ohm", "z_mid_ohm", "z_high_ohm"))
 
+# Comparator offset before the trim, one mismatch sample a run
+OFFSET = blocks.Bench("comparator_offset", "comparator_offset_tb.sp", ("offset_untrimmed_mv",),
+                      spread="offset_untrimmed_mv")
+
 
 def driver_at(corner, zq_p, zq_n):
     """High, mid and low impedance from the driver bench rerun at the codes picked."""
@@ -179,9 +183,18 @@ def main():
         print_figure("margin_early_ps", scan["early_ps"])
         print_figure("margin_late_ps", scan["late_ps"])
 
-        # Skew after training with comparator offsets drawn at the corner's 3-sigma spread
-        spread = figures["comparator"]["offset_mv_3sigma"] / 3
-        draws = np.random.default_rng(OFFSET_SEED).normal(0.0, spread, (OFFSET_SAMPLES, 3))
+        # Skew after the trim and training, with comparator offsets drawn at
+        # the mean and spread of this corner's own mismatch samples
+        with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+            samples = list(pool.map(lambda seed: blocks.run_bench(OFFSET, corner, seed)[0]["offset_untrimmed_mv"],
+                                    range(1, OFFSET_SAMPLES + 1)))
+        offset_mean = float(np.mean(samples))
+        spread = float(np.std(samples, ddof=1))
+        print(f"# untrimmed comparator offset at 0.60 V over {OFFSET_SAMPLES} mismatch samples (seeds 1 to "
+              f"{OFFSET_SAMPLES}, comparator offset bench)")
+        print_figure("offset_mean_mv", offset_mean)
+        print_figure("offset_3sigma_mv", 3 * spread)
+        draws = np.random.default_rng(OFFSET_SEED).normal(offset_mean, spread, (OFFSET_SAMPLES, 3))
 
         def offset_run(index, offsets):
             return logic.run(f"offsets_{index:02d}",
@@ -192,7 +205,8 @@ def main():
         with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
             results = list(pool.map(offset_run, range(len(draws)), draws))
         worst = max(abs(result["skew_ps"]) for result in results)
-        print(f"# {OFFSET_SAMPLES} comparator offset samples, seed {OFFSET_SEED}, {spread:.2f} mV rms")
+        print(f"# {OFFSET_SAMPLES} draws of three comparator offsets, seed {OFFSET_SEED}, {offset_mean:.2f} mV "
+              f"mean and {spread:.2f} mV rms, each trimmed by the logic on the model")
         print_figure("offset_skew_ps", worst)
     except (BenchError, blocks.BlockError, ModelError, measure.MeasureError) as error:
         print(f"model_bench: {error}", file=sys.stderr)

@@ -31,7 +31,7 @@ def bench_figures():
                   "single_inn_fall_ps": 107.0, "single_inp_split_ps": -7.0, "single_inn_split_ps": 9.0,
                   "delay_cm036_after630_ps": 184.0, "delay_cm060_after630_ps": 199.0,
                   "delay_cm084_after630_ps": 220.0, "delay_cm036_od630_ps": 99.0,
-                  "delay_cm060_od630_ps": 92.0, "delay_cm084_od630_ps": 105.0}
+                  "delay_cm060_od630_ps": 92.0, "delay_cm084_od630_ps": 105.0, "trim_step_mv": 1.9}
     cdr = {"delay_ps": 362.0, "mask_ps": 353.0, "setup_ps": 61.0, "hold_ps": -47.0, "clock_to_out_ps": 163.0}
     pd = {"threshold_rise_ps": 0.3, "threshold_fall_ps": -0.1, "half_shift_rise_ps": 4.0, "half_shift_fall_ps": 5.0}
     zq_cal = {"zq_ohm": 100.5, "round_mv": 6.9, "offset_mv": 0.1, "settle_ns": 8.8}
@@ -71,6 +71,7 @@ def test_params_map_the_figures():
     assert comparator["single_ps"]["inp_rise"] == 86.0 and comparator["single_ps"]["inn_fall"] == 107.0
     assert comparator["after630_ps"] == {"cm036": 184.0, "cm060": 199.0, "cm084": 220.0}
     assert comparator["od630_ps"] == {"cm036": 99.0, "cm060": 92.0, "cm084": 105.0}
+    assert comparator["offset_mv"] == [-0.2, -0.2, -0.2] and comparator["trim_step_mv"] == 1.9
     assert params["cdr"]["hold_ps"] == -47.0 and params["cdr"]["setup_ps"] == 61.0
     assert params["phase_detector"] == {"threshold_rise_ps": 0.3, "threshold_fall_ps": -0.1, "half_shift_ps": 4.5}
     assert params["deserializer"]["clock_to_out_ps"] == 58.0

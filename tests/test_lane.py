@@ -111,3 +111,25 @@ def test_relative_run_folder_is_made_absolute(tmp_path, monkeypatch):
     run = lane.Lane("tt", "10,11,10", "build/x")
     assert run.folder == tmp_path / "build" / "x"
     assert run.channel_path.is_absolute() and run.channel_path.exists()
+
+
+def subckt_ports(text, name):
+    """Port names of a subcircuit, continuation lines joined."""
+    joined = text.replace("\n+", " ")
+    line = next(line for line in joined.splitlines() if line.lower().startswith(f".subckt {name}"))
+    return line.split()[2:]
+
+
+def test_receiver_instance_matches_rx_lane_and_carries_the_trims():
+    trims = {"zq_p": 5, "zq_n": 2, "trim_ab": 0b10011, "trim_bc": 0b00101, "trim_ca": 0}
+    text = lane.deck("* header", "* netlist", "/tmp/flex.sp", "b_long_2cm", ["+x"] * 4, (3, 0), False, 10e-9,
+                     1.2, "out.txt", ["v(ab)"], trims)
+    instance = next(line for line in text.splitlines() if line.startswith("Xrx "))
+    ports = subckt_ports((lane.ROOT / "circuits" / "rx_lane.sp").read_text(), "rx_lane")
+    assert len(instance.split()) - 2 == len(ports)
+    for bit, value in enumerate((1, 1, 0, 0, 1)):
+        assert f"Rtrim_ab{bit} trim_ab{bit} {'hi' if value else '0'} 1k" in text
+    for bit, value in enumerate((1, 0, 1, 0, 0)):
+        assert f"Rtrim_bc{bit} trim_bc{bit} {'hi' if value else '0'} 1k" in text
+    assert all(f"Rtrim_ca{bit} trim_ca{bit} 0 1k" in text for bit in range(5))
+    assert "Rzq_p2 zq_p2 hi 1k" in text and "Rzq_n1 zq_n1 hi 1k" in text

@@ -106,3 +106,7 @@ was made. Figures name the bench and corner that showed them.
 | sign-off run | the delay bench with a 20 ps time step in place of 10 ps took 119 CPU s where the 10 ps bench took 150 to 190 s, but moved the delays by up to 3.8 ps (codes 29 and 30), the smallest step from 7.89 to 7.06 ps and the rise-to-fall from 0.17 to 1.57 ps (delay bench at tt on the extracted line, run by hand) | the bus and restorer edges are 50 to 100 ps long, and a 20 ps step leaves too few points on them for the line's 0.1 ps figures | not adopted; the bench keeps its 10 ps step |
 | sign-off run | the zq_cal bench spends 51 of its 60 to 68 CPU s in about 40 operating points and short DC sweeps, each of which needs dynamic gmin stepping after a singular matrix at the replica's rppd node (zq_cal bench at tt, run by hand with the transients left out); with a teraohm shunt on every node it took 68 s, with the sparse solver 78 s and with noopiter longer still, with the figures moved in the fifth digit and the off current by 0.3 % | the replica half whose legs are all off leaves its rppd node on off devices only, so the direct solution fails at every code change | not adopted; the block measurement stays at about 355 CPU s a corner on an idle machine and 440 to 470 CPU s in the sign-off run, against the 200 CPU s that the plan's budget gives it |
 | comparator bench | the first run of the 630 mV cases stopped at tt with "no such plot ra" (comparator bench, signoff sim at tt and the crossings) | the loop over common modes cleared its measures with destroy, which removes plots, not vectors | the loop clears them with unlet, so a failed measure in a later pass cannot print an earlier value |
+| comparator | attempt 6a, wires shifted toward vdd by rppd dividers (9.5 kohm legs, 25 fF across the series leg) into an nmos pair with 2 kohm loads, an nmos gain stage and an output stage whose loads rest at a replica inverter's trip, with a 4-bit trim DAC: 80 mV delay 336 ps at tt, 446 to 451 ps at ss and 478 to 513 ps at ss, -40 C, 1.14 V, change from 630 to 80 mV 122 to 165 ps, single-input split 10 to 24 ps, 3.2 to 3.3 pJ a symbol at ff; the offset rows met after the trim at tt, ss and ff (-9.2 to 5.8 mV), wake under 1.5 ns, 14 fF of input (comparator and offset benches, signoff sim at every corner, the crossings and sf and fs, 20 versions) | the conversion from CML levels through an inverter resting near its trip costs 90 to 110 ps at tt, because a fanout-of-three lv inverter takes 50 ps at tt and 63 to 72 ps at cold ss; each nmos stage adds 25 to 50 ps with 15 to 25 fF a node at a gain of 2.1 to 2.4, so 80 mV never limits the chain; the input tail follows the higher input by 0.15 V and moves its bias line | not adopted; attempt 3 stays |
+| comparator | attempt 6b, each wire into two rppd dividers (0.45 of the wire, toward vdd into an nmos pair and toward ground into a pmos pair folded through cascodes into shared 3 kohm loads), an nmos gain stage, a mirror stage and two inverters, with a 4-bit trim DAC: 80 mV delay 382 to 546 ps and change from 630 to 80 mV 184 to 235 ps at every corner and crossing; single-input split 0.4 to 4.5 ps, offset within -9.5 to 3.4 mV after the trim at tt, ss and ff and within 0.4 mV of itself from 0.36 to 0.84 V untrimmed, 1.6 to 3.0 pJ, 16 fF of input (comparator and offset benches, signoff sim at every corner, the crossings and sf and fs, seven versions) | 36 mV reaches the pairs for 80 mV at the wire, and within the 3 pJ row each resistor-loaded stage reaches about 7 GHz of gain-bandwidth (stage poles 1.9 to 3.4 GHz in an AC deck), so the gain to the mirror stage is about 1.4 at 80 mV; a faster version owed its speed to divider peaking (edge gain 0.69 against 0.45), which gives a false edge | not adopted; the complementary sum that cancels the split is kept for a later attempt |
+| comparator | attempt 3 with a 4-bit trim DAC on its inp-side diodes (legs ratioed to the tails' reference): 80 mV delay 3 ps longer at tt (159, 161 and 207 ps at the three common modes); after the search the offset at 0.60 V is within -3.9 to 1.1 mV (mean and 3 sigma of 20 samples at tt, ss and ff), but -24.2 to 34.9 mV at 0.36 V and -34.8 to 7.3 mV at 0.84 V (comparator and offset benches, signoff sim at tt, ss and ff) | the offset of attempt 3 moves with common mode by about +9 mV at 0.36 V and -12 mV at 0.84 V without mismatch, and mismatch in its mirrors moves it differently at each common mode, so a code found at 0.60 V cannot hold the other two | adopted, because it meets the 0.60 V row and closes the trim loop from the logic to the transistors; the 0.36 and 0.84 V rows stay pending |
+| comparator offset bench | the first trim search gave codes of -4.37 and -0.25 steps (offset bench, signoff sim at tt, three samples) | in an ngspice control block, > inside let is taken as output redirection, so the comparison returned its left side; a search by op and alter had also lost its vectors, which belong to the plot of the analysis that made them | the five trim bits come from one level source through behavioural sources, one DC sweep of the level reads every code, and the low reads are counted with lt |
