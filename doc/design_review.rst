@@ -192,11 +192,12 @@ the runs named in README section 2.
        the crossings.
      - cdr rows with at in the lane configuration and in the crossings
        configuration. The lane's PRBS at the four crossings of ss and ff
-       (make lane-crossings) is a recorded target: run again with the third
-       comparator and the mirrored serializer, it carried 127 symbols with
-       no error at three crossings and made 6 errors at ss, -40 C, 1.14 V,
-       each a comparator output still at the previous state (pending).
-     - partly
+       (make lane-crossings) is a recorded target. With the third
+       comparator untrimmed it made 6 errors at ss, -40 C, 1.14 V, each a
+       comparator output still at the previous state. With the comparators
+       trimmed by the logic it carried 127 symbols with no error at all four
+       crossings (README section 4.1).
+     - done
    * - R7
      - An offset moves one edge of a pair early and the other late, so it
        stays whole in the worse pair after training; with the first lane's
@@ -287,8 +288,8 @@ the runs named in README section 2.
      - Rows comparator_after630_cm_low, _mid and _high and
        comparator_overdrive_change on the comparator bench at every corner,
        at the twelve crossings, at sf and fs and against the crossed
-       passives. The present comparator takes 137 to 449 ps after 630 mV
-       and changes by 88 to 327 ps (comparator bench runs of 2026-12-22),
+       passives. The present comparator takes 139 to 457 ps after 630 mV
+       and changes by 90 to 332 ps (sign-off run of README section 2),
        listed in signoff/pending.
      - partly
    * - R14
@@ -341,8 +342,10 @@ the runs named in README section 2.
        run the lane bench at ss, -40 C, 1.14 V beside the locked lanes. With
        the comparators trimmed by the logic the lane carried 127 PRBS
        symbols there with no error and 13.1 ps of skew (lane bench, signoff
-       sim at ss and that crossing, 2026-12-22), but the comparator's 80 mV
-       delay still reaches 386 ps there, so the front end is not rebuilt.
+       sim at ss and that crossing, 2026-12-22), and make lane-crossings
+       carried it with no error at all four crossings (README section 4.1),
+       but the comparator's 80 mV delay still reaches 386 ps there, so the
+       front end is not rebuilt.
      - partly
    * - R19
      - At sf and fs the drawn line's rise-to-fall was 5.5 and 4.8 ps, the

@@ -37,15 +37,14 @@ and the channel's S-parameters, and the logic is trained on it.
 ## 2 Results
 
 The figures below come from one run of `.ci/run` (the project's tests, then
-`signoff run` on every configuration) on a clean clone of commit 66960c8
+`signoff run` on every configuration) on a clean clone of commit 50337df
 beside a copy of the shared documents, with an empty HOME, on 8 cores with
-little else running (3,868 s; section 6 gives its time by bench). A second
-run on a clean clone of e64851f, whose lane benches measure their blocks
-four at a time, gave the same figures in 3,666 s. The
+little else running (4,244 s; section 6 gives its time by bench). The
 delay lines are simulated as extracted from their layout, and every other
 block from its schematic with estimated wire loads. The codes and trims are
 the ones that the logic found on the model of the same corner, built from
-that corner's block benches. The lane carried 127 PRBS symbols at each
+that corner's block benches, and the comparators' offset trims are the codes
+that its search found there against the comparator bench's offset. The lane carried 127 PRBS symbols at each
 corner, which proves no low error rate, and ngspice's devices are silent in
 transient. The full table of every row, with its limit and margin at each
 corner and crossing, is in the datasheet (doc/datasheet.md, `make
@@ -57,22 +56,25 @@ ss, -40 C and 1.14 V, which runs beside the locked lanes.
 
 | Figure | tt | ss | ff | ss, -40 C, 1.14 V | Limit |
 |---|---|---|---|---|---|
-| Codes found by the logic (ac_code, b_code) | 10, 0 | 7, 0 | 14, 0 | 6, 0 | |
+| Codes found by the logic (ac_code, b_code) | 9, 0 | 7, 0 | 14, 0 | 6, 0 | |
 | Trims found by the logic (zq_p, zq_n) | 3, 3 | 5, 5 | 0, 0 | 5, 5 | |
+| Comparator trims found by the logic (steps, each of ab, bc, ca) | 0 | -1 | 0 | -2 | |
 | PRBS symbols compared | 127 | 127 | 127 | 127 | at least 127 |
-| Symbol errors | 0 | 0 | 0 | 6 | 0 |
-| Skew before training (worse pair) | 93.2 ps | 84.5 ps | 98.7 ps | 104.6 ps | |
-| Skew after training, rising and falling pair | -14.4, -0.4 ps | -17.5, +5.3 ps | -13.6, -1.1 ps | -16.4, +6.3 ps | 30 ps (stretch 15 ps) |
-| Eye width at the comparator outputs | 596.7 ps | 540.1 ps | 626.6 ps | 488.6 ps | |
-| Eye width of the model at the same codes | 634.7 ps | 585.0 ps | 653.7 ps | 450.4 ps | |
-| Model against transistors | 6.4 % | 8.3 % | 4.3 % | 7.8 % | within 20 % |
-| Energy per symbol, transmitter and receiver | 19.08 pJ | 16.47 pJ | 21.33 pJ | 16.34 pJ | 17.4 pJ (stretch) |
+| Symbol errors | 0 | 0 | 0 | 0 | 0 |
+| Skew before training (worse pair) | 92.6 ps | 84.0 ps | 98.9 ps | 103.5 ps | |
+| Skew after training, rising and falling pair | -3.2, +7.7 ps | -15.9, +4.8 ps | -11.7, -1.0 ps | -13.1, +5.1 ps | 30 ps (stretch 15 ps) |
+| Eye width at the comparator outputs | 588.8 ps | 545.5 ps | 624.0 ps | 512.0 ps | |
+| Eye width of the model at the same codes | 602.7 ps | 554.2 ps | 638.1 ps | 409.9 ps | |
+| Model against transistors | 2.4 % | 1.6 % | 2.3 % | 20.0 % | within 20 % |
+| Energy per symbol, transmitter and receiver | 19.08 pJ | 16.50 pJ | 21.34 pJ | 16.37 pJ | 17.4 pJ (stretch) |
 
 On ac_long (10.6, 10 and 10.6 cm) the logic moved wire B's line (b_code 6 at
-tt and ss, 7 at ff), and the skew on the training pattern went from 75.6,
-93.5 and 65.4 ps to 12.0, 11.2 and 8.0 ps at tt, ss and ff (transistors),
+tt and ss, 7 at ff), and the skew on the training pattern went from 73.3,
+92.4 and 63.5 ps to 10.2, 10.6 and 6.3 ps at tt, ss and ff (transistors),
 within the 15 ps stretch row at every corner. On b_long_2cm the stretch row
-is met at tt and ff and missed at ss (17.5 ps).
+is met at tt and ff and missed at ss (15.9 ps). At ss, -40 C, 1.14 V the
+model's eye is 20.0 % narrower than the transistors', at the edge of the
+locked row's 20 % that the row of this crossing does not hold.
 
 The model bench of the same run gave the figures below (model). The
 training, calibration and skew figures assume no noise and no random
@@ -83,18 +85,21 @@ rms of Gaussian jitter on a data edge against its clocking edge.
 |---|---|---|---|---|
 | Driver impedance at the calibrated codes, calibration offset +-2.3 mV | 49.98 to 50.43 ohm | 51.48 to 52.31 ohm | 51.75 to 52.69 ohm | 45 to 55 ohm |
 | Word clocks to converge, -140 to +140 ps of B skew | 730 | 730 | 730 | 4,096 |
-| Worst skew left over that sweep | 5.2 ps | 11.4 ps | 6.4 ps | 30 ps |
+| Worst skew left over that sweep | 6.1 ps | 14.0 ps | 6.3 ps | 30 ps |
 | Word clocks from wake to error-free symbols | 13 | 13 | 13 | 32 |
-| Worst skew left, 20 comparator offset samples | 12.6 ps | 21.0 ps | 11.0 ps | 30 ps |
-| Edge spread before and after correction, b_long_2cm | 259.5, 166.1 ps | 312.0, 218.6 ps | 243.1, 146.7 ps | |
-| Skew-induced jitter before and after correction, b_long_2cm | 111.5, 18.1 ps | 127.1, 33.7 ps | 106.0, 9.6 ps | |
-| Skew-induced jitter before and after correction, b_long | 23.2, 17.1 ps | 22.2, 22.2 ps | 22.1, 12.6 ps | |
+| Comparator offset before the trim, mean and 3 sigma of 20 mismatch samples at 0.60 V | 0.66, 23.3 mV | -1.74, 21.7 mV | -0.49, 26.1 mV | |
+| Worst skew left after the trim and training, 20 draws of three offsets at that mean and spread | 5.9 ps | 9.6 ps | 5.5 ps | 30 ps |
+| Edge spread before and after correction, b_long_2cm | 287.2, 198.1 ps | 345.8, 250.7 ps | 260.3, 162.4 ps | |
+| Skew-induced jitter before and after correction, b_long_2cm | 119.0, 29.9 ps | 132.7, 37.6 ps | 109.5, 11.6 ps | |
+| Skew-induced jitter before and after correction, b_long | 25.6, 18.9 ps | 24.5, 24.5 ps | 23.1, 13.3 ps | |
 | Sampling delay D of the cdr bench | 378.3 ps | 429.8 ps | 326.0 ps | |
-| Margin of D, earlier and later, at 1e-12 | 161.7, 374.7 ps | 138.9, 320.5 ps | 130.9, 421.5 ps | |
+| Margin of D, earlier and later, at 1e-12 | 136.6, 370.5 ps | 106.0, 322.6 ps | 117.2, 420.8 ps | |
 
 The edge spread is the peak-to-peak spread of every comparator output edge of
 the PRBS about its ideal instant, so it holds the C-PHY crossing spread and
-the channel's ISI as well as the skew. The skew-induced jitter is that spread
+the channel's ISI as well as the skew. It grew by 17 to 34 ps over the run
+of 66960c8, because the model's comparator now also slows after a prior
+swing larger than 300 mV, as the comparator bench's 630 mV cases give it. The skew-induced jitter is that spread
 less the spread of a matched trio at codes 0 at the same corner, as the
 reference paper reports it. On b_long at ss the logic kept both lines at
 code 0, so the figure is the same before and after. The receiver samples a
@@ -110,48 +115,59 @@ symbol).
 | Block | tt | ss | ff |
 |---|---|---|---|
 | Drivers (3), with the channel and termination current | 14.79 | 13.04 | 15.83 |
-| Comparators (3) | 1.91 | 1.31 | 2.79 |
+| Comparators (3) | 1.91 | 1.33 | 2.80 |
 | Delay lines (3) | 0.99 | 0.90 | 1.10 |
 | Clock recovery | 0.57 | 0.48 | 0.68 |
 | Deserializer | 0.43 | 0.39 | 0.49 |
 | Serializers (6) | 0.28 | 0.25 | 0.30 |
 | Phase detector | 0.12 | 0.11 | 0.13 |
 | Pads (6) | 0.00 | 0.00 | 0.00 |
-| Total | 19.08 | 16.47 | 21.33 |
+| Total | 19.08 | 16.50 | 21.34 |
 
 The drivers take 78 % at tt. About 11.5 pJ of it is the static current of
 the source-series termination at 1.2 V, about 12 mA in all (design review),
 which flows in every symbol whatever the data, and the rest is the
 pre-drivers' switching. The 17.4 pJ stretch row would need the driver's swing
 from a lower supply, which the specification's single 1.2 V rail does not
-give, so the stretch row stays missed at tt and ff (16.47 pJ at ss). The
+give, so the stretch row stays missed at tt and ff (16.50 pJ at ss). The
 comparators take the next share, and their current sets their delay, which
-already misses its row.
+already misses its row. On their own bench three comparators take 1.93,
+1.27 and 2.96 pJ a symbol at tt, ss and ff against their 3 pJ row, and
+4.01 pJ at ff, 105 C, 1.26 V.
 
 ### 2.2 Blocks
 
 The figures of this section are from the sign-off run of section 2, on
 schematics with estimated wire loads, unless a sentence names another run.
 The blocks' own rows are met at the locked corners and at the crossings of
-temperature and supply, except the comparator's delay at 80 mV and its
-offset (section 5). The serializer's two output edges are balanced as whole
-paths: its rise-to-fall is 0.87, 1.18 and 1.68 ps at tt, ss and ff and at
-most 2.78 ps at the crossings (ss, 105 C, 1.26 V), from 4.62 ps before the
-rebalance. The comparator's single-input split, which sets the gap between
-the rising and falling pairs on the training pattern, is 2.4, 3.4 and 5.9 ps
-at tt, ss and ff. Its 80 mV delay is 112 to 146 ps at ff but 156 to 203 ps at
-tt and up to 379 ps at ss, -40 C, 1.14 V, against 150 ps. Its offset, the
-mean and 3 sigma of 20 mismatch samples on its own DC bench at each of tt, ss
-and ff, runs up to -52.8 and +41.8 mV against 15 mV. The calibration
-comparator's offset runs from -2.15 to 2.32 mV (mean and 3 sigma of 20
-mismatch samples at tt).
-The logic bench ran every case with no failure and found no output unknown
-after reset.
+temperature and supply, except the comparator's delay at 80 mV, its offset
+at 0.36 and 0.84 V and its energy at one crossing (section 5). The
+serializer's two output edges are balanced as whole paths: its rise-to-fall
+is 0.87, 1.18 and 1.68 ps at tt, ss and ff and at most 2.78 ps at the
+crossings (ss, 105 C, 1.26 V), from 4.62 ps before the rebalance.
+
+The comparator is the third attempt with an offset trim of four bits and a
+sign on its inp-side diodes. With every wire at mid, the logic searches the
+three codes at once before training (doc/logic.md, section 6), and the lane
+runs with the codes that the logic found on the model of its corner. One step
+is 1.91, 2.33 and 1.73 mV at the wire at tt, ss and ff. The comparator's
+single-input split, which sets the gap between the rising and falling pairs
+on the training pattern, is 1.3, 5.1 and 5.3 ps at tt, ss and ff. Its 80 mV
+delay is 159 to 207 ps at tt and up to 386 ps at ss, -40 C, 1.14 V, and after
+630 mV of the other sign 187 to 225 ps at tt, against 150 ps. The 630 mV
+step resolves 125 ps sooner than 80 mV at tt, against 30 ps. Its offset, the
+mean and 3 sigma of 20 mismatch samples on its own DC bench after the code
+search, is held within -3.9 to 1.1 mV at 0.60 V at tt, ss and ff, but runs
+to 34.9 mV at 0.36 V and -34.8 mV at 0.84 V. Three comparators take 1.93,
+1.27 and 2.96 pJ a symbol at tt, ss and ff. The calibration comparator's
+offset runs from -2.15 to 2.32 mV (mean and 3 sigma of 20 mismatch samples
+at tt). The logic bench ran every case with no failure and found no output
+unknown after reset.
 
 At the skewed process corners sf and fs (27 C, 1.2 V, signoff/skewed.toml)
 the serializer reaches 3.15 ps, the drawn line 5.50 ps and the driver
-3.11 ps of rise-to-fall at fs, and the comparator's 80 mV delay 159 to
-220 ps, all listed in signoff/pending.
+3.11 ps of rise-to-fall at fs, and the comparator's 80 mV delay 163 to
+224 ps and its single-input split 18.4 ps, all listed in signoff/pending.
 
 ### 2.3 Drawn delay line
 
@@ -215,7 +231,7 @@ no step by hand.
 
 A new user starts with two commands. `make lane` runs the whole trio at tt
 (20 minutes in the clone of section 3.1), and `make check` runs the tests
-and every sign-off configuration (64 minutes on 8 cores in the run of
+and every sign-off configuration (71 minutes on 8 cores in the run of
 section 2).
 
 | Command | What it does |
@@ -320,8 +336,8 @@ The logic trains the lane on the model, and the transistor lane then runs at
 the codes that the logic found. At each corner the lane bench measures every
 block through its bench (model/blocks.py), builds the model of that corner,
 runs the logic under cocotb and Icarus against it (tb/run_logic.py) through
-calibration and training, and runs the whole transistor lane with those codes
-and trims: a read at codes 0 for the skew before training, then the training
+calibration, the comparators' offset trim and training, and runs the whole
+transistor lane with those codes and trims: a read at codes 0 for the skew before training, then the training
 pattern, the preamble, the sync word and 127 PRBS symbols, with the read and
 the PRBS run side by side. A whole lane holds about 1,200 PSP transistors and
 costs about 30 minutes at a corner, so the three corners run side by side.
@@ -342,30 +358,56 @@ CI, to compare its codes with the logic's. A sign read with both lines at code
 rounding read with half a delay step places it within half a step, and the line
 is set to the midpoint of the rising and falling changes, as the logic does.
 
+### 4.1 The lane at the crossings
+
+`make lane-crossings` runs the lane's PRBS on b_long_2cm at ss, -40 C and at
+ff, 105 C, each at 1.14 and 1.26 V, with the codes that the logic found on
+the model of each crossing. It ran on 4 cores in 25 minutes in a working copy
+whose circuits, benches, scripts and logic are those of commit 36f7211, and
+every crossing carried 127 PRBS symbols with no error (transistors,
+extracted delay lines).
+
+| Crossing | ac_code, b_code | zq_p, zq_n | Skew before, after | Symbol errors | Eye width | Model eye error | Energy |
+|---|---|---|---|---|---|---|---|
+| ss, -40 C, 1.14 V | 6, 0 | 5, 5 | 103.5, 13.1 ps | 0 of 127 | 512.0 ps | 19.95 % | 16.37 pJ |
+| ss, -40 C, 1.26 V | 8, 0 | 4, 4 | 99.6, 14.7 ps | 0 of 127 | 544.8 ps | 4.83 % | 20.19 pJ |
+| ff, 105 C, 1.14 V | 13, 0 | 1, 2 | 98.1, 16.0 ps | 0 of 127 | 629.5 ps | 0.97 % | 18.25 pJ |
+| ff, 105 C, 1.26 V | 15, 0 | 1, 2 | 101.2, 18.3 ps | 0 of 127 | 648.9 ps | 1.03 % | 23.22 pJ |
+
+An earlier run of the same target with the comparators untrimmed (a clone
+of c74dbeb with the mirrored serializer) had made 6 symbol errors in 127 at
+ss, -40 C, 1.14 V, each a state read with one comparator still at the
+previous state.
+
 ## 5 Open items
 
 Rows not met yet and parts not built yet are listed in signoff/pending, which
 CI prints, each with its best figure. The figures below are from the
 sign-off run of section 2 on schematics unless a sentence names another run.
 
-The comparator is the open block. After five recorded attempts it misses
-150 ps at 80 mV (156 to 203 ps at tt, up to 379 ps at ss, -40 C, 1.14 V, and
-159 to 220 ps at sf and fs), and its offset misses 15 mV at every common
-mode (mean and 3 sigma of 20 mismatch samples, up to -52.8 and +41.8 mV).
-The fifth attempt, wires halved toward vdd into one resistor-loaded nmos
-stage, removed the dead zone near 0.6 V of common mode but still took 171 ps
-at ss, -40 C, 1.14 V, split the training pairs by up to 23 ps and needs a
-trim of about 5 bits for its offset (doc/failures.md). With the present
-comparator the lane at ss, -40 C, 1.14 V, which now runs in CI, makes 6
-symbol errors in 127 with 16.4 ps of skew after training (section 2).
+The comparator is the open block. After seven recorded attempts it misses
+150 ps at 80 mV (159 to 207 ps at tt, up to 386 ps at ss, -40 C, 1.14 V, and
+163 to 224 ps at sf and fs), 150 ps after 630 mV (up to 457 ps at that
+crossing) and the 30 ps row on the change from 630 to 80 mV (90 to 332 ps).
+Its trim holds the offset at 0.60 V, but its offset moves with common mode,
+so the rows at 0.36 and 0.84 V stay missed (up to 34.9 and -34.8 mV). The
+sixth and seventh attempts (6a and 6b in doc/failures.md), level-shifted
+resistor-loaded chains of one device type and of both, met the offset rows
+with a trim and 6b the single-input split, but took 290 to 546 ps at 80 mV,
+because within the 3 pJ row each stage has only about 7 GHz of
+gain-bandwidth and the conversion to CMOS levels costs about 100 ps. With the
+trimmed comparators the lane carries the PRBS with no error at ss, -40 C,
+1.14 V (section 2) and at the four crossings of `make lane-crossings`
+(section 4.1), so the lane no longer rests on a comparator row that it
+misses, but the rows stay open in signoff/pending.
 
 The skewed process corners add rise-to-fall misses of 3.15 ps in the
 serializer, 5.50 ps in the drawn line and 3.11 ps in the driver, all at fs.
 The energy per symbol misses its 17.4 pJ stretch row at tt and ff (section
 2.1, transistors), and the skew on b_long_2cm misses its 15 ps stretch row
-at ss (17.5 ps). The block measurement that each of the model, lane and
-lane_ac benches makes at its corner costs about 500 CPU s in the sign-off
-run against the 200 CPU s of the plan's budget (section 6).
+at ss (15.9 ps). The block measurement that each of the lane and lane_ac
+benches makes at its corner costs 531 to 584 CPU s in the sign-off run
+against the 200 CPU s of the plan's budget (section 6).
 
 Design failures met so far are kept in doc/failures.md, and the design
 review of the plan in doc/design_review.rst.
@@ -386,55 +428,57 @@ time of each `signoff run`, the CPU time of every process under it).
 
 | Configuration | Wall time (s) | CPU time (s) |
 |---|---|---|
-| crossings | 233 | 1,726 |
-| delay_line | 23 | 62 |
-| lane | 3,350 | 21,334 |
-| skewed | 197 | 705 |
+| crossings | 255 | 1,945 |
+| delay_line | 20 | 53 |
+| lane | 3,726 | 23,408 |
+| skewed | 180 | 790 |
 
-The whole of `.ci/run`, set-up and tests included, took 3,868 s of wall
-time and 23,900 CPU s. Each bench took the times below, summed over its
+The whole of `.ci/run`, set-up and tests included, took 4,244 s of wall
+time and 26,268 CPU s. Each bench took the times below, summed over its
 corners, crossings and mismatch samples. The runs of the planted faults
 belong to the faults check and are not in this table.
 
 | Configuration | Bench | Runs | Wall time (s) | CPU time (s) |
 |---|---|---|---|---|
-| crossings | cdr | 4 | 196 | 196 (one thread) |
-| crossings | comparator | 4 | 123 | 123 (one thread) |
-| crossings | delay | 4 | 852 | 829 |
-| crossings | deserializer | 4 | 157 | 157 (one thread) |
-| crossings | driver | 4 | 75 | 75 (one thread) |
-| crossings | pd | 4 | 168 | 168 (one thread) |
-| crossings | rx_port | 4 | 2 | 2 (one thread) |
+| crossings | cdr | 4 | 203 | 203 (one thread) |
+| crossings | comparator | 4 | 453 | 453 (one thread) |
+| crossings | delay | 4 | 802 | 799 |
+| crossings | deserializer | 4 | 130 | 130 (one thread) |
+| crossings | driver | 4 | 68 | 68 (one thread) |
+| crossings | pd | 4 | 140 | 140 (one thread) |
+| crossings | rx_port | 4 | 4 | 4 (one thread) |
 | crossings | rx_term | 4 | 1 | 1 (one thread) |
-| crossings | serializer | 4 | 193 | 193 (one thread) |
-| delay_line | range | 3 | 16 | 16 |
-| lane | cdr | 15 | 960 | 960 (one thread) |
-| lane | comparator | 15 | 495 | 495 (one thread) |
-| lane | comparator_offset | 60 | 84 | 84 (one thread) |
-| lane | delay | 15 | 3,487 | 3,027 |
-| lane | deserializer | 15 | 559 | 559 (one thread) |
-| lane | driver | 15 | 261 | 261 (one thread) |
-| lane | flow | 1 | 603 | 731 |
-| lane | lane | 4 | 7,012 | 6,867 |
-| lane | lane_ac | 3 | 2,057 | 2,386 |
-| lane | logic | 1 | 110 | 53 |
-| lane | model | 3 | 1,565 | 2,271 |
-| lane | pd | 23 | 1,003 | 1,003 (one thread) |
+| crossings | serializer | 4 | 144 | 144 (one thread) |
+| delay_line | range | 3 | 15 | 14 |
+| lane | cdr | 15 | 783 | 783 (one thread) |
+| lane | comparator | 15 | 1,925 | 1,925 (one thread) |
+| lane | comparator_offset | 60 | 236 | 236 (one thread) |
+| lane | delay | 15 | 3,433 | 2,754 |
+| lane | deserializer | 15 | 523 | 523 (one thread) |
+| lane | driver | 15 | 267 | 267 (one thread) |
+| lane | flow | 1 | 703 | 846 |
+| lane | lane | 4 | 6,955 | 6,967 |
+| lane | lane_ac | 3 | 2,340 | 2,788 |
+| lane | logic | 1 | 123 | 59 |
+| lane | model | 3 | 1,479 | 2,286 |
+| lane | pd | 23 | 978 | 978 (one thread) |
 | lane | rx_port | 3 | 4 | 4 (one thread) |
 | lane | rx_term | 3 | 1 | 1 (one thread) |
-| lane | serializer | 15 | 601 | 601 (one thread) |
-| lane | zq_cal | 3 | 244 | 244 (one thread) |
-| lane | zq_cal_offset | 20 | 88 | 88 (one thread) |
-| skewed | cdr | 2 | 100 | 100 (one thread) |
-| skewed | comparator | 2 | 58 | 58 (one thread) |
-| skewed | delay | 2 | 380 | 379 |
-| skewed | deserializer | 2 | 73 | 73 (one thread) |
-| skewed | driver | 2 | 29 | 29 (one thread) |
-| skewed | serializer | 2 | 62 | 62 (one thread) |
+| lane | serializer | 15 | 585 | 585 (one thread) |
+| lane | zq_cal | 3 | 301 | 301 (one thread) |
+| lane | zq_cal_offset | 20 | 119 | 119 (one thread) |
+| skewed | cdr | 2 | 90 | 90 (one thread) |
+| skewed | comparator | 2 | 200 | 200 (one thread) |
+| skewed | delay | 2 | 342 | 341 |
+| skewed | deserializer | 2 | 61 | 61 (one thread) |
+| skewed | driver | 2 | 30 | 30 (one thread) |
+| skewed | serializer | 2 | 65 | 65 (one thread) |
 
-Each lane and lane_ac bench spent 487 to 519 CPU s of its time measuring
-the blocks at its corner (delay bench 211, zq_cal 78, cdr 56, pd 41,
-deserializer 36, comparator 32, driver 19 and serializer 9 CPU s at tt,
-from the lane bench's blocks log), against 200 CPU s in the plan's budget.
-The lane at ss, -40 C, 1.14 V is the longest single bench and sets the
-lane configuration's 2,709 s of rows, and the planted faults took 640 s more.
+Each lane and lane_ac bench spent 531 to 584 CPU s of its time measuring
+the blocks at its corner (delay bench 202, comparator 126, zq_cal 76, cdr
+51, deserializer 39, pd 38, driver 17 and serializer 8 CPU s at tt, from the
+lane bench's blocks log), against 200 CPU s in the plan's budget. The
+comparator bench grew from 32 CPU s with its 630 mV cases and its trim-step
+sweeps. The lane at ss, -40 C, 1.14 V is the longest single bench and sets
+the lane configuration's 2,873 s of rows, and the planted faults took 853 s
+more.
