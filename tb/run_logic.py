@@ -85,9 +85,6 @@ def main():
     parser.add_argument("--comparator-offset-mv",
                         help="offsets of the AB, BC and CA comparators, with commas, in place of the "
                              "params file's comparator.offset_mv (0 where it has none)")
-    parser.add_argument("--trim-step-mv", type=float,
-                        help="comparator trim step at the wire, in place of the params file's "
-                             "comparator.trim_step_mv (model default 4 mV)")
     parser.add_argument("--every-slot", action="store_true",
                         help="pass the slots of reset, calibration and training through the model too")
     parser.add_argument("--build", default=str(ROOT / "build" / "logic"))
@@ -128,11 +125,6 @@ def main():
             print("run_logic: --comparator-offset-mv takes three numbers", file=sys.stderr)
             return 2
         environment["LOGIC_COMPARATOR_OFFSET_MV"] = ",".join(repr(value) for value in offsets)
-    if args.trim_step_mv is not None:
-        if not args.trim_step_mv > 0:
-            print("run_logic: --trim-step-mv must be above 0", file=sys.stderr)
-            return 2
-        environment["LOGIC_TRIM_STEP_MV"] = repr(args.trim_step_mv)
     if args.every_slot:
         environment["LOGIC_EVERY_SLOT"] = "1"
 
@@ -147,7 +139,7 @@ def main():
         if "LOGIC_COMPARATOR_OFFSET_MV" not in environment and "offset_mv" in figures["comparator"]:
             environment["LOGIC_COMPARATOR_OFFSET_MV"] = ",".join(repr(value) for value in
                                                                  figures["comparator"]["offset_mv"])
-        if "LOGIC_TRIM_STEP_MV" not in environment and "trim_step_mv" in figures["comparator"]:
+        if "trim_step_mv" in figures["comparator"]:
             environment["LOGIC_TRIM_STEP_MV"] = repr(figures["comparator"]["trim_step_mv"])
         runner = build(build_dir)
         tests, records = simulate(runner, build_dir, cases, environment)

@@ -110,3 +110,4 @@ was made. Figures name the bench and corner that showed them.
 | comparator | attempt 6b, each wire into two rppd dividers (0.45 of the wire, toward vdd into an nmos pair and toward ground into a pmos pair folded through cascodes into shared 3 kohm loads), an nmos gain stage, a mirror stage and two inverters, with a 4-bit trim DAC: 80 mV delay 382 to 546 ps and change from 630 to 80 mV 184 to 235 ps at every corner and crossing; single-input split 0.4 to 4.5 ps, offset within -9.5 to 3.4 mV after the trim at tt, ss and ff and within 0.4 mV of itself from 0.36 to 0.84 V untrimmed, 1.6 to 3.0 pJ, 16 fF of input (comparator and offset benches, signoff sim at every corner, the crossings and sf and fs, seven versions) | 36 mV reaches the pairs for 80 mV at the wire, and within the 3 pJ row each resistor-loaded stage reaches about 7 GHz of gain-bandwidth (stage poles 1.9 to 3.4 GHz in an AC deck), so the gain to the mirror stage is about 1.4 at 80 mV; a faster version owed its speed to divider peaking (edge gain 0.69 against 0.45), which gives a false edge | not adopted; the complementary sum that cancels the split is kept for a later attempt |
 | comparator | attempt 3 with a 4-bit trim DAC on its inp-side diodes (legs ratioed to the tails' reference): 80 mV delay 3 ps longer at tt (159, 161 and 207 ps at the three common modes); after the search the offset at 0.60 V is within -3.9 to 1.1 mV (mean and 3 sigma of 20 samples at tt, ss and ff), but -24.2 to 34.9 mV at 0.36 V and -34.8 to 7.3 mV at 0.84 V (comparator and offset benches, signoff sim at tt, ss and ff) | the offset of attempt 3 moves with common mode by about +9 mV at 0.36 V and -12 mV at 0.84 V without mismatch, and mismatch in its mirrors moves it differently at each common mode, so a code found at 0.60 V cannot hold the other two | adopted, because it meets the 0.60 V row and closes the trim loop from the logic to the transistors; the 0.36 and 0.84 V rows stay pending |
 | comparator offset bench | the first trim search gave codes of -4.37 and -0.25 steps (offset bench, signoff sim at tt, three samples) | in an ngspice control block, > inside let is taken as output redirection, so the comparison returned its left side; a search by op and alter had also lost its vectors, which belong to the plot of the analysis that made them | the five trim bits come from one level source through behavioural sources, one DC sweep of the level reads every code, and the low reads are counted with lt |
+| comparator offset bench | with the trim search read by a measure of the level at which the output crossed half supply, the samples whose search ended at an end code gave no figure at all, "the measure lcross found nothing" (offset bench with the planted trim fault, signoff sim at tt, four samples) | a sweep that never crosses leaves the measure empty, so an offset beyond the trim's range would have stopped the run instead of being measured | the search counts the codes that read low, so an end code is kept and reported and the sample's offsets are still swept |
