@@ -38,8 +38,16 @@ Vd1    d1_s   0      dc {vdd*min(level, 1)}
 + pwl(0 0 2n 0 2.04n {vdd} 2.8n {vdd} 2.84n 0 3.6n 0 3.64n {vdd} 6n {vdd} 6.04n 0)
 Vd2    d2_s   0      dc {vdd*max(level - 1, 0)}
 + pwl(0 0 2n 0 2.04n {vdd} 2.8n {vdd} 2.84n 0 4.4n 0 4.44n {vdd} 5.2n {vdd} 5.24n 0)
-Rd1    d1_s   d1     100
-Rd2    d2_s   d2     100
+
+* The real source: a delay line at code 0 and its route, as in the lane. Its
+* edges (about 62 ps rising and 75 ps falling, 20 to 80 %, at tt) set the
+* driver's full-swing rise against fall, which ideal 40 ps edges hide.
+Vddl   vddl   0      {vdd}
+Xdl    d1_s   d2_s   0      0      0      0      0      d1_l   d2_l   vddl   0      delay_line
+Xwd1   d1_l   0      cparasitic c=10f
+Xwd2   d2_l   0      cparasitic c=10f
+Vmd1   d1_l   d1     0
+Vmd2   d2_l   d2     0
 
 * Enable and trim from registers
 Ven    en_s   0      dc {vdd*enable} pwl(0 0 0.5n 0 0.54n {vdd})
@@ -210,7 +218,7 @@ echo "cin_trim_ff = $&cin_trim_ff"
 * ------------------------------------------------------------------------------
 * Edges at the nominal code
 * ------------------------------------------------------------------------------
-tran 1p 6.8n 0 2p
+tran 1p 8.6n 0 2p
 
 * Thresholds
 let low    = $v_low / 1000
@@ -224,20 +232,32 @@ let e80    = low + 0.8 * (high - low)
 let e_on   = low + 0.1 * (mid - low)
 
 * Delays from the input to the pad crossing
+* Each window opens the delay line's own delay after the input's, because the
+* line takes 0.8 to 1.4 ns at code 0 over the corners and crossings
+meas tran t_line trig v(d1_s) val=$half rise=1 targ v(d1) val=$half rise=1
+let w19 = 1.9e-9 + t_line
+let w20 = 2.0e-9 + t_line
+let w26 = 2.6e-9 + t_line
+let w27 = 2.7e-9 + t_line
+let w35 = 3.5e-9 + t_line
+let w43 = 4.3e-9 + t_line
+let w51 = 5.1e-9 + t_line
+let w59 = 5.9e-9 + t_line
+let w68 = 6.8e-9 + t_line
 meas tran t_on  trig v(en) val=$half rise=1         targ v(pad) val=$&e_on   fall=1
-meas tran t_lh  trig v(d1) val=$half rise=1 td=1.9n targ v(pad) val=$&x_full rise=1 td=1.9n
-meas tran t_hl  trig v(d1) val=$half fall=1 td=2.7n targ v(pad) val=$&x_full fall=1 td=2.7n
-meas tran t_lm  trig v(d1) val=$half rise=1 td=3.5n targ v(pad) val=$&x_low  rise=1 td=3.5n
-meas tran t_mh  trig v(d2) val=$half rise=1 td=4.3n targ v(pad) val=$&x_high rise=1 td=4.3n
-meas tran t_hm  trig v(d2) val=$half fall=1 td=5.1n targ v(pad) val=$&x_high fall=1 td=5.1n
-meas tran t_ml  trig v(d1) val=$half fall=1 td=5.9n targ v(pad) val=$&x_low  fall=1 td=5.9n
+meas tran t_lh  trig v(d1) val=$half rise=1 td=$&w19 targ v(pad) val=$&x_full rise=1 td=$&w19
+meas tran t_hl  trig v(d1) val=$half fall=1 td=$&w27 targ v(pad) val=$&x_full fall=1 td=$&w27
+meas tran t_lm  trig v(d1) val=$half rise=1 td=$&w35 targ v(pad) val=$&x_low  rise=1 td=$&w35
+meas tran t_mh  trig v(d2) val=$half rise=1 td=$&w43 targ v(pad) val=$&x_high rise=1 td=$&w43
+meas tran t_hm  trig v(d2) val=$half fall=1 td=$&w51 targ v(pad) val=$&x_high fall=1 td=$&w51
+meas tran t_ml  trig v(d1) val=$half fall=1 td=$&w59 targ v(pad) val=$&x_low  fall=1 td=$&w59
 
 * Edges, input charge and supply charge
-meas tran e_lh  trig v(pad) val=$&e20 rise=1 td=1.9n targ v(pad) val=$&e80 rise=1 td=1.9n
-meas tran e_hl  trig v(pad) val=$&e80 fall=1 td=2.7n targ v(pad) val=$&e20 fall=1 td=2.7n
-meas tran q_d1  integ i(vd1) from=1.95n to=2.6n
+meas tran e_lh  trig v(pad) val=$&e20 rise=1 td=$&w19 targ v(pad) val=$&e80 rise=1 td=$&w19
+meas tran e_hl  trig v(pad) val=$&e80 fall=1 td=$&w27 targ v(pad) val=$&e20 fall=1 td=$&w27
+meas tran q_d1  integ i(vmd1) from=$&w19 to=$&w26
 meas tran q_en  integ i(ven) from=0.45n to=1.8n
-meas tran q_vdd integ i(vdd) from=2n    to=6.8n
+meas tran q_vdd integ i(vdd) from=$&w20 to=$&w68
 
 let delay_lh_ps  = t_lh * 1e12
 let delay_hl_ps  = t_hl * 1e12
@@ -252,7 +272,7 @@ let rise_fall_ps = max(skew_full, max(skew_low, skew_high)) * 1e12
 let edge_rise_ps = e_lh * 1e12
 let edge_fall_ps = e_hl * 1e12
 let enable_ps    = t_on * 1e12
-let cin_d_ff     = -q_d1 / $supply * 1e15
+let cin_d_ff     = q_d1 / $supply * 1e15
 let cin_en_ff    = -q_en / $supply * 1e15
 
 * Switching power at one transition a UI is what the supply delivers beyond

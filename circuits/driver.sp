@@ -55,8 +55,12 @@ XM36   sdn2      en_on     vss       vss  sg13_lv_nmos w=1u      l=0.13u ng=1   
 * ------------------------------------------------------------------------------
 
 * Data buffers
-XM37   da1       d1        vdd       vdd  sg13_lv_pmos w=4.4u    l=0.13u ng=1   as=1.496p   ad=1.496p   ps=9.48u    pd=9.48u    $ d input 13 fF against 15 fF
-XM38   da1       d1        vss       vss  sg13_lv_nmos w=2.2u    l=0.13u ng=1   as=0.748p   ad=0.748p   ps=5.08u    pd=5.08u    $ p/n 2 puts the threshold at vdd/2
+* The delay line's output falls more slowly than it rises (75 against 62 ps,
+* 20 to 80 %, at tt), and with p/n 2 here the pad rose 4.7 ps early at tt and
+* 8.8 ps at ss on full swings. The input pair is set for equal delays on
+* those edges, and the driver bench drives it from a delay line.
+XM37   da1       d1        vdd       vdd  sg13_lv_pmos w=4.68u   l=0.13u ng=1   as=1.591p   ad=1.591p   ps=10.04u   pd=10.04u   $ d input 13 fF against 15 fF
+XM38   da1       d1        vss       vss  sg13_lv_nmos w=2.09u   l=0.13u ng=1   as=0.7106p  ad=0.7106p  ps=4.86u    pd=4.86u    $ p/n 2.24 for the delay line's edges
 XM39   db1       da1       vdd       vdd  sg13_lv_pmos w=12u     l=0.13u ng=3   as=2.88p    ad=2.88p    ps=17.44u   pd=17.44u   $ fanout 2.6
 XM40   db1       da1       vss       vss  sg13_lv_nmos w=5u      l=0.13u ng=1   as=1.7p     ad=1.7p     ps=10.68u   pd=10.68u   $ p/n 2.4
 XM41   dc1       db1       vdd       vdd  sg13_lv_pmos w=55u     l=0.13u ng=11  as=11.2p    ad=11.2p    ps=64.48u   pd=64.48u   $ fanout 5
@@ -125,8 +129,8 @@ XR4    x1_0      pad       vss            rppd w=1u l=6.697u b=0                
 * ------------------------------------------------------------------------------
 
 * Data buffers
-XM85   da2       d2        vdd       vdd  sg13_lv_pmos w=4.4u    l=0.13u ng=1   as=1.496p   ad=1.496p   ps=9.48u    pd=9.48u    $ d input 13 fF against 15 fF
-XM86   da2       d2        vss       vss  sg13_lv_nmos w=2.2u    l=0.13u ng=1   as=0.748p   ad=0.748p   ps=5.08u    pd=5.08u    $ p/n 2 puts the threshold at vdd/2
+XM85   da2       d2        vdd       vdd  sg13_lv_pmos w=4.68u   l=0.13u ng=1   as=1.591p   ad=1.591p   ps=10.04u   pd=10.04u   $ d input 13 fF against 15 fF
+XM86   da2       d2        vss       vss  sg13_lv_nmos w=2.09u   l=0.13u ng=1   as=0.7106p  ad=0.7106p  ps=4.86u    pd=4.86u    $ as XM38
 XM87   db2       da2       vdd       vdd  sg13_lv_pmos w=12u     l=0.13u ng=3   as=2.88p    ad=2.88p    ps=17.44u   pd=17.44u   $ fanout 2.6
 XM88   db2       da2       vss       vss  sg13_lv_nmos w=5u      l=0.13u ng=1   as=1.7p     ad=1.7p     ps=10.68u   pd=10.68u   $ p/n 2.4
 XM89   dc2       db2       vdd       vdd  sg13_lv_pmos w=55u     l=0.13u ng=11  as=11.2p    ad=11.2p    ps=64.48u   pd=64.48u   $ fanout 5

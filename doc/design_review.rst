@@ -366,9 +366,18 @@ the runs named in README section 2.
      - high
      - The source found on a short bench and closed to 6 ps, and the model
        made to carry it.
-     - Not yet: the lane's skew rows and their stretch rows print the split
-       (skew_b_long_stretch missed at ss).
-     - open
+     - The split bench (benches/split_tb.sp) runs the transmit blocks,
+       channel and front end on the training pattern and prints each
+       stage's share of the split at codes 0 and with the wires aligned;
+       it showed the drivers' full-swing edges as the source. The driver
+       bench now drives the driver from a delay line, the split_aligned
+       row holds the bench's split within 6 ps, the lane and lane_ac
+       benches print the pair split and the model's skew error
+       (lane_pair_split, lane_ac_pair_split, lane_model_skew,
+       lane_ac_model_skew), and the planted fault
+       driver_input_half_threshold fails split_aligned. The model's rows
+       are open.
+     - partly
    * - R21
      - The bathtub scanned a sampling phase about the eye centre, but the
        receiver samples a fixed delay after the first edge of each symbol,

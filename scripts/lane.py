@@ -17,7 +17,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from model import cphy, measure, spice      # noqa: E402
+from model import ModelError, cphy, measure, spice      # noqa: E402
 NAMED_CHANNELS = {"matched", "b_long", "ac_long", "b_long_2cm"}
 
 # ------------------------------------------------------------------------------
@@ -513,6 +513,17 @@ def model_eye(parameters, channel, codes):
     return model.eye(*codes)["eye_width_ps"]
 
 
+def model_skew(parameters, channel, codes, trim):
+    """The model's rising and falling pair skews at the lane's codes and comparator trims."""
+    from model import lane as model_lane, params as model_params
+    params = model_params.load(parameters)
+    model = model_lane.LaneModel(params, channel=model_channel(channel),
+                                 comparator_offset_mv=params["comparator"]["offset_mv"])
+    model.set_trims(tuple(trim[f"trim_{pair}"] for pair in ("ab", "bc", "ca")))
+    skew = model.skew(*codes)
+    return skew["rise"], skew["fall"]
+
+
 def main():
     parser = argparse.ArgumentParser(description="Run the aloft-trio lane on transistors.")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -553,11 +564,17 @@ def main():
                 before = first.result()[1]
         else:
             figures = lane.prbs(codes, args.training_only)
+        figures["pair_split_ps"] = abs(figures["skew_rise_ps"] - figures["skew_fall_ps"])
+        if parameters is not None:
+            rise, fall = model_skew(parameters, args.chan, codes, lane.trim)
+            figures["model_skew_rise_ps"], figures["model_skew_fall_ps"] = rise, fall
+            figures["model_skew_error_ps"] = max(abs(rise - figures["skew_rise_ps"]),
+                                                 abs(fall - figures["skew_fall_ps"]))
         if parameters is not None and not args.training_only:
             figures["model_eye_width_ps"] = model_eye(parameters, args.chan, codes)
             figures["eye_width_error_pct"] = (100 * abs(figures["model_eye_width_ps"] - figures["eye_width_ps"])
                                               / figures["eye_width_ps"])
-    except (LaneError, spice.SpiceError, measure.MeasureError) as error:
+    except (LaneError, ModelError, spice.SpiceError, measure.MeasureError) as error:
         print(f"lane: {error}", file=sys.stderr)
         return 1
 
