@@ -114,3 +114,4 @@ was made. Figures name the bench and corner that showed them.
 | lane | the rising pair (B rising against A falling) came 10.9 to 20.7 ps early against the falling pair after training on b_long_2cm (sign-off run of 50337df) and 13.8 and 20.6 ps on ac_long at tt and ss; taken apart stage by stage on the training pattern at the trained codes (whole lane with a probe at each stage, run by hand at tt, ss and ff on b_long_2cm and at tt and ss on ac_long), the serializers gave -2.7 to +2.8 ps, the delay lines -1.3 to +1.8 ps, the drivers -9.4 to -18.8 ps, the channel and termination -0.2 to +3.0 ps and the comparators -1.3 to -7.0 ps | each driver's full-swing rise came 4.4 to 9.4 ps before its fall, because the delay line's output falls more slowly than it rises (75 against 62 ps, 20 to 80 %, at tt) and the driver's first inverter, at p/n 2, turned that into delay; the driver bench drove it with ideal 40 ps edges, where the same driver stayed within 1.7 ps, and on those edges a short deck of drivers, channel and comparators gave -2.3 ps where the delay line's recorded edges gave -8.4 ps | the driver bench drives the driver from a delay line at code 0, as the lane does, and the first inverter's p/n went from 2 to 2.24 (4.68/2.09 um); the split at the trained codes became -1.8 to +1.5 ps on b_long_2cm and -3.9 to -1.2 ps on ac_long (same hand runs with p/n 2.26) |
 | driver | p/n 3 and 4 in the first inverter (5.4/1.8 and 5.8/1.45 um) moved the full-swing rise 20 and 37 ps late at tt (driver bench with the delay line as source, tt, ss and ff) | the weaker nmos slows the inverter's fall into the 17 um of the next stage as well as raising its threshold, so the balance moves about 5 ps for 0.3 um of pmos and 0.12 um of nmos | interpolated to 4.68/2.09 um |
 | model | after the driver's change the model's skew at the lane's codes and trims was 2.92, 6.95 and 1.92 ps from the transistors' on b_long_2cm and 5.51, 6.85 and 2.25 ps on ac_long at tt, ss and ff (lane and lane_ac benches run by hand); at ss on b_long_2cm the model split the pairs by +9.3 ps where the lane split them by -1.8 ps | taken apart in the model (each block's rise and fall set equal in turn) and in the lane (probes at each stage), the model's comparator term is +5.1 ps against -0.3 ps, its serializer term 1.6 ps and its driver term 2.8 ps above the lane's, and its channel term agrees within 0.2 ps; the comparator bench's single-input cases drive one comparator from 125 ps ramps against a held mid, and in the lane's front end (pads, Y termination, three comparators on shared wires, the lane's swing; hand runs) the same comparators gave +4.0, -2.1 and -5.4 ps at ss, tt and ff where the lane gave -0.3 to -0.8, -4.0 to -5.4 and -6.1 to -7.1 ps | first attempt, not adopted: the comparator bench's single-input cases loaded by a clock recovery and a phase detector as in the receiver, with both outputs rising together as on the training pattern, gave +3.6, -2.2 and -6.0 ps at ss, tt and ff (comparator bench by hand at tt, ss and ff), about 1.5 ps of the 5.4 ps at ss, and brought the ff single-input split to 5.97 ps against its 6 ps row; the model's rows stay open |
+| delay_line | rise-to-fall of 3.15 ps with ss devices against bcs passives at -40 C (crossings configuration in the sign-off run of a clean clone of 4cea008, stopped after that configuration) | the drivers' first inverter, which is the line's load, went from p/n 2 to 2.24 in the same change, and the line's output edges at that crossing moved with it | none yet; listed in signoff/pending |
