@@ -57,11 +57,12 @@ the runs named in README section 2.
        corner, at the crossings of temperature and supply, and with passives
        against transistors (signoff/crossings.toml). With the serializer's
        two edges balanced as whole paths and the line's first restorer
-       retrimmed, every one is met: at most 2.78 ps in the serializer and
-       2.77 ps in the extracted line over the crossings (serializer and
-       delay benches). The pairs still split more than these rows allow on
-       transistors (R20, open).
-     - done
+       retrimmed, the serializer is within 2.78 ps and the extracted line
+       within 2.85 ps over the crossings of temperature and supply. The
+       driver bench now drives the driver from a delay line (R20), and with
+       ss devices against bcs passives at -40 C the driver reaches 3.24 ps
+       and the line 3.15 ps, both in signoff/pending.
+     - partly
    * - DR3
      - The inverter-limited delay step spreads about 2.6 from ff to ss, so no
        step fits 6 to 14 ps at both ends.

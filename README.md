@@ -37,9 +37,9 @@ and the channel's S-parameters, and the logic is trained on it.
 ## 2 Results
 
 The figures below come from one run of `.ci/run` (the project's tests, then
-`signoff run` on every configuration) on a clean clone of commit 50337df
+`signoff run` on every configuration) on a clean clone of commit 22d5c28
 beside a copy of the shared documents, with an empty HOME, on 8 cores with
-little else running (4,244 s; section 6 gives its time by bench). The
+little else running (4,545 s; section 6 gives its time by bench). The
 delay lines are simulated as extracted from their layout, and every other
 block from its schematic with estimated wire loads. The codes and trims are
 the ones that the logic found on the model of the same corner, built from
@@ -56,25 +56,29 @@ ss, -40 C and 1.14 V, which runs beside the locked lanes.
 
 | Figure | tt | ss | ff | ss, -40 C, 1.14 V | Limit |
 |---|---|---|---|---|---|
-| Codes found by the logic (ac_code, b_code) | 9, 0 | 7, 0 | 14, 0 | 6, 0 | |
+| Codes found by the logic (ac_code, b_code) | 10, 0 | 7, 0 | 14, 0 | 6, 0 | |
 | Trims found by the logic (zq_p, zq_n) | 3, 3 | 5, 5 | 0, 0 | 5, 5 | |
 | Comparator trims found by the logic (steps, each of ab, bc, ca) | 0 | -1 | 0 | -2 | |
 | PRBS symbols compared | 127 | 127 | 127 | 127 | at least 127 |
 | Symbol errors | 0 | 0 | 0 | 0 | 0 |
-| Skew before training (worse pair) | 92.6 ps | 84.0 ps | 98.9 ps | 103.5 ps | |
-| Skew after training, rising and falling pair | -3.2, +7.7 ps | -15.9, +4.8 ps | -11.7, -1.0 ps | -13.1, +5.1 ps | 30 ps (stretch 15 ps) |
-| Eye width at the comparator outputs | 588.8 ps | 545.5 ps | 624.0 ps | 512.0 ps | |
-| Eye width of the model at the same codes | 602.7 ps | 554.2 ps | 638.1 ps | 409.9 ps | |
-| Model against transistors | 2.4 % | 1.6 % | 2.3 % | 20.0 % | within 20 % |
-| Energy per symbol, transmitter and receiver | 19.08 pJ | 16.50 pJ | 21.34 pJ | 16.37 pJ | 17.4 pJ (stretch) |
+| Skew before training (worse pair) | 94.2 ps | 84.6 ps | 99.5 ps | 114.5 ps | |
+| Skew after training, rising and falling pair | -6.2, -6.4 ps | -5.9, -4.0 ps | -7.3, -5.6 ps | -0.5, -6.0 ps | 30 ps (stretch 15 ps) |
+| Pair split after training | 0.27 ps | 1.84 ps | 1.70 ps | 5.49 ps | 6 ps |
+| Model's skew less the transistors', worse pair | 2.92 ps | 6.95 ps | 1.92 ps | 1.34 ps | 3 ps |
+| Eye width at the comparator outputs | 593.8 ps | 546.0 ps | 624.7 ps | 511.2 ps | |
+| Eye width of the model at the same codes | 611.5 ps | 554.2 ps | 638.1 ps | 409.6 ps | |
+| Model against transistors | 3.0 % | 1.5 % | 2.1 % | 19.9 % | within 20 % |
+| Energy per symbol, transmitter and receiver | 19.09 pJ | 16.50 pJ | 21.34 pJ | 16.38 pJ | 17.4 pJ (stretch) |
 
 On ac_long (10.6, 10 and 10.6 cm) the logic moved wire B's line (b_code 6 at
-tt and ss, 7 at ff), and the skew on the training pattern went from 73.3,
-92.4 and 63.5 ps to 10.2, 10.6 and 6.3 ps at tt, ss and ff (transistors),
-within the 15 ps stretch row at every corner. On b_long_2cm the stretch row
-is met at tt and ff and missed at ss (15.9 ps). At ss, -40 C, 1.14 V the
-model's eye is 20.0 % narrower than the transistors', at the edge of the
-locked row's 20 % that the row of this crossing does not hold.
+tt and ss, 7 at ff), and the skew on the training pattern went from 65.9,
+81.7 and 58.1 ps to 4.2, 2.3 and 2.7 ps at tt, ss and ff (transistors), with
+the pairs split by 1.12, 4.08 and 3.37 ps. The 15 ps stretch row is met at
+every corner on both channels, since the drivers' full-swing edges were
+balanced (section 4.2). The model's skew differs from the transistors' by
+5.51, 6.85 and 2.25 ps on ac_long, so its rows stay open. At ss, -40 C,
+1.14 V the model's eye is 19.9 % narrower than the transistors', at the edge
+of the locked row's 20 % that the row of this crossing does not hold.
 
 The model bench of the same run gave the figures below (model). The
 training, calibration and skew figures assume no noise and no random
@@ -85,15 +89,15 @@ rms of Gaussian jitter on a data edge against its clocking edge.
 |---|---|---|---|---|
 | Driver impedance at the calibrated codes, calibration offset +-2.3 mV | 49.98 to 50.43 ohm | 51.48 to 52.31 ohm | 51.75 to 52.69 ohm | 45 to 55 ohm |
 | Word clocks to converge, -140 to +140 ps of B skew | 730 | 730 | 730 | 4,096 |
-| Worst skew left over that sweep | 6.1 ps | 14.0 ps | 6.3 ps | 30 ps |
+| Worst skew left over that sweep | 9.8 ps | 14.1 ps | 4.7 ps | 30 ps |
 | Word clocks from wake to error-free symbols | 13 | 13 | 13 | 32 |
 | Comparator offset before the trim, mean and 3 sigma of 20 mismatch samples at 0.60 V | 0.66, 23.3 mV | -1.74, 21.7 mV | -0.49, 26.1 mV | |
-| Worst skew left after the trim and training, 20 draws of three offsets at that mean and spread | 5.9 ps | 9.6 ps | 5.5 ps | 30 ps |
-| Edge spread before and after correction, b_long_2cm | 287.2, 198.1 ps | 345.8, 250.7 ps | 260.3, 162.4 ps | |
-| Skew-induced jitter before and after correction, b_long_2cm | 119.0, 29.9 ps | 132.7, 37.6 ps | 109.5, 11.6 ps | |
-| Skew-induced jitter before and after correction, b_long | 25.6, 18.9 ps | 24.5, 24.5 ps | 23.1, 13.3 ps | |
+| Worst skew left after the trim and training, 20 draws of three offsets at that mean and spread | 6.9 ps | 9.7 ps | 5.0 ps | 30 ps |
+| Edge spread before and after correction, b_long_2cm | 287.5, 189.2 ps | 345.8, 250.5 ps | 260.4, 162.4 ps | |
+| Skew-induced jitter before and after correction, b_long_2cm | 119.6, 21.4 ps | 132.7, 37.3 ps | 109.7, 11.6 ps | |
+| Skew-induced jitter before and after correction, b_long | 26.0, 19.2 ps | 24.5, 24.5 ps | 23.2, 13.2 ps | |
 | Sampling delay D of the cdr bench | 378.3 ps | 429.8 ps | 326.0 ps | |
-| Margin of D, earlier and later, at 1e-12 | 136.6, 370.5 ps | 106.0, 322.6 ps | 117.2, 420.8 ps | |
+| Margin of D, earlier and later, at 1e-12 | 138.8, 374.3 ps | 106.2, 322.6 ps | 117.3, 421.0 ps | |
 
 The edge spread is the peak-to-peak spread of every comparator output edge of
 the PRBS about its ideal instant, so it holds the C-PHY crossing spread and
@@ -122,7 +126,7 @@ symbol).
 | Serializers (6) | 0.28 | 0.25 | 0.30 |
 | Phase detector | 0.12 | 0.11 | 0.13 |
 | Pads (6) | 0.00 | 0.00 | 0.00 |
-| Total | 19.08 | 16.50 | 21.34 |
+| Total | 19.09 | 16.50 | 21.34 |
 
 The drivers take 78 % at tt. About 11.5 pJ of it is the static current of
 the source-series termination at 1.2 V, about 12 mA in all (design review),
@@ -146,6 +150,14 @@ serializer's two output edges are balanced as whole paths: its rise-to-fall
 is 0.87, 1.18 and 1.68 ps at tt, ss and ff and at most 2.78 ps at the
 crossings (ss, 105 C, 1.26 V), from 4.62 ps before the rebalance.
 
+The driver bench drives the driver from a delay line at code 0, as the lane
+does (section 4.2). With the first inverter at p/n 2.24 the driver's
+rise-to-fall, the worst of its full-swing, low and high transitions, is 2.39,
+1.24 and 1.62 ps at tt, ss and ff and at most 2.64 ps at the crossings of
+temperature and supply (tt, -40 C, 1.26 V). With ss devices against bcs
+passives at -40 C it is 3.24 ps, and the delay line, whose load that inverter
+is, reaches 3.15 ps of rise-to-fall there (signoff/pending).
+
 The comparator is the third attempt with an offset trim of four bits and a
 sign on its inp-side diodes. With every wire at mid, the logic searches the
 three codes at once before training (doc/logic.md, section 6), and the lane
@@ -165,8 +177,8 @@ at tt). The logic bench ran every case with no failure and found no output
 unknown after reset.
 
 At the skewed process corners sf and fs (27 C, 1.2 V, signoff/skewed.toml)
-the serializer reaches 3.15 ps, the drawn line 5.50 ps and the driver
-3.11 ps of rise-to-fall at fs, and the comparator's 80 mV delay 163 to
+the serializer reaches 3.15 ps, the drawn line 5.83 ps and the driver
+3.32 ps of rise-to-fall at fs, and the comparator's 80 mV delay 163 to
 224 ps and its single-input split 18.4 ps, all listed in signoff/pending.
 
 ### 2.3 Drawn delay line
@@ -231,7 +243,7 @@ no step by hand.
 
 A new user starts with two commands. `make lane` runs the whole trio at tt
 (20 minutes in the clone of section 3.1), and `make check` runs the tests
-and every sign-off configuration (71 minutes on 8 cores in the run of
+and every sign-off configuration (76 minutes on 8 cores in the run of
 section 2).
 
 | Command | What it does |
@@ -379,6 +391,52 @@ of c74dbeb with the mirrored serializer) had made 6 symbol errors in 127 at
 ss, -40 C, 1.14 V, each a state read with one comparator still at the
 previous state.
 
+### 4.2 The pair split
+
+Training centres the mean of the rising pair (B rising against A falling)
+and the falling pair, so half of their split stays in the worse pair. The
+split bench (benches/split_tb.sp) runs the serializers, delay lines, drivers,
+pads, b_long_2cm, the termination and the comparators on the training
+pattern, with the clock recovery and phase detector as the comparators' load,
+once with every line at code 0 and once with wires A and C clocked later by
+the mean skew that the first run found, which stands for the codes that
+training sets. It prints each stage's share of the split. The table below
+gives the shares with the wires aligned (ps, schematic, extracted delay
+lines), from a hand run on the circuits of bae1b0b and from the sign-off run
+of section 2.
+
+| Stage | tt, bae1b0b | ss, bae1b0b | tt | ss | ff |
+|---|---|---|---|---|---|
+| Serializers | 0.82 | -2.53 | 0.73 | -2.25 | 2.66 |
+| Delay lines | 1.37 | 1.17 | 1.87 | 1.63 | -0.29 |
+| Drivers | -10.31 | -18.72 | 0.92 | -2.92 | 0.09 |
+| Pads, channel and termination | 0.27 | 1.60 | 0.04 | 0.98 | 1.17 |
+| Comparators | -5.94 | -5.86 | -5.38 | -2.64 | -6.08 |
+| Split, rising pair less falling pair | -13.79 | -24.33 | -1.82 | -5.20 | -2.45 |
+
+The drivers made most of the split. Each driver's full-swing rise came 4.4
+to 9.4 ps before its fall, because the delay line's output falls more slowly
+than it rises (75 against 62 ps from 20 to 80 % at tt) and the driver's first
+inverter turned that into delay. The driver bench had driven the driver from
+ideal 40 ps edges, where the same driver stayed within 1.7 ps. It now drives
+the driver from a delay line at code 0, as the lane does, and the first
+inverter's p/n went from 2 to 2.24. On the transistor lane the split after
+training on b_long_2cm fell from 10.7 to 20.7 ps (sign-off run of 50337df)
+to between 0.27 and 1.84 ps, and on ac_long it is between 1.12 and 4.08 ps
+(section 2). The worse pair is within 5.9 to 7.3 ps on b_long_2cm and 2.3 to
+4.2 ps on ac_long, inside the 15 ps stretch rows at every corner.
+
+The split bench aligns the wires once and averages four settled periods of
+the pattern, while the lane reads its pairs from the third unit interval
+after a held state, whose first pair arrives about 10 ps late at the receive
+pads. The two differ by 1.6, 3.4 and 0.8 ps at tt, ss and ff, against the
+2 ps that the bench aims at (signoff/pending). The model does not yet carry
+the split: at the lane's codes and trims its skew differs from the
+transistors' by up to 6.95 ps at ss on b_long_2cm (rows lane_model_skew and
+lane_ac_model_skew, in signoff/pending). Its comparator share comes from the
+comparator bench's single-input cases, which put about 5 ps more between
+the pairs at ss than the comparators do in the lane.
+
 ## 5 Open items
 
 Rows not met yet and parts not built yet are listed in signoff/pending, which
@@ -402,12 +460,15 @@ trimmed comparators the lane carries the PRBS with no error at ss, -40 C,
 misses, but the rows stay open in signoff/pending.
 
 The skewed process corners add rise-to-fall misses of 3.15 ps in the
-serializer, 5.50 ps in the drawn line and 3.11 ps in the driver, all at fs.
-The energy per symbol misses its 17.4 pJ stretch row at tt and ff (section
-2.1, transistors), and the skew on b_long_2cm misses its 15 ps stretch row
-at ss (15.9 ps). The block measurement that each of the lane and lane_ac
-benches makes at its corner costs 531 to 584 CPU s in the sign-off run
-against the 200 CPU s of the plan's budget (section 6).
+serializer, 5.83 ps in the drawn line and 3.32 ps in the driver, all at fs,
+and the crossing of ss devices with bcs passives at -40 C adds 3.24 ps in the
+driver and 3.15 ps in the drawn line, whose load the driver's first inverter
+is. The model does not yet carry the pair split within 3 ps (section 4.2),
+and the split bench differs from the lane by up to 3.4 ps. The energy per
+symbol misses its 17.4 pJ stretch row at tt and ff (section 2.1,
+transistors). The block measurement that each of the lane and lane_ac
+benches makes at its corner costs 560 to 577 CPU s in the sign-off run against
+the 200 CPU s of the plan's budget (section 6).
 
 Design failures met so far are kept in doc/failures.md, and the design
 review of the plan in doc/design_review.rst.
@@ -428,57 +489,59 @@ time of each `signoff run`, the CPU time of every process under it).
 
 | Configuration | Wall time (s) | CPU time (s) |
 |---|---|---|
-| crossings | 255 | 1,945 |
-| delay_line | 20 | 53 |
-| lane | 3,726 | 23,408 |
-| skewed | 180 | 790 |
+| crossings | 307 | 2,337 |
+| delay_line | 16 | 46 |
+| lane | 3,972 | 26,349 |
+| skewed | 189 | 1,124 |
 
-The whole of `.ci/run`, set-up and tests included, took 4,244 s of wall
-time and 26,268 CPU s. Each bench took the times below, summed over its
+The whole of `.ci/run`, set-up and tests included, took 4,545 s of wall
+time and 29,929 CPU s. Each bench took the times below, summed over its
 corners, crossings and mismatch samples. The runs of the planted faults
 belong to the faults check and are not in this table.
 
 | Configuration | Bench | Runs | Wall time (s) | CPU time (s) |
 |---|---|---|---|---|
-| crossings | cdr | 4 | 203 | 203 (one thread) |
-| crossings | comparator | 4 | 453 | 453 (one thread) |
-| crossings | delay | 4 | 802 | 799 |
-| crossings | deserializer | 4 | 130 | 130 (one thread) |
-| crossings | driver | 4 | 68 | 68 (one thread) |
-| crossings | pd | 4 | 140 | 140 (one thread) |
-| crossings | rx_port | 4 | 4 | 4 (one thread) |
+| crossings | cdr | 4 | 175 | 175 (one thread) |
+| crossings | comparator | 4 | 412 | 412 (one thread) |
+| crossings | delay | 4 | 743 | 741 |
+| crossings | deserializer | 4 | 147 | 147 (one thread) |
+| crossings | driver | 4 | 572 | 572 (one thread) |
+| crossings | pd | 4 | 138 | 138 (one thread) |
+| crossings | rx_port | 4 | 3 | 3 (one thread) |
 | crossings | rx_term | 4 | 1 | 1 (one thread) |
-| crossings | serializer | 4 | 144 | 144 (one thread) |
-| delay_line | range | 3 | 15 | 14 |
-| lane | cdr | 15 | 783 | 783 (one thread) |
-| lane | comparator | 15 | 1,925 | 1,925 (one thread) |
-| lane | comparator_offset | 60 | 236 | 236 (one thread) |
-| lane | delay | 15 | 3,433 | 2,754 |
-| lane | deserializer | 15 | 523 | 523 (one thread) |
-| lane | driver | 15 | 267 | 267 (one thread) |
-| lane | flow | 1 | 703 | 846 |
-| lane | lane | 4 | 6,955 | 6,967 |
-| lane | lane_ac | 3 | 2,340 | 2,788 |
-| lane | logic | 1 | 123 | 59 |
-| lane | model | 3 | 1,479 | 2,286 |
-| lane | pd | 23 | 978 | 978 (one thread) |
+| crossings | serializer | 4 | 146 | 146 (one thread) |
+| delay_line | range | 3 | 12 | 12 |
+| lane | cdr | 15 | 712 | 712 (one thread) |
+| lane | comparator | 15 | 1,552 | 1,552 (one thread) |
+| lane | comparator_offset | 60 | 214 | 214 (one thread) |
+| lane | delay | 15 | 3,263 | 2,573 |
+| lane | deserializer | 15 | 472 | 472 (one thread) |
+| lane | driver | 15 | 2,156 | 2,156 (one thread) |
+| lane | flow | 1 | 698 | 842 |
+| lane | lane | 4 | 6,728 | 6,834 |
+| lane | lane_ac | 3 | 2,271 | 2,714 |
+| lane | logic | 1 | 115 | 55 |
+| lane | model | 3 | 1,751 | 2,543 |
+| lane | pd | 23 | 908 | 908 (one thread) |
 | lane | rx_port | 3 | 4 | 4 (one thread) |
-| lane | rx_term | 3 | 1 | 1 (one thread) |
-| lane | serializer | 15 | 585 | 585 (one thread) |
-| lane | zq_cal | 3 | 301 | 301 (one thread) |
-| lane | zq_cal_offset | 20 | 119 | 119 (one thread) |
-| skewed | cdr | 2 | 90 | 90 (one thread) |
-| skewed | comparator | 2 | 200 | 200 (one thread) |
-| skewed | delay | 2 | 342 | 341 |
-| skewed | deserializer | 2 | 61 | 61 (one thread) |
-| skewed | driver | 2 | 30 | 30 (one thread) |
-| skewed | serializer | 2 | 65 | 65 (one thread) |
+| lane | rx_term | 3 | 0 | 0 (one thread) |
+| lane | serializer | 15 | 563 | 563 (one thread) |
+| lane | split | 3 | 849 | 849 (one thread) |
+| lane | zq_cal | 3 | 283 | 283 (one thread) |
+| lane | zq_cal_offset | 20 | 115 | 115 (one thread) |
+| skewed | cdr | 2 | 89 | 89 (one thread) |
+| skewed | comparator | 2 | 216 | 216 (one thread) |
+| skewed | delay | 2 | 369 | 369 |
+| skewed | deserializer | 2 | 72 | 72 (one thread) |
+| skewed | driver | 2 | 299 | 299 (one thread) |
+| skewed | serializer | 2 | 76 | 76 (one thread) |
 
-Each lane and lane_ac bench spent 531 to 584 CPU s of its time measuring
-the blocks at its corner (delay bench 202, comparator 126, zq_cal 76, cdr
-51, deserializer 39, pd 38, driver 17 and serializer 8 CPU s at tt, from the
+Each lane and lane_ac bench spent 560 to 577 CPU s of its time measuring
+the blocks at its corner (delay bench 194, comparator 110, zq_cal 77, cdr
+56, driver 48, deserializer 42, pd 34 and serializer 7 CPU s at tt, from the
 lane bench's blocks log), against 200 CPU s in the plan's budget. The
 comparator bench grew from 32 CPU s with its 630 mV cases and its trim-step
-sweeps. The lane at ss, -40 C, 1.14 V is the longest single bench and sets
-the lane configuration's 2,873 s of rows, and the planted faults took 853 s
-more.
+sweeps, and the driver bench from 17 to 48 CPU s with the delay line that
+now drives it. The lane at ss, -40 C, 1.14 V is the longest single bench and
+sets the lane configuration's 2,895 s of rows, and the planted faults took
+1,076 s more.
