@@ -15,6 +15,14 @@ LAYOUT  := build/layout/delay_line.gds
 EXTRACT := build/extracted/delay_line.spice
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
+# The same arithmetic on every x86-64 machine: NumPy's AVX-512 kernels and
+# OpenBLAS's per-processor kernels round differently, and the training's
+# choices of code and trim rest on such sums, so both keep to the AVX2 kernels
+# and OpenBLAS to one thread
+export NPY_DISABLE_CPU_FEATURES := X86_V4 AVX512_ICL AVX512_SPR
+export OPENBLAS_CORETYPE        := Haswell
+export OPENBLAS_NUM_THREADS     := 1
+
 .PHONY: check test signoff layout lane lane-ac lane-search lane-crossings train idle logic model \
         flow flow-image bench channel plots datasheet venv clean
 
