@@ -253,6 +253,19 @@ if $failed = 0
   echo "split_codes0_ps = $&split_codes0_ps"
   echo "shift_ac_ps = $&shift_ac_ps"
   echo "shift_b_ps = $&shift_b_ps"
+  * Each stage's pair skews, aligned and at codes 0
+  let k = 0
+  foreach name serializer delay_line driver channel comparator
+    let value = rise[k + 5]
+    echo "skew_at_{$name}_rise_ps = $&value"
+    let value = fall[k + 5]
+    echo "skew_at_{$name}_fall_ps = $&value"
+    let value = rise[k]
+    echo "skew_codes0_at_{$name}_rise_ps = $&value"
+    let value = fall[k]
+    echo "skew_codes0_at_{$name}_fall_ps = $&value"
+    let k = k + 1
+  end
   echo "skew_aligned_rise_ps = $&skew_aligned_rise_ps"
   echo "skew_aligned_fall_ps = $&skew_aligned_fall_ps"
   echo "split_aligned_ps = $&split_aligned_ps"

@@ -42,6 +42,7 @@ PRBS      = 127
 TAIL      = 8
 READ_TRAINING = 8
 READ_POINTS   = 8
+STEADY_FROM   = 4            # first transition of the steady pairs after the held state
 
 
 class LaneError(Exception):
@@ -420,6 +421,14 @@ class Lane:
         figures["skew_rise_ps"] = skew["rise"] * 1e12
         figures["skew_fall_ps"] = skew["fall"] * 1e12
         figures["skew_ps"] = skew["worst"] * 1e12
+
+        # The same pairs without the first ones after the held state, whose
+        # edges still carry the hold; the split bench reads only such pairs
+        steady = measure.skew(time[keep], data["v(bc)"][keep], data["v(ca)"][keep], level,
+                              FIRST_TX + flight + (STEADY_FROM - 0.5) * UI, UI / 2)
+        figures["skew_steady_rise_ps"] = steady["rise"] * 1e12
+        figures["skew_steady_fall_ps"] = steady["fall"] * 1e12
+        figures["split_steady_ps"] = (steady["rise"] - steady["fall"]) * 1e12
         if training_only:
             return figures
 

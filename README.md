@@ -426,16 +426,31 @@ to between 0.27 and 1.84 ps, and on ac_long it is between 1.12 and 4.08 ps
 (section 2). The worse pair is within 5.9 to 7.3 ps on b_long_2cm and 2.3 to
 4.2 ps on ac_long, inside the 15 ps stretch rows at every corner.
 
-The split bench aligns the wires once and averages four settled periods of
-the pattern, while the lane reads its pairs from the third unit interval
-after a held state, whose first pair arrives about 10 ps late at the receive
-pads. The two differ by 1.6, 3.4 and 0.8 ps at tt, ss and ff, against the
-2 ps that the bench aims at (signoff/pending). The model does not yet carry
-the split: at the lane's codes and trims its skew differs from the
-transistors' by up to 6.95 ps at ss on b_long_2cm (rows lane_model_skew and
-lane_ac_model_skew, in signoff/pending). Its comparator share comes from the
-comparator bench's single-input cases, which put about 5 ps more between
-the pairs at ss than the comparators do in the lane.
+The lane reads its pairs from the third unit interval after the held first
+state, and the first pairs after the hold still carry it. At ss on b_long_2cm
+the first rising pair reads +0.2 ps where the later ones settle at -6.4 ps.
+The lane bench therefore also prints its pairs from the fourth transition
+after the hold on (skew_steady_rise_ps, skew_steady_fall_ps and
+split_steady_ps), which is how the split bench reads them. Read with that
+window from the comparator outputs saved by the sign-off run of 2f2110a (the
+circuits of section 2), the lane's split on b_long_2cm is -0.77, -3.76 and
+-2.34 ps at tt, ss and ff, within 1.05, 1.44 and 0.11 ps of the split bench
+and inside the 2 ps by which the two must agree. The lane's skew rows keep
+the whole window, hold included. At ss, -40 C, 1.14 V the whole window splits
+the pairs by 5.49 ps and the steady pairs by 1.37 ps.
+
+The model does not yet carry the split within 3 ps. At the lane's codes and
+trims its skew differs from the transistors' by up to 6.95 ps at ss on
+b_long_2cm (rows lane_model_skew and lane_ac_model_skew, in signoff/pending).
+The comparator bench's single-input cases, from which the model takes the
+comparators' terms, put +5.1 ps of split between the pairs at ss, while the
+split bench, with both wires moving at once on the aligned pattern, gives the
+comparators -2.6 ps. Three attempts are recorded in doc/failures.md. With the
+comparators' and drivers' shares of the split taken from the split bench, the
+model came within 2.52 ps of the lane on b_long_2cm at every corner, but
+ac_long at tt stayed 4.58 ps apart, because the split bench runs b_long_2cm
+only (model evaluated by hand on the block figures, codes and trims of the
+lane benches in the sign-off run of 2f2110a).
 
 ## 5 Open items
 
@@ -463,8 +478,8 @@ The skewed process corners add rise-to-fall misses of 3.15 ps in the
 serializer, 5.83 ps in the drawn line and 3.32 ps in the driver, all at fs,
 and the crossing of ss devices with bcs passives at -40 C adds 3.24 ps in the
 driver and 3.15 ps in the drawn line, whose load the driver's first inverter
-is. The model does not yet carry the pair split within 3 ps (section 4.2),
-and the split bench differs from the lane by up to 3.4 ps. The energy per
+is. The model does not yet carry the pair split within 3 ps (section 4.2).
+The energy per
 symbol misses its 17.4 pJ stretch row at tt and ff (section 2.1,
 transistors). The block measurement that each of the lane and lane_ac
 benches makes at its corner costs 560 to 577 CPU s in the sign-off run against

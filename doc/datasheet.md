@@ -343,7 +343,7 @@ Every item below is on signoff/pending: a limit not yet met with its best figure
 | lane:spec:comparator_overdrive_change_crossings | delay change from 630 to 80 mV up to 332 ps at ss, -40 C, 1.14 V against 30 ps; every crossing above 30 ps (90 ps the least) |
 | lane:spec:comparator_single_split_crossings | single-input split 11.4 ps at ff, 105 C, 1.14 V against 6 ps; 3 of 12 crossings above 6 ps (comparator bench of 2026-12-22 with the trim); the third comparator's nmos half is faster than its pmos half there |
 | lane:spec:comparator_energy_crossings | three comparators take 4.01 pJ a symbol at ff, 105 C, 1.26 V against 3 pJ, and 2.96 pJ at the locked ff corner (comparator bench of 2026-12-22 with the trim); the tails follow the reference (vdd - Vgs)/R, which gives about twice the current of cold ss there |
-| lane:spec:lane_model_skew | the model's skew at the lane's codes and trims differs from the transistors' by 2.92 ps at tt, 6.95 ps at ss and 1.92 ps at ff on b_long_2cm against 3 ps (sign-off run of .ci/run on a clean clone of 22d5c28); at ss the model splits the pairs by +9.3 ps where the lane splits them by -1.8 ps, because the comparator bench's single-input cases give +5.1 ps where the comparators add -0.3 ps in the lane, and the model's serializer and driver terms sit 1.6 and 2.8 ps above the lane's stages; one attempt recorded (single-input cases loaded by the clock recovery and phase detector, 1.5 ps of the 5.4 ps), the model unchanged |
+| lane:spec:lane_model_skew | the model's skew at the lane's codes and trims differs from the transistors' by 2.92 ps at tt, 6.95 ps at ss and 1.92 ps at ff on b_long_2cm against 3 ps (sign-off run of .ci/run on a clean clone of 22d5c28); at ss the model splits the pairs by +9.3 ps where the lane splits them by -1.8 ps, mostly because the comparator bench's single-input cases give the comparators +5.1 ps of split where the front end on the aligned pattern gives them -2.6 ps (split bench), and the model's driver term sits 3.2 ps above the split bench's; three attempts recorded in doc/failures.md (single-input cases loaded by the clock recovery and phase detector; the comparators' split from the split bench, at best 3.45 ps; the comparators' and drivers' split from it, at best 4.58 ps on ac_long at tt), none adopted |
 | lane:spec:lane_ac_model_skew | the model's skew differs from the transistors' by 5.51 ps at tt, 6.85 ps at ss and 2.25 ps at ff on ac_long against 3 ps (same runs); see lane_model_skew |
 | crossings:spec:comparator_cm_low | 80 mV delay 234 ps with ss devices against bcs passives at -40 C; 3 of 4 corners above 150 ps (comparator bench of 2026-12-22 with the trim); seven recorded attempts (doc/failures.md) |
 | crossings:spec:comparator_cm_mid | 80 mV delay 362 ps with ss devices against bcs passives at -40 C; 2 of 4 corners above 150 ps; seven recorded attempts |
@@ -367,7 +367,6 @@ Every item below is on signoff/pending: a limit not yet met with its best figure
 | skewed:spec:comparator_overdrive_change | 141 ps at sf and 117 ps at fs against 30 ps |
 | skewed:spec:comparator_single_split | 18.4 ps at sf and 15.5 ps at fs against 6 ps; the third comparator's split rests on the balance of its nmos and pmos halves |
 | block_measurement_cpu | the block measurement that each of the lane and lane_ac benches makes at its corner costs 560 to 577 CPU s in the sign-off run of .ci/run on a clean clone of 22d5c28 (lane bench's blocks log at tt: delay bench 194, comparator 110, zq_cal 77, cdr 56, driver 48, deserializer 42, pd 34, serializer 7 CPU s), and the model bench adds 20 mismatch samples of the comparator offset bench (about 4 CPU s each) to the same measurement, against the 200 CPU s of the plan's budget; three cuts were tried and recorded (the line at fewer codes, a 20 ps step, faster operating points in zq_cal); the comparator bench grew from 32 CPU s with its 630 mV cases and trim-step sweeps, and the driver bench from 17 to 48 CPU s with the delay line that now drives it |
-| split_bench_lane_agreement | the split bench's pair split with the wires aligned is -1.82, -5.20 and -2.45 ps at tt, ss and ff and the lane's after training -0.27, -1.84 and -1.70 ps (sign-off run of .ci/run on a clean clone of 22d5c28 for both), 1.6, 3.4 and 0.8 ps apart where 2 ps is the aim; the bench aligns the wires once by the mean skew at codes 0 and averages four steady periods, while the lane reads from the third UI after a held state, and its first pair after the hold comes about 10 ps late at the receive pads |
 | pad_rparasitic | tool: signoff refuses the kit's Rparasitic wire resistor as an unknown subcircuit, so the pad's route is a plain resistor with Rparasitic's value and temperature coefficient; tests/test_pad.py checks that resistor against the kit's Rparasitic (TC1 3.53e-3, TC2 0, res_rpara 1.0 at every res corner) |
 | mapper_four_trios | the 16-bit-to-7-symbol mapper and four trios with deskew between them are not built; one trio carries PRBS symbols only |
 

@@ -115,3 +115,6 @@ was made. Figures name the bench and corner that showed them.
 | driver | p/n 3 and 4 in the first inverter (5.4/1.8 and 5.8/1.45 um) moved the full-swing rise 20 and 37 ps late at tt (driver bench with the delay line as source, tt, ss and ff) | the weaker nmos slows the inverter's fall into the 17 um of the next stage as well as raising its threshold, so the balance moves about 5 ps for 0.3 um of pmos and 0.12 um of nmos | interpolated to 4.68/2.09 um |
 | model | after the driver's change the model's skew at the lane's codes and trims was 2.92, 6.95 and 1.92 ps from the transistors' on b_long_2cm and 5.51, 6.85 and 2.25 ps on ac_long at tt, ss and ff (lane and lane_ac benches run by hand); at ss on b_long_2cm the model split the pairs by +9.3 ps where the lane split them by -1.8 ps | taken apart in the model (each block's rise and fall set equal in turn) and in the lane (probes at each stage), the model's comparator term is +5.1 ps against -0.3 ps, its serializer term 1.6 ps and its driver term 2.8 ps above the lane's, and its channel term agrees within 0.2 ps; the comparator bench's single-input cases drive one comparator from 125 ps ramps against a held mid, and in the lane's front end (pads, Y termination, three comparators on shared wires, the lane's swing; hand runs) the same comparators gave +4.0, -2.1 and -5.4 ps at ss, tt and ff where the lane gave -0.3 to -0.8, -4.0 to -5.4 and -6.1 to -7.1 ps | first attempt, not adopted: the comparator bench's single-input cases loaded by a clock recovery and a phase detector as in the receiver, with both outputs rising together as on the training pattern, gave +3.6, -2.2 and -6.0 ps at ss, tt and ff (comparator bench by hand at tt, ss and ff), about 1.5 ps of the 5.4 ps at ss, and brought the ff single-input split to 5.97 ps against its 6 ps row; the model's rows stay open |
 | delay_line | rise-to-fall of 3.15 ps with ss devices against bcs passives at -40 C (crossings configuration in the sign-off run of a clean clone of 4cea008, stopped after that configuration) | the drivers' first inverter, which is the line's load, went from p/n 2 to 2.24 in the same change, and the line's output edges at that crossing moved with it | none yet; listed in signoff/pending |
+| split bench | the split bench's pair split with the wires aligned (-1.82, -5.20 and -2.45 ps at tt, ss and ff) stood 2.1, 3.4 and 0.8 ps from the lane's after training on b_long_2cm (+0.27, -1.84 and -1.70 ps, rising less falling pair; sign-off run of a clean clone of 22d5c28) | the lane reads its pairs from the third UI after the held first state, and the first pairs after the hold still carry it: at ss the first rising pair reads +0.2 ps and the first falling pair -6.5 ps, where the pairs that follow settle at -6.4 and -2.8 ps; the bench reads four periods of the pattern after the serializers have run it from power-up | the lane bench also prints its pairs from the fourth transition after the hold on (skew_steady_rise_ps, skew_steady_fall_ps, split_steady_ps); read with that window from the comparator outputs that the sign-off run of 2f2110a saved, the lane's split is -0.77, -3.76 and -2.34 ps at tt, ss and ff, within 1.05, 1.44 and 0.11 ps of the bench. The lane's skew rows keep the whole window |
+| model | attempt 2 on the model's agreement with the lane (3 ps): the comparator's pair terms on the training pattern taken from the split bench with the wires aligned, in place of the comparator bench's single-input cases. With both terms (rise -25.9 and fall -20.5 ps at tt, -33.2 and -30.5 ps at ss, -18.8 and -12.7 ps at ff) the model's skew moved 3 to 5 ps late and missed by up to 8.6 ps; with the split alone taken (the model's mean kept) it missed by 3.45, 3.23, 3.09 and 2.99 ps on ac_long at tt, b_long_2cm at ss and ac_long at ss and met 3 ps elsewhere (model evaluated by hand on the block figures, codes and trims of each lane bench of the sign-off run of 2f2110a) | on the aligned pattern B and A move at once at the pads, 16 to 28 ps apart, and the comparators' share of the split there (-5.4, -2.6 and -6.1 ps) is not what one input moving alone gives (-1.3, +5.1 and -5.3 ps); the model's own skew at the pads is not the bench's, so the bench's whole comparator terms do not fit the model's other terms | not adopted: the split bench would enter every model measurement (about 300 CPU s a corner) for a row that it does not meet; listed in signoff/pending |
+| model | attempt 3: the comparator's and the drivers' shares of the split both taken from the split bench (means kept), and in a second version the serializers' and delay lines' as well. The first missed by 4.58 ps on ac_long at tt (falling pair) and met 3 ps on b_long_2cm at every corner (at most 2.52 ps) and on ac_long at ss and ff (at most 2.49 ps); the second missed by 4.87 and 3.06 ps on ac_long at tt and ss (evaluated as attempt 2) | the split bench runs b_long_2cm only, and on ac_long the model's split at tt is 2 ps wider than on b_long_2cm where the lane's is about the same, so the channel's own share differs between the model and the lane | not adopted, for the reason of attempt 2; three attempts are recorded and the row stays in signoff/pending |
