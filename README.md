@@ -445,12 +445,16 @@ b_long_2cm (rows lane_model_skew and lane_ac_model_skew, in signoff/pending).
 The comparator bench's single-input cases, from which the model takes the
 comparators' terms, put +5.1 ps of split between the pairs at ss, while the
 split bench, with both wires moving at once on the aligned pattern, gives the
-comparators -2.6 ps. Three attempts are recorded in doc/failures.md. With the
-comparators' and drivers' shares of the split taken from the split bench, the
-model came within 2.52 ps of the lane on b_long_2cm at every corner, but
-ac_long at tt stayed 4.58 ps apart, because the split bench runs b_long_2cm
-only (model evaluated by hand on the block figures, codes and trims of the
-lane benches in the sign-off run of 2f2110a).
+comparators -2.6 ps. Four attempts are recorded in doc/failures.md. The last
+three evaluated the model by hand on the block figures, codes and trims of
+the lane benches in the sign-off run of 2f2110a. With the comparators' and drivers'
+shares of the split taken from the split bench, the model came within 2.52 ps
+of the lane on b_long_2cm at every corner, but ac_long at tt stayed 4.58 ps
+apart, because the split bench runs b_long_2cm only. With the single-input
+cases ramped in 300 ps, as the receive pads see the edge on b_long_2cm, the
+comparator bench gives the comparators' in-situ split within 0.5 ps, but the
+model's transmit-side terms, 6.8 ps of split above the split bench's at ss,
+then no longer cancel it, and the model missed by up to 6.26 ps.
 
 ## 5 Open items
 

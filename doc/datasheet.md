@@ -343,7 +343,7 @@ Every item below is on signoff/pending: a limit not yet met with its best figure
 | lane:spec:comparator_overdrive_change_crossings | delay change from 630 to 80 mV up to 332 ps at ss, -40 C, 1.14 V against 30 ps; every crossing above 30 ps (90 ps the least) |
 | lane:spec:comparator_single_split_crossings | single-input split 11.4 ps at ff, 105 C, 1.14 V against 6 ps; 3 of 12 crossings above 6 ps (comparator bench of 2026-12-22 with the trim); the third comparator's nmos half is faster than its pmos half there |
 | lane:spec:comparator_energy_crossings | three comparators take 4.01 pJ a symbol at ff, 105 C, 1.26 V against 3 pJ, and 2.96 pJ at the locked ff corner (comparator bench of 2026-12-22 with the trim); the tails follow the reference (vdd - Vgs)/R, which gives about twice the current of cold ss there |
-| lane:spec:lane_model_skew | the model's skew at the lane's codes and trims differs from the transistors' by 2.92 ps at tt, 6.95 ps at ss and 1.92 ps at ff on b_long_2cm against 3 ps (sign-off run of .ci/run on a clean clone of 22d5c28); at ss the model splits the pairs by +9.3 ps where the lane splits them by -1.8 ps, mostly because the comparator bench's single-input cases give the comparators +5.1 ps of split where the front end on the aligned pattern gives them -2.6 ps (split bench), and the model's driver term sits 3.2 ps above the split bench's; three attempts recorded in doc/failures.md (single-input cases loaded by the clock recovery and phase detector; the comparators' split from the split bench, at best 3.45 ps; the comparators' and drivers' split from it, at best 4.58 ps on ac_long at tt), none adopted |
+| lane:spec:lane_model_skew | the model's skew at the lane's codes and trims differs from the transistors' by 2.92 ps at tt, 6.95 ps at ss and 1.92 ps at ff on b_long_2cm against 3 ps (sign-off run of .ci/run on a clean clone of 22d5c28); at ss the model splits the pairs by +9.3 ps where the lane splits them by -1.8 ps; the comparator bench's single-input cases, ramped faster than the receive pads, give the comparators +5.1 ps of split at ss where the split bench gives them -2.6 ps, and the model's transmit-side terms sit 6.8 ps of split above the split bench's; four attempts recorded in doc/failures.md (the bench's cases loaded as in the receiver; the comparators' split from the split bench, at best 3.45 ps; the comparators' and drivers' split from it, at best 4.58 ps; the bench's cases ramped as the pads, 6.26 ps), none adopted |
 | lane:spec:lane_ac_model_skew | the model's skew differs from the transistors' by 5.51 ps at tt, 6.85 ps at ss and 2.25 ps at ff on ac_long against 3 ps (same runs); see lane_model_skew |
 | crossings:spec:comparator_cm_low | 80 mV delay 234 ps with ss devices against bcs passives at -40 C; 3 of 4 corners above 150 ps (comparator bench of 2026-12-22 with the trim); seven recorded attempts (doc/failures.md) |
 | crossings:spec:comparator_cm_mid | 80 mV delay 362 ps with ss devices against bcs passives at -40 C; 2 of 4 corners above 150 ps; seven recorded attempts |
