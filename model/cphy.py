@@ -134,3 +134,107 @@ def lane_stream(training, preamble, prbs, tail):
     states += encode(states[-1], data)
     first_prbs = training + preamble + len(SYNC_WORD)
     return states, first_prbs
+
+
+# ------------------------------------------------------------------------------
+# Word mapping
+# ------------------------------------------------------------------------------
+# A 16-bit word is sent as seven base-5 digits, most significant first, and a
+# digit d as symbol d. Groups worth 65,536 to 78,124 carry no word.
+
+GROUP_SYMBOLS = 7
+WORD_LIMIT = 1 << 16
+
+
+def word_symbols(word):
+    """The seven symbols of a 16-bit word, most significant digit first."""
+    if word not in range(WORD_LIMIT):
+        raise ValueError(f"word {word} is not 0 to 65,535")
+    symbols = []
+    for _ in range(GROUP_SYMBOLS):
+        word, digit = divmod(word, 5)
+        symbols.append(digit)
+    return symbols[::-1]
+
+
+def group_word(symbols):
+    """(word, code_error) of seven received symbols, each 0 to 7.
+
+    A group worth 65,536 or more gives the low 16 bits of its value with the
+    error set. A symbol above 4 sets the error and gives word 0, whatever the
+    other symbols are.
+    """
+    symbols = list(symbols)
+    if len(symbols) != GROUP_SYMBOLS:
+        raise ValueError(f"a group is {GROUP_SYMBOLS} symbols, not {len(symbols)}")
+    if not all(symbol in range(8) for symbol in symbols):
+        raise ValueError(f"symbols {symbols} are not all three-bit values")
+    if max(symbols) > FLIP:
+        return 0, True
+    value = 0
+    for symbol in symbols:
+        value = 5 * value + symbol
+    return value % WORD_LIMIT, value >= WORD_LIMIT
+
+
+# ------------------------------------------------------------------------------
+# Word stream
+# ------------------------------------------------------------------------------
+# PRBS15 is x^15 + x^14 + 1. A group is seven symbols and a transmit word
+# eight, so eight groups fill seven words. Within a word, slot 0 is first in
+# time.
+
+PRBS15_SEED = 0x7FFF
+WORD_SLOTS = 8
+
+
+def prbs15_bits(count, seed=PRBS15_SEED):
+    if not 0 < seed < 1 << 15:
+        raise ValueError("a PRBS15 seed is 1 to 32767")
+    register, bits = seed, []
+    for _ in range(count):
+        bit = ((register >> 14) ^ (register >> 13)) & 1
+        register = ((register << 1) | bit) & 0x7FFF
+        bits.append(bit)
+    return bits
+
+
+def prbs15_words(count, seed=PRBS15_SEED):
+    """16-bit words, the first bit in time in bit 15."""
+    bits = prbs15_bits(16 * count, seed)
+    words = []
+    for index in range(count):
+        word = 0
+        for bit in bits[16 * index:16 * index + 16]:
+            word = word << 1 | bit
+        words.append(word)
+    return words
+
+
+def words_to_slots(groups):
+    """Transmit words of eight symbols that carry the groups in order.
+
+    A last word that the groups do not fill is padded with flips, as the
+    gearbox sends them when it runs short.
+    """
+    symbols = []
+    for group in groups:
+        if len(group) != GROUP_SYMBOLS:
+            raise ValueError(f"a group is {GROUP_SYMBOLS} symbols, not {len(group)}")
+        symbols.extend(group)
+    symbols += [FLIP] * (-len(symbols) % WORD_SLOTS)
+    return [symbols[index:index + WORD_SLOTS] for index in range(0, len(symbols), WORD_SLOTS)]
+
+
+def slots_to_groups(words, offset=0):
+    """Groups read from words, from slot offset of the first; a last part group is dropped."""
+    if not 0 <= offset < WORD_SLOTS:
+        raise ValueError(f"an offset is 0 to {WORD_SLOTS - 1}")
+    symbols = []
+    for word in words:
+        if len(word) != WORD_SLOTS:
+            raise ValueError(f"a word is {WORD_SLOTS} symbols, not {len(word)}")
+        symbols.extend(word)
+    symbols = symbols[offset:]
+    whole = len(symbols) - len(symbols) % GROUP_SYMBOLS
+    return [symbols[index:index + GROUP_SYMBOLS] for index in range(0, whole, GROUP_SYMBOLS)]

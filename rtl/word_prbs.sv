@@ -1,0 +1,32 @@
+// ==============================================================================
+// word_prbs.sv   PRBS15 source of 16-bit words
+// ==============================================================================
+
+`timescale 1ns / 1ps
+
+module word_prbs #(
+  parameter logic [14:0] SEED = 15'h7FFF
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        enable,
+  output logic [15:0] word          // first bit in time in bit 15
+);
+
+  // x^15 + x^14 + 1. The last 15 bits of a word are the register after it.
+  function automatic logic [15:0] prbs15_word(input logic [14:0] register);
+    logic [14:0] shifted;
+    shifted = register;
+    for (int i = 15; i >= 0; i--) begin
+      shifted        = {shifted[13:0], shifted[14] ^ shifted[13]};
+      prbs15_word[i] = shifted[0];
+    end
+  endfunction
+
+  // The first word is shown from reset, and enable steps to the next
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)      word <= prbs15_word(SEED);
+    else if (enable) word <= prbs15_word(word[14:0]);
+  end
+
+endmodule

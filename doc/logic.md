@@ -376,3 +376,62 @@ The planted fault tests/faults/logic_rounding_side.patch, which takes the
 rounding read on the early side of the change, fails 13 cases on a patched
 copy of the project (one of them a trim_search case), with codes one step off
 the lane search and up to 21.3 ps left.
+
+## 12 Word units
+
+The units below carry 16-bit words over a trio. They are tested on their own
+against cphy.py (tests/test_mapper.py, tests/test_word_stream.py) and are not
+yet part of trio_logic, whose word mode, link sequencer and deskew FIFOs are
+still to be built.
+
+A word is sent as seven base-5 digits, most significant first in time, and a
+digit d as symbol d. Seven compare-and-subtract stages in a row take about
+15 ns in the slow library against the 6.4 ns word clock, so the mapper looks
+up each byte's share of the value as seven digits (two tables of 256 rows,
+built at elaboration) and adds the two rows in base 5 with a lookahead carry.
+The demapper adds three looked-up partial sums. A received group worth
+65,536 or more gives the low 16 bits of its value with code_error set, and a
+symbol above 4 gives word 0 with code_error set.
+
+The word PRBS is x^15 + x^14 + 1 from the seed 0x7FFF, 16 bits a word with
+the first bit in time in bit 15. The generator holds its next word, and
+enable takes it. The checker seeds its own PRBS from the first valid word
+after enable rises, because one word holds more than the 15 state bits, and
+counts each later word that differs from its prediction, with saturation at
+65,535. A corrupted first word therefore makes every later word count until
+enable falls and rises again.
+
+Eight groups of seven symbols fill seven words of eight. The transmit
+gearbox takes a pair of groups whenever it holds fewer than eight symbols for
+the next clock (pair_ready high, four times in every seven clocks) and sends
+eight symbols a clock from the clock after start. A pair that is not valid
+when it is needed raises underflow for that clock and is sent as 14 flips,
+so the rhythm holds. The receive gearbox starts at a given slot of the word
+marked by start and puts out a pair whenever it has 14 symbols. Its words
+arrive every second rx_clk312 cycle, and its shifter of up to 13 symbols has
+not yet been timed in the flow.
+
+The table lists the ports. Vectors of symbols hold symbol 0, first in time,
+in bits 2:0.
+
+| Module | Port | Direction | Width | Meaning |
+|---|---|---|---|---|
+| word_mapper | word | in | 16 | word to send |
+| | group | out | 21 | seven symbols, the most significant digit first |
+| word_demapper | group | in | 21 | seven received symbols |
+| | word | out | 16 | decoded word |
+| | code_error | out | 1 | group worth 65,536 or more, or a symbol above 4 |
+| word_prbs | enable | in | 1 | takes the present word |
+| | word | out | 16 | next PRBS15 word |
+| word_checker | enable | in | 1 | low clears the lock and the count |
+| | valid, word | in | 1, 16 | received word |
+| | locked | out | 1 | seeded from a valid word |
+| | error_count | out | 16 | words that differed from the prediction |
+| group_gearbox_tx | start | in | 1 | first clock of the group stream |
+| | pair, pair_valid | in | 42, 1 | two groups, the first in bits 20:0 |
+| | pair_ready | out | 1 | the pair is taken in this clock |
+| | slots, slots_valid | out | 24, 1 | eight symbols a clock |
+| | underflow | out | 1 | a needed pair was not valid |
+| group_gearbox_rx | start, offset | in | 1, 3 | word and slot of the first group's first symbol |
+| | slots, slots_valid | in | 24, 1 | received words |
+| | pair, pair_valid | out | 42, 1 | two groups |
