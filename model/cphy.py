@@ -238,3 +238,129 @@ def slots_to_groups(words, offset=0):
     symbols = symbols[offset:]
     whole = len(symbols) - len(symbols) % GROUP_SYMBOLS
     return [symbols[index:index + GROUP_SYMBOLS] for index in range(0, whole, GROUP_SYMBOLS)]
+
+
+# ------------------------------------------------------------------------------
+# Word-mode receive framing
+# ------------------------------------------------------------------------------
+# The receive logic gives NO_SYMBOL for a symbol into or out of a sample that
+# is no state (000 or 111), and for equal neighbouring states. The first group
+# starts right after the sync word.
+
+NO_SYMBOL = 7
+
+
+def comparator_symbols(samples, before=None):
+    """Symbols of comparator samples (ab, bc, ca) as the receive logic decodes them.
+
+    before is the sample ahead of the first, or None when there is none.
+    """
+    symbols = []
+    previous = None if before is None else STATE_OF_COMPARATORS.get(tuple(before))
+    for sample in samples:
+        state = STATE_OF_COMPARATORS.get(tuple(sample))
+        if previous is None or state is None or state == previous:
+            symbols.append(NO_SYMBOL)
+        else:
+            symbols.append(symbol_between(previous, state))
+        previous = state
+    return symbols
+
+
+def word_mode_symbols(groups, preamble):
+    """Flips, the sync word and the groups packed as the transmit gearbox sends them."""
+    packed = [symbol for word in words_to_slots(groups) for symbol in word]
+    return [FLIP] * preamble + [FLIP] + list(SYNC_WORD) + packed
+
+
+def frame_words(words, hunts):
+    """(found, start, offset, valid) of each word of eight symbols, as group_framer sets them.
+
+    hunts holds the hunt level taken with each word, and the framer starts
+    from hunt 0 with no word before the first. A word whose hunt differs from
+    the last clears the framing and is not searched. The first sync word after
+    that starts the framing at the symbol that follows it, on the next word
+    when it ends in the last slot.
+    """
+    length = len(SYNC_WORD)
+    seen, found, framed, pending, offset = 0, False, False, False, 0
+    previous = [NO_SYMBOL] * WORD_SLOTS
+    framing = []
+    for word, hunt in zip(words, hunts):
+        window = previous + list(word)
+        previous = list(word)
+        start = False
+        if hunt != seen:
+            seen, found, framed, pending = hunt, False, False, False
+        elif pending:
+            pending, framed, start, offset = False, True, True, 0
+        elif not found:
+            ends = [last for last in range(WORD_SLOTS)
+                    if tuple(window[last + WORD_SLOTS + 1 - length:last + WORD_SLOTS + 1]) == SYNC_WORD]
+            if ends:
+                found = True
+                if ends[0] == WORD_SLOTS - 1:
+                    pending = True
+                else:
+                    framed, start, offset = True, True, ends[0] + 1
+        framing.append((int(found), int(start), offset, int(framed)))
+    return framing
+
+
+# ------------------------------------------------------------------------------
+# Deskew FIFO
+# ------------------------------------------------------------------------------
+# The read and write pointers cross their clock domains as Gray codes. The
+# model takes its steps one at a time, each after the last has crossed. A write
+# when full is dropped and a read when empty returns the last word read, and
+# either raises the error until a clear.
+
+def gray_code(value):
+    return value ^ (value >> 1)
+
+
+def gray_value(code):
+    value = 0
+    while code:
+        value ^= code
+        code >>= 1
+    return value
+
+
+def gray_moves(codes, bits):
+    """(bits changed, steps forward) between successive pointer codes of the given width."""
+    moves = []
+    for earlier, later in zip(codes, codes[1:]):
+        steps = (gray_value(later) - gray_value(earlier)) % (1 << bits)
+        moves.append((bin(earlier ^ later).count("1"), steps))
+    return moves
+
+
+class DeskewFifo:
+    def __init__(self, depth=8):
+        if depth < 2 or depth & (depth - 1):
+            raise ValueError(f"a depth is a power of two of at least 2, not {depth}")
+        self.depth = depth
+        self.entries = []
+        self.last = 0
+        self.error = False
+
+    @property
+    def count(self):
+        return len(self.entries)
+
+    def write(self, word):
+        if len(self.entries) == self.depth:
+            self.error = True
+        else:
+            self.entries.append(word)
+
+    def read(self):
+        if self.entries:
+            self.last = self.entries.pop(0)
+        else:
+            self.error = True
+        return self.last
+
+    def clear(self):
+        self.error = False

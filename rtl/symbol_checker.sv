@@ -19,8 +19,6 @@ module symbol_checker
   output logic [15:0] error_count
 );
 
-  localparam logic [20:0] SYNC_WORD = {3'd3, 3'd4, 3'd4, 3'd4, 3'd4, 3'd4, 3'd3};
-
   logic        last_valid;
   wire_state_t last_state;
   logic [3:0]  offset;
@@ -52,19 +50,7 @@ module symbol_checker
   // States and symbols
   // ----------------------------------------------------------------------------
 
-  function automatic logic [23:0] word_symbols(input logic [3:0] first, input logic [23:0] bits);
-    logic [3:0] previous;
-    logic [3:0] current;
-    previous = first;
-    for (int i = 0; i < 8; i++) begin
-      current = state_of_bits(bits[3 * i +: 3]);
-      word_symbols[3 * i +: 3] = (previous[3] && current[3]) ? symbol_between(previous[2:0], current[2:0])
-                                                             : NO_SYMBOL;
-      previous = current;
-    end
-  endfunction
-
-  assign symbols     = word_symbols({last_valid, last_state}, word);
+  assign symbols     = received_symbols({last_valid, last_state}, word);
   assign final_state = state_of_bits(word[23:21]);
 
   // ----------------------------------------------------------------------------
@@ -73,13 +59,6 @@ module symbol_checker
   // window holds the last word's symbols and this word's, oldest first. A sync
   // word ending at symbol p of this word puts the first PRBS symbol at window
   // position p + 1, which is where the next words are compared.
-
-  function automatic logic [3:0] sync_position(input logic [47:0] symbols_in);
-    sync_position = '0;
-    for (int p = 7; p >= 0; p--) begin
-      if (symbols_in[3 * (p + 2) +: 21] == SYNC_WORD) sync_position = {1'b1, 3'(p)};
-    end
-  endfunction
 
   function automatic logic [23:0] select_symbols(input logic [47:0] symbols_in, input logic [7:0] select);
     select_symbols = '0;

@@ -144,4 +144,32 @@ package trio_pkg;
     for (int i = 0; i < 8; i++) prbs7_word[3 * i +: 3] = prbs7_symbol(prbs7_advance(register, 3 * i));
   endfunction
 
+  // ----------------------------------------------------------------------------
+  // Receive words
+  // ----------------------------------------------------------------------------
+
+  localparam logic [20:0] SYNC_WORD = {3'd3, 3'd4, 3'd4, 3'd4, 3'd4, 3'd4, 3'd3};
+
+  // Symbols into the eight states of a word, first the {valid, state} before it
+  function automatic logic [23:0] received_symbols(input logic [3:0] first, input logic [23:0] bits);
+    logic [3:0] previous;
+    logic [3:0] current;
+    previous = first;
+    for (int i = 0; i < 8; i++) begin
+      current = state_of_bits(bits[3 * i +: 3]);
+      received_symbols[3 * i +: 3] = (previous[3] && current[3]) ? symbol_between(previous[2:0], current[2:0])
+                                                                 : NO_SYMBOL;
+      previous = current;
+    end
+  endfunction
+
+  // {found, p} of the first sync word that ends at symbol p of the newer word,
+  // the older word's symbols in bits 23:0
+  function automatic logic [3:0] sync_position(input logic [47:0] symbols_in);
+    sync_position = '0;
+    for (int p = 7; p >= 0; p--) begin
+      if (symbols_in[3 * (p + 2) +: 21] == SYNC_WORD) sync_position = {1'b1, 3'(p)};
+    end
+  endfunction
+
 endpackage

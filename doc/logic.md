@@ -380,8 +380,9 @@ the lane search and up to 21.3 ps left.
 ## 12 Word units
 
 The units below carry 16-bit words over a trio. They are tested on their own
-against cphy.py (tests/test_mapper.py, tests/test_word_stream.py) and are not
-yet part of trio_logic, whose word mode, link sequencer and deskew FIFOs are
+against cphy.py (tests/test_mapper.py, tests/test_word_stream.py,
+tests/test_group_framer.py, tests/test_deskew_fifo.py) and are not yet part of
+trio_logic, whose word mode, link sequencer and deskew FIFOs are
 still to be built.
 
 A word is sent as seven base-5 digits, most significant first in time, and a
@@ -411,6 +412,27 @@ marked by start and puts out a pair whenever it has 14 symbols. Its words
 arrive every second rx_clk312 cycle, and its shifter of up to 13 symbols has
 not yet been timed in the flow.
 
+The group framer decodes the received words in word mode as the symbol
+checker does, with the decode and the sync search now shared functions of
+trio_pkg, and hands group_gearbox_rx the word and slot of the first symbol
+after the sync word. Its outputs follow a word by three rx_clk312 cycles, and
+slots_valid stays low from a hunt toggle until the next framing.
+
+The deskew FIFO of each trio is written in its rx_clk312 domain and read in
+the word clock. Only Gray-coded pointers cross, each through sync2. A write
+when full is dropped and a read when empty returns the last data without
+moving the pointer. Either raises fifo_error, which is sticky until a clear
+pulse in the read domain, and the overflow flag and the clear cross as
+toggles through sync2. The read data is registered, and its path from the
+storage crosses the clock domains, so it takes a maximum delay of one read
+clock in the constraints. At a write period of 2.99 ns two writes can land
+within one read clock, so the synchronised write pointer may move two steps
+at once, each a one-bit step of its source.
+
+model/link.py holds four LaneModels on their own channels with the same
+block figures and no coupling between trios, and gives each trio's codes,
+skew and arrival in UI.
+
 The table lists the ports. Vectors of symbols hold symbol 0, first in time,
 in bits 2:0.
 
@@ -435,3 +457,13 @@ in bits 2:0.
 | group_gearbox_rx | start, offset | in | 1, 3 | word and slot of the first group's first symbol |
 | | slots, slots_valid | in | 24, 1 | received words |
 | | pair, pair_valid | out | 42, 1 | two groups |
+| group_framer | word, word_valid | in | 24, 1 | comparator bits of eight samples, every second cycle |
+| | hunt | in | 1 | toggles for every new sync word |
+| | slots, slots_valid | out | 24, 1 | eight decoded symbols, 7 where none decodes |
+| | start, offset | out | 1, 3 | as group_gearbox_rx takes them |
+| | found | out | 1 | sync word seen since the last hunt toggle |
+| deskew_fifo | wr_en, wr_data | in | 1, WIDTH | write side, rx_clk312 |
+| | rd_en | in | 1 | read side, clk156 |
+| | rd_data, rd_empty, rd_count | out | WIDTH, 1, 4 | registered data, state as the read side sees it |
+| | clear | in | 1 | clears fifo_error |
+| | fifo_error | out | 1 | sticky overflow or underflow |

@@ -78,10 +78,13 @@ result is passed as `responses=`.
 
 ## 4 Agreement with the transistor lane
 
-The model was run with tests/cases/model_nominal.json on b_long_2cm and set
-against the transistor lane at tt (the lane run of section 2 of the project
-README, and one training read at codes 0 with the receive nodes probed). Both
-are noise-free, and the model's figures assume no random jitter.
+The model of commit 0132b14 was run with tests/cases/model_nominal.json on
+b_long_2cm and set against that commit's transistor lane at tt (its lane run
+and one training read at codes 0 with the receive nodes probed). Both are
+noise-free, and the model's figures assume no random jitter. The figures
+have not been taken again since; the present model's search on the same
+params finds ac 9, b 0 (section 5). The lane benches now print the model's
+skew at the lane's own codes beside the transistors' at every corner.
 
 | Figure at tt, b_long_2cm | Model | Transistors |
 |---|---|---|
@@ -96,3 +99,54 @@ transistors and 116 ps in the model, and the comparators narrowed that to
 91 ps on the rising pair where the model's single-input delays give 92 ps.
 Without the single-input figures (each set to the 300 mV delay) the model puts
 the skew at 122 ps and its search at ac 12, so the params file requires them.
+
+## 5 Link of four trios
+
+`LinkModel` in model/link.py holds four `LaneModel`s, one for each trio of the
+word link. Each trio has its own channel, and all four take the same block
+figures because they share the bench phases and the impedance codes. There is
+no coupling between trios. No edge of one trio reaches the receive nodes of
+another, and no crosstalk, shared supply or shared clock is modelled, so every
+figure of the link is four lane figures side by side, with no noise and no
+random jitter.
+
+The constructor is `LinkModel(params, channels, comparator_offsets=None,
+trace_ui=None)`. A channel is a named case, three lengths in cm (run in
+ngspice) or a `Responses`. `comparator_offsets` gives four sets of AB, BC and
+CA offsets in mV at the wire, by default the params' `comparator.offset_mv` or
+none. `trace_ui` adds a trace delay in UI to each trio's arrival and to
+nothing else, which lets a bench set trio-to-trio skew.
+
+The methods are listed below.
+
+| Method | Result |
+|---|---|
+| `train()` | Each trio's `ac_code`, `b_code`, skew at those codes (rise, fall and worst, ps) and `skew_fail`, from the trio's own `LaneModel.search` |
+| `arrival_ui()` | Each trio's `latency_ps` at its trained codes and the params' driver codes, over the UI, plus its `trace_ui` |
+| `words_per_second()` | Four trios at the symbol rate over seven symbols a word (714.3 M words/s at 800 ps) |
+| `bits_per_second()` | 16 bits a word (11.43 Gb/s at 800 ps) |
+| `summary()` | The figures as text, one row a trio, with the statement that the trios are uncoupled |
+
+The word mapping (`word_symbols`, `group_word`, `words_to_slots`,
+`slots_to_groups` and `prbs15_words`) is imported from model/cphy.py and is
+not repeated in the link model.
+
+The figures below come from tests/cases/model_nominal.json on the four stored
+channels, with no trace offset.
+
+| Trio | Channel | ac_code | b_code | Worst skew | skew_fail | Arrival |
+|---|---|---|---|---|---|---|
+| 0 | b_long_2cm | 9 | 0 | 10.6 ps | 0 | 2.769 UI |
+| 1 | ac_long | 0 | 5 | 8.5 ps | 0 | 2.692 UI |
+| 2 | matched | 0 | 2 | 9.6 ps | 0 | 2.653 UI |
+| 3 | b_long | 1 | 0 | 10.1 ps | 0 | 2.665 UI |
+
+The arrivals differ by the flight time of each channel and by the delay line
+at each trio's codes, and they spread over 0.116 UI (93 ps).
+
+```
+from model import params, link
+figures = params.load("tests/cases/model_nominal.json")
+four = link.LinkModel(figures, ["b_long_2cm", "ac_long", "matched", "b_long"], trace_ui=[0, 0, 0.25, 0])
+four.train(), four.arrival_ui(), print(four.summary())
+```
