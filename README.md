@@ -482,12 +482,23 @@ The skewed process corners add rise-to-fall misses of 3.15 ps in the
 serializer, 5.83 ps in the drawn line and 3.32 ps in the driver, all at fs,
 and the crossing of ss devices with bcs passives at -40 C adds 3.24 ps in the
 driver and 3.15 ps in the drawn line, whose load the driver's first inverter
-is. The model does not yet carry the pair split within 3 ps (section 4.2).
-The energy per
-symbol misses its 17.4 pJ stretch row at tt and ff (section 2.1,
-transistors). The block measurement that each of the lane and lane_ac
+is. In the drawn line three mid inverters switch on their pmos for a rising
+input against two on their nmos, and the first restorer offsets only half
+of that inverter's shift between sf and fs. Three attempts on the first
+restorer and the output restorer are recorded in doc/failures.md, and none
+met 3 ps at both skewed corners without losing tt or ss. The model does not
+yet carry the pair split within 3 ps (section 4.2). The energy per symbol
+misses its 17.4 pJ stretch row at tt and ff (section 2.1, transistors). The block measurement that each of the lane and lane_ac
 benches makes at its corner costs 560 to 577 CPU s in the sign-off run against
 the 200 CPU s of the plan's budget (section 6).
+
+The link of four trios is under way. The word mapper and demapper, the
+word PRBS15 and its checker, the 7:8 gearboxes, the receive framer and the
+deskew FIFO are built as units and tested against cphy.py, and model/link.py
+holds the four trio models (doc/logic.md section 12). The word mode of the
+trio's logic, trio_link with its sequencer and deskew, the user ports, the
+logic bench cases, the flow on trio_link and `make link` are not yet built
+(signoff/pending).
 
 Design failures met so far are kept in doc/failures.md, and the design
 review of the plan in doc/design_review.rst.

@@ -15,7 +15,7 @@ Each configuration in signoff/ was run whole by the sign-off command, whose last
 | signoff/lane.toml | SIGNOFF OPEN |
 | signoff/crossings.toml | SIGNOFF OPEN |
 | signoff/skewed.toml | SIGNOFF OPEN |
-| signoff/delay_line.toml | SIGNOFF PASS |
+| signoff/delay_line.toml | SIGNOFF PARTIAL |
 
 ## 3 Pins
 
@@ -356,7 +356,7 @@ Every item below is on signoff/pending: a limit not yet met with its best figure
 | crossings:spec:delay_rise_fall | 3.15 ps with ss devices against bcs passives at -40 C against 3 ps (sign-off run of .ci/run on a clean clone of 22d5c28); the drivers' first inverter, the line's load, went from p/n 2 to 2.24 to balance the drivers' full-swing edges for the line's own, and the line's rise-to-fall at this crossing rose past 3 ps with it, while the split that the lane keeps fell by 10 to 20 ps |
 | crossings:spec:driver_rise_fall | 3.24 ps with ss devices against bcs passives at -40 C (low-to-mid against mid-to-low; full swing 0.66 ps) against 3 ps, driver bench driven from a delay line as in the lane (sign-off run of .ci/run on a clean clone of 22d5c28); over the locked corners, their crossings, sf, fs and these four the low and high transitions each spread over 5.5 to 5.8 ps, so no shift of the halves' balance brings both within 3 ps |
 | skewed:spec:serializer_rise_fall | 3.15 ps at fs and 2.74 ps at sf (27 C, 1.2 V) against 3 ps, with the edges balanced as whole paths at the locked corners and their crossings, where nmos and pmos move together, and not yet at sf and fs |
-| skewed:spec:delay_rise_fall | 5.83 ps at fs and 4.69 ps at sf (extracted line, rebalanced serializer as source, drivers with the first inverter at p/n 2.24 as load; sign-off run of .ci/run on a clean clone of 22d5c28) against 3 ps; the first restorer and output inverter are the only unpaired stages, and their p/n balance moves with the process skew |
+| skewed:spec:delay_rise_fall | 5.83 ps at fs and 4.69 ps at sf (extracted line, rebalanced serializer as source, drivers with the first inverter at p/n 2.24 as load; sign-off run of .ci/run on a clean clone of 22d5c28) against 3 ps; three mid inverters switch on their pmos for a rising input against two on their nmos, and the first restorer offsets only half of that mid inverter's process shift; three attempts recorded in doc/failures.md (first restorer weaker at two sizes, a gate load on the output restorer), none within 3 ps at both sf and fs without losing tt or ss |
 | skewed:spec:driver_rise_fall | 3.32 ps at fs (mid-to-high against high-to-mid; 1.56 ps at sf) against 3 ps, driver bench driven from a delay line as in the lane (sign-off run of .ci/run on a clean clone of 22d5c28); the single-half transitions are balanced between the halves at the locked corners, and the first inverter's p/n now sets the full swings for the delay line's edges |
 | skewed:spec:comparator_cm_low | 80 mV delay at 0.36 V common mode 190 ps at sf and 182 ps at fs against 150 ps (comparator bench of 2026-12-22 with the trim); the front end is still the third attempt; seven recorded attempts (doc/failures.md) |
 | skewed:spec:comparator_cm_mid | 80 mV delay at 0.60 V common mode 167 ps at fs and 163 ps at sf against 150 ps |
@@ -368,7 +368,7 @@ Every item below is on signoff/pending: a limit not yet met with its best figure
 | skewed:spec:comparator_single_split | 18.4 ps at sf and 15.5 ps at fs against 6 ps; the third comparator's split rests on the balance of its nmos and pmos halves |
 | block_measurement_cpu | the block measurement that each of the lane and lane_ac benches makes at its corner costs 560 to 577 CPU s in the sign-off run of .ci/run on a clean clone of 22d5c28 (lane bench's blocks log at tt: delay bench 194, comparator 110, zq_cal 77, cdr 56, driver 48, deserializer 42, pd 34, serializer 7 CPU s), and the model bench adds 20 mismatch samples of the comparator offset bench (about 4 CPU s each) to the same measurement, against the 200 CPU s of the plan's budget; three cuts were tried and recorded (the line at fewer codes, a 20 ps step, faster operating points in zq_cal); the comparator bench grew from 32 CPU s with its 630 mV cases and trim-step sweeps, and the driver bench from 17 to 48 CPU s with the delay line that now drives it |
 | pad_rparasitic | tool: signoff refuses the kit's Rparasitic wire resistor as an unknown subcircuit, so the pad's route is a plain resistor with Rparasitic's value and temperature coefficient; tests/test_pad.py checks that resistor against the kit's Rparasitic (TC1 3.53e-3, TC2 0, res_rpara 1.0 at every res corner) |
-| mapper_four_trios | the 16-bit-to-7-symbol mapper and four trios with deskew between them are not built; one trio carries PRBS symbols only |
+| mapper_four_trios | four trios with deskew between them are not built: the mapper, demapper, word PRBS15, its checker, the 7:8 gearboxes, the receive framer and the deskew FIFO exist as units tested against cphy.py, and model/link.py holds four trio models, but the word mode of trio_logic, trio_link with its sequencer and deskew, the user ports and registers, the logic bench cases, the flow on trio_link, make link and the link fault are not; one trio carries PRBS symbols only |
 
 ## 10 Run
 
@@ -403,12 +403,4 @@ The figures come from the sign-off run of .ci/run on a clean clone of commit 22d
 | skewed | rebuilt | n/a | 0 |
 | skewed | goals | n/a | 0 |
 | skewed | faults | n/a | 0 |
-| delay_line | lock | pass | 0 |
-| delay_line | drc | pass | 6.3 |
-| delay_line | lvs | pass | 1.4 |
-| delay_line | pex | pass | 1.3 |
-| delay_line | lef | n/a | 0 |
-| delay_line | spec | pass | 5.7 |
-| delay_line | rebuilt | n/a | 0 |
-| delay_line | goals | n/a | 0 |
-| delay_line | faults | pass | 9.6 |
+| delay_line | spec | pass | 15.6 |
