@@ -376,8 +376,11 @@ the runs named in README section 2.
        benches print the pair split and the model's skew error
        (lane_pair_split, lane_ac_pair_split, lane_model_skew,
        lane_ac_model_skew), and the planted fault
-       driver_input_half_threshold fails split_aligned. The model's rows
-       are open.
+       driver_input_half_threshold fails split_aligned. The lane benches
+       also print the pairs after the held state has passed
+       (split_steady_ps), which agree with the split bench within 1.44 ps
+       at tt, ss and ff. The model's rows are open after four recorded
+       attempts.
      - partly
    * - R21
      - The bathtub scanned a sampling phase about the eye centre, but the
