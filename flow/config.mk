@@ -22,6 +22,11 @@ export SDC_FILE           = $(FLOW_DIR)/trio_logic.sdc
 export LIB_FILES              = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export ABC_CLOCK_PERIOD_IN_PS = 2780
 
+# Yosys reads the word mapper's and demapper's tables as ROMs, the largest
+# 512 x 17 bits, which the flow would refuse above its default 4,096 bits.
+# They are mapped to gates like any other logic.
+export SYNTH_MEMORY_MAX_BITS  = 8704
+
 # ------------------------------------------------------------------------------
 # Corners
 # ------------------------------------------------------------------------------

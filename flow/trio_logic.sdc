@@ -73,6 +73,28 @@ set_output_delay -clock rx_clk312 -max 1.20 [get_ports pd_half]
 set_output_delay -clock rx_clk312 -min 0.00 [get_ports pd_half]
 
 # ------------------------------------------------------------------------------
+# Link ports
+# ------------------------------------------------------------------------------
+# The ports that trio_link joins take the register port's budget on the word
+# clock. Two trios' budgets add to 5.12 ns, so a calibration result passed
+# from one trio to the next closes within a word clock. The received pairs
+# leave from flops with the pd_half budget. Ports that a parameter leaves
+# unused carry no path.
+
+set link_inputs   [get_ports {sync_hold tx_words[*] tx_words_valid zq_shared_done
+                              zq_shared_fail zq_shared_p[*] zq_shared_n[*]}]
+set link_outputs  [get_ports {sync_waiting tx_words_ready cal_done cal_fail}]
+set pair_outputs  [get_ports {rx_words[*] rx_words_code_error[*] rx_words_idle
+                              rx_words_valid rx_words_first rx_words_hunt}]
+
+set_input_delay  -clock clk156    -max 2.56 $link_inputs
+set_input_delay  -clock clk156    -min 0.00 $link_inputs
+set_output_delay -clock clk156    -max 2.56 $link_outputs
+set_output_delay -clock clk156    -min 0.00 $link_outputs
+set_output_delay -clock rx_clk312 -max 1.20 $pair_outputs
+set_output_delay -clock rx_clk312 -min 0.00 $pair_outputs
+
+# ------------------------------------------------------------------------------
 # Asynchronous inputs and crossings
 # ------------------------------------------------------------------------------
 # late_rise, late_fall, zq_hi and cmp_raw feed only the first flop of a

@@ -364,3 +364,67 @@ class DeskewFifo:
 
     def clear(self):
         self.error = False
+
+
+# ------------------------------------------------------------------------------
+# Word mode of one trio
+# ------------------------------------------------------------------------------
+# Groups are received in pairs, the first word in time first. The idle pair,
+# 14 flips that the transmit gearbox sends for a pair that is not valid, is no
+# word and no code error. The checker seeds its prediction from the first data
+# word and counts every later word that differs, and each group with a code
+# error counts once. Both counts saturate.
+
+IDLE_GROUP = [FLIP] * GROUP_SYMBOLS
+COUNT_LIMIT = 0xFFFF
+
+
+def word_stream_groups(count, seed=PRBS15_SEED):
+    """Groups of the first count words of the PRBS15 stream."""
+    return [word_symbols(word) for word in prbs15_words(count, seed)]
+
+
+def prbs15_next_word(word):
+    """The PRBS15 word after word, 0 after a word whose low 15 bits are 0."""
+    seed = word & 0x7FFF
+    return prbs15_words(1, seed)[0] if seed else 0
+
+
+def is_idle_pair(first, second):
+    return list(first) == IDLE_GROUP and list(second) == IDLE_GROUP
+
+
+def receive_pairs(groups):
+    """(words, code errors, idle) of each whole pair of received groups; a last odd group is dropped.
+
+    The idle pair gives the low 16 bits of its groups' value, as the demapper
+    does, and no code error.
+    """
+    pairs = []
+    for index in range(0, len(groups) - 1, 2):
+        first, second = groups[index], groups[index + 1]
+        (first_word, first_error), (second_word, second_error) = group_word(first), group_word(second)
+        idle = is_idle_pair(first, second)
+        errors = (False, False) if idle else (first_error, second_error)
+        pairs.append(((first_word, second_word), errors, idle))
+    return pairs
+
+
+def word_mode_counts(groups, check=True):
+    """(data words, word errors, code errors) of received groups, as the receiver counts them.
+
+    With check False the words are the link's and no word error is counted.
+    """
+    words, word_errors, code_errors = [], 0, 0
+    expected = None
+    for pair_words, errors, idle in receive_pairs(groups):
+        if idle:
+            continue
+        code_errors += sum(errors)
+        for word in pair_words:
+            if check and expected is not None and word != expected:
+                word_errors += 1
+            if check:
+                expected = prbs15_next_word(word if expected is None else expected)
+            words.append(word)
+    return words, min(word_errors, COUNT_LIMIT), min(code_errors, COUNT_LIMIT)

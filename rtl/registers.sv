@@ -20,7 +20,8 @@ module registers
 
   input  logic        zq_load_p,
   input  logic        zq_load_n,
-  input  logic [2:0]  zq_value,
+  input  logic [2:0]  zq_value_p,
+  input  logic [2:0]  zq_value_n,
   input  logic        code_load,
   input  logic [4:0]  ac_value,
   input  logic [4:0]  b_value,
@@ -31,6 +32,8 @@ module registers
   input  logic [15:0] error_count,
   input  logic [15:0] train_clocks,
   input  logic [15:0] wake_clocks,
+  input  logic [15:0] word_errors,
+  input  logic [15:0] code_errors,
 
   output logic [4:0]  ac_code,
   output logic [4:0]  b_code,
@@ -44,6 +47,7 @@ module registers
   output logic        override,
   output logic        trim_override,
   output wire_state_t start_state,
+  output logic        word_mode,
   output logic        command_start,
   output logic        command_train,
   output logic        command_idle,
@@ -65,6 +69,8 @@ module registers
   localparam logic [3:0] ADDR_SETTLE  = 4'h8;
   localparam logic [3:0] ADDR_WAKE    = 4'h9;
   localparam logic [3:0] ADDR_TRIM    = 4'hA;
+  localparam logic [3:0] ADDR_WORD    = 4'hB;
+  localparam logic [3:0] ADDR_CODE    = 4'hC;
 
   logic write_control;
 
@@ -90,6 +96,7 @@ module registers
       override      <= 1'b0;
       trim_override <= 1'b0;
       start_state   <= STATE_PX;
+      word_mode     <= 1'b0;
       command_start <= 1'b0;
       command_train <= 1'b0;
       command_idle  <= 1'b0;
@@ -106,6 +113,7 @@ module registers
             override      <= reg_wdata[4];
             trim_override <= reg_wdata[5];
             start_state   <= reg_wdata[10:8];
+            word_mode     <= reg_wdata[11];
           end
           ADDR_AC_CODE: ac_code <= reg_wdata[4:0];
           ADDR_B_CODE:  b_code  <= reg_wdata[4:0];
@@ -120,8 +128,8 @@ module registers
         endcase
       end
 
-      if (zq_load_p) zq_p <= zq_value;
-      if (zq_load_n) zq_n <= zq_value;
+      if (zq_load_p) zq_p <= zq_value_p;
+      if (zq_load_n) zq_n <= zq_value_n;
       if (code_load) begin
         ac_code <= ac_value;
         b_code  <= b_value;
@@ -139,7 +147,7 @@ module registers
       reg_rdata <= '0;
     end else begin
       case (reg_addr)
-        ADDR_CONTROL: reg_rdata <= {5'd0, start_state, 2'd0, trim_override, override, 4'd0};
+        ADDR_CONTROL: reg_rdata <= {4'd0, word_mode, start_state, 2'd0, trim_override, override, 4'd0};
         ADDR_STATUS:  reg_rdata <= status;
         ADDR_AC_CODE: reg_rdata <= {11'd0, ac_code};
         ADDR_B_CODE:  reg_rdata <= {11'd0, b_code};
@@ -150,6 +158,8 @@ module registers
         ADDR_SETTLE:  reg_rdata <= {2'd0, settle_cal, settle_wake};
         ADDR_WAKE:    reg_rdata <= wake_clocks;
         ADDR_TRIM:    reg_rdata <= {1'b0, trim_ca, trim_bc, trim_ab};
+        ADDR_WORD:    reg_rdata <= word_errors;
+        ADDR_CODE:    reg_rdata <= code_errors;
         default:      reg_rdata <= '0;
       endcase
     end

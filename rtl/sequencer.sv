@@ -17,6 +17,7 @@ module sequencer
   input  logic         override,
   input  logic         trim_override,
   input  logic [7:0]   settle_wake,
+  input  logic         sync_hold,
 
   output logic         cal_start,
   output logic         cal_abort,
@@ -37,6 +38,7 @@ module sequencer
   output logic         rx_en,
   output logic         hunt,
   output logic         check_enable,
+  output logic         sync_waiting,
   output logic [4:0]   timeouts,      // {trim, sync, train, cal, unused}
   output logic [15:0]  train_clocks,
   output logic [15:0]  wake_clocks
@@ -54,6 +56,7 @@ module sequencer
 
   logic [12:0] clocks;         // time in the present state
   logic        lead;           // sync word sent
+  logic        waiting;        // at the sync point, held by sync_hold
   logic [1:0]  tries;
   logic        launch;         // start pulse of the engine of a new state
   logic        waking;
@@ -74,8 +77,9 @@ module sequencer
       SEQ_TRIM:  mode = SRC_MID;
       SEQ_TRAIN: mode = SRC_TRAIN;
       SEQ_SYNC: begin
-        if (lead) mode = SRC_PRBS;
-        else      mode = SRC_SYNC;
+        if (waiting)   mode = SRC_FLIP;
+        else if (lead) mode = SRC_PRBS;
+        else           mode = SRC_SYNC;
       end
       SEQ_DATA:  mode = SRC_PRBS;
       SEQ_IDLE:  mode = SRC_HOLD;
@@ -86,6 +90,7 @@ module sequencer
   assign tx_en        = (state != SEQ_RESET) && (state != SEQ_IDLE);
   assign rx_en        = tx_en;
   assign check_enable = (state == SEQ_SYNC) || (state == SEQ_DATA);
+  assign sync_waiting = waiting;
 
   // ----------------------------------------------------------------------------
   // States
@@ -94,9 +99,10 @@ module sequencer
   // Training follows the trim, unless the code override skips it
   task automatic leave_trim();
     if (override) begin
-      state <= SEQ_SYNC;
-      lead  <= 1'b0;
-      hunt  <= ~hunt;
+      state   <= SEQ_SYNC;
+      lead    <= 1'b0;
+      waiting <= sync_hold;
+      hunt    <= ~hunt;
     end else begin
       state        <= SEQ_TRAIN;
       search_start <= 1'b1;
@@ -105,11 +111,22 @@ module sequencer
     end
   endtask
 
+  task automatic retrain_from_sync();
+    state        <= SEQ_TRAIN;
+    search_start <= 1'b1;
+    training     <= 1'b1;
+    train_clocks <= '0;
+    waking       <= 1'b0;
+    waiting      <= 1'b0;
+    clocks       <= '0;
+  endtask
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state        <= SEQ_RESET;
       clocks       <= '0;
       lead         <= 1'b0;
+      waiting      <= 1'b0;
       tries        <= '0;
       launch       <= 1'b0;
       waking       <= 1'b0;
@@ -143,6 +160,7 @@ module sequencer
         state        <= SEQ_CAL;
         clocks       <= '0;
         launch       <= 1'b1;
+        waiting      <= 1'b0;
         waking       <= 1'b0;
         training     <= 1'b0;
         timeouts     <= '0;
@@ -194,34 +212,40 @@ module sequencer
               state    <= SEQ_SYNC;
               clocks   <= '0;
               lead     <= 1'b0;
+              waiting  <= sync_hold;
               hunt     <= ~hunt;
             end
           end
 
-          // A sync word that the receiver missed is sent again, a few times
+          // A sync word that the receiver missed is sent again, a few
+          // times. Under sync_hold the sequencer waits before each sync word
+          // with its clocks at 0, and sends it in the clock after the hold
+          // falls.
           SEQ_SYNC: begin
-            lead <= 1'b1;
-            if (synced) begin
-              waking <= 1'b0;
-              state  <= SEQ_DATA;
+            if (waiting) begin
               clocks <= '0;
-            end else if (clocks >= SYNC_LIMIT && tries != SYNC_TRIES) begin
-              tries  <= tries + 2'd1;
-              clocks <= '0;
-              lead   <= 1'b0;
-              hunt   <= ~hunt;
-            end else if (clocks >= SYNC_LIMIT) begin
-              timeouts[3] <= 1'b1;
-              waking      <= 1'b0;
-              state       <= SEQ_DATA;
-              clocks      <= '0;
-            end else if (command_train && !override) begin
-              state        <= SEQ_TRAIN;
-              search_start <= 1'b1;
-              training     <= 1'b1;
-              train_clocks <= '0;
-              waking       <= 1'b0;
-              clocks       <= '0;
+              if (command_train && !override) retrain_from_sync();
+              else if (!sync_hold)            waiting <= 1'b0;
+            end else begin
+              lead <= 1'b1;
+              if (synced) begin
+                waking <= 1'b0;
+                state  <= SEQ_DATA;
+                clocks <= '0;
+              end else if (clocks >= SYNC_LIMIT && tries != SYNC_TRIES) begin
+                tries   <= tries + 2'd1;
+                clocks  <= '0;
+                lead    <= 1'b0;
+                waiting <= sync_hold;
+                hunt    <= ~hunt;
+              end else if (clocks >= SYNC_LIMIT) begin
+                timeouts[3] <= 1'b1;
+                waking      <= 1'b0;
+                state       <= SEQ_DATA;
+                clocks      <= '0;
+              end else if (command_train && !override) begin
+                retrain_from_sync();
+              end
             end
           end
 
@@ -249,10 +273,11 @@ module sequencer
 
           SEQ_WAKE: begin
             if (clocks + 13'd1 >= {5'd0, settle_wake}) begin
-              state  <= SEQ_SYNC;
-              clocks <= '0;
-              lead   <= 1'b0;
-              hunt   <= ~hunt;
+              state   <= SEQ_SYNC;
+              clocks  <= '0;
+              lead    <= 1'b0;
+              waiting <= sync_hold;
+              hunt    <= ~hunt;
             end
           end
 

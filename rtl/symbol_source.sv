@@ -11,6 +11,7 @@ module symbol_source
   input  logic         rst_n,
   input  source_mode_t mode,
   input  wire_state_t  start_state,
+  input  logic [23:0]  stream,        // word-mode symbols, symbol 0 in bits 2:0
   output logic [23:0]  word,          // state 0 in bits 2:0, first in time
   output logic         word_parity
 );
@@ -29,13 +30,15 @@ module symbol_source
   // from the last one, so every slot still carries a transition.
 
   function automatic logic [23:0] word_states(input source_mode_t mode_in, input wire_state_t last,
-                                              input wire_state_t preset, input logic [6:0] register);
+                                              input wire_state_t preset, input logic [6:0] register,
+                                              input logic [23:0] stream_in);
     logic [23:0] symbols;
     wire_state_t pattern;
     wire_state_t state;
     case (mode_in)
       SRC_SYNC: symbols = {SYNC_TAIL, FLIP};
       SRC_PRBS: symbols = prbs7_word(register);
+      SRC_WORD: symbols = stream_in;
       default:  symbols = {8{FLIP}};
     endcase
     pattern = (last == STATE_PX) ? STATE_MX : STATE_PX;
@@ -52,7 +55,7 @@ module symbol_source
     end
   endfunction
 
-  assign next_word = word_states(mode, last_state, start_state, prbs);
+  assign next_word = word_states(mode, last_state, start_state, prbs, stream);
 
   // ----------------------------------------------------------------------------
   // Word register

@@ -10,7 +10,9 @@ module trio_logic
   parameter logic [7:0] SETTLE_WAKE = 8'd1,          // word clocks, comparator wake and driver enable
   parameter logic [5:0] SETTLE_CAL  = 6'd3,          // word clocks, zq_cal settles in 13.5 ns at ss, -40 C
   parameter logic [4:0] SETTLE_TRIM = 5'd4,          // word clocks after a comparator trim change
-  parameter logic [5:0] TRIM_VOTES  = 6'd16          // comparator samples a trim read
+  parameter logic [5:0] TRIM_VOTES  = 6'd16,         // comparator samples a trim read
+  parameter int         EXTERNAL_WORDS = 0,          // 1: word mode sends tx_words
+  parameter int         ZQ_OWN         = 1           // 0: calibration results from zq_shared_*
 ) (
   input  logic        clk156,
   input  logic        clk312,
@@ -45,7 +47,28 @@ module trio_logic
   input  logic [3:0]  reg_addr,
   input  logic [15:0] reg_wdata,
   input  logic        reg_we,
-  output logic [15:0] reg_rdata
+  output logic [15:0] reg_rdata,
+
+  input  logic        sync_hold,
+  output logic        sync_waiting,
+
+  input  logic [31:0] tx_words,         // first word in time in bits 15:0
+  input  logic        tx_words_valid,
+  output logic        tx_words_ready,
+
+  output logic [31:0] rx_words,         // first word in time in bits 15:0
+  output logic [1:0]  rx_words_code_error,
+  output logic        rx_words_idle,
+  output logic        rx_words_valid,
+  output logic        rx_words_first,
+  output logic        rx_words_hunt,
+
+  input  logic        zq_shared_done,
+  input  logic        zq_shared_fail,
+  input  logic [2:0]  zq_shared_p,
+  input  logic [2:0]  zq_shared_n,
+  output logic        cal_done,
+  output logic        cal_fail
 );
 
   // ----------------------------------------------------------------------------
@@ -55,10 +78,14 @@ module trio_logic
   logic rst156_n;
   logic rst312_n;
   logic rx_rst_n;
+  logic rx_words_rst_n;
 
   reset_sync reset156 (.clk(clk156),    .rst_n(rst_n), .rst_sync_n(rst156_n));
   reset_sync reset312 (.clk(clk312),    .rst_n(rst_n), .rst_sync_n(rst312_n));
   reset_sync reset_rx (.clk(rx_clk312), .rst_n(rst_n), .rst_sync_n(rx_rst_n));
+
+  // Word receiver release, which synthesis merges with reset_rx into one tree
+  reset_sync reset_rx_words (.clk(rx_clk312), .rst_n(rst_n), .rst_sync_n(rx_words_rst_n));
 
   // ----------------------------------------------------------------------------
   // Word clock domain
@@ -78,12 +105,10 @@ module trio_logic
 
   logic         cal_start;
   logic         cal_abort;
-  logic         cal_done;
-  logic         cal_fail;
   logic         zq_load_p;
   logic         zq_load_n;
-  logic [2:0]   zq_value;
-  logic         zq_hi_seen;
+  logic [2:0]   zq_value_p;
+  logic [2:0]   zq_value_n;
 
   logic         trim_start;
   logic         trim_abort;
@@ -122,6 +147,18 @@ module trio_logic
   logic         clean_hunt;
   logic [15:0]  error_count;
 
+  logic         word_mode;
+  logic         word_active;
+  logic         word_start;
+  logic         word_run;
+  logic [23:0]  word_slots;
+  source_mode_t source_mode;
+  logic         word_status_valid;
+  logic [32:0]  word_status;
+  logic         word_locked;
+  logic [15:0]  word_errors;
+  logic [15:0]  code_errors;
+
   logic [23:0]  tx_word;
   logic         tx_word_parity;
 
@@ -137,7 +174,8 @@ module trio_logic
     .reg_rdata     (reg_rdata),
     .zq_load_p     (zq_load_p),
     .zq_load_n     (zq_load_n),
-    .zq_value      (zq_value),
+    .zq_value_p    (zq_value_p),
+    .zq_value_n    (zq_value_n),
     .code_load     (code_load),
     .ac_value      (ac_value),
     .b_value       (b_value),
@@ -147,6 +185,8 @@ module trio_logic
     .error_count   (error_count),
     .train_clocks  (train_clocks),
     .wake_clocks   (wake_clocks),
+    .word_errors   (word_errors),
+    .code_errors   (code_errors),
     .ac_code       (ac_code),
     .b_code        (b_code),
     .zq_p          (zq_p),
@@ -159,13 +199,15 @@ module trio_logic
     .override      (override),
     .trim_override (trim_override),
     .start_state   (start_state),
+    .word_mode     (word_mode),
     .command_start (command_start),
     .command_train (command_train),
     .command_idle  (command_idle),
     .command_wake  (command_wake)
   );
 
-  assign status = {3'd0, timeouts[4:1], path_timeout, 1'b0, trim_fail, rx_locked, skew_fail, cal_fail, state};
+  assign status = {3'd0, timeouts[4:1], path_timeout, 1'b0, trim_fail, word_active ? word_locked : rx_locked,
+                   skew_fail, cal_fail, state};
 
   sequencer sequencer (
     .clk           (clk156),
@@ -177,6 +219,7 @@ module trio_logic
     .override      (override),
     .trim_override (trim_override),
     .settle_wake   (settle_wake),
+    .sync_hold     (sync_hold),
     .cal_start     (cal_start),
     .cal_abort     (cal_abort),
     .cal_done      (cal_done),
@@ -194,32 +237,58 @@ module trio_logic
     .rx_en         (rx_en),
     .hunt          (hunt),
     .check_enable  (check_enable),
+    .sync_waiting  (sync_waiting),
     .timeouts      (timeouts),
     .train_clocks  (train_clocks),
     .wake_clocks   (wake_clocks)
   );
 
   // Impedance calibration
-  sync2 zq_hi_sync (.clk(clk156), .rst_n(rst156_n), .d(zq_hi), .q(zq_hi_seen));
+  if (ZQ_OWN != 0) begin : own_calibration
+    logic zq_hi_seen;
 
-  zq_calibration calibration (
-    .clk        (clk156),
-    .rst_n      (rst156_n),
-    .start      (cal_start),
-    .abort      (cal_abort),
-    .settle     (settle_cal),
-    .hi         (zq_hi_seen),
-    .done       (cal_done),
-    .fail       (cal_fail),
-    .load_p     (zq_load_p),
-    .load_n     (zq_load_n),
-    .code       (zq_value),
-    .sel        (zq_sel),
-    .chop       (zq_chop),
-    .round_up   (zq_round_up),
-    .round_down (zq_round_down),
-    .enable     (zq_en)
-  );
+    sync2 zq_hi_sync (.clk(clk156), .rst_n(rst156_n), .d(zq_hi), .q(zq_hi_seen));
+
+    zq_calibration calibration (
+      .clk        (clk156),
+      .rst_n      (rst156_n),
+      .start      (cal_start),
+      .abort      (cal_abort),
+      .settle     (settle_cal),
+      .hi         (zq_hi_seen),
+      .done       (cal_done),
+      .fail       (cal_fail),
+      .load_p     (zq_load_p),
+      .load_n     (zq_load_n),
+      .code       (zq_value_p),
+      .sel        (zq_sel),
+      .chop       (zq_chop),
+      .round_up   (zq_round_up),
+      .round_down (zq_round_down),
+      .enable     (zq_en)
+    );
+
+    assign zq_value_n = zq_value_p;
+  end else begin : shared_calibration
+    // Both codes load with the shared done, and the flag is held from it to
+    // the next start, as the calibration holds its own
+    always_ff @(posedge clk156 or negedge rst156_n) begin
+      if (!rst156_n)           cal_fail <= 1'b0;
+      else if (cal_start)      cal_fail <= 1'b0;
+      else if (zq_shared_done) cal_fail <= zq_shared_fail;
+    end
+
+    assign cal_done      = zq_shared_done;
+    assign zq_load_p     = zq_shared_done;
+    assign zq_load_n     = zq_shared_done;
+    assign zq_value_p    = zq_shared_p;
+    assign zq_value_n    = zq_shared_n;
+    assign zq_sel        = 1'b0;
+    assign zq_chop       = 1'b0;
+    assign zq_round_up   = 1'b0;
+    assign zq_round_down = 1'b0;
+    assign zq_en         = 1'b0;
+  end
 
   // Comparator offset trim
   sync2 #(.WIDTH(3)) cmp_sync (.clk(clk156), .rst_n(rst156_n), .d(cmp_raw), .q(cmp_seen));
@@ -258,12 +327,41 @@ module trio_logic
     .timeout       (path_timeout)
   );
 
+  // Word mode
+  // The mode bit is taken with each sync word, so the stream changes between
+  // PRBS symbols and word groups only where a new stream starts. The gearbox
+  // starts in the sync word's clock and its slots follow the sync word.
+  assign word_start = (mode == SRC_SYNC) && word_mode;
+  assign word_run   = word_start || (word_active && mode == SRC_PRBS);
+
+  always_comb begin
+    if (mode == SRC_PRBS && word_active) source_mode = SRC_WORD;
+    else                                 source_mode = mode;
+  end
+
+  always_ff @(posedge clk156 or negedge rst156_n) begin
+    if (!rst156_n)             word_active <= 1'b0;
+    else if (mode == SRC_SYNC) word_active <= word_mode;
+  end
+
+  word_source #(.EXTERNAL_WORDS(EXTERNAL_WORDS)) words (
+    .clk         (clk156),
+    .rst_n       (rst156_n),
+    .start       (word_start),
+    .run         (word_run),
+    .words       (tx_words),
+    .words_valid (tx_words_valid),
+    .words_ready (tx_words_ready),
+    .slots       (word_slots)
+  );
+
   // Transmit words
   symbol_source source (
     .clk         (clk156),
     .rst_n       (rst156_n),
-    .mode        (mode),
+    .mode        (source_mode),
     .start_state (start_state),
+    .stream      (word_slots),
     .word        (tx_word),
     .word_parity (tx_word_parity)
   );
@@ -275,6 +373,16 @@ module trio_logic
       error_count <= '0;
     end else if (rx_status_valid) begin
       {rx_locked, error_count} <= rx_status;
+    end
+  end
+
+  always_ff @(posedge clk156 or negedge rst156_n) begin
+    if (!rst156_n) begin
+      word_locked <= 1'b0;
+      word_errors <= '0;
+      code_errors <= '0;
+    end else if (word_status_valid) begin
+      {word_locked, word_errors, code_errors} <= word_status;
     end
   end
 
@@ -297,7 +405,7 @@ module trio_logic
   logic [23:0] rx_word;
   logic        rx_word_valid;
   logic [1:0]  late_seen;
-  logic [1:0]  control_seen;
+  logic [2:0]  control_seen;
   logic        rx_request_valid;
   logic [2:0]  rx_request;
   logic        rx_result_valid;
@@ -306,6 +414,12 @@ module trio_logic
   logic        checker_clean_event;
   logic        checker_locked;
   logic [15:0] checker_errors;
+  logic        prbs_enable;
+  logic        word_enable;
+  logic        word_clean_event;
+  logic        rx_word_locked;
+  logic [15:0] rx_word_errors;
+  logic [15:0] rx_code_errors;
 
   sync2 #(.WIDTH(2)) late_sync (
     .clk   (rx_clk312),
@@ -314,12 +428,19 @@ module trio_logic
     .q     (late_seen)
   );
 
-  sync2 #(.WIDTH(2)) control_sync (
+  // The mode of the stream changes with the sync word's first slot, and its
+  // two receive cycles through the synchroniser are shorter than the sync
+  // word's way through the serializer, the channel, the deserializer and the
+  // receive stages to the framer, so both checkers meet the new mode first.
+  sync2 #(.WIDTH(3)) control_sync (
     .clk   (rx_clk312),
     .rst_n (rx_rst_n),
-    .d     ({check_enable, hunt}),
+    .d     ({word_active, check_enable, hunt}),
     .q     (control_seen)
   );
+
+  assign prbs_enable = control_seen[1] && !control_seen[2];
+  assign word_enable = control_seen[1] && control_seen[2];
 
   rx_gearbox gearbox_rx (
     .rx_clk312  (rx_clk312),
@@ -335,11 +456,30 @@ module trio_logic
     .word         (rx_word),
     .word_valid   (rx_word_valid),
     .hunt         (control_seen[0]),
-    .check_enable (control_seen[1]),
+    .check_enable (prbs_enable),
     .hunt_seen    (checker_hunt_seen),
     .locked       (checker_locked),
     .clean_event  (checker_clean_event),
     .error_count  (checker_errors)
+  );
+
+  word_receiver #(.EXTERNAL_WORDS(EXTERNAL_WORDS)) word_receive (
+    .rx_clk312        (rx_clk312),
+    .rst_n            (rx_words_rst_n),
+    .word             (rx_word),
+    .word_valid       (rx_word_valid),
+    .hunt             (control_seen[0]),
+    .enable           (word_enable),
+    .words            (rx_words),
+    .words_code_error (rx_words_code_error),
+    .words_idle       (rx_words_idle),
+    .words_valid      (rx_words_valid),
+    .words_first      (rx_words_first),
+    .words_hunt       (rx_words_hunt),
+    .locked           (rx_word_locked),
+    .clean_event      (word_clean_event),
+    .word_errors      (rx_word_errors),
+    .code_errors      (rx_code_errors)
   );
 
   vote_counter counter (
@@ -387,8 +527,8 @@ module trio_logic
   reg_path #(.WIDTH(1)) clean_path (
     .src_clk   (rx_clk312),
     .src_rst_n (rx_rst_n),
-    .src_valid (checker_clean_event),
-    .src_data  (checker_hunt_seen),
+    .src_valid (control_seen[2] ? word_clean_event : checker_clean_event),
+    .src_data  (control_seen[2] ? rx_words_hunt : checker_hunt_seen),
     .src_ready (),
     .dst_clk   (clk156),
     .dst_rst_n (rst156_n),
@@ -407,6 +547,19 @@ module trio_logic
     .dst_rst_n (rst156_n),
     .dst_valid (rx_status_valid),
     .dst_data  (rx_status)
+  );
+
+  // Word-mode lock and counts, sent the same way
+  reg_path #(.WIDTH(33)) word_status_path (
+    .src_clk   (rx_clk312),
+    .src_rst_n (rx_rst_n),
+    .src_valid (1'b1),
+    .src_data  ({rx_word_locked, rx_word_errors, rx_code_errors}),
+    .src_ready (),
+    .dst_clk   (clk156),
+    .dst_rst_n (rst156_n),
+    .dst_valid (word_status_valid),
+    .dst_data  (word_status)
   );
 
 endmodule

@@ -47,7 +47,8 @@ package trio_pkg;
     SRC_TRAIN  = 3'd3,
     SRC_SYNC   = 3'd4,
     SRC_PRBS   = 3'd5,
-    SRC_MID    = 3'd6
+    SRC_MID    = 3'd6,
+    SRC_WORD   = 3'd7
   } source_mode_t;
 
   // Vote requests to the receive side

@@ -5,7 +5,8 @@
 `timescale 1ns / 1ps
 
 module word_prbs #(
-  parameter logic [14:0] SEED = 15'h7FFF
+  parameter logic [14:0] SEED   = 15'h7FFF,
+  parameter int          STRIDE = 1               // words a step
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -23,10 +24,15 @@ module word_prbs #(
     end
   endfunction
 
-  // The first word is shown from reset, and enable steps to the next
+  function automatic logic [15:0] stride_word(input logic [15:0] current);
+    stride_word = current;
+    for (int i = 0; i < STRIDE; i++) stride_word = prbs15_word(stride_word[14:0]);
+  endfunction
+
+  // The first word is shown from reset, and enable steps STRIDE words on
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)      word <= prbs15_word(SEED);
-    else if (enable) word <= prbs15_word(word[14:0]);
+    else if (enable) word <= stride_word(word);
   end
 
 endmodule

@@ -50,6 +50,11 @@ def reset_test(build):
     checks = figure(run.stdout, "checks")
     if run.returncode != 0 or unknown is None or not checks:
         raise RuntimeError(f"the reset test did not run; see {folder / 'reset.log'}")
+    # The shared trio's words and sync wait are covered only once it is released
+    if figure(run.stdout, "hold_released") != 1:
+        raise RuntimeError(f"the reset test's shared trio never reached its sync point; see {folder / 'reset.log'}")
+    if figure(run.stdout, "shared_calibration") != 1:
+        raise RuntimeError(f"the reset test's shared trio did not take the first one's codes; see {folder / 'reset.log'}")
     return unknown
 
 

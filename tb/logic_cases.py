@@ -34,7 +34,8 @@ TRIM_RANGE    = 15                # steps each way
 SEQ = {"reset": 0, "cal": 1, "train": 2, "sync": 3, "data": 4, "idle": 5, "wake": 6, "trim": 7}
 ADDR = {"control": 0x0, "status": 0x1, "ac_code": 0x2, "b_code": 0x3, "zq_p": 0x4,
         "zq_n": 0x5, "errors": 0x6, "train_clocks": 0x7, "settle": 0x8, "wake_clocks": 0x9,
-        "trim": 0xA}
+        "trim": 0xA, "word_errors": 0xB, "code_errors": 0xC}
+WORD_MODE  = 1 << 11           # control bit
 STATE_CODE = {"+x": 0b000, "+y": 0b001, "+z": 0b010, "-x": 0b100, "-y": 0b101, "-z": 0b110}
 
 # The logic reads no receive word before the sync state, and the model's
@@ -103,6 +104,74 @@ def record(name, passed, **figures):
 # Analog side
 # ------------------------------------------------------------------------------
 
+class Injector:
+    """Symbols of the stream after a sync word replaced on the way to the wires or the flops.
+
+    Symbols are counted from the first one after the last sync word sent. A
+    replaced group goes to the wires as other states, and the states after it
+    follow from those with the symbols sent, so that only the group changes.
+    A sample that is no state (000) costs the symbols into and out of it.
+    Nothing is changed until a case plans it.
+    """
+
+    def __init__(self):
+        self.sent = None          # last state of the transmitter
+        self.wire = None          # last state put on the wires
+        self.recent = []
+        self.armed = False
+        self.position = None      # of the next symbol after the sync word
+        self.groups = {}          # group index: the symbols sent in its place
+        self.blanks = set()       # positions whose sample is no state
+
+    def arm(self):
+        self.armed = True
+
+    def group_ahead(self, ahead):
+        """Index of the group that starts ahead groups after the present one."""
+        if self.position is None:
+            raise RuntimeError("no sync word has been sent")
+        return self.position // cphy.GROUP_SYMBOLS + ahead
+
+    def replace_group(self, ahead, symbols):
+        group = self.group_ahead(ahead)
+        self.groups[group] = list(symbols)
+        return group
+
+    def blank_sample(self, ahead, symbol):
+        group = self.group_ahead(ahead)
+        self.blanks.add(group * cphy.GROUP_SYMBOLS + symbol)
+        return group
+
+    def wires(self, states):
+        """States for the wires, and the position after the sync word of each, or None."""
+        wires, positions = [], []
+        for state in states:
+            position = None
+            if self.sent is None or state == self.sent:
+                wire = state if self.sent is None else self.wire
+            else:
+                symbol = cphy.symbol_between(self.sent, state)
+                self.recent = (self.recent + [symbol])[-len(cphy.SYNC_WORD):]
+                position = self.position
+                if self.position is not None:
+                    self.position += 1
+                if self.armed and tuple(self.recent) == cphy.SYNC_WORD:
+                    self.armed, self.position = False, 0
+                    self.groups, self.blanks = {}, set()
+                if position is not None:
+                    group, index = divmod(position, cphy.GROUP_SYMBOLS)
+                    symbol = self.groups.get(group, [symbol] * cphy.GROUP_SYMBOLS)[index]
+                wire = cphy.next_state(self.wire, symbol)
+            self.sent, self.wire = state, wire
+            wires.append(wire)
+            positions.append(position)
+        return wires, positions
+
+    def samples(self, bits, positions):
+        return [(0, 0, 0) if sample is not None and position in self.blanks else sample
+                for sample, position in zip(bits, positions)]
+
+
 class Analog:
     """Plays the serializers, wires, comparators, deserializer, arbiters and zq_cal.
 
@@ -125,6 +194,7 @@ class Analog:
         self.arbiter_key = None
         self.zq_key = None
         self.trims = None
+        self.injector = Injector()
 
     def prefill(self):
         self.queue = [None] * (LATENCY + self.phase)
@@ -140,6 +210,7 @@ class Analog:
         self.phase = phase
         self.stream, self.marks = [], []
         self.arbiter_key = self.zq_key = self.trims = None
+        self.injector = Injector()
         self.prefill()
 
     async def transmit(self):
@@ -168,6 +239,8 @@ class Analog:
             state = (controls >> 24) & 7
             if state != self.state or not self.marks:
                 self.marks.append((len(self.stream), state))
+                if state == SEQ["sync"]:
+                    self.injector.arm()
             self.state = state
             self.controls = controls
 
@@ -214,11 +287,14 @@ class Analog:
                 bits = [None] * 4
             elif None in states:
                 continue
-            elif state in IDEAL_STATES and not EVERY_SLOT:
-                bits = [cphy.COMPARATORS[name] if tx_en and rx_en else None for name in states]
             else:
-                bits = self.model.receive(states, ac_code, b_code, zq_p, zq_n,
-                                          tx_enabled=bool(tx_en), rx_enabled=bool(rx_en))
+                states, positions = self.injector.wires(states)
+                if state in IDEAL_STATES and not EVERY_SLOT:
+                    bits = [cphy.COMPARATORS[name] if tx_en and rx_en else None for name in states]
+                else:
+                    bits = self.model.receive(states, ac_code, b_code, zq_p, zq_n,
+                                              tx_enabled=bool(tx_en), rx_enabled=bool(rx_en))
+                bits = self.injector.samples(bits, positions)
             if rx_en and not self.rx_was:
                 self.prefill()
             self.rx_was = bool(rx_en)
@@ -329,6 +405,7 @@ async def reset(dut):
     dut.zq_hi.value = 0
     dut.cmp_raw.value = 0
     dut.rx_q.value = 0
+    dut.sync_hold.value = 0
     await ClockCycles(dut.clk156, 4)
     await FallingEdge(dut.clk156)
     dut.rst_n.value = 1
@@ -341,19 +418,20 @@ def settle_clocks(figures):
     return wake, calibration
 
 
-def control_word(start_state, override, trim_override):
-    return (STATE_CODE[start_state] << 8) | (int(trim_override) << 5) | (int(override) << 4)
+def control_word(start_state, override, trim_override, word_mode=False):
+    return ((STATE_CODE[start_state] << 8) | (int(trim_override) << 5) | (int(override) << 4)
+            | (WORD_MODE if word_mode else 0))
 
 
-async def configure(dut, figures, start_state="+x", override=False, trim_override=False):
+async def configure(dut, figures, start_state="+x", override=False, trim_override=False, word_mode=False):
     wake, calibration = settle_clocks(figures)
     await write(dut, "settle", (calibration << 8) | wake)
-    await write(dut, "control", control_word(start_state, override, trim_override))
+    await write(dut, "control", control_word(start_state, override, trim_override, word_mode))
 
 
-async def command(dut, name, start_state="+x", override=False, trim_override=False):
+async def command(dut, name, start_state="+x", override=False, trim_override=False, word_mode=False):
     bit = {"start": 0, "train": 1, "idle": 2, "wake": 3}[name]
-    await write(dut, "control", control_word(start_state, override, trim_override) | (1 << bit))
+    await write(dut, "control", control_word(start_state, override, trim_override, word_mode) | (1 << bit))
 
 
 async def wait_state(dut, analog, wanted, limit, skip=0):
@@ -381,7 +459,7 @@ async def registers(dut):
     return values
 
 
-async def bring_up(dut, analog, model, figures, phase=0, start_state="+x", trims=None):
+async def bring_up(dut, analog, model, figures, phase=0, start_state="+x", trims=None, word_mode=False):
     """Reset, start, and wait for data. Returns the analog side, or None on a hang.
 
     trims (AB, BC, CA codes) are written with the trim override set, so that
@@ -390,10 +468,10 @@ async def bring_up(dut, analog, model, figures, phase=0, start_state="+x", trims
     await reset(dut)
     analog.use(model, phase)
     override = trims is not None
-    await configure(dut, figures, start_state, trim_override=override)
+    await configure(dut, figures, start_state, trim_override=override, word_mode=word_mode)
     if override:
         await write(dut, "trim", trims[0] | (trims[1] << 5) | (trims[2] << 10))
-    await command(dut, "start", start_state, trim_override=override)
+    await command(dut, "start", start_state, trim_override=override, word_mode=word_mode)
     clocks = await wait_state(dut, analog, SEQ["data"], DONE_CLOCKS)
     return analog if clocks is not None else None
 
@@ -851,3 +929,296 @@ async def trim_beyond(dut):
         end_code = 31 if offsets[beyond] > 0 else 15
         record(name, passed and result.get(field) == end_code, offsets_mv=list(offsets), end_code=end_code,
                **result)
+
+
+# ------------------------------------------------------------------------------
+# Word mode
+# ------------------------------------------------------------------------------
+
+WORD_COUNT    = 1000              # data words received after the sync word
+WORD_CLOCKS   = 2048              # longest wait for them
+HOLD_CLOCKS   = 100               # at the sync point, past the sync time-out of 63
+SOURCE_FLIP   = 2
+SOURCE_SYNC   = 4
+SOURCE_PRBS   = 5
+GROUPS_AHEAD  = 40                # from the present group to a changed one
+LARGE_GROUP   = (4, 4, 0, 0, 0, 0, 0)     # worth 75,000
+BLANK_SYMBOL  = 3                 # sample of a group sent as no state
+
+
+class PairMonitor:
+    """Pairs on the rx_words outputs, each (first, idle, code errors, first word, second word, hunt)."""
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.pairs = []
+        cocotb.start_soon(self.watch())
+
+    def clear(self):
+        self.pairs = []
+
+    async def watch(self):
+        dut = self.dut
+        while True:
+            await RisingEdge(dut.rx_clk312)
+            try:
+                if int(dut.rx_words_valid.value):
+                    words = int(dut.rx_words.value)
+                    self.pairs.append((int(dut.rx_words_first.value), int(dut.rx_words_idle.value),
+                                       int(dut.rx_words_code_error.value), words & 0xFFFF, words >> 16,
+                                       int(dut.rx_words_hunt.value)))
+            except ValueError:
+                continue
+
+    def framed(self):
+        """Pairs from the last first pair on."""
+        firsts = [index for index, pair in enumerate(self.pairs) if pair[0]]
+        return self.pairs[firsts[-1]:] if firsts else []
+
+    def words(self):
+        return [word for pair in self.framed() if not pair[1] for word in pair[3:5]]
+
+
+def sent_symbols(analog, from_slot):
+    """Symbols between the states sent from from_slot on, None where two states are equal."""
+    states = [state for state in analog.stream[from_slot:] if state is not None]
+    symbols = []
+    for previous, current in zip(states, states[1:]):
+        try:
+            symbols.append(cphy.symbol_between(previous, current))
+        except ValueError:
+            symbols.append(None)
+    return symbols
+
+
+def stream_groups(analog, from_slot):
+    """Groups sent after the first sync word from from_slot, or None."""
+    symbols = sent_symbols(analog, from_slot)
+    start = cphy.find_sync(symbols)
+    if start is None:
+        return None
+    data = symbols[start:]
+    whole = len(data) - len(data) % cphy.GROUP_SYMBOLS
+    return [data[index:index + cphy.GROUP_SYMBOLS] for index in range(0, whole, cphy.GROUP_SYMBOLS)]
+
+
+def own_stream_exact(analog, from_slot, count):
+    """The first count groups after the sync word are the PRBS15 words from the seed, mapped."""
+    groups = stream_groups(analog, from_slot)
+    return groups is not None and len(groups) >= count and groups[:count] == cphy.word_stream_groups(count)
+
+
+def prbs15_run(words):
+    return all(later == cphy.prbs15_next_word(earlier) for earlier, later in zip(words, words[1:]))
+
+
+async def word_registers(dut):
+    values = await registers(dut)
+    for name in ("control", "word_errors", "code_errors"):
+        values[name] = await read(dut, name)
+    return values
+
+
+async def collect_words(dut, monitor, count, limit=WORD_CLOCKS):
+    clocks = 0
+    while len(monitor.words()) < count and clocks < limit:
+        await ClockCycles(dut.clk156, 64)
+        clocks += 64
+    return monitor.words()
+
+
+@cocotb.test()
+async def word_mode(dut):
+    """Training on b_long_2cm, then the PRBS15 word stream; the mode bit taken at sync words only."""
+    figures, analog = begin("word_mode", dut)
+    monitor = PairMonitor(dut)
+    model = new_model(figures, channel="b_long_2cm")
+    if await bring_up(dut, analog, model, figures, word_mode=True) is None:
+        record("word_mode", False, reason="no data state within the limit")
+        return
+    words = await collect_words(dut, monitor, WORD_COUNT)
+    values = await word_registers(dut)
+    reference = reference_search(model)
+    pairs = monitor.framed()
+    stream_exact = own_stream_exact(analog, train_mark(analog), len(words))
+    words_exact = words == cphy.prbs15_words(len(words))
+    flags_clean = (sum(pair[0] for pair in monitor.pairs) == 1
+                   and not any(pair[1] or pair[2] for pair in pairs))
+    passed = (len(words) >= WORD_COUNT and values["word_errors"] == 0 and values["code_errors"] == 0
+              and values["errors"] == 0 and values["locked"] == 1 and values["timeouts"] == 0
+              and values["control"] == control_word("+x", False, False, True)
+              and (values["ac_code"], values["b_code"], values["skew_fail"]) == reference
+              and stream_exact and words_exact and flags_clean)
+    record("word_mode", passed, words=len(words), word_errors=values["word_errors"],
+           code_errors=values["code_errors"], errors=values["errors"], locked=values["locked"],
+           timeouts=values["timeouts"], control=hex(values["control"]), ac_code=values["ac_code"],
+           b_code=values["b_code"], reference_codes=list(reference[:2]), stream_bit_exact=int(stream_exact),
+           words_bit_exact=int(words_exact), flags_clean=int(flags_clean))
+
+    # The bit cleared alone changes nothing until the next sync word, which
+    # training then sends with PRBS7 behind it
+    await write(dut, "control", control_word("+x", False, False, False))
+    monitor.clear()
+    await ClockCycles(dut.clk156, 64)
+    later = [word for pair in monitor.pairs for word in pair[3:5]]
+    kept = (int(dut.word_active.value) == 1 and len(monitor.pairs) > 20 and prbs15_run(later)
+            and not any(pair[0] or pair[1] or pair[2] for pair in monitor.pairs))
+    await command(dut, "train")
+    clocks = await wait_state(dut, analog, SEQ["data"], DONE_CLOCKS, skip=16)
+    monitor.clear()
+    values = await data_errors(dut, 64)
+    values.update({name: await read(dut, name) for name in ("word_errors", "code_errors")})
+    prbs_ok = analog.prbs_check(train_mark(analog))
+    passed = (kept and clocks is not None and prbs_ok and values["errors"] == 0 and values["locked"] == 1
+              and values["timeouts"] == 0 and values["word_errors"] == 0 and values["code_errors"] == 0
+              and int(dut.word_active.value) == 0 and not monitor.pairs)
+    record("word_mode_cleared_at_sync", passed, words_kept_until_sync=int(kept), prbs_bit_exact=int(prbs_ok),
+           errors=values["errors"], locked=values["locked"], timeouts=values["timeouts"],
+           word_errors=values["word_errors"], code_errors=values["code_errors"], pairs_after=len(monitor.pairs))
+
+    # Set again alone, the bit waits for the sync word of the next wake
+    await write(dut, "control", control_word("+x", False, False, True))
+    await ClockCycles(dut.clk156, 64)
+    during = await registers(dut)
+    waited = int(dut.word_active.value) == 0 and during["errors"] == 0 and during["locked"] == 1
+    await command(dut, "idle", word_mode=True)
+    idle = await wait_state(dut, analog, SEQ["idle"], 64)
+    await ClockCycles(dut.clk156, 32)
+    monitor.clear()
+    await command(dut, "wake", word_mode=True)
+    woken = await wait_state(dut, analog, SEQ["data"], 512)
+    words = await collect_words(dut, monitor, 200)
+    values = await word_registers(dut)
+    passed = (waited and idle is not None and woken is not None and len(words) >= 200 and prbs15_run(words)
+              and values["word_errors"] == 0 and values["code_errors"] == 0 and values["errors"] == 0
+              and values["locked"] == 1 and values["timeouts"] == 0 and values["wake_clocks"] <= WAKE_LIMIT)
+    record("word_mode_set_at_wake", passed, prbs_kept_until_sync=int(waited), words=len(words),
+           word_errors=values["word_errors"], code_errors=values["code_errors"], errors=values["errors"],
+           locked=values["locked"], timeouts=values["timeouts"], wake_clocks=values["wake_clocks"])
+
+
+def received_groups(analog, from_slot, count):
+    """The first count groups after the sync word as the receiver takes them, with the injector's changes."""
+    groups = stream_groups(analog, from_slot)
+    if groups is None or len(groups) < count:
+        return None
+    groups = [list(group) for group in groups[:count]]
+    for group, symbols in analog.injector.groups.items():
+        if group < count:
+            groups[group] = list(symbols)
+    for position in analog.injector.blanks:
+        for moved in (position, position + 1):
+            group, index = divmod(moved, cphy.GROUP_SYMBOLS)
+            if group < count:
+                groups[group][index] = cphy.NO_SYMBOL
+    return groups
+
+
+@cocotb.test()
+async def code_error(dut):
+    """A group worth 65,536 or more, then a sample that is no state: each one code error and one word error."""
+    figures, analog = begin("code_error", dut)
+    monitor = PairMonitor(dut)
+    model = new_model(figures)
+    if await bring_up(dut, analog, model, figures, word_mode=True) is None:
+        record("code_error", False, reason="no data state within the limit")
+        return
+    mark = train_mark(analog)
+    before = await word_registers(dut)
+    expected = [0, 0]
+    plans = (("code_error_large_group", lambda: analog.injector.replace_group(GROUPS_AHEAD, LARGE_GROUP)),
+             ("code_error_symbol_above_4", lambda: analog.injector.blank_sample(GROUPS_AHEAD, BLANK_SYMBOL)))
+    for name, plan in plans:
+        group = plan()
+        await ClockCycles(dut.clk156, 128)
+        pairs = monitor.framed()
+        count = 2 * len(pairs)
+        groups = received_groups(analog, mark, count)
+        if groups is None:
+            record(name, False, reason="stream shorter than the pairs received")
+            continue
+        _, word_errors, code_errors = cphy.word_mode_counts(groups)
+        reference = [(int(index == 0), int(idle), int(errors[0]) | int(errors[1]) << 1, *words)
+                     for index, (words, errors, idle) in enumerate(cphy.receive_pairs(groups))]
+        values = await word_registers(dut)
+        bad_pairs = [index for index, pair in enumerate(pairs) if pair[2]]
+        expected = [expected[0] + 1, expected[1] + 1]
+        exact = [pair[:5] for pair in pairs] == reference
+        passed = (group < count and exact and bad_pairs == [index for index in range(len(pairs))
+                                                            if reference[index][2]]
+                  and [word_errors, code_errors] == expected
+                  and [values["word_errors"], values["code_errors"]] == expected
+                  and before["word_errors"] == before["code_errors"] == 0 and values["errors"] == 0
+                  and values["locked"] == 1 and values["timeouts"] == 0)
+        record(name, passed, group=group, word_errors=values["word_errors"], code_errors=values["code_errors"],
+               reference_counts=[word_errors, code_errors], pairs=len(pairs), pairs_bit_exact=int(exact),
+               flagged_pairs=bad_pairs)
+
+
+async def hold_at_sync(dut, analog, from_slot, clocks):
+    """Holds the sync point for clocks word clocks and releases it; returns the figures of the hold."""
+    held = []
+    for _ in range(clocks):
+        await RisingEdge(dut.clk156)
+        await ReadOnly()
+        held.append((int(dut.sync_waiting.value), int(dut.sequencer_mode.value), analog.state))
+    waited = all(entry == (1, SOURCE_FLIP, SEQ["sync"]) for entry in held)
+    quiet = cphy.find_sync(sent_symbols(analog, from_slot)) is None
+    await FallingEdge(dut.clk156)
+    dut.sync_hold.value = 0
+    await RisingEdge(dut.clk156)
+    await ReadOnly()
+    follows = int(dut.sequencer_mode.value) == SOURCE_SYNC and int(dut.sync_waiting.value) == 0
+    await RisingEdge(dut.clk156)
+    await ReadOnly()
+    follows = follows and int(dut.sequencer_mode.value) == SOURCE_PRBS
+    return {"held_clocks": clocks, "waiting_throughout": int(waited), "sync_in_hold": int(not quiet),
+            "sync_next_clock": int(follows)}
+
+
+@cocotb.test()
+async def sync_hold(dut):
+    """Training and wake held at the sync point under sync_hold; the sync word in the clock after it falls."""
+    figures, analog = begin("sync_hold", dut)
+    model = new_model(figures, b_skew_ps=50.0)
+    await reset(dut)
+    analog.use(model)
+    dut.sync_hold.value = 1
+    await configure(dut, figures, word_mode=True)
+    await command(dut, "start", word_mode=True)
+    if await wait_state(dut, analog, SEQ["sync"], DONE_CLOCKS) is None:
+        record("sync_hold_training", False, reason="training did not reach the sync point")
+        return
+    mark = train_mark(analog)
+    hold = await hold_at_sync(dut, analog, mark, HOLD_CLOCKS)
+    reached = await wait_state(dut, analog, SEQ["data"], 512)
+    values = await word_registers(dut)
+    reference = reference_search(model)
+    exact = own_stream_exact(analog, mark, 40)
+    passed = (reached is not None and hold["waiting_throughout"] and not hold["sync_in_hold"]
+              and hold["sync_next_clock"] and exact and values["errors"] == 0 and values["word_errors"] == 0
+              and values["code_errors"] == 0 and values["locked"] == 1 and values["timeouts"] == 0
+              and (values["ac_code"], values["b_code"], values["skew_fail"]) == reference)
+    record("sync_hold_training", passed, **hold, stream_bit_exact=int(exact), errors=values["errors"],
+           word_errors=values["word_errors"], code_errors=values["code_errors"], locked=values["locked"],
+           timeouts=values["timeouts"], train_clocks=values["train_clocks"])
+
+    await command(dut, "idle", word_mode=True)
+    idle = await wait_state(dut, analog, SEQ["idle"], 64)
+    await ClockCycles(dut.clk156, 32)
+    await FallingEdge(dut.clk156)
+    dut.sync_hold.value = 1
+    await command(dut, "wake", word_mode=True)
+    if idle is None or await wait_state(dut, analog, SEQ["sync"], 64) is None:
+        record("sync_hold_wake", False, reason="wake did not reach the sync point")
+        return
+    mark = next(index for index, state in reversed(analog.marks) if state == SEQ["wake"])
+    hold = await hold_at_sync(dut, analog, mark, HOLD_CLOCKS // 2)
+    reached = await wait_state(dut, analog, SEQ["data"], 512)
+    values = await word_registers(dut)
+    passed = (reached is not None and hold["waiting_throughout"] and not hold["sync_in_hold"]
+              and hold["sync_next_clock"] and values["errors"] == 0 and values["word_errors"] == 0
+              and values["code_errors"] == 0 and values["locked"] == 1 and values["timeouts"] == 0)
+    record("sync_hold_wake", passed, **hold, errors=values["errors"], word_errors=values["word_errors"],
+           code_errors=values["code_errors"], locked=values["locked"], timeouts=values["timeouts"],
+           wake_clocks=values["wake_clocks"])

@@ -19,6 +19,10 @@ module mapper_tb;
   logic        received_error;
   logic [20:0] background;
   logic [31:0] noise = 32'h2545_f491;
+  logic        clk   = 1'b0;
+  logic        rst_n = 1'b0;
+
+  always #1 clk = ~clk;
 
   word_mapper mapper (
     .word  (word),
@@ -26,12 +30,16 @@ module mapper_tb;
   );
 
   word_demapper loopback (
+    .clk        (clk),
+    .rst_n      (rst_n),
     .group      (group),
     .word       (returned),
     .code_error (returned_error)
   );
 
   word_demapper demapper (
+    .clk        (clk),
+    .rst_n      (rst_n),
     .group      (received),
     .word       (received_word),
     .code_error (received_error)
@@ -45,17 +53,25 @@ module mapper_tb;
     xorshift = next ^ (next << 5);
   endfunction
 
+  // Each input is held through the demapper's four clocks and read after them
+  task automatic settle();
+    repeat (4) @(posedge clk);
+    #0.1;
+  endtask
+
   // Groups print in octal, so symbol 0 is the last digit
   task automatic show_received(input string label);
-    #1;
+    settle();
     $display("%s %o %h %0d", label, received, received_word, received_error);
   endtask
 
   initial begin
+    #0.5 rst_n = 1'b1;
+
     // Mapper and loopback: word, group, word back, error
     for (int n = 0; n < WORDS; n++) begin
       word = 16'(n);
-      #1;
+      settle();
       $display("word %h %o %h %0d", word, group, returned, returned_error);
     end
 

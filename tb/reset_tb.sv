@@ -6,7 +6,8 @@
 
 module reset_tb;
 
-  localparam int OUTPUTS = 17;
+  localparam int OUTPUTS = 27;
+  localparam int TRIOS   = 2;
   localparam int CLOCKS  = 3000;       // word clocks after the reset is released
 
   logic clk156    = 1'b0;
@@ -14,29 +15,40 @@ module reset_tb;
   logic rx_clk312 = 1'b0;
   logic rst_n;
 
-  logic [23:0] tx_data;
-  logic [4:0]  ac_code;
-  logic [4:0]  b_code;
-  logic        tx_en;
-  logic        rx_en;
-  logic        pd_half;
-  logic [2:0]  zq_p;
-  logic [2:0]  zq_n;
-  logic        zq_sel;
-  logic        zq_chop;
-  logic        zq_round_up;
-  logic        zq_round_down;
-  logic        zq_en;
-  logic [4:0]  trim_ab;
-  logic [4:0]  trim_bc;
-  logic [4:0]  trim_ca;
-  logic [15:0] reg_rdata;
+  logic [23:0] tx_data             [TRIOS];
+  logic [4:0]  ac_code             [TRIOS];
+  logic [4:0]  b_code              [TRIOS];
+  logic        tx_en               [TRIOS];
+  logic        rx_en               [TRIOS];
+  logic        pd_half             [TRIOS];
+  logic [2:0]  zq_p                [TRIOS];
+  logic [2:0]  zq_n                [TRIOS];
+  logic        zq_sel              [TRIOS];
+  logic        zq_chop             [TRIOS];
+  logic        zq_round_up         [TRIOS];
+  logic        zq_round_down       [TRIOS];
+  logic        zq_en               [TRIOS];
+  logic [4:0]  trim_ab             [TRIOS];
+  logic [4:0]  trim_bc             [TRIOS];
+  logic [4:0]  trim_ca             [TRIOS];
+  logic [15:0] reg_rdata           [TRIOS];
+  logic        sync_waiting        [TRIOS];
+  logic        tx_words_ready      [TRIOS];
+  logic [31:0] rx_words            [TRIOS];
+  logic [1:0]  rx_words_code_error [TRIOS];
+  logic        rx_words_idle       [TRIOS];
+  logic        rx_words_valid      [TRIOS];
+  logic        rx_words_first      [TRIOS];
+  logic        rx_words_hunt       [TRIOS];
+  logic        cal_done            [TRIOS];
+  logic        cal_fail            [TRIOS];
 
   logic [3:0]  reg_addr  = 4'h0;
   logic [15:0] reg_wdata = 16'h0000;
   logic        reg_we    = 1'b0;
+  logic        sync_hold = 1'b1;
 
-  logic [OUTPUTS-1:0] unknown = '0;
+  logic [OUTPUTS-1:0] unknown [TRIOS];
   int                 checks  = 0;
 
   // ----------------------------------------------------------------------------
@@ -62,37 +74,106 @@ module reset_tb;
   // ----------------------------------------------------------------------------
   // Logic, every input held at a known value
   // ----------------------------------------------------------------------------
+  // The first trio is a single trio. The second is wired as trios 1 to 3 of a
+  // link: words from the port, the first trio's calibration, and sync_hold
+  // from the bench.
 
-  trio_logic dut (
-    .clk156        (clk156),
-    .clk312        (clk312),
-    .rx_clk312     (rx_clk312),
-    .rst_n         (rst_n),
-    .tx_data       (tx_data),
-    .rx_q          (12'h000),
-    .ac_code       (ac_code),
-    .b_code        (b_code),
-    .tx_en         (tx_en),
-    .rx_en         (rx_en),
-    .pd_half       (pd_half),
-    .late_rise     (1'b0),
-    .late_fall     (1'b0),
-    .zq_p          (zq_p),
-    .zq_n          (zq_n),
-    .zq_sel        (zq_sel),
-    .zq_chop       (zq_chop),
-    .zq_round_up   (zq_round_up),
-    .zq_round_down (zq_round_down),
-    .zq_en         (zq_en),
-    .zq_hi         (1'b0),
-    .cmp_raw       (3'b000),
-    .trim_ab       (trim_ab),
-    .trim_bc       (trim_bc),
-    .trim_ca       (trim_ca),
-    .reg_addr      (reg_addr),
-    .reg_wdata     (reg_wdata),
-    .reg_we        (reg_we),
-    .reg_rdata     (reg_rdata)
+  trio_logic single (
+    .clk156              (clk156),
+    .clk312              (clk312),
+    .rx_clk312           (rx_clk312),
+    .rst_n               (rst_n),
+    .tx_data             (tx_data[0]),
+    .rx_q                (12'h000),
+    .ac_code             (ac_code[0]),
+    .b_code              (b_code[0]),
+    .tx_en               (tx_en[0]),
+    .rx_en               (rx_en[0]),
+    .pd_half             (pd_half[0]),
+    .late_rise           (1'b0),
+    .late_fall           (1'b0),
+    .zq_p                (zq_p[0]),
+    .zq_n                (zq_n[0]),
+    .zq_sel              (zq_sel[0]),
+    .zq_chop             (zq_chop[0]),
+    .zq_round_up         (zq_round_up[0]),
+    .zq_round_down       (zq_round_down[0]),
+    .zq_en               (zq_en[0]),
+    .zq_hi               (1'b0),
+    .cmp_raw             (3'b000),
+    .trim_ab             (trim_ab[0]),
+    .trim_bc             (trim_bc[0]),
+    .trim_ca             (trim_ca[0]),
+    .reg_addr            (reg_addr),
+    .reg_wdata           (reg_wdata),
+    .reg_we              (reg_we),
+    .reg_rdata           (reg_rdata[0]),
+    .sync_hold           (1'b0),
+    .sync_waiting        (sync_waiting[0]),
+    .tx_words            (32'h0000_0000),
+    .tx_words_valid      (1'b0),
+    .tx_words_ready      (tx_words_ready[0]),
+    .rx_words            (rx_words[0]),
+    .rx_words_code_error (rx_words_code_error[0]),
+    .rx_words_idle       (rx_words_idle[0]),
+    .rx_words_valid      (rx_words_valid[0]),
+    .rx_words_first      (rx_words_first[0]),
+    .rx_words_hunt       (rx_words_hunt[0]),
+    .zq_shared_done      (1'b0),
+    .zq_shared_fail      (1'b0),
+    .zq_shared_p         (3'd0),
+    .zq_shared_n         (3'd0),
+    .cal_done            (cal_done[0]),
+    .cal_fail            (cal_fail[0])
+  );
+
+  trio_logic #(.EXTERNAL_WORDS(1), .ZQ_OWN(0)) shared (
+    .clk156              (clk156),
+    .clk312              (clk312),
+    .rx_clk312           (rx_clk312),
+    .rst_n               (rst_n),
+    .tx_data             (tx_data[1]),
+    .rx_q                (12'h000),
+    .ac_code             (ac_code[1]),
+    .b_code              (b_code[1]),
+    .tx_en               (tx_en[1]),
+    .rx_en               (rx_en[1]),
+    .pd_half             (pd_half[1]),
+    .late_rise           (1'b0),
+    .late_fall           (1'b0),
+    .zq_p                (zq_p[1]),
+    .zq_n                (zq_n[1]),
+    .zq_sel              (zq_sel[1]),
+    .zq_chop             (zq_chop[1]),
+    .zq_round_up         (zq_round_up[1]),
+    .zq_round_down       (zq_round_down[1]),
+    .zq_en               (zq_en[1]),
+    .zq_hi               (1'b0),
+    .cmp_raw             (3'b000),
+    .trim_ab             (trim_ab[1]),
+    .trim_bc             (trim_bc[1]),
+    .trim_ca             (trim_ca[1]),
+    .reg_addr            (reg_addr),
+    .reg_wdata           (reg_wdata),
+    .reg_we              (reg_we),
+    .reg_rdata           (reg_rdata[1]),
+    .sync_hold           (sync_hold),
+    .sync_waiting        (sync_waiting[1]),
+    .tx_words            (32'h1234_5678),
+    .tx_words_valid      (1'b1),
+    .tx_words_ready      (tx_words_ready[1]),
+    .rx_words            (rx_words[1]),
+    .rx_words_code_error (rx_words_code_error[1]),
+    .rx_words_idle       (rx_words_idle[1]),
+    .rx_words_valid      (rx_words_valid[1]),
+    .rx_words_first      (rx_words_first[1]),
+    .rx_words_hunt       (rx_words_hunt[1]),
+    .zq_shared_done      (cal_done[0]),
+    .zq_shared_fail      (cal_fail[0]),
+    .zq_shared_p         (zq_p[0]),
+    .zq_shared_n         (zq_n[0]),
+    .cal_done            (cal_done[1]),
+    .cal_fail            (cal_fail[1])
   );
 
   // ----------------------------------------------------------------------------
@@ -103,43 +184,76 @@ module reset_tb;
 
   task automatic check_outputs();
     logic [OUTPUTS-1:0] now;
-    now = {$isunknown(tx_data), $isunknown(ac_code), $isunknown(b_code), $isunknown(tx_en),
-           $isunknown(rx_en), $isunknown(pd_half), $isunknown(zq_p), $isunknown(zq_n),
-           $isunknown(zq_sel), $isunknown(zq_chop), $isunknown(zq_round_up),
-           $isunknown(zq_round_down), $isunknown(zq_en), $isunknown(trim_ab), $isunknown(trim_bc),
-           $isunknown(trim_ca), $isunknown(reg_rdata)};
-    unknown = unknown | now;
-    checks  = checks + 1;
+    for (int n = 0; n < TRIOS; n++) begin
+      now = {$isunknown(tx_data[n]), $isunknown(ac_code[n]), $isunknown(b_code[n]), $isunknown(tx_en[n]),
+             $isunknown(rx_en[n]), $isunknown(pd_half[n]), $isunknown(zq_p[n]), $isunknown(zq_n[n]),
+             $isunknown(zq_sel[n]), $isunknown(zq_chop[n]), $isunknown(zq_round_up[n]),
+             $isunknown(zq_round_down[n]), $isunknown(zq_en[n]), $isunknown(trim_ab[n]),
+             $isunknown(trim_bc[n]), $isunknown(trim_ca[n]), $isunknown(reg_rdata[n]),
+             $isunknown(sync_waiting[n]), $isunknown(tx_words_ready[n]), $isunknown(rx_words[n]),
+             $isunknown(rx_words_code_error[n]), $isunknown(rx_words_idle[n]), $isunknown(rx_words_valid[n]),
+             $isunknown(rx_words_first[n]), $isunknown(rx_words_hunt[n]), $isunknown(cal_done[n]),
+             $isunknown(cal_fail[n])};
+      unknown[n] = unknown[n] | now;
+    end
+    checks = checks + 1;
   endtask
 
   always @(clk156 or clk312 or rx_clk312) if (checking) #100 check_outputs();
 
+  // The hold is released 16 word clocks after the shared trio reaches its
+  // sync point
+  int waited = 0;
+
+  always @(posedge clk156) begin
+    if (sync_waiting[1]) waited <= waited + 1;
+    if (waited == 16) sync_hold <= 1'b0;
+  end
+
+  // The shared trio loads the first one's codes and flag with its done
+  int dones      = 0;
+  int mismatches = 0;
+
+  always @(posedge clk156) begin
+    if (cal_done[0]) dones <= dones + 1;
+    if (dones != 0 && {zq_p[1], zq_n[1], cal_fail[1]} !== {zq_p[0], zq_n[0], cal_fail[0]}) mismatches <= mismatches + 1;
+  end
+
   // ----------------------------------------------------------------------------
   // Sequence
   // ----------------------------------------------------------------------------
-  // Reset from time 0, released after eight word clocks, then a start through
-  // the register port so that calibration, the trim and training run on the
-  // held inputs.
+  // Reset from time 0, released after eight word clocks, then a start in word
+  // mode through the register port so that calibration, the trim, training
+  // and the sync word run on the held inputs.
+
+  int unknown_outputs;
+  int held;
 
   initial begin
     rst_n = 1'b0;
+    for (int n = 0; n < TRIOS; n++) unknown[n] = '0;
     #1000;
     checking = 1'b1;
     repeat (8) @(negedge clk156);
     rst_n = 1'b1;
     repeat (8) @(negedge clk156);
     reg_we    = 1'b1;
-    reg_wdata = 16'h0001;
+    reg_wdata = 16'h0801;
     @(negedge clk156);
     reg_we    = 1'b0;
     reg_wdata = 16'h0000;
     for (int i = 0; i < CLOCKS; i++) begin
       @(negedge clk156);
-      reg_addr = 4'(i % 11);
+      reg_addr = 4'(i % 13);
     end
     checking = 1'b0;
+    unknown_outputs = 0;
+    for (int n = 0; n < TRIOS; n++) unknown_outputs += $countones(unknown[n]);
+    held = (waited >= 16) && !sync_hold;
     $display("checks = %0d", checks);
-    $display("unknown_outputs = %0d", $countones(unknown));
+    $display("hold_released = %0d", held);
+    $display("shared_calibration = %0d", dones == 1 && mismatches == 0);
+    $display("unknown_outputs = %0d", unknown_outputs);
     $finish;
   end
 

@@ -16,10 +16,12 @@ TB = ROOT / "tb"
 RTL = ["trio_pkg.sv", "sync2.sv", "reset_sync.sv", "reg_path.sv", "symbol_source.sv",
        "tx_gearbox.sv", "rx_gearbox.sv", "symbol_checker.sv", "vote_counter.sv",
        "zq_calibration.sv", "offset_trim.sv", "skew_search.sv", "registers.sv", "sequencer.sv",
-       "trio_logic.sv"]
+       "word_prbs.sv", "word_mapper.sv", "word_demapper.sv", "word_checker.sv", "group_gearbox.sv",
+       "group_framer.sv", "word_source.sv", "word_receiver.sv", "trio_logic.sv"]
 
 CASES = ["skew_sweep", "step_sweep", "beyond_range", "zq_limits", "training_entry",
-         "divider_phase", "idle_wake", "handshake", "trim_search", "trim_beyond"]
+         "divider_phase", "idle_wake", "handshake", "trim_search", "trim_beyond", "word_mode", "code_error",
+         "sync_hold"]
 TRAINING_FIGURES = ["ac_code", "b_code", "zq_p", "zq_n", "train_clocks", "skew_fail", "cal_fail",
                     "skew_ps", "wake_clocks", "trim_ab", "trim_bc", "trim_ca", "trim_fail"]
 

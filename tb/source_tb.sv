@@ -23,6 +23,7 @@ module source_tb;
     .rst_n       (rst_n),
     .mode        (mode),
     .start_state (start_state),
+    .stream      ({8{FLIP}}),
     .word        (word),
     .word_parity (word_parity)
   );

@@ -89,37 +89,65 @@ module trio_tb;
   logic [15:0] reg_wdata = '0;
   logic        reg_we    = 1'b0;
   logic [15:0] reg_rdata;
+  logic        sync_hold = 1'b0;
+  logic        sync_waiting;
+  logic        tx_words_ready;
+  logic [31:0] rx_words;
+  logic [1:0]  rx_words_code_error;
+  logic        rx_words_idle;
+  logic        rx_words_valid;
+  logic        rx_words_first;
+  logic        rx_words_hunt;
+  logic        cal_done;
+  logic        cal_fail;
 
   trio_logic dut (
-    .clk156        (clk156),
-    .clk312        (clk312),
-    .rx_clk312     (rx_clk312),
-    .rst_n         (rst_n),
-    .tx_data       (tx_data),
-    .rx_q          (rx_q),
-    .ac_code       (ac_code),
-    .b_code        (b_code),
-    .tx_en         (tx_en),
-    .rx_en         (rx_en),
-    .pd_half       (pd_half),
-    .late_rise     (late_rise),
-    .late_fall     (late_fall),
-    .zq_p          (zq_p),
-    .zq_n          (zq_n),
-    .zq_sel        (zq_sel),
-    .zq_chop       (zq_chop),
-    .zq_round_up   (zq_round_up),
-    .zq_round_down (zq_round_down),
-    .zq_en         (zq_en),
-    .zq_hi         (zq_hi),
-    .cmp_raw       (cmp_raw),
-    .trim_ab       (trim_ab),
-    .trim_bc       (trim_bc),
-    .trim_ca       (trim_ca),
-    .reg_addr      (reg_addr),
-    .reg_wdata     (reg_wdata),
-    .reg_we        (reg_we),
-    .reg_rdata     (reg_rdata)
+    .clk156              (clk156),
+    .clk312              (clk312),
+    .rx_clk312           (rx_clk312),
+    .rst_n               (rst_n),
+    .tx_data             (tx_data),
+    .rx_q                (rx_q),
+    .ac_code             (ac_code),
+    .b_code              (b_code),
+    .tx_en               (tx_en),
+    .rx_en               (rx_en),
+    .pd_half             (pd_half),
+    .late_rise           (late_rise),
+    .late_fall           (late_fall),
+    .zq_p                (zq_p),
+    .zq_n                (zq_n),
+    .zq_sel              (zq_sel),
+    .zq_chop             (zq_chop),
+    .zq_round_up         (zq_round_up),
+    .zq_round_down       (zq_round_down),
+    .zq_en               (zq_en),
+    .zq_hi               (zq_hi),
+    .cmp_raw             (cmp_raw),
+    .trim_ab             (trim_ab),
+    .trim_bc             (trim_bc),
+    .trim_ca             (trim_ca),
+    .reg_addr            (reg_addr),
+    .reg_wdata           (reg_wdata),
+    .reg_we              (reg_we),
+    .reg_rdata           (reg_rdata),
+    .sync_hold           (sync_hold),
+    .sync_waiting        (sync_waiting),
+    .tx_words            (32'd0),
+    .tx_words_valid      (1'b0),
+    .tx_words_ready      (tx_words_ready),
+    .rx_words            (rx_words),
+    .rx_words_code_error (rx_words_code_error),
+    .rx_words_idle       (rx_words_idle),
+    .rx_words_valid      (rx_words_valid),
+    .rx_words_first      (rx_words_first),
+    .rx_words_hunt       (rx_words_hunt),
+    .zq_shared_done      (1'b0),
+    .zq_shared_fail      (1'b0),
+    .zq_shared_p         (3'd0),
+    .zq_shared_n         (3'd0),
+    .cal_done            (cal_done),
+    .cal_fail            (cal_fail)
   );
 
   // ----------------------------------------------------------------------------
@@ -142,5 +170,9 @@ module trio_tb;
   wire [6:0]  result_word      = dut.rx_votes;
   wire        result_taken     = dut.result_valid;
   wire [6:0]  result_received  = dut.votes;
+
+  // Source mode of the sequencer and the word-mode flag, for the word cases
+  wire [2:0]  sequencer_mode   = dut.mode;
+  wire        word_active      = dut.word_active;
 
 endmodule

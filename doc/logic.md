@@ -9,12 +9,13 @@ transmit symbols and checks the received ones. It works in three clock
 domains:
 
 - The word clock clk156 (156.25 MHz, eight symbols a word) holds the
-  sequencer, the registers, the calibration, the offset trim, the skew search
-  and the symbol source.
+  sequencer, the registers, the calibration, the offset trim, the skew search,
+  the symbol source and the word source.
 - clk312 (312.5 MHz, the bench phase ck90) holds the transmit 2:1 stage, which
   feeds the serializers four wire states a cycle.
 - rx_clk312, the deserializer's clk312 (recovered rclk divided by four), holds
-  the receive 2:1 stage, the symbol checker and the arbiter vote counter.
+  the receive 2:1 stage, the symbol checker, the word receiver and the arbiter
+  vote counter.
 
 clk156 and clk312 are one clock pair and rise together. rx_clk312 is
 asynchronous to both, its cycles run from 2.99 to 3.4 ns, and it stops while
@@ -22,6 +23,16 @@ the receiver is disabled. Every crossing between the word clock and the receive
 domain goes through a register path (section 8) or a two-flop synchroniser.
 The asynchronous active-low reset rst_n is asserted at once in every domain and
 released by a synchroniser on each clock.
+
+After each sync word the lane carries either PRBS7 symbols or, in word mode,
+16-bit words mapped onto groups of seven symbols (section 4.1). Two
+parameters fit the trio into trio_link, which joins four of them, and the
+defaults are the single trio.
+
+| Parameter | Default | Function |
+|---|---|---|
+| EXTERNAL_WORDS | 0 | 0: word mode sends the trio's own PRBS15 words, 1: it sends tx_words |
+| ZQ_OWN | 1 | 1: the trio runs its own calibration, 0: it has none and takes the results on zq_shared_* |
 
 Wire states are coded as {minus, pair} with pair 0, 1 and 2 for x, y and z.
 Symbols, the sync word 3 4 4 4 4 4 3 and the PRBS7 source (x^7 + x^6 + 1, seed
@@ -59,6 +70,21 @@ for the blocks named in the architecture.
 | reg_wdata | in | 16 | clk156 | write data |
 | reg_we | in | 1 | clk156 | write enable |
 | reg_rdata | out | 16 | clk156 | read data, one clock after the address |
+| sync_hold | in | 1 | clk156 | holds the sequencer at a sync word it has reached (section 3), 0 for a single trio |
+| sync_waiting | out | 1 | clk156 | the sequencer waits at the sync point under sync_hold |
+| tx_words | in | 32 | clk156 | two words to send, the first in time in bits 15:0 (EXTERNAL_WORDS = 1) |
+| tx_words_valid | in | 1 | clk156 | tx_words holds a pair |
+| tx_words_ready | out | 1 | clk156 | the pair on tx_words is taken in this clock, whatever tx_words_valid, while word mode runs |
+| rx_words | out | 32 | rx_clk312 | two received words, the first in time in bits 15:0 |
+| rx_words_code_error | out | 2 | rx_clk312 | for each word, a group worth 65,536 or more or with a symbol above 4 |
+| rx_words_idle | out | 1 | rx_clk312 | the idle pair, which is no data and no code error |
+| rx_words_valid | out | 1 | rx_clk312 | a pair is on rx_words, at most every second cycle |
+| rx_words_first | out | 1 | rx_clk312 | with rx_words_valid, the first pair after a sync word |
+| rx_words_hunt | out | 1 | rx_clk312 | hunt value of the sync word that the pairs follow |
+| zq_shared_done, zq_shared_fail | in | 1 each | clk156 | calibration done and fail of the trio that calibrates (ZQ_OWN = 0) |
+| zq_shared_p, zq_shared_n | in | 3 each | clk156 | codes loaded with zq_shared_done (ZQ_OWN = 0) |
+| cal_done | out | 1 | clk156 | calibration done, one clock, with the final codes on zq_p and zq_n |
+| cal_fail | out | 1 | clk156 | cal_fail of the status register |
 
 ## 3 Sequencer
 
@@ -71,8 +97,8 @@ no state hangs.
 | 0 | reset | start state held | 0 | start |
 | 1 | calibration | flips | 1 | calibration done, or 4,095 word clocks |
 | 2 | training | +x and -x alternating | 1 | codes set, or 4,096 word clocks |
-| 3 | sync | one flip and the sync word, then PRBS | 1 | first clean word at the receiver, or four tries of 63 word clocks |
-| 4 | data | PRBS | 1 | train or idle |
+| 3 | sync | one flip and the sync word, then PRBS or words, after flips while held | 1 | first clean word or pair at the receiver, or four tries of 63 word clocks |
+| 4 | data | PRBS, or words in word mode | 1 | train or idle |
 | 5 | idle | last state held | 0 | wake |
 | 6 | wake | flips | 1 | settle time |
 | 7 | trim | mid on every wire | 1 | trim done, or 1,023 word clocks |
@@ -92,6 +118,18 @@ training, because a residual offset beyond the trim range may still leave the
 lane working, and the flag in the status register leaves the decision to the
 host. Training and wake do not trim again, so the codes hold until the next
 start.
+
+A sequencer that reaches a sync word while sync_hold is high waits in the
+sync state with sync_waiting high and sends flips, which continue the
+training pattern. This holds at the end of training or its time-out, at the
+end of the wake settle, after the trim with the code override set and before
+a sync word sent again. The clocks of the state are held at 0, so no sync
+time-out runs while it waits. The sync word is sent in the clock after the
+one in which sync_hold is low, and everything after it runs as without the
+hold. A train command is still taken while the sequencer waits. trio_link
+holds its four trios until all of them wait and then releases them in one
+clock, so that their sync words leave together after training and after
+wake. A single trio ties sync_hold to 0.
 
 In idle the drivers are at high impedance and the receiver is off, while every
 code stays in its register. On wake the sequencer waits the settle time of the
@@ -128,6 +166,57 @@ the word by three receive cycles. The upper bits of the count and their
 increment are held in registers, so that no cycle carries through all 16
 bits.
 
+### 4.1 Word mode
+
+With bit 11 of the control register set when a sync word is sent, the
+stream after that sync word carries 16-bit words instead of PRBS symbols.
+Each word is sent as a group of seven base-5 symbols and two groups make a
+pair (section 12). The word source's 7:8 gearbox starts in the clock of the
+sync word and takes a pair whenever it holds fewer than eight symbols, four
+times in every seven word clocks, so slot 0 of the word after the sync word
+carries the first symbol of the first group. The symbol source encodes the
+gearbox's slots as it encodes PRBS symbols and continues from the last state
+of the sync word. With EXTERNAL_WORDS at 0 the words are the trio's own
+PRBS15 stream from the seed 0x7FFF, which runs on across sync words because
+the checker seeds itself. With EXTERNAL_WORDS at 1 they are taken from
+tx_words, and tx_words_ready is the gearbox's pair_ready from the clock of
+the sync word until the stream ends.
+
+The word receiver frames the stream on the same sync word as the symbol
+checker, collects pairs of groups and demaps them. Each pair leaves on
+rx_words with its code errors, ten receive cycles after the receive word
+that completes it, and the first pair after a sync word carries
+rx_words_first. With EXTERNAL_WORDS at 0 the checker seeds its PRBS15 from
+the first word and counts every later word that differs (register 0xB). Each
+group worth 65,536 or more, or with a symbol above 4, counts once as a code
+error (register 0xC). Both counts saturate at 65,535 and are cleared by the
+next sync word, in practice by the hunt toggle ahead of it. The lock bit of
+the status register is the checker's lock, and the first pair without a code
+error after the checker is seeded and has counted no error is the clean
+report to the sequencer, so that a missed sync word is sent again as in PRBS
+mode. With EXTERNAL_WORDS at 1 the words are the link's, which the link
+checks itself. Register 0xB then reads 0, any pair without a code error is
+clean, and the lock is set by the first clean pair after a sync word.
+
+The mode bit is taken at each sync word. A write that changes it in data
+leaves the present stream as it is until the next sync word, and because
+every write to the control register writes the bit, a command must carry it
+to keep word mode. The bit reaches the receive side with
+check_enable and hunt through the control synchroniser, two receive cycles,
+while the sync word behind it takes the serializer, the channel, the
+deserializer and the receive stages, so both checkers meet the new mode
+before the sync word. The symbol checker does not check in word mode, and
+the word receiver puts out and counts pairs only in the sync and data states
+of word mode, from a framing that began there. The pairs of the last word
+clocks of a stream, which the receiver gets after the data state has ended,
+are not put out.
+
+The idle pair is the pair that the gearbox sends in a ready clock without a
+valid pair, 14 flips, both groups worth 78,124. The receiver marks it with
+rx_words_idle and counts it as no word and no code error. A pair in which
+only one group is 14 flips is a code error. The trio's own PRBS15 is always
+valid, so only trio_link sends idle pairs.
+
 ## 5 Impedance calibration
 
 Calibration searches zq_p with zq_sel at 0 and then zq_n with zq_sel at 1
@@ -147,6 +236,15 @@ two codes around the change, as listed below.
 
 A part whose right code is an end code therefore passes, and cal_fail is raised
 only when the rounding read also finds the target beyond that end.
+
+The four transmitters of a link share one calibration. With ZQ_OWN at 0 the
+trio has no calibration of its own, its zq_cal controls stay at 0, and
+zq_shared_done stands for calibration done. In that clock zq_shared_p and
+zq_shared_n are loaded into zq_p and zq_n and zq_shared_fail is taken as
+cal_fail, which the next start clears. trio_link feeds the other three trios
+from the first one's cal_done, cal_fail, zq_p and zq_n. cal_done is high for
+one clock when zq_p and zq_n already hold the final codes, so all four
+sequencers leave calibration in the same clock.
 
 ## 6 Comparator offset trim
 
@@ -209,19 +307,20 @@ with a toggle handshake. The source holds the word and toggles its request, the
 destination takes the word after a two-flop synchroniser and returns the
 request value as its acknowledge through another synchroniser, and the source
 is ready again when the acknowledge equals the request. The word is held still
-from the toggle to the acknowledge, so it crosses whole. The logic has four
+from the toggle to the acknowledge, so it crosses whole. The logic has five
 paths:
 
 | Path | From | To | Word |
 |---|---|---|---|
 | request | clk156 | rx_clk312 | half, arbiter (rise, fall or both) |
 | result | rx_clk312 | clk156 | late votes, 0 to 64 |
-| clean | rx_clk312 | clk156 | hunt value of the first clean word |
+| clean | rx_clk312 | clk156 | hunt value of the first clean word, or of the first clean pair in word mode |
 | status | rx_clk312 | clk156 | lock and error count, sent again after every acknowledge |
+| word status | rx_clk312 | clk156 | word-mode lock, word errors and code errors, sent again after every acknowledge |
 
-The hunt toggle and the check enable go to the receive domain, and the arbiter
-levels into it, through two-flop synchronisers, and zq_hi and cmp_raw go into
-the word clock domain the same way.
+The hunt toggle, the check enable and the word-mode flag go to the receive
+domain, and the arbiter levels into it, through two-flop synchronisers, and
+zq_hi and cmp_raw go into the word clock domain the same way.
 
 ## 9 Registers
 
@@ -230,8 +329,8 @@ Command bits of the control register act for one clock and read as 0.
 
 | Address | Name | Access | Bits | Reset | Content |
 |---|---|---|---|---|---|
-| 0x0 | control | W, R | 0 start, 1 train, 2 idle and 3 wake (commands), 4 code override, 5 trim override, 10:8 start state | 0 | commands, overrides, state held in reset |
-| 0x1 | status | R | 2:0 state, 3 cal_fail, 4 skew_fail, 5 lock, 6 trim_fail, 8 register path time-out, 9 calibration time-out, 10 training time-out, 11 sync time-out, 12 trim time-out | 0 | |
+| 0x0 | control | W, R | 0 start, 1 train, 2 idle and 3 wake (commands), 4 code override, 5 trim override, 10:8 start state, 11 word mode | 0 | commands, overrides, state held in reset, mode of the stream after the next sync word |
+| 0x1 | status | R | 2:0 state, 3 cal_fail, 4 skew_fail, 5 lock (the word checker's in word mode), 6 trim_fail, 8 register path time-out, 9 calibration time-out, 10 training time-out, 11 sync time-out, 12 trim time-out | 0 | |
 | 0x2 | ac_code | R, W | 4:0 | 0 | loaded by the search |
 | 0x3 | b_code | R, W | 4:0 | 0 | loaded by the search |
 | 0x4 | zq_p | R, W | 2:0 | 3 | loaded by calibration |
@@ -241,8 +340,10 @@ Command bits of the control register act for one clock and read as 0.
 | 0x8 | settle | R, W | 7:0 wake settle, 13:8 calibration settle, in word clocks | parameters | |
 | 0x9 | wake_clocks | R | 15:0 | 0 | word clocks from wake to the first clean receive word |
 | 0xA | trim | R, W | 4:0 trim_ab, 9:5 trim_bc, 14:10 trim_ca | 0 | loaded by the trim |
+| 0xB | word_errors | R | 15:0 | 0 | words that differed from the PRBS15 prediction since the last sync word (0 with EXTERNAL_WORDS = 1) |
+| 0xC | code_errors | R | 15:0 | 0 | groups with a code error since the last sync word |
 
-Addresses 0xB to 0xF read as 0. The settle defaults are the parameters
+Addresses 0xD to 0xF read as 0. The settle defaults are the parameters
 SETTLE_WAKE and SETTLE_CAL of trio_logic. SETTLE_WAKE is the model's nominal settle_ns rounded up to whole
 word clocks. SETTLE_CAL is three word clocks (19.2 ns), because the zq_cal
 bench settles in up to 9.7 ns at the locked corners and 13.5 ns at ss, -40 C,
@@ -283,7 +384,10 @@ platform's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries together,
 and the figures of setup slack, hold slack and detailed-routing violations
 are read from the routed database with the parasitics extracted by the flow.
 The flow's own `make lvs` fails as installed and is not run, and neither is
-its `make drc`.
+its `make drc`. The flow takes trio_logic with its default parameters, the
+single trio. Yosys reads the word mapper's and demapper's tables as ROMs of
+up to 512 x 17 bits, which it maps to gates, so SYNTH_MEMORY_MAX_BITS is
+raised from the flow's 4,096 to 8,704 bits in flow/config.mk.
 
 | Constraint | Value |
 |---|---|
@@ -292,6 +396,8 @@ its `make drc`.
 | derate | 0.95 early, 1.05 late |
 | register inputs and word-clock outputs | 2.56 ns (40 % of the word clock) on each side |
 | pd_half | output delay 1.2 ns on rx_clk312 |
+| link inputs and outputs on the word clock (sync_hold, tx_words, zq_shared_*, sync_waiting, tx_words_ready, cal_done, cal_fail) | 2.56 ns on each side, so a result passed from one trio to the next closes in a word clock |
+| rx_words and its flags | output delay 1.2 ns on rx_clk312 |
 | crossings between the word clocks and rx_clk312 | handshakes and synchronisers: max delay 2.99 ns, no hold check |
 | clock tree | CTS_CLUSTER_SIZE 8 |
 
@@ -327,6 +433,9 @@ trim_fail equal a reference search on the model's offsets.
 | handshake | training with rx_clk312 at 2.99 and 3.4 ns: every request and result crosses once and intact, every vote count whole |
 | trim_search | four offset triples from -58.6 to +57.3 mV, each trained at its own B skew: trims as the reference, offset left within one step for each comparator, no trim_fail, then training and error-free data as in skew_sweep; codes written with the trim override are kept and the trim state is skipped |
 | trim_beyond | +75 mV on AB and -75 mV on CA, each with the other two inside the range: trim_fail raised, the end code kept (+15, -15), the other two trimmed, then training and error-free data |
+| word_mode | training on b_long_2cm with the word-mode bit set, then at least 1,000 received words with word_errors and code_errors (0xB, 0xC) at 0, no symbol error, lock, no time-out, codes as the lane search and the bit read back. The groups sent and the words on rx_words are bit-exact with cphy.py's PRBS15 from the seed. The bit cleared alone leaves the words running until a training, which brings back PRBS7 bit-exact with cphy.py and no pair on rx_words. The bit set alone leaves PRBS7 running until a wake, after which at least 200 words follow one PRBS15 run with no error within 32 word clocks of wake |
+| code_error | in word mode the bench replaces one group on the wires with 4 4 0 0 0 0 0 (75,000), and later sends one sample of another group as no state (000): each is exactly one code error and one word error, equal to cphy.py's counts of the groups received, and every pair on rx_words, with its code-error flags, equals cphy.py's |
+| sync_hold | with sync_hold high from the start, the sequencer waits 100 word clocks after training, past the sync time-out, with sync_waiting high, flips sent and no sync word in the stream. The sync word follows in the clock after sync_hold falls, and the lane reaches data with no error, no time-out and codes as the lane search. The same holds after a wake, held 50 word clocks |
 
 `tb/run_logic.py` runs these cases (`--cases all`, the default) or a training
 on a named channel (`--channel`, with `--zq-ohm`, `--cal-offset-mv` and
@@ -337,26 +446,56 @@ where it has one, and are 0 otherwise. `--comparator-offset-mv` overrides
 them. `tb/logic_bench.py` runs the whole case list and then the reset test
 (tb/reset_tb.sv), which holds every input at a known value through reset,
 starts the sequencer and counts the outputs that are ever unknown on either
-edge of any clock. tests/test_rtl.py compares the symbol source with cphy.py
-from each start state, checks that mid words keep the last state sent, and
-runs the register path at both clock ratios.
+edge of any clock. It holds a second trio with EXTERNAL_WORDS at 1 and
+ZQ_OWN at 0, fed from the first one's calibration, starts both in word mode
+and releases the second one's sync_hold once it waits. The test requires
+that release, and that from the done on the second trio holds the first
+one's codes and cal_fail. tests/test_rtl.py compares the symbol source with cphy.py from each
+start state, checks that mid words keep the last state sent, and runs the
+register path at both clock ratios.
+
+tests/test_word_mode.py runs the word source and the word receiver looped
+back (tb/word_mode_tb.sv) with both sources. The own PRBS15 stream is checked
+against cphy.py as symbols sent, as pairs received and as counts, once clean
+and once with four symbols replaced at the source and one sample sent as no
+state. The port source is fed the PRBS15 stream in order and held back in a
+fixed pattern, so that idle pairs are sent: the pairs received are the pairs
+taken, the idle pairs are marked, and a receiver that checks the own PRBS15
+counts no error across them. tests/test_trio_ports.py runs trio_logic with
+EXTERNAL_WORDS at 1 and ZQ_OWN at 0 on ideal wires (tb/trio_ports_tb.sv):
+the shared done loads both codes and the flag and ends calibration in the
+next clock, the sync word follows the clock after sync_hold falls after
+training and after wake, tx_words_ready is high four clocks in seven only
+while words run, and every pair taken, data or idle, leaves rx_words as
+taken.
 
 The results below come from `tb/logic_bench.py` and `tb/run_logic.py
 --channel NAME` with the nominal tt figures of tests/cases/model_nominal.json
-(model, no noise, no random jitter), run on the change that added the trim,
-outside a sign-off run.
+(model, no noise, no random jitter), run on the change that added word mode,
+outside a sign-off run. The 77 records that the list held before word mode
+are the same, figure for figure, as those of the same list run on 81c261b,
+the commit that the change starts from, so the figures that differ from
+earlier versions of this table come from changes before word mode.
 
 | Figure | Result | Limit |
 |---|---|---|
-| Failed cases | 0 of 77 | 0 |
+| Failed cases | 0 of 84 | 0 |
 | Outputs unknown after reset | 0 | 0 |
-| Skew left at the codes, skew and step sweeps (worse pair) | 14.4 ps at most | 30 ps |
+| Skew left at the codes, skew and step sweeps (worse pair) | 14.02 ps at most | 30 ps |
 | Word clocks of the trim, from its state to the codes loaded | 127 | 1,023 |
 | Word clocks from the start of training to the codes set | 730 | 4,096 |
 | Word clocks from wake to error-free symbols | 13 | 32 |
+| Word clocks from wake to the first clean pair, word mode | 20 | 32 |
 | Offset left by the trim, trim_search (worst comparator) | -3.1 mV | one step (4 mV) |
-| Codes on b_long_2cm | ac_code 10, b_code 0, skew 11.8 ps | |
-| Codes on ac_long | ac_code 0, b_code 5, skew 8.1 ps | |
+| Codes on b_long_2cm | ac_code 9, b_code 0, skew 11.43 ps | |
+| Codes on ac_long | ac_code 0, b_code 5, skew 7.83 ps | |
+| Words received in word_mode, word and code errors | 1,036, 0 and 0 | at least 1,000, 0 and 0 |
+
+Each of three faults planted by hand on a copy of the project fails only
+the cases aimed at it: code errors never counted fails the two code_error
+records, a sequencer that sends its sync word under sync_hold fails both
+sync_hold records, and a mode bit taken at every clock instead of at the
+sync word fails the two later word_mode records.
 
 With no offset, each comparator reads low at t = 0 and is trimmed to +1, so
 the model then trains with -4 mV on every comparator. Against the same bench
@@ -370,7 +509,7 @@ passes them through the model as well, except the mid slots of the trim,
 which are no state of the model's stream and give no sample, so the stream
 goes on as if they had not been sent. A run of the whole list so (3.6
 minutes of one core) passed every case, and so did the list before the trim
-(3.3 minutes).
+(3.3 minutes) and the 84 cases with word mode (5.8 minutes).
 
 The planted fault tests/faults/logic_rounding_side.patch, which takes the
 rounding read on the early side of the change, fails 13 cases on a patched
@@ -381,16 +520,32 @@ the lane search and up to 21.3 ps left.
 
 The units below carry 16-bit words over a trio. They are tested on their own
 against cphy.py (tests/test_mapper.py, tests/test_word_stream.py,
-tests/test_group_framer.py, tests/test_deskew_fifo.py) and are not yet part of
-trio_logic, whose word mode, link sequencer and deskew FIFOs are
-still to be built.
+tests/test_group_framer.py, tests/test_deskew_fifo.py, tests/test_word_mode.py).
+word_source and word_receiver join them into the word mode of trio_logic
+(section 4.1), and the deskew FIFO is left to trio_link.
+
+Words arrive every second rx_clk312 cycle, and the receive clock of 2.99 ns
+less its uncertainty leaves about 2.56 ns for a path in the slow library,
+where synthesis builds each add as a ripple carry of about 0.25 ns a bit. The
+receive units are therefore pipelined, as listed below. Where a stage reads
+state that a later stage writes (the gearbox's held symbols, the upper part
+of a count), the later stage writes it at least a cycle before the next word
+needs it, so the units take a word every second cycle as before.
+
+| Unit | Stages | Latency in rx_clk312 cycles |
+|---|---|---|
+| group_framer | decode, sync search, framing | 3, from the word to its slots |
+| group_gearbox_rx | the slots placed behind the held symbols, then merged with them | 2, from the slots to the pair |
+| word_demapper | lookup of three shares, carry-save sum, add of bits 5:0, add of bits 11:6, add of bits 16:12 in the register that takes the word | 4, from the group to the word |
+| word_checker | compare, then count with the upper part plus one held in a register | 2, from the word to error_count |
+| word_receiver | the flags delayed to meet the words, every output a flop | 10, from the receive word that completes a pair to rx_words_valid |
 
 A word is sent as seven base-5 digits, most significant first in time, and a
 digit d as symbol d. Seven compare-and-subtract stages in a row take about
 15 ns in the slow library against the 6.4 ns word clock, so the mapper looks
 up each byte's share of the value as seven digits (two tables of 256 rows,
 built at elaboration) and adds the two rows in base 5 with a lookahead carry.
-The demapper adds three looked-up partial sums. A received group worth
+The demapper adds three looked-up partial sums over four clocks. A received group worth
 65,536 or more gives the low 16 bits of its value with code_error set, and a
 symbol above 4 gives word 0 with code_error set.
 
@@ -408,9 +563,8 @@ the next clock (pair_ready high, four times in every seven clocks) and sends
 eight symbols a clock from the clock after start. A pair that is not valid
 when it is needed raises underflow for that clock and is sent as 14 flips,
 so the rhythm holds. The receive gearbox starts at a given slot of the word
-marked by start and puts out a pair whenever it has 14 symbols. Its words
-arrive every second rx_clk312 cycle, and its shifter of up to 13 symbols has
-not yet been timed in the flow.
+marked by start and puts out a pair whenever it has 14 symbols. Its shift of
+up to 13 symbols and the merge with the held symbols take a clock each.
 
 The group framer decodes the received words in word mode as the symbol
 checker does, with the decode and the sync search now shared functions of
@@ -440,28 +594,43 @@ in bits 2:0.
 |---|---|---|---|---|
 | word_mapper | word | in | 16 | word to send |
 | | group | out | 21 | seven symbols, the most significant digit first |
-| word_demapper | group | in | 21 | seven received symbols |
-| | word | out | 16 | decoded word |
+| word_demapper | clk, rst_n | in | 1, 1 | receive clock and reset of the pipeline |
+| | group | in | 21 | seven received symbols |
+| | word | out | 16 | decoded word, four clocks after its group |
 | | code_error | out | 1 | group worth 65,536 or more, or a symbol above 4 |
-| word_prbs | enable | in | 1 | takes the present word |
+| word_prbs | SEED, STRIDE | parameter | 15, int | first register, words a step (1 unless set) |
+| | enable | in | 1 | takes the present word |
 | | word | out | 16 | next PRBS15 word |
 | word_checker | enable | in | 1 | low clears the lock and the count |
 | | valid, word | in | 1, 16 | received word |
 | | locked | out | 1 | seeded from a valid word |
-| | error_count | out | 16 | words that differed from the prediction |
+| | error_count | out | 16 | words that differed from the prediction, two clocks after the word |
 | group_gearbox_tx | start | in | 1 | first clock of the group stream |
 | | pair, pair_valid | in | 42, 1 | two groups, the first in bits 20:0 |
 | | pair_ready | out | 1 | the pair is taken in this clock |
 | | slots, slots_valid | out | 24, 1 | eight symbols a clock |
 | | underflow | out | 1 | a needed pair was not valid |
 | group_gearbox_rx | start, offset | in | 1, 3 | word and slot of the first group's first symbol |
-| | slots, slots_valid | in | 24, 1 | received words |
-| | pair, pair_valid | out | 42, 1 | two groups |
+| | slots, slots_valid | in | 24, 1 | received words, at most every second clock |
+| | pair, pair_valid | out | 42, 1 | two groups, two clocks after the slots that complete them |
 | group_framer | word, word_valid | in | 24, 1 | comparator bits of eight samples, every second cycle |
 | | hunt | in | 1 | toggles for every new sync word |
 | | slots, slots_valid | out | 24, 1 | eight decoded symbols, 7 where none decodes |
 | | start, offset | out | 1, 3 | as group_gearbox_rx takes them |
 | | found | out | 1 | sync word seen since the last hunt toggle |
+| word_source | EXTERNAL_WORDS | parameter | int | 0: own PRBS15 pairs, 1: pairs from words |
+| | start | in | 1 | the clock of the sync word |
+| | run | in | 1 | word mode sends the next clock's slots |
+| | words, words_valid | in | 32, 1 | two words, the first in time in bits 15:0 (EXTERNAL_WORDS = 1) |
+| | words_ready | out | 1 | pair_ready while run is high |
+| | slots | out | 24 | eight symbols a clock |
+| word_receiver | EXTERNAL_WORDS | parameter | int | 0: the own PRBS15 is checked, 1: no word is checked |
+| | word, word_valid | in | 24, 1 | receive words, every second cycle |
+| | hunt, enable | in | 1, 1 | taken with each word: hunt level, and word mode in the sync or data state |
+| | words, words_code_error, words_idle, words_valid, words_first, words_hunt | out | 32, 2, 1, 1, 1, 1 | the pairs, as rx_words and its flags of trio_logic |
+| | locked, clean_event | out | 1, 1 | lock, and the clean report of the first clean pair |
+| | word_errors, code_errors | out | 16, 16 | counts since the framing |
+| symbol_source | stream | in | 24 | symbols sent in source mode SRC_WORD (7) |
 | deskew_fifo | wr_en, wr_data | in | 1, WIDTH | write side, rx_clk312 |
 | | rd_en | in | 1 | read side, clk156 |
 | | rd_data, rd_empty, rd_count | out | WIDTH, 1, 4 | registered data, state as the read side sees it |
