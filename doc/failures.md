@@ -120,3 +120,4 @@ was made. Figures name the bench and corner that showed them.
 | model | attempt 3: the comparator's and the drivers' shares of the split both taken from the split bench (means kept), and in a second version the serializers' and delay lines' as well. The first missed by 4.58 ps on ac_long at tt (falling pair) and met 3 ps on b_long_2cm at every corner (at most 2.52 ps) and on ac_long at ss and ff (at most 2.49 ps); the second missed by 4.87 and 3.06 ps on ac_long at tt and ss (evaluated as attempt 2) | the split bench runs b_long_2cm only, and on ac_long the model's split at tt is 2 ps wider than on b_long_2cm where the lane's is about the same, so the channel's own share differs between the model and the lane | not adopted, for the reason of attempt 2; three attempts are recorded and the row stays in signoff/pending |
 | model | attempt 4: the comparator bench's single-input cases ramped in 300 ps (about 180 ps from 20 to 80 %, the edge that the model gives the receive pads on b_long_2cm at tt and ss) in place of 125 ps (75 ps from 20 to 80 %). The comparators' share of the split then came within 0.5 ps of the split bench's in-situ figures (-5.81, -2.96 and -6.56 ps at tt, ss and ff against -5.38, -2.64 and -6.08 ps), but the model's skew moved 3 to 7 ps late on the falling pair and missed by up to 6.26 ps at ss and 3.48 ps at ff, and the single-input split row read 6.56 ps at ff against 6 ps (comparator bench by hand at tt, ss and ff; model evaluated as attempt 2) | once the comparators' split is right, the transmit side's terms in the model (drivers, serializers and the channel's share, 6.8 ps of split above the split bench's at ss) no longer cancel it; the slower edge also shows the comparators' own single-input split at ff | not adopted; the bench's ramp and the model's transmit-side terms are to be taken up together, and the row stays in signoff/pending |
 | delay_line | three attempts on the rise-to-fall at sf and fs (3 ps; 4.30 and 5.35 ps on the schematic line with the serializer as source and the drivers as load, 4.69 and 5.83 ps extracted), none within 3 ps at both: attempt 1, the first restorer at 0.48/0.22 um, gave 8.48 and 11.71 ps and about 11 ps at tt, ss and ff; attempt 2, a gate load equal to the output inverter's on each output restorer, gave 5.47 and 5.08 ps and about 5 ps at every locked corner with 35 ps more delay; attempt 3, the first restorer at 0.745/0.29 um, gave 1.53 and 4.70 ps but 2.66 ps at tt and 6.19 ps at ss (delay bench on the schematic line at sf, fs, tt, ss and ff, signoff sim by hand with the layout lines left out; the step rows moved by under 0.2 ps) | probed node by node at code 0, the output restorer cancels the fourth stage's restorer exactly (19.6 ps each between sf and fs, opposite), but three mid inverters switch on their pmos for a rising input against two on their nmos, which leaves one mid inverter's process shift (about -17.9 ps from sf to fs) for the first restorer to offset, and that restorer, strong and driven by the serializer's sharp edge, moves only +9.4 ps; weakening it lengthens its delay most at hot ss, where its own imbalance then grows | none adopted; a first restorer near 0.73/0.30 um, fitted to the three attempts, would leave about 2.9 to 3.3 ps on the extraction with no margin and needs the layout script, the driver bench and the lane's split checked again; listed in signoff/pending |
+| link deskew | with deskew_fail raised when a trio's first pair arrives 4 word clocks after the first trio's, skews of 33 to 38 UI went unflagged in some cases (428 of 512 flagged at 32 UI, 511 at 38 UI, all from 39 UI; none up to 17 UI), where the architecture asks for a flag beyond 32 UI and none within 16 UI (test_link_deskew sweep over both trios' receive phases and eight places against the word clock) | a trio's first pair leaves its receive gearbox at the end of the receive word that holds its last symbol, 0 to 7 UI after that symbol, and the word clock samples the arrival with 8 UI of resolution, so 15 UI of spread fill the whole band between 16 and 32 UI | first attempt, not yet mended; timing each trio's first pair in UI (its slot within the receive word and clk312 in place of the word clock) would remove the word's phase and halve the sampling |

@@ -522,7 +522,7 @@ The units below carry 16-bit words over a trio. They are tested on their own
 against cphy.py (tests/test_mapper.py, tests/test_word_stream.py,
 tests/test_group_framer.py, tests/test_deskew_fifo.py, tests/test_word_mode.py).
 word_source and word_receiver join them into the word mode of trio_logic
-(section 4.1), and the deskew FIFO is left to trio_link.
+(section 4.1), and the deskew FIFOs are trio_link's (section 13).
 
 Words arrive every second rx_clk312 cycle, and the receive clock of 2.99 ns
 less its uncertainty leaves about 2.56 ns for a path in the slow library,
@@ -636,3 +636,202 @@ in bits 2:0.
 | | rd_data, rd_empty, rd_count | out | WIDTH, 1, 4 | registered data, state as the read side sees it |
 | | clear | in | 1 | clears fifo_error |
 | | fifo_error | out | 1 | sticky overflow or underflow |
+
+## 13 Link of four trios
+
+trio_link carries 16-bit words over four trios. It holds four trio_logic
+instances with EXTERNAL_WORDS = 1, a register block with a page for each trio
+and one for the link, the link sequencer, the word source, the deskew and the
+link checker. Every trio keeps its own transmitter, receiver, codes, training
+and recovered clock. Trio 0 is built with ZQ_OWN = 1 and calibrates against
+zq_cal, and trios 1 to 3 are built with ZQ_OWN = 0 and load its codes, so the
+link has one impedance-calibration interface and the drivers of all four
+trios take trio 0's zq_p and zq_n.
+
+A beat is eight words (128 bits, word 0 in bits 15:0). Word k of a beat goes
+to trio k mod 4, so trio t carries words t and t + 4 of each beat as its pair,
+word t first. The transmit gearboxes of four trios that start together take a
+pair in the same clocks, four times in every seven word clocks, and the link
+takes a beat in those clocks. Received beats leave in the same order and
+layout with out_valid alone, at most one a word clock. The parameters
+SETTLE_WAKE, SETTLE_CAL, SETTLE_TRIM and TRIM_VOTES of trio_link are passed to
+every trio.
+
+The modules are listed below.
+
+| Module | File | Function |
+|---|---|---|
+| trio_link | rtl/trio_link.sv | the link, four trio_logic instances |
+| link_registers | rtl/link_registers.sv | register pages, the broadcast of the control register, the watch of each trio's status |
+| link_sequencer | rtl/link_sequencer.sv | sync_hold for all four trios, bring-up time |
+| link_source | rtl/link_source.sv | user beats or PRBS15 beats to the four trios |
+| link_deskew | rtl/link_deskew.sv | a deskew FIFO for each trio, sync arrival, deskew_fail, beat alignment |
+| link_checker | rtl/link_checker.sv | PRBS15 check and code-error count of the received beats |
+
+### 13.1 Ports
+
+The ports of trio_link are listed below. A port of width [4] holds one field
+for each trio, trio t in field t. The analog ports of a trio have the meaning
+of section 2.
+
+| Port | Direction | Width | Domain | Function |
+|---|---|---|---|---|
+| clk156, clk312 | in | 1 each | | word clock and transmit 2:1 stage clock, shared by the four trios |
+| rx_clk312 | in | [4] x 1 | | each trio's deserializer word clock |
+| rst_n | in | 1 | async | reset, active low |
+| tx_data | out | [4] x 24 | clk312 | serializer inputs |
+| rx_q | in | [4] x 12 | rx_clk312 of the trio | deserializer words |
+| ac_code, b_code | out | [4] x 5 each | clk156 | delay codes |
+| tx_en, rx_en | out | [4] x 1 each | clk156 | driver and receiver enables |
+| pd_half | out | [4] x 1 | rx_clk312 of the trio | half step on the phase detector's CA input |
+| late_rise, late_fall | in | [4] x 1 each | async | arbiter decisions |
+| cmp_raw | in | [4] x 3 | async | comparator outputs {ca, bc, ab} |
+| trim_ab, trim_bc, trim_ca | out | [4] x 5 each | clk156 | comparator offset trims |
+| zq_p, zq_n | out | 3 each | clk156 | driver trim codes of every trio, trio 0's registers |
+| zq_sel, zq_chop, zq_round_up, zq_round_down, zq_en | out | 1 each | clk156 | zq_cal controls from trio 0 |
+| zq_hi | in | 1 | async | zq_cal answer, to trio 0 |
+| reg_addr | in | 7 | clk156 | page in bits 6:4, register in bits 3:0 |
+| reg_wdata, reg_we | in | 16, 1 | clk156 | write data and enable |
+| reg_rdata | out | 16 | clk156 | read data, one clock after the address |
+| user_data, user_valid | in | 128, 1 | clk156 | beat to send, word 0 in bits 15:0 |
+| user_ready | out | 1 | clk156 | the beat is taken in this clock (all four trios ready, user port selected) |
+| out_data | out | 128 | clk156 | received beat, word 0 in bits 15:0 |
+| out_code_error | out | 8 | clk156 | bit k set when word k was a code error or came from an idle pair |
+| out_valid | out | 1 | clk156 | a beat is on out_data, for one clock |
+
+### 13.2 Registers
+
+Pages 0 to 3 (addresses 0x00 to 0x3F) are the 16 registers of trios 0 to 3,
+as section 9 and word mode list them. Page 4 (0x40 to 0x4F) is the link's,
+and pages 5 to 7 read as 0. A write of the link's control register reaches
+the control register of every trio in the same word clock, so the four
+sequencers take each command together. A command written on a trio's own page
+reaches that trio alone, and the link sequencer then holds the others until
+its time-out, so commands are written on the link page. The codes of the
+drivers are trio 0's, and zq_p and zq_n written on pages 1 to 3 drive nothing.
+
+The link page is listed below. Addresses 0x49 to 0x4F read as 0.
+
+| Address | Name | Access | Bits | Reset | Content |
+|---|---|---|---|---|---|
+| 0x40 | control | W, R | as a trio's control register: 0 start, 1 train, 2 idle and 3 wake (commands), 4 code override, 5 trim override, 10:8 start state, 11 word mode | 0 | written to all four trios, commands read as 0 |
+| 0x41 | status | R | 3:0 deskew_fail, 7:4 fifo_error, 8 aligned, 9 holding, 10 hold time-out, 11 checker lock, 15:12 sync_waiting of trios 3 to 0 | 0 | |
+| 0x42 | link control | W, R | 0 source (1 PRBS15, 0 user port), 1 fifo_error clear (command, reads as 0) | 0 | |
+| 0x43 | word_errors | R | 15:0 | 0 | PRBS15 words in error since the last alignment began |
+| 0x44 | code_errors | R | 15:0 | 0 | words flagged in out_code_error since the last alignment began |
+| 0x45 | bring_up | R | 15:0 | 0 | word clocks from the last start, train or wake command to all four trios read as in data |
+| 0x46 | arrival low | R | 7:0 trio 0, 15:8 trio 1 | 0xFFFF | word clocks from the first trio's first pair to this trio's, 255 until it has come |
+| 0x47 | arrival high | R | 7:0 trio 2, 15:8 trio 3 | 0xFFFF | as 0x46 |
+| 0x48 | states | R | 2:0 trio 0 to 11:9 trio 3 | 0 | each trio's sequencer state as last read |
+
+The link reads each trio's status register whenever the bus does not address
+another register of that trio, and keeps the last value read. trio_logic has
+no output for its state, so the bring-up count and the states register come
+from these reads, two word clocks after the trio. A host that keeps reading
+another register of a trio delays them for as long as it does.
+
+### 13.3 Link sequencer
+
+sync_hold goes to all four trios and is high from reset. A trio that reaches
+a sync point (the end of training or its time-out, the end of the wake settle,
+or the code override after the trim) waits there under sync_hold and raises
+sync_waiting. When all four wait, sync_hold falls for one word clock, so the
+four transmitters send the preamble and the sync word in the same word clock
+(sync_release marks that clock). Trainings that end 26 word clocks apart, and
+a wake of all four, are released so in the bench.
+
+A trio that never reaches its sync point must not hold the others. When the
+first trio has waited 8,191 word clocks (HOLD_LIMIT, more than the training
+limit of 4,096 and the trim limit of 1,023 together) and not all four wait,
+the waiting trios are released and the hold time-out bit is set. sync_hold
+then stays low until the next start, train or wake command, so a late trio
+sends its sync word when it gets there instead of waiting alone. The late
+trio's first pair then arrives too late and raises its deskew_fail.
+
+Trio 0's cal_done and cal_fail reach the zq_shared_done and zq_shared_fail
+inputs of trios 1 to 3, and its zq_p and zq_n their zq_shared_p and
+zq_shared_n, so all four trios leave calibration in the same word clock with
+the same codes.
+
+### 13.4 Transmit words
+
+The link takes a beat only in a clock in which all four trios are ready
+(tx_words_ready), and gives tx_words_valid to all four only then. A trio that
+is ready while another is not sends its idle pair, so the words of a beat are
+never split. With the user port selected, user_ready is that clock and
+tx_words_valid follows user_valid. With the PRBS15 source selected, user_ready
+is low and the link sends its own words, x^15 + x^14 + 1 from the seed 0x7FFF
+as word_prbs makes them, eight a beat in order. The source restarts from the
+seed at every release of the link sequencer, so the first beat that the trios
+take after it carries words 0 to 7 of the stream.
+
+### 13.5 Deskew and receive words
+
+Each trio's rx_words pairs are written into a deskew_fifo of its own (section
+12, 36 bits: the first flag, the idle flag, the two code errors and the two
+words) in its rx_clk312 domain. Writing starts with an rx_words_first pair and
+stops when rx_words_hunt leaves the value that came with it. The oldest pair
+of each FIFO is held in the FIFO's registered read data, and a beat leaves
+when all four hold one. A FIFO is read only when it holds a pair, so the link
+never underflows one. A trio that falls behind or stops makes the others
+overflow, which raises their fifo_error (sticky, cleared by bit 1 of the link
+control register).
+
+An alignment begins at every release of the link sequencer, and also when a
+first pair arrives while the link is aligned (a trio that synced again on its
+own). It clears deskew_fail, the arrivals and the checker's counts, and drops
+every pair ahead of the first pairs. The first pair of the first trio to show
+one starts a count in word clocks, and each trio's arrival is the count when
+its first pair shows. When all four are there the link is aligned and the
+first beat leaves. A trio whose first pair has not shown when the count
+reaches 4 (ARRIVAL_LIMIT, 32 UI) raises its deskew_fail, and every pair is
+then dropped until the next release, so the FIFOs do not overflow and the
+next training or wake aligns the link again. A trio early by more than the
+limit raises deskew_fail for the other three.
+
+A trio's pair leaves its receive gearbox at the end of the receive word that
+holds the pair's last symbol, and each trio's word ends lie at their own
+phase against its symbols, so the first pair leaves 0 to 7 UI after its last
+symbol. That phase and the word clock's sampling of the write pointer add up
+to 15 UI to a trio's skew, so the flag is never raised at 17 UI of skew or
+less and always raised at 39 UI or more, where the architecture asks for 16
+and 32 UI. The table below gives the cases flagged in
+the bench (tests/test_link_deskew.py), which sweeps both trios' receive phases
+and the link's place against the word clock (512 cases a skew, trio 2 late or
+early against the other three, the same counts either way). Every arrival the
+bench measured equals its model of the pair's word end taken by the first
+word clock edge after the write and seen two edges later.
+
+| Skew (UI) | 0, 8, 16, 17 | 18 | 24 | 32 | 38 | 39, 40, 48 |
+|---|---|---|---|---|---|---|
+| Cases with deskew_fail, of 512 | 0 | 1 | 84 | 428 | 511 | 512 |
+
+For fixed phases a later trio can only arrive later, so no skew below 17 UI
+is flagged and every skew above 39 UI is. Skew of up to 17 UI is aligned in
+every case, with an arrival of 3 word clocks at most, and the streams at 16 UI
+raise no fifo_error with FIFOs of depth 8. Skew between 33 and 38 UI can pass
+unflagged, which does not meet the 32 UI row of architecture section 12,
+because one word clock of arrival timing cannot split 16 from 32 UI once the
+receive word's phase is added.
+
+A beat whose four pairs are idle leaves no valid. In a beat that is not idle,
+the words of an idle pair are flagged in out_code_error. The link checker
+counts the flagged words in code_errors while aligned. With the PRBS15 source
+selected it also seeds a prediction from word 7 of the first beat after the
+alignment, which is not compared, and counts every later word that differs in
+word_errors, as word_checker does. Both counts saturate at 65,535.
+
+### 13.6 Verification
+
+Each link module has a bench of its own, run by a test of the same name, as
+listed below. trio_link with trio_logic's word mode builds under Icarus and
+read_slang, but it has not yet been simulated as a whole, because the link's
+cases of the logic bench are still to be built.
+
+| Test | Checked |
+|---|---|
+| test_link_deskew | the sweep above, each arrival and flag against the model; 16 streams at up to 16 UI between the four trios and 8 matched ones, with jittered rx_clk312 cycles (2.99 and 3.41 ns), every beat whole and in order; idle, mixed idle and code-error beats; 45 UI late and 45 UI early, then aligned by the next release; a stopped trio overflowing the other three, the clear, and the next alignment |
+| test_link_sequencer | release in one clock after trainings 26 word clocks apart and after a wake; the time-out, the open hold and its close at the next command; bring-up counts, with a trio's reads stopped over its entry to data |
+| test_link_registers | four trio register models: page writes, the broadcast in one clock, commands and the clear, every address read one clock after it, the status watch |
+| test_link_source | beats to pairs, ready and valid across the four trios, PRBS15 beats against cphy.py from reset and from each restart |
+| test_link_checker | clean, corrupted and flagged beats, enable and clear, user beats, saturation |
