@@ -313,16 +313,28 @@ the runs named in README section 2.
      - medium
      - The link sequencer holds every trio after training until all four
        are done and sends the sync words in one word clock.
-     - Not built (mapper_four_trios in signoff/pending).
-     - open
+     - rtl/link_sequencer.sv holds sync_hold until all four trios wait at
+       their sync points and releases them in one word clock;
+       tests/test_link_sequencer.py checks the release after trainings 26
+       word clocks apart and after a wake, and the logic case sync_hold
+       checks one trio held and released. trio_link has not been simulated
+       as a whole, so the logic bench case of four trios is not built
+       (mapper_four_trios in signoff/pending).
+     - partly
    * - R16
      - A receive ready that nothing can honour: FIFOs overflow and words are
        lost with no flag.
      - medium
      - Received words leave with valid alone, and fifo_error is raised on
        overflow or underflow.
-     - Not built (mapper_four_trios in signoff/pending).
-     - open
+     - trio_link's received words leave with out_valid alone, and
+       rtl/link_deskew.sv raises a sticky fifo_error on overflow;
+       tests/test_link_deskew.py runs 16 streams at up to 16 UI of skew with
+       no fifo_error and every beat whole, and a stopped trio overflowing the
+       other three. The logic bench cases at the largest aligned skew and
+       with a start that drains a FIFO to its edge are not built
+       (mapper_four_trios in signoff/pending).
+     - partly
    * - R17
      - model/blocks.py kept every block deck that exited 0 under
        build/ngspice_runs and handed its log to any later bench that built

@@ -374,22 +374,25 @@ is set to the midpoint of the rising and falling changes, as the logic does.
 
 `make lane-crossings` runs the lane's PRBS on b_long_2cm at ss, -40 C and at
 ff, 105 C, each at 1.14 and 1.26 V, with the codes that the logic found on
-the model of each crossing. It ran on 4 cores in 25 minutes in a working copy
-whose circuits, benches, scripts and logic are those of commit 36f7211, and
-every crossing carried 127 PRBS symbols with no error (transistors,
+the model of each crossing. It ran on a clean clone of commit 81c261b, whose
+circuits, benches and scripts are those of commit a0dd656, four lanes at a
+time at low priority beside a whole CI run, in 108 minutes of wall time.
+Every crossing carried 127 PRBS symbols with no error (transistors,
 extracted delay lines).
 
 | Crossing | ac_code, b_code | zq_p, zq_n | Skew before, after | Symbol errors | Eye width | Model eye error | Energy |
 |---|---|---|---|---|---|---|---|
-| ss, -40 C, 1.14 V | 6, 0 | 5, 5 | 103.5, 13.1 ps | 0 of 127 | 512.0 ps | 19.95 % | 16.37 pJ |
-| ss, -40 C, 1.26 V | 8, 0 | 4, 4 | 99.6, 14.7 ps | 0 of 127 | 544.8 ps | 4.83 % | 20.19 pJ |
-| ff, 105 C, 1.14 V | 13, 0 | 1, 2 | 98.1, 16.0 ps | 0 of 127 | 629.5 ps | 0.97 % | 18.25 pJ |
-| ff, 105 C, 1.26 V | 15, 0 | 1, 2 | 101.2, 18.3 ps | 0 of 127 | 648.9 ps | 1.03 % | 23.22 pJ |
+| ss, -40 C, 1.14 V | 6, 0 | 5, 5 | 114.5, 5.96 ps | 0 of 127 | 511.2 ps | 19.88 % | 16.38 pJ |
+| ss, -40 C, 1.26 V | 8, 0 | 4, 4 | 98.0, 7.33 ps | 0 of 127 | 546.9 ps | 4.34 % | 20.19 pJ |
+| ff, 105 C, 1.14 V | 13, 0 | 1, 2 | 92.2, 10.05 ps | 0 of 127 | 629.1 ps | 1.13 % | 18.25 pJ |
+| ff, 105 C, 1.26 V | 15, 0 | 1, 2 | 96.3, 13.73 ps | 0 of 127 | 648.5 ps | 0.95 % | 23.22 pJ |
 
-An earlier run of the same target with the comparators untrimmed (a clone
-of c74dbeb with the mirrored serializer) had made 6 symbol errors in 127 at
-ss, -40 C, 1.14 V, each a state read with one comparator still at the
-previous state.
+The skew after training is 5.96 to 13.73 ps, where the run of commit 36f7211,
+before the drivers' first inverter was rebalanced for the pair split
+(section 4.2), left 13.1 to 18.3 ps. An earlier run of the same target with
+the comparators untrimmed (a clone of c74dbeb with the mirrored serializer)
+had made 6 symbol errors in 127 at ss, -40 C, 1.14 V, each a state read with
+one comparator still at the previous state.
 
 ### 4.2 The pair split
 
@@ -492,13 +495,21 @@ misses its 17.4 pJ stretch row at tt and ff (section 2.1, transistors). The bloc
 benches makes at its corner costs 560 to 577 CPU s in the sign-off run against
 the 200 CPU s of the plan's budget (section 6).
 
-The link of four trios is under way. The word mapper and demapper, the
-word PRBS15 and its checker, the 7:8 gearboxes, the receive framer and the
-deskew FIFO are built as units and tested against cphy.py, and model/link.py
-holds the four trio models (doc/logic.md section 12). The word mode of the
-trio's logic, trio_link with its sequencer and deskew, the user ports, the
-logic bench cases, the flow on trio_link and `make link` are not yet built
-(signoff/pending).
+The link of four trios is under way. A single trio now carries 16-bit words
+in word mode, selected by bit 11 of its control register: its own PRBS15
+words go through the mapper, the 7:8 gearboxes, the framer, the demapper and
+the word checker, and the logic cases word_mode (1,036 words, no word or
+code error), code_error and sync_hold run in the logic bench (doc/logic.md
+section 4.1). trio_link joins four trios with one calibration, the link
+sequencer that releases all four sync words in one word clock, the deskew
+FIFOs with deskew_fail and fifo_error, the user ports and the link
+registers, each module tested on its own bench (doc/logic.md section 13).
+trio_link has not yet been simulated as a whole. Its logic bench cases, the
+flow on trio_link and `make link` are not yet built, and deskew_fail is not
+raised for every skew between 33 and 38 UI (signoff/pending). With word mode
+the logic through the flow grew to 14,215 cells and about 3,500 CPU s on two
+threads (a flow run of a working copy of commit 6a912cc: setup slack
+0.130 ns, hold slack 0.034 ns, no routing violation).
 
 Design failures met so far are kept in doc/failures.md, and the design
 review of the plan in doc/design_review.rst.
