@@ -317,10 +317,12 @@ the runs named in README section 2.
        their sync points and releases them in one word clock;
        tests/test_link_sequencer.py checks the release after trainings 26
        word clocks apart and after a wake, and the logic case sync_hold
-       checks one trio held and released. trio_link has not been simulated
-       as a whole, so the logic bench case of four trios is not built
-       (mapper_four_trios in signoff/pending).
-     - partly
+       checks one trio held and released. In the logic bench,
+       link_trainings_apart holds back three trainings by 9, 17 and 26 word
+       clocks and link_wake wakes the link from idle, and both end aligned
+       with no deskew_fail; the planted fault link_early_release fails
+       link_trainings_apart.
+     - yes
    * - R16
      - A receive ready that nothing can honour: FIFOs overflow and words are
        lost with no flag.
@@ -331,10 +333,12 @@ the runs named in README section 2.
        rtl/link_deskew.sv raises a sticky fifo_error on overflow;
        tests/test_link_deskew.py runs 16 streams at up to 16 UI of skew with
        no fifo_error and every beat whole, and a stopped trio overflowing the
-       other three. The logic bench cases at the largest aligned skew and
-       with a start that drains a FIFO to its edge are not built
-       (mapper_four_trios in signoff/pending).
-     - partly
+       other three. In the logic bench, link_skew aligns 16 UI either way
+       with every word, and link_fifo runs trio 2 16 UI late with receive
+       cycles of 2.99 and 3.41 ns from four start phases, its FIFO seen empty
+       at a word clock edge, with no fifo_error and no word lost; a receive
+       clock stopped for 64 clocks raises fifo_error on the other three.
+     - yes
    * - R17
      - model/blocks.py kept every block deck that exited 0 under
        build/ngspice_runs and handed its log to any later bench that built

@@ -14,7 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.dont_write_bytecode = True
 sys.path.insert(0, str(ROOT / "tb"))
-from run_logic import RTL   # noqa: E402
+from run_logic import LINK_RTL   # noqa: E402
 
 
 def figure(text, name):
@@ -30,7 +30,7 @@ def cases(build):
     failures = figure(result.stdout, "failures")
     if result.returncode != 0 or failures is None:
         raise RuntimeError(f"the cocotb cases did not run (exit {result.returncode}); see {build / 'cases.log'}")
-    lines = [line for line in result.stdout.splitlines() if line.startswith(("case ", "worst_", "train_"))]
+    lines = [line for line in result.stdout.splitlines() if line.startswith(("case ", "worst_", "train_", "link_"))]
     return failures, lines
 
 
@@ -39,7 +39,7 @@ def reset_test(build):
         raise RuntimeError("Icarus Verilog (iverilog, vvp) is not on the PATH")
     folder = build / "reset"
     folder.mkdir(parents=True, exist_ok=True)
-    sources = [str(ROOT / "rtl" / name) for name in RTL] + [str(ROOT / "tb" / "reset_tb.sv")]
+    sources = [str(ROOT / "rtl" / name) for name in LINK_RTL] + [str(ROOT / "tb" / "reset_tb.sv")]
     compiled = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "reset.vvp")] + sources,
                               capture_output=True, text=True)
     if compiled.returncode != 0:
@@ -55,6 +55,8 @@ def reset_test(build):
         raise RuntimeError(f"the reset test's shared trio never reached its sync point; see {folder / 'reset.log'}")
     if figure(run.stdout, "shared_calibration") != 1:
         raise RuntimeError(f"the reset test's shared trio did not take the first one's codes; see {folder / 'reset.log'}")
+    if figure(run.stdout, "link_released") != 1:
+        raise RuntimeError(f"the reset test's link never released its trios; see {folder / 'reset.log'}")
     return unknown
 
 

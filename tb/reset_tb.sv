@@ -6,9 +6,10 @@
 
 module reset_tb;
 
-  localparam int OUTPUTS = 27;
-  localparam int TRIOS   = 2;
-  localparam int CLOCKS  = 3000;       // word clocks after the reset is released
+  localparam int OUTPUTS      = 27;
+  localparam int TRIOS        = 2;
+  localparam int LINK_OUTPUTS = 21;
+  localparam int CLOCKS       = 3000;  // word clocks after the reset is released
 
   logic clk156    = 1'b0;
   logic clk312    = 1'b0;
@@ -50,6 +51,34 @@ module reset_tb;
 
   logic [OUTPUTS-1:0] unknown [TRIOS];
   int                 checks  = 0;
+
+  logic [3:0][23:0]   link_tx_data;
+  logic [3:0][4:0]    link_ac_code;
+  logic [3:0][4:0]    link_b_code;
+  logic [3:0]         link_tx_en;
+  logic [3:0]         link_rx_en;
+  logic [3:0]         link_pd_half;
+  logic [2:0]         link_zq_p;
+  logic [2:0]         link_zq_n;
+  logic               link_zq_sel;
+  logic               link_zq_chop;
+  logic               link_zq_round_up;
+  logic               link_zq_round_down;
+  logic               link_zq_en;
+  logic [3:0][4:0]    link_trim_ab;
+  logic [3:0][4:0]    link_trim_bc;
+  logic [3:0][4:0]    link_trim_ca;
+  logic [15:0]        link_reg_rdata;
+  logic               link_user_ready;
+  logic [127:0]       link_out_data;
+  logic [7:0]         link_out_code_error;
+  logic               link_out_valid;
+
+  logic [6:0]         link_reg_addr  = 7'h4F;
+  logic [15:0]        link_reg_wdata = 16'h0000;
+  logic               link_reg_we    = 1'b0;
+
+  logic [LINK_OUTPUTS-1:0] link_unknown;
 
   // ----------------------------------------------------------------------------
   // Clocks
@@ -176,6 +205,45 @@ module reset_tb;
     .cal_fail            (cal_fail[1])
   );
 
+  // Four trios as one link, all on the free receive clock
+  trio_link link (
+    .clk156         (clk156),
+    .clk312         (clk312),
+    .rx_clk312      ({4{rx_clk312}}),
+    .rst_n          (rst_n),
+    .tx_data        (link_tx_data),
+    .rx_q           ({4{12'h000}}),
+    .ac_code        (link_ac_code),
+    .b_code         (link_b_code),
+    .tx_en          (link_tx_en),
+    .rx_en          (link_rx_en),
+    .pd_half        (link_pd_half),
+    .late_rise      (4'h0),
+    .late_fall      (4'h0),
+    .zq_p           (link_zq_p),
+    .zq_n           (link_zq_n),
+    .zq_sel         (link_zq_sel),
+    .zq_chop        (link_zq_chop),
+    .zq_round_up    (link_zq_round_up),
+    .zq_round_down  (link_zq_round_down),
+    .zq_en          (link_zq_en),
+    .zq_hi          (1'b0),
+    .cmp_raw        ({4{3'b000}}),
+    .trim_ab        (link_trim_ab),
+    .trim_bc        (link_trim_bc),
+    .trim_ca        (link_trim_ca),
+    .reg_addr       (link_reg_addr),
+    .reg_wdata      (link_reg_wdata),
+    .reg_we         (link_reg_we),
+    .reg_rdata      (link_reg_rdata),
+    .user_data      (128'd0),
+    .user_valid     (1'b0),
+    .user_ready     (link_user_ready),
+    .out_data       (link_out_data),
+    .out_code_error (link_out_code_error),
+    .out_valid      (link_out_valid)
+  );
+
   // ----------------------------------------------------------------------------
   // Checks on both edges of every clock
   // ----------------------------------------------------------------------------
@@ -196,6 +264,15 @@ module reset_tb;
              $isunknown(cal_fail[n])};
       unknown[n] = unknown[n] | now;
     end
+    link_unknown = link_unknown | {$isunknown(link_tx_data), $isunknown(link_ac_code), $isunknown(link_b_code),
+                                   $isunknown(link_tx_en), $isunknown(link_rx_en), $isunknown(link_pd_half),
+                                   $isunknown(link_zq_p), $isunknown(link_zq_n), $isunknown(link_zq_sel),
+                                   $isunknown(link_zq_chop), $isunknown(link_zq_round_up),
+                                   $isunknown(link_zq_round_down), $isunknown(link_zq_en),
+                                   $isunknown(link_trim_ab), $isunknown(link_trim_bc), $isunknown(link_trim_ca),
+                                   $isunknown(link_reg_rdata), $isunknown(link_user_ready),
+                                   $isunknown(link_out_data), $isunknown(link_out_code_error),
+                                   $isunknown(link_out_valid)};
     checks = checks + 1;
   endtask
 
@@ -219,6 +296,11 @@ module reset_tb;
     if (dones != 0 && {zq_p[1], zq_n[1], cal_fail[1]} !== {zq_p[0], zq_n[0], cal_fail[0]}) mismatches <= mismatches + 1;
   end
 
+  // The link's four trios are released together once all of them wait
+  int link_releases = 0;
+
+  always @(posedge clk156) if (link.sync_release) link_releases <= link_releases + 1;
+
   // ----------------------------------------------------------------------------
   // Sequence
   // ----------------------------------------------------------------------------
@@ -232,27 +314,39 @@ module reset_tb;
   initial begin
     rst_n = 1'b0;
     for (int n = 0; n < TRIOS; n++) unknown[n] = '0;
+    link_unknown = '0;
     #1000;
     checking = 1'b1;
     repeat (8) @(negedge clk156);
     rst_n = 1'b1;
-    repeat (8) @(negedge clk156);
-    reg_we    = 1'b1;
-    reg_wdata = 16'h0801;
+    repeat (7) @(negedge clk156);
+    link_reg_we    = 1'b1;
+    link_reg_addr  = 7'h42;
+    link_reg_wdata = 16'h0001;
     @(negedge clk156);
-    reg_we    = 1'b0;
-    reg_wdata = 16'h0000;
+    reg_we         = 1'b1;
+    reg_wdata      = 16'h0801;
+    link_reg_addr  = 7'h40;
+    link_reg_wdata = 16'h0801;
+    @(negedge clk156);
+    reg_we         = 1'b0;
+    reg_wdata      = 16'h0000;
+    link_reg_we    = 1'b0;
+    link_reg_wdata = 16'h0000;
     for (int i = 0; i < CLOCKS; i++) begin
       @(negedge clk156);
-      reg_addr = 4'(i % 13);
+      reg_addr      = 4'(i % 13);
+      link_reg_addr = 7'(i % 73);
     end
     checking = 1'b0;
     unknown_outputs = 0;
     for (int n = 0; n < TRIOS; n++) unknown_outputs += $countones(unknown[n]);
+    unknown_outputs += $countones(link_unknown);
     held = (waited >= 16) && !sync_hold;
     $display("checks = %0d", checks);
     $display("hold_released = %0d", held);
     $display("shared_calibration = %0d", dones == 1 && mismatches == 0);
+    $display("link_released = %0d", link_releases != 0);
     $display("unknown_outputs = %0d", unknown_outputs);
     $finish;
   end

@@ -24,35 +24,51 @@ CASES = ["skew_sweep", "step_sweep", "beyond_range", "zq_limits", "training_entr
          "sync_hold"]
 TRAINING_FIGURES = ["ac_code", "b_code", "zq_p", "zq_n", "train_clocks", "skew_fail", "cal_fail",
                     "skew_ps", "wake_clocks", "trim_ab", "trim_bc", "trim_ca", "trim_fail"]
+LINK_RTL = RTL + ["deskew_fifo.sv", "link_registers.sv", "link_sequencer.sv", "link_source.sv", "link_deskew.sv",
+                  "link_checker.sv", "trio_link.sv"]
+LINK_CASES = ["link_channels", "link_skew", "link_fifo", "link_code_error"]
+
+# Bench top, case module, sources and cases of each build
+BENCHES = [("trio_tb", "logic_cases", RTL, CASES + ["training"]),
+           ("link_tb", "link_cases", LINK_RTL, LINK_CASES)]
+LINK_FIGURES = [("link_skew_range", "aligned_low_ui", "link_aligned_low_ui"),
+                ("link_skew_range", "aligned_high_ui", "link_aligned_high_ui"),
+                ("link_latency", "latency_clocks", "link_latency_clocks"),
+                ("link_latency", "latency_max_clocks", "link_latency_max_clocks"),
+                ("link_channels", "words", "link_words"),
+                ("link_channels", "word_errors", "link_word_errors"),
+                ("link_channels", "code_errors", "link_code_errors"),
+                ("link_channels", "bring_up", "link_bring_up_clocks"),
+                ("link_training", "bring_up", "link_train_clocks")]
 
 
 class RunError(Exception):
     """A run that could not be made or read."""
 
 
-def sources():
-    files = [ROOT / "rtl" / name for name in RTL] + [TB / "trio_tb.sv"]
+def sources(rtl, top):
+    files = [ROOT / "rtl" / name for name in rtl] + [TB / f"{top}.sv"]
     missing = [str(path) for path in files if not path.exists()]
     if missing:
         raise RunError(f"missing sources: {', '.join(missing)}")
     return files
 
 
-def build(build_dir):
+def build(build_dir, top, rtl):
     try:
         from cocotb_tools.runner import get_runner
     except ImportError:
         raise RunError(f"cocotb is not installed for {sys.executable}")
     runner = get_runner("icarus")
     try:
-        runner.build(sources=sources(), hdl_toplevel="trio_tb", build_args=["-g2012"],
+        runner.build(sources=sources(rtl, top), hdl_toplevel=top, build_args=["-g2012"],
                      build_dir=build_dir, always=True)
     except (SystemExit, Exception) as error:
         raise RunError(f"build failed: {error}")
     return runner
 
 
-def simulate(runner, build_dir, cases, environment):
+def simulate(runner, build_dir, top, module, cases, environment):
     results = build_dir / "cases.jsonl"
     if results.exists():
         results.unlink()
@@ -61,7 +77,7 @@ def simulate(runner, build_dir, cases, environment):
                        PYTHONPATH=os.pathsep.join(filter(None, [str(TB), str(ROOT),
                                                                  os.environ.get("PYTHONPATH")])))
     try:
-        runner.test(hdl_toplevel="trio_tb", test_module="logic_cases", testcase=cases,
+        runner.test(hdl_toplevel=top, test_module=module, testcase=cases,
                     build_dir=build_dir, test_dir=build_dir, results_xml=str(xml), extra_env=environment)
     except SystemExit as error:
         raise RunError(f"simulation failed ({error.code})")
@@ -95,12 +111,12 @@ def main():
     training_run = (args.channel is not None or args.zq_ohm is not None or args.cal_offset_mv is not None
                     or args.comparator_offset_mv is not None)
     if args.cases in (None, ""):
-        cases = ["training"] if training_run else CASES
+        cases = ["training"] if training_run else CASES + LINK_CASES
     elif args.cases == "all":
-        cases = CASES
+        cases = CASES + LINK_CASES
     else:
         cases = [name.strip() for name in args.cases.split(",") if name.strip()]
-    unknown = [name for name in cases if name not in CASES + ["training"]]
+    unknown = [name for name in cases if name not in CASES + LINK_CASES + ["training"]]
     if unknown:
         print(f"run_logic: unknown cases {', '.join(unknown)}", file=sys.stderr)
         return 2
@@ -143,8 +159,16 @@ def main():
                                                                  figures["comparator"]["offset_mv"])
         if "trim_step_mv" in figures["comparator"]:
             environment["LOGIC_TRIM_STEP_MV"] = repr(figures["comparator"]["trim_step_mv"])
-        runner = build(build_dir)
-        tests, records = simulate(runner, build_dir, cases, environment)
+        tests, records = {}, []
+        for top, module, rtl, names in BENCHES:
+            chosen = [name for name in cases if name in names]
+            if not chosen:
+                continue
+            folder = build_dir if top == "trio_tb" else build_dir / "link"
+            runner = build(folder, top, rtl)
+            found, written = simulate(runner, folder, top, module, chosen, environment)
+            tests.update(found)
+            records += written
     except RunError as error:
         print(f"run_logic: {error}", file=sys.stderr)
         return 2
@@ -180,6 +204,10 @@ def main():
     if summaries:
         print(f"worst_skew_ps = {max(entry['worst_skew_ps'] for entry in summaries):.2f}")
         print(f"train_clocks_max = {max(entry['longest_train_clocks'] for entry in summaries)}")
+    for case, key, name in LINK_FIGURES:
+        entry = next((entry for entry in records if entry["case"] == case), None)
+        if entry is not None and entry.get(key) is not None:
+            print(f"{name} = {entry[key]}")
     print(f"failures = {failures}")
     trained = [entry for entry in records if entry["case"] == "training"]
     if trained:

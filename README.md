@@ -504,12 +504,19 @@ section 4.1). trio_link joins four trios with one calibration, the link
 sequencer that releases all four sync words in one word clock, the deskew
 FIFOs with deskew_fail and fifo_error, the user ports and the link
 registers, each module tested on its own bench (doc/logic.md section 13).
-trio_link has not yet been simulated as a whole. Its logic bench cases, the
-flow on trio_link and `make link` are not yet built, and deskew_fail is not
-raised for every skew between 33 and 38 UI (signoff/pending). With word mode
-the logic through the flow grew to 14,215 cells and about 3,500 CPU s on two
-threads (a flow run of a working copy of commit 6a912cc: setup slack
-0.130 ns, hold slack 0.034 ns, no routing violation).
+The logic bench runs trio_link under cocotb with four trios against their own
+channel models (no coupling between trios): on b_long_2cm, ac_long, matched
+and three lengths of 14, 14.6 and 14 cm trained at once it carried 1,048
+words with no word or code error, its training took 752 word clocks against
+4,096, skew from -16 to +16 UI was aligned with no flag, 40 UI either way
+raised deskew_fail, and the latency on matched trios was 16 to 17 word
+clocks (a logic bench run outside sign-off, doc/logic.md section 13.6). The
+flow on trio_link and `make link` on transistors are not yet built, and
+deskew_fail is not raised for every skew between 33 and 38 UI
+(signoff/pending). With word mode the single trio's logic through the flow
+grew to 14,215 cells and about 3,400 CPU s on two threads (flow/run_flow.py
+on a clean clone of commit f6adc64: setup slack 0.130 ns, hold slack
+0.034 ns, no routing violation).
 
 Design failures met so far are kept in doc/failures.md, and the design
 review of the plan in doc/design_review.rst.

@@ -386,7 +386,7 @@ Every item below is on signoff/pending: a limit not yet met with its best figure
 | block_measurement_cpu | the block measurement that each of the lane and lane_ac benches makes at its corner costs 560 to 577 CPU s in the sign-off run of .ci/run on a clean clone of 22d5c28 (lane bench's blocks log at tt: delay bench 194, comparator 110, zq_cal 77, cdr 56, driver 48, deserializer 42, pd 34, serializer 7 CPU s), and the model bench adds 20 mismatch samples of the comparator offset bench (about 4 CPU s each) to the same measurement, against the 200 CPU s of the plan's budget; three cuts were tried and recorded (the line at fewer codes, a 20 ps step, faster operating points in zq_cal); the comparator bench grew from 32 CPU s with its 630 mV cases and trim-step sweeps, and the driver bench from 17 to 48 CPU s with the delay line that now drives it |
 | link_deskew_fail_32ui | deskew_fail is raised for every skew of 39 UI or more and for none up to 17 UI, but for 428 of 512 cases at 32 UI and 511 of 512 at 38 UI, against a flag for every skew beyond 32 UI (test_link_deskew sweep over the receive phases and the place against the word clock); the first pair leaves at its receive word's end, 0 to 7 UI after its last symbol, and the word clock adds 8 UI of sampling; first attempt (doc/failures.md) |
 | pad_rparasitic | tool: signoff refuses the kit's Rparasitic wire resistor as an unknown subcircuit, so the pad's route is a plain resistor with Rparasitic's value and temperature coefficient; tests/test_pad.py checks that resistor against the kit's Rparasitic (TC1 3.53e-3, TC2 0, res_rpara 1.0 at every res corner) |
-| mapper_four_trios | four trios with deskew between them are not built in full: one trio carries 16-bit words in word mode (trio_logic with its own PRBS15, the mapper, the 7:8 gearboxes, the word receiver and the logic cases word_mode, code_error and sync_hold), and trio_link with its link sequencer, word source, deskew FIFOs, deskew_fail, user ports, link registers and link checker builds under Icarus and read_slang with each link module tested on its own bench (tests/test_link_*.py), but trio_link has not been simulated as a whole: the link's logic bench cases, the flow on trio_link, make link and the link fault are not built |
+| mapper_four_trios | four trios are built in the logic and the model but not through the flow or on transistors: trio_link with its link sequencer, word source, deskew FIFOs, deskew_fail, user ports, link registers and link checker runs in the logic bench (link cases on four channels, skew from -16 to +16 UI, trainings apart, wake, FIFO edge, overflow, code error; link fault link_early_release), but the flow on trio_link, make link on transistors, and the README and datasheet section on the link are not built |
 
 ## 10 Run
 

@@ -450,7 +450,9 @@ edge of any clock. It holds a second trio with EXTERNAL_WORDS at 1 and
 ZQ_OWN at 0, fed from the first one's calibration, starts both in word mode
 and releases the second one's sync_hold once it waits. The test requires
 that release, and that from the done on the second trio holds the first
-one's codes and cal_fail. tests/test_rtl.py compares the symbol source with cphy.py from each
+one's codes and cal_fail. It also holds a trio_link (section 13.6). The
+case list includes the link cases of section 13.6, which run in a build of
+their own. tests/test_rtl.py compares the symbol source with cphy.py from each
 start state, checks that mid words keep the last state sent, and runs the
 register path at both clock ratios.
 
@@ -824,9 +826,8 @@ word_errors, as word_checker does. Both counts saturate at 65,535.
 ### 13.6 Verification
 
 Each link module has a bench of its own, run by a test of the same name, as
-listed below. trio_link with trio_logic's word mode builds under Icarus and
-read_slang, but it has not yet been simulated as a whole, because the link's
-cases of the logic bench are still to be built.
+listed below. The link as a whole is run by the logic bench, as described
+after the table.
 
 | Test | Checked |
 |---|---|
@@ -835,3 +836,69 @@ cases of the logic bench are still to be built.
 | test_link_registers | four trio register models: page writes, the broadcast in one clock, commands and the clear, every address read one clock after it, the status watch |
 | test_link_source | beats to pairs, ready and valid across the four trios, PRBS15 beats against cphy.py from reset and from each restart |
 | test_link_checker | clean, corrupted and flagged beats, enable and clear, user beats, saturation |
+
+The logic bench runs trio_link under cocotb and Icarus (tb/link_tb.sv and
+tb/link_cases.py, run by tb/run_logic.py with the cases of section 11). The
+Analog side of section 11 is played once for each trio against its own
+LaneModel of model/link.py, each trio on its own channel and with no coupling
+between trios. tb/link_tb.sv gives each trio a scope with the signal names of
+the single-trio bench and a receive clock of its own, and only trio 0's scope
+reaches zq_hi. Trio-to-trio skew is set as each trio's receive latency in UI.
+Every case runs in word mode, with the link's PRBS15 source except where
+the user port is named. A clean run
+means that every word on out_data since the last release is the PRBS15
+stream from the seed, in order, with no bit set in out_code_error, and that
+the link reads no word or code error, aligned, checker lock, no deskew_fail,
+fifo_error or hold time-out, and arrivals of 3 word clocks at most. Cases
+that do not need a real training write the codes of LinkModel.train() and
+the reference trims with the code and trim overrides set, so the sequencers
+go from calibration straight to the sync point. The cases are listed below.
+
+| Case | Checked |
+|---|---|
+| link_channels | b_long_2cm, ac_long, matched and the three lengths 14, 14.6 and 14 cm, with receive latencies of 0 to 3 UI, trained at once from a start: each trio's codes as LinkModel.train(), no calibration, trim or training flag, then at least 1,000 words of a clean run |
+| link_training | a train command on the link page: bring_up (0x45) within 4,096 word clocks, one release and 200 words of a clean run |
+| link_trainings_apart | the receive clocks of trios 1 to 3 stopped for 9, 17 and 26 word clocks in training, so that these trios reach the sync point 9, 17 and 26 word clocks after trio 0: one release, then 200 words of a clean run (R15) |
+| link_wake | idle, then wake: one release and 200 words of a clean run (R15) |
+| link_latency | matched trios at 0 UI, code override: every beat that the four trios take leaves out_data unchanged, and the word clocks between the two are given |
+| link_user_port | the user port selected in data, with user_valid low in a fixed pattern so that idle pairs are sent between beats: every beat taken (user_ready with user_valid) leaves out_data unchanged and in order behind the PRBS15 beats still under way, no word flagged, no code error or fifo_error |
+| link_skew | trio 2 late or early against the other three by up to 16 UI in steps of 2 UI, each setting after an idle and a wake: 200 words of a clean run. At 40 UI late deskew_fail is raised for trio 2 alone and at 40 UI early for the other three, with no fifo_error, and the next wake at 0 UI gives 200 words of a clean run |
+| link_fifo | trio 2 16 UI late, receive cycles alternating between 2.99 and 3.41 ns, and trio 2's receive clock started at four phases from 100 to 2,500 ps: 200 words of a clean run at each, and trio 2's FIFO seen empty at a word clock edge at one phase or more (R16). Trio 3's receive clock stopped for 64 word clocks raises fifo_error for trios 0 to 2, which holds through the next wake and is cleared by bit 1 of the link control register, with 200 words of a clean run after the clear |
+| link_code_error | one group of trio 1 replaced on the wires by 4 4 0 0 0 0 0 (75,000): that word alone flagged in out_code_error and different from the PRBS15 stream (it reads 9,464, the low 16 bits), the link's code_errors and word_errors at 1 and trio 1's code_errors at 1 |
+
+Each read of the skew search has a fixed length, so in the model every
+training takes 730 word clocks whatever the channel, and the four trainings
+of link_channels end in the same word clock. link_trainings_apart therefore
+holds back three of them on purpose. The reset test of section 11 also holds
+a trio_link with every input at a known value, started in word mode with the
+PRBS15 source, counts its outputs among the unknown ones and requires that
+the link releases its trios.
+
+The results below come from `tb/logic_bench.py` with the nominal figures of
+tests/cases/model_nominal.json (model, no noise, no random jitter, no
+coupling between trios), run outside a sign-off run.
+
+| Figure | Result | Limit |
+|---|---|---|
+| Failed link records | 0 of 36 | 0 |
+| Skew aligned with no flag, trio 2 against the other three | -16 to +16 UI | 16 UI either way |
+| deskew_fail at 40 UI | trio 2 when it is late, trios 0, 1 and 3 when it is early | raised beyond 32 UI |
+| Arrival at 16 UI of skew | 2 word clocks | 4 (ARRIVAL_LIMIT) |
+| Words in link_channels, word and code errors | 1,048, 0 and 0 | at least 1,000, 0 and 0 |
+| Codes in link_channels (ac_code, b_code) | b_long_2cm (9, 0), ac_long (0, 5), matched (0, 2), 14, 14.6 and 14 cm (2, 0) | as LinkModel.train() |
+| bring_up from a start (calibration, trim, training, sync) | 1,071 word clocks | |
+| bring_up of a training | 752 word clocks | 4,096 |
+| bring_up of a wake | 23 word clocks | |
+| Link latency, beat taken by the trios to beat on out_data, matched trios, PRBS15 source and user port | 16 to 17 word clocks | none |
+| Pairs held by a FIFO in link_fifo (read data included) | 0 to 2 for trio 2, 3 at most for the others | 8 |
+
+The latency moves by one word clock from beat to beat, because each pair
+reaches the word clock at the phase of the receive word that completes it.
+The link cases add about 100 CPU seconds to the logic bench (200 s against
+101 s before them, each run beside another simulation on a shared machine).
+
+The planted fault tests/faults/link_early_release.patch, in which the link
+sequencer lets its trios go as soon as one of them waits, fails exactly one
+record on a patched copy of the project, link_trainings_apart, which ends
+with no alignment and deskew_fail set. Every other case passes under it,
+because their trios reach the sync point in the same word clock.
