@@ -39,7 +39,8 @@ and the channel's S-parameters, and the logic is trained on it.
 The figures below come from one run of `.ci/run` (the project's tests, then
 `signoff run` on every configuration) on a clean clone of commit 22d5c28
 beside a copy of the shared documents, with an empty HOME, on 8 cores with
-little else running (4,545 s; section 6 gives its time by bench). The
+little else running (4,545 s; section 6 gives the times by bench of the
+last whole run). The
 delay lines are simulated as extracted from their layout, and every other
 block from its schematic with estimated wire loads. The codes and trims are
 the ones that the logic found on the model of the same corner, built from
@@ -499,7 +500,8 @@ The link of four trios is under way. A single trio now carries 16-bit words
 in word mode, selected by bit 11 of its control register: its own PRBS15
 words go through the mapper, the 7:8 gearboxes, the framer, the demapper and
 the word checker, and the logic cases word_mode (1,036 words, no word or
-code error), code_error and sync_hold run in the logic bench (doc/logic.md
+code error), code_error and sync_hold run in the logic bench (model, nominal
+block figures; logic bench of the sign-off run of 0358de8; doc/logic.md
 section 4.1). trio_link joins four trios with one calibration, the link
 sequencer that releases all four sync words in one word clock, the deskew
 FIFOs with deskew_fail and fifo_error, the user ports and the link
@@ -510,7 +512,8 @@ and three lengths of 14, 14.6 and 14 cm trained at once it carried 1,048
 words with no word or code error, its training took 752 word clocks against
 4,096, skew from -16 to +16 UI was aligned with no flag, 40 UI either way
 raised deskew_fail, and the latency on matched trios was 16 to 17 word
-clocks (a logic bench run outside sign-off, doc/logic.md section 13.6). The
+clocks (model, nominal block figures, no coupling between trios; logic
+bench of the sign-off run of 0358de8; doc/logic.md section 13.6). The
 flow on trio_link and `make link` on transistors are not yet built, and
 deskew_fail is not raised for every skew between 33 and 38 UI
 (signoff/pending). With word mode the single trio's logic through the flow
@@ -525,71 +528,75 @@ review of the plan in doc/design_review.rst.
 
 Benches share no results. The model bench, the lane and lane_ac each
 measure every block at their own corner, and the plain block benches run
-again under their own rows. The run of section 2 took the times below,
-printed by `make signoff` (bash's time for each configuration, and
+again under their own rows. The times below come from the last whole run of
+`.ci/run`, on a clean clone of commit 0358de8 beside a copy of the shared
+documents, with an empty HOME, on 8 cores with little else running. They
+were printed by `make signoff` (bash's time for each configuration, and
 scripts/run_times.py for each bench from its run folders). A command bench
 prints its own CPU time and that of every process it waited for. A plain
 deck is one ngspice process of one thread, so its wall time stands for its
-CPU time.
+CPU time. The figures of section 2 come from the earlier run of 22d5c28,
+whose circuits and analog benches commit 0358de8 keeps.
 
 The configurations ran one after another and took the times below (bash's
 time of each `signoff run`, the CPU time of every process under it).
 
 | Configuration | Wall time (s) | CPU time (s) |
 |---|---|---|
-| crossings | 307 | 2,337 |
-| delay_line | 16 | 46 |
-| lane | 3,972 | 26,349 |
-| skewed | 189 | 1,124 |
+| crossings | 321 | 2,422 |
+| delay_line | 20 | 54 |
+| lane | 3,974 | 27,062 |
+| skewed | 153 | 916 |
 
-The whole of `.ci/run`, set-up and tests included, took 4,545 s of wall
-time and 29,929 CPU s. Each bench took the times below, summed over its
+The whole of `.ci/run`, set-up and tests included, took 4,571 s of wall
+time and 30,557 CPU s. Each bench took the times below, summed over its
 corners, crossings and mismatch samples. The runs of the planted faults
 belong to the faults check and are not in this table.
 
 | Configuration | Bench | Runs | Wall time (s) | CPU time (s) |
 |---|---|---|---|---|
-| crossings | cdr | 4 | 175 | 175 (one thread) |
-| crossings | comparator | 4 | 412 | 412 (one thread) |
-| crossings | delay | 4 | 743 | 741 |
-| crossings | deserializer | 4 | 147 | 147 (one thread) |
-| crossings | driver | 4 | 572 | 572 (one thread) |
-| crossings | pd | 4 | 138 | 138 (one thread) |
+| crossings | cdr | 4 | 180 | 180 (one thread) |
+| crossings | comparator | 4 | 416 | 416 (one thread) |
+| crossings | delay | 4 | 778 | 776 |
+| crossings | deserializer | 4 | 121 | 121 (one thread) |
+| crossings | driver | 4 | 611 | 611 (one thread) |
+| crossings | pd | 4 | 144 | 144 (one thread) |
 | crossings | rx_port | 4 | 3 | 3 (one thread) |
 | crossings | rx_term | 4 | 1 | 1 (one thread) |
-| crossings | serializer | 4 | 146 | 146 (one thread) |
-| delay_line | range | 3 | 12 | 12 |
-| lane | cdr | 15 | 712 | 712 (one thread) |
-| lane | comparator | 15 | 1,552 | 1,552 (one thread) |
-| lane | comparator_offset | 60 | 214 | 214 (one thread) |
-| lane | delay | 15 | 3,263 | 2,573 |
-| lane | deserializer | 15 | 472 | 472 (one thread) |
-| lane | driver | 15 | 2,156 | 2,156 (one thread) |
-| lane | flow | 1 | 698 | 842 |
-| lane | lane | 4 | 6,728 | 6,834 |
-| lane | lane_ac | 3 | 2,271 | 2,714 |
-| lane | logic | 1 | 115 | 55 |
-| lane | model | 3 | 1,751 | 2,543 |
-| lane | pd | 23 | 908 | 908 (one thread) |
+| crossings | serializer | 4 | 169 | 169 (one thread) |
+| delay_line | range | 3 | 13 | 13 |
+| lane | cdr | 15 | 759 | 759 (one thread) |
+| lane | comparator | 15 | 1,453 | 1,453 (one thread) |
+| lane | comparator_offset | 60 | 213 | 213 (one thread) |
+| lane | delay | 15 | 3,246 | 2,393 |
+| lane | deserializer | 15 | 501 | 501 (one thread) |
+| lane | driver | 15 | 2,182 | 2,182 (one thread) |
+| lane | flow | 1 | 1,823 | 2,624 |
+| lane | lane | 4 | 6,491 | 6,488 |
+| lane | lane_ac | 3 | 2,306 | 2,767 |
+| lane | logic | 1 | 270 | 156 |
+| lane | model | 3 | 1,560 | 2,363 |
+| lane | pd | 23 | 947 | 947 (one thread) |
 | lane | rx_port | 3 | 4 | 4 (one thread) |
-| lane | rx_term | 3 | 0 | 0 (one thread) |
-| lane | serializer | 15 | 563 | 563 (one thread) |
-| lane | split | 3 | 849 | 849 (one thread) |
-| lane | zq_cal | 3 | 283 | 283 (one thread) |
-| lane | zq_cal_offset | 20 | 115 | 115 (one thread) |
-| skewed | cdr | 2 | 89 | 89 (one thread) |
-| skewed | comparator | 2 | 216 | 216 (one thread) |
-| skewed | delay | 2 | 369 | 369 |
-| skewed | deserializer | 2 | 72 | 72 (one thread) |
-| skewed | driver | 2 | 299 | 299 (one thread) |
-| skewed | serializer | 2 | 76 | 76 (one thread) |
+| lane | rx_term | 3 | 1 | 1 (one thread) |
+| lane | serializer | 15 | 481 | 481 (one thread) |
+| lane | split | 3 | 824 | 824 (one thread) |
+| lane | zq_cal | 3 | 238 | 238 (one thread) |
+| lane | zq_cal_offset | 20 | 108 | 108 (one thread) |
+| skewed | cdr | 2 | 81 | 81 (one thread) |
+| skewed | comparator | 2 | 181 | 181 (one thread) |
+| skewed | delay | 2 | 300 | 299 |
+| skewed | deserializer | 2 | 52 | 52 (one thread) |
+| skewed | driver | 2 | 242 | 242 (one thread) |
+| skewed | serializer | 2 | 58 | 58 (one thread) |
 
-Each lane and lane_ac bench spent 560 to 577 CPU s of its time measuring
-the blocks at its corner (delay bench 194, comparator 110, zq_cal 77, cdr
-56, driver 48, deserializer 42, pd 34 and serializer 7 CPU s at tt, from the
-lane bench's blocks log), against 200 CPU s in the plan's budget. The
-comparator bench grew from 32 CPU s with its 630 mV cases and its trim-step
-sweeps, and the driver bench from 17 to 48 CPU s with the delay line that
-now drives it. The lane at ss, -40 C, 1.14 V is the longest single bench and
-sets the lane configuration's 2,895 s of rows, and the planted faults took
-1,076 s more.
+Each lane and lane_ac bench spends about 560 to 580 CPU s of its time
+measuring the blocks at its corner (delay bench 194, comparator 110, zq_cal
+77, cdr 56, driver 48, deserializer 42, pd 34 and serializer 7 CPU s at tt,
+from the lane bench's blocks log of the run of 22d5c28), against 200 CPU s
+in the plan's budget. The lane at ss, -40 C, 1.14 V is the longest single
+bench. The lane configuration took 2,965 s of rows and 1,008 s of planted
+faults. The flow of the logic with word mode took 2,624 CPU s on its two
+threads and 1,823 s of wall time beside the other benches, and the logic
+bench 156 CPU s with the link cases. The run took 4,571 s of the 7,200 s
+that CI allows one run.

@@ -121,3 +121,7 @@ was made. Figures name the bench and corner that showed them.
 | model | attempt 4: the comparator bench's single-input cases ramped in 300 ps (about 180 ps from 20 to 80 %, the edge that the model gives the receive pads on b_long_2cm at tt and ss) in place of 125 ps (75 ps from 20 to 80 %). The comparators' share of the split then came within 0.5 ps of the split bench's in-situ figures (-5.81, -2.96 and -6.56 ps at tt, ss and ff against -5.38, -2.64 and -6.08 ps), but the model's skew moved 3 to 7 ps late on the falling pair and missed by up to 6.26 ps at ss and 3.48 ps at ff, and the single-input split row read 6.56 ps at ff against 6 ps (comparator bench by hand at tt, ss and ff; model evaluated as attempt 2) | once the comparators' split is right, the transmit side's terms in the model (drivers, serializers and the channel's share, 6.8 ps of split above the split bench's at ss) no longer cancel it; the slower edge also shows the comparators' own single-input split at ff | not adopted; the bench's ramp and the model's transmit-side terms are to be taken up together, and the row stays in signoff/pending |
 | delay_line | three attempts on the rise-to-fall at sf and fs (3 ps; 4.30 and 5.35 ps on the schematic line with the serializer as source and the drivers as load, 4.69 and 5.83 ps extracted), none within 3 ps at both: attempt 1, the first restorer at 0.48/0.22 um, gave 8.48 and 11.71 ps and about 11 ps at tt, ss and ff; attempt 2, a gate load equal to the output inverter's on each output restorer, gave 5.47 and 5.08 ps and about 5 ps at every locked corner with 35 ps more delay; attempt 3, the first restorer at 0.745/0.29 um, gave 1.53 and 4.70 ps but 2.66 ps at tt and 6.19 ps at ss (delay bench on the schematic line at sf, fs, tt, ss and ff, signoff sim by hand with the layout lines left out; the step rows moved by under 0.2 ps) | probed node by node at code 0, the output restorer cancels the fourth stage's restorer exactly (19.6 ps each between sf and fs, opposite), but three mid inverters switch on their pmos for a rising input against two on their nmos, which leaves one mid inverter's process shift (about -17.9 ps from sf to fs) for the first restorer to offset, and that restorer, strong and driven by the serializer's sharp edge, moves only +9.4 ps; weakening it lengthens its delay most at hot ss, where its own imbalance then grows | none adopted; a first restorer near 0.73/0.30 um, fitted to the three attempts, would leave about 2.9 to 3.3 ps on the extraction with no margin and needs the layout script, the driver bench and the lane's split checked again; listed in signoff/pending |
 | link deskew | with deskew_fail raised when a trio's first pair arrives 4 word clocks after the first trio's, skews of 33 to 38 UI went unflagged in some cases (428 of 512 flagged at 32 UI, 511 at 38 UI, all from 39 UI; none up to 17 UI), where the architecture asks for a flag beyond 32 UI and none within 16 UI (test_link_deskew sweep over both trios' receive phases and eight places against the word clock) | a trio's first pair leaves its receive gearbox at the end of the receive word that holds its last symbol, 0 to 7 UI after that symbol, and the word clock samples the arrival with 8 UI of resolution, so 15 UI of spread fill the whole band between 16 and 32 UI | first attempt, not yet mended; timing each trio's first pair in UI (its slot within the receive word and clk312 in place of the word clock) would remove the word's phase and halve the sampling |
+| flow | the flow stopped in synthesis once the word mapper and demapper were in trio_logic (flow run of a working copy with word mode) | Yosys reads the mapper's and demapper's byte tables as ROMs of up to 8,704 bits, and the flow refuses memories above its default of 4,096 bits | SYNTH_MEMORY_MAX_BITS = 8704 in flow/config.mk, so the tables are mapped to gates like any other logic |
+| word receiver | before placement the word-mode receive paths missed rx_clk312 by up to 1.5 ns (flow of a working copy with word mode, slow library) | the receive gearbox's shift and merge, the demapper's three-share sum and the word checker's compare and count each sat in one cycle of about 2.56 ns, and synthesis builds each add as a ripple carry of about 0.25 ns a bit | the gearbox, demapper, checker and code counter pipelined (doc/logic.md section 12), every unit still taking a word every second cycle |
+| word receiver | after a wake a pair made of the held states of idle left rx_words at the sync point (tb/trio_ports_tb.sv) | the framing of an older sync word was still running when the receiver was enabled again, so it put out the flips and held states framed by it | pairs leave only from a framing that started while the receiver was enabled, and only while it stays enabled |
+| logic bench | the first whole logic bench run with the link cases stopped with a KeyError in tb/run_logic.py (logic bench run by hand) | a link record was named with the suffix _summary, which run_logic.py reads as the training summary of a case | the record renamed link_skew_range |
