@@ -4,7 +4,9 @@
 
 `timescale 1ns / 1ps
 
-module link_checker (
+module link_checker
+  import trio_pkg::prbs15_beat;
+(
   input  logic         clk,
   input  logic         rst_n,
   input  logic         clear,              // start of an alignment
@@ -23,17 +25,6 @@ module link_checker (
   logic [7:0]   wrong;
   logic [16:0]  word_sum;
   logic [16:0]  code_sum;
-
-  function automatic logic [127:0] prbs15_beat(input logic [14:0] start);
-    logic [14:0] shifted;
-    shifted = start;
-    for (int w = 0; w < 8; w++) begin
-      for (int i = 15; i >= 0; i--) begin
-        shifted                 = {shifted[13:0], shifted[14] ^ shifted[13]};
-        prbs15_beat[16 * w + i] = shifted[0];
-      end
-    end
-  endfunction
 
   function automatic logic [3:0] ones(input logic [7:0] bits);
     ones = '0;

@@ -4,7 +4,9 @@
 
 `timescale 1ns / 1ps
 
-module link_source #(
+module link_source
+  import trio_pkg::prbs15_beat;
+#(
   parameter logic [14:0] SEED = 15'h7FFF
 ) (
   input  logic             clk,
@@ -24,19 +26,6 @@ module link_source #(
   logic [127:0] prbs_beat;
   logic [127:0] beat;
   logic         all_ready;
-
-  // Eight words of x^15 + x^14 + 1, the first bit in time in bit 15 of each.
-  // The last 15 bits of a word are the register after it.
-  function automatic logic [127:0] prbs15_beat(input logic [14:0] register);
-    logic [14:0] shifted;
-    shifted = register;
-    for (int w = 0; w < 8; w++) begin
-      for (int i = 15; i >= 0; i--) begin
-        shifted                = {shifted[13:0], shifted[14] ^ shifted[13]};
-        prbs15_beat[16 * w + i] = shifted[0];
-      end
-    end
-  endfunction
 
   // ----------------------------------------------------------------------------
   // Beat to pairs

@@ -173,4 +173,29 @@ package trio_pkg;
     end
   endfunction
 
+  // ----------------------------------------------------------------------------
+  // Word PRBS15
+  // ----------------------------------------------------------------------------
+  // x^15 + x^14 + 1, the first bit in time in bit 15. The last 15 bits of a
+  // word are the register after it.
+
+  function automatic logic [15:0] prbs15_word(input logic [14:0] register);
+    logic [14:0] shifted;
+    shifted = register;
+    for (int i = 15; i >= 0; i--) begin
+      shifted        = {shifted[13:0], shifted[14] ^ shifted[13]};
+      prbs15_word[i] = shifted[0];
+    end
+  endfunction
+
+  // Eight words in a row, word 0 in bits 15:0
+  function automatic logic [127:0] prbs15_beat(input logic [14:0] register);
+    logic [15:0] word;
+    word = {1'b0, register};
+    for (int w = 0; w < 8; w++) begin
+      word                     = prbs15_word(word[14:0]);
+      prbs15_beat[16 * w +: 16] = word;
+    end
+  endfunction
+
 endpackage

@@ -4,7 +4,9 @@
 
 `timescale 1ns / 1ps
 
-module word_checker (
+module word_checker
+  import trio_pkg::prbs15_word;
+(
   input  logic        clk,
   input  logic        rst_n,
   input  logic        enable,
@@ -18,15 +20,6 @@ module word_checker (
   logic        mismatch;
   logic [11:0] count_high_next;
   logic        count_high_full;
-
-  function automatic logic [15:0] prbs15_word(input logic [14:0] register);
-    logic [14:0] shifted;
-    shifted = register;
-    for (int i = 15; i >= 0; i--) begin
-      shifted        = {shifted[13:0], shifted[14] ^ shifted[13]};
-      prbs15_word[i] = shifted[0];
-    end
-  endfunction
 
   // ----------------------------------------------------------------------------
   // Seed, compare and count

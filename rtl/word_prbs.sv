@@ -4,7 +4,9 @@
 
 `timescale 1ns / 1ps
 
-module word_prbs #(
+module word_prbs
+  import trio_pkg::prbs15_word;
+#(
   parameter logic [14:0] SEED   = 15'h7FFF,
   parameter int          STRIDE = 1               // words a step
 ) (
@@ -13,16 +15,6 @@ module word_prbs #(
   input  logic        enable,
   output logic [15:0] word          // first bit in time in bit 15
 );
-
-  // x^15 + x^14 + 1. The last 15 bits of a word are the register after it.
-  function automatic logic [15:0] prbs15_word(input logic [14:0] register);
-    logic [14:0] shifted;
-    shifted = register;
-    for (int i = 15; i >= 0; i--) begin
-      shifted        = {shifted[13:0], shifted[14] ^ shifted[13]};
-      prbs15_word[i] = shifted[0];
-    end
-  endfunction
 
   function automatic logic [15:0] stride_word(input logic [15:0] current);
     stride_word = current;

@@ -4,7 +4,9 @@
 
 `timescale 1ns / 1ps
 
-module word_source #(
+module word_source
+  import trio_pkg::prbs15_word;
+#(
   parameter int EXTERNAL_WORDS = 0
 ) (
   input  logic        clk,
@@ -16,15 +18,6 @@ module word_source #(
   output logic        words_ready,
   output logic [23:0] slots           // symbol 0 in bits 2:0, first in time
 );
-
-  function automatic logic [15:0] prbs15_word(input logic [14:0] register);
-    logic [14:0] shifted;
-    shifted = register;
-    for (int i = 15; i >= 0; i--) begin
-      shifted        = {shifted[13:0], shifted[14] ^ shifted[13]};
-      prbs15_word[i] = shifted[0];
-    end
-  endfunction
 
   localparam logic [14:0] SEED       = 15'h7FFF;
   localparam logic [15:0] FIRST_WORD = prbs15_word(SEED);

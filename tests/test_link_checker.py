@@ -6,7 +6,7 @@ import pytest
 
 from test_rtl import simulate
 
-SOURCES = ["rtl/link_source.sv", "rtl/link_checker.sv", "tb/link_checker_tb.sv"]
+SOURCES = ["rtl/trio_pkg.sv", "rtl/link_source.sv", "rtl/link_checker.sv", "tb/link_checker_tb.sv"]
 SATURATED = 0xFFFF
 RAISED_WORDS, RAISED_CODES = 1, 1          # corruptions the bench adds after enable rises
 

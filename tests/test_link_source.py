@@ -7,7 +7,7 @@ import pytest
 from model import cphy
 from test_rtl import simulate
 
-SOURCES = ["rtl/link_source.sv", "tb/link_source_tb.sv"]
+SOURCES = ["rtl/trio_pkg.sv", "rtl/link_source.sv", "tb/link_source_tb.sv"]
 TRIOS = 4
 ALL_READY = (1 << TRIOS) - 1
 

@@ -108,7 +108,7 @@ def test_bad_offset_and_group_size_are_refused():
 @pytest.fixture(scope="module")
 def prbs_lines(tmp_path_factory):
     lines = simulate(tmp_path_factory.mktemp("word_prbs"), "word_prbs",
-                     ["rtl/word_prbs.sv", "rtl/word_checker.sv", "tb/word_prbs_tb.sv"])
+                     ["rtl/trio_pkg.sv", "rtl/word_prbs.sv", "rtl/word_checker.sv", "tb/word_prbs_tb.sv"])
     fields = [line.split() for line in lines]
     words = [int(row[1]) for row in fields if row[0] == "word"]
     corrupted = [(int(row[1]), int(row[2])) for row in fields if row[0] == "corrupt"]
