@@ -9,9 +9,12 @@
 * ------------------------------------------------------------------------------
 * One comparator, so that each mismatch sample draws exactly one set of its
 * devices. The load is the next-stage inverter and wire of comparator_tb.sp.
+* The trim is searched with every wire at the drivers' mid level, which sits
+* within a few mV of half the supply at the calibrated codes, so the untrimmed
+* offset and the search are taken there.
 Vdd   vdd  0    {vdd}
 Ven   en   0    {vdd}
-Vcm   cm   0    0.6
+Vcm   cm   0    {vdd/2}
 Vdif  p    cm   0
 * Trim code from one level, 1 to 31 for -15 to +15 steps, so that a DC sweep
 * of the level reads the comparator at every code
@@ -28,6 +31,11 @@ XMN   load out  0    0    sg13_lv_nmos w=3u l=0.13u ng=1
 XCO   load 0    cparasitic c=2f
 XCW   out  0    cparasitic c=10f
 
+* The model reads the untrimmed offset and the offset at every trim alone, so
+* it runs the bench with curve 1
+.param curve = 0
+.csparam curve = {curve}
+
 .control
 op
 let half = v(vdd) / 2
@@ -36,7 +44,7 @@ set halfv = "$&half"
 set topv = "$&top"
 
 * ------------------------------------------------------------------------------
-* Untrimmed offset at 0.60 V
+* Untrimmed offset at half the supply
 * ------------------------------------------------------------------------------
 dc Vdif -80m 80m 0.1m
 let vos = 1
@@ -49,10 +57,31 @@ let untrimmed = vos * 1e3
 echo "offset_untrimmed_mv = $&untrimmed"
 
 * ------------------------------------------------------------------------------
+* Offset at every trim
+* ------------------------------------------------------------------------------
+* A 1 mV sweep puts the crossing within 0.01 mV of a 0.1 mV sweep, by linear
+* interpolation on the steep transfer.
+if curve = 1
+  foreach level 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+    alter Vlevel dc = $level
+    dc Vdif -80m 80m 1m
+    let vos = 1
+    meas dc vos when v(out)=$halfv cross=1
+    if abs(vos) > 0.08
+      echo "ERROR: no crossing of half supply at trim level $level"
+      quit 1
+    end
+    let offset = vos * 1e3
+    echo "offset_level{$level}_mv = $&offset"
+  end
+  quit 0
+end
+
+* ------------------------------------------------------------------------------
 * Trim search
 * ------------------------------------------------------------------------------
-* As the logic does it with every wire at mid: no input difference at 0.60 V
-* and the lowest level that reads high. The output is monotonic in the level,
+* As the logic does it with every wire at mid: no input difference and the
+* lowest level that reads high. The output is monotonic in the level,
 * so the logic's binary search ends at the same level as this sweep.
 alter Vdif dc = 0
 dc Vlevel 1 31 1

@@ -339,30 +339,6 @@ let offset084 = vos084 * 1e3
 echo "offset_cm084_mv = $&offset084"
 alter Vcmo dc = 0.6
 
-* Trim step at 0.60 V, from the offsets at +15 and -15 steps
-let vtop = v(vdd)[0]
-alter Vt0 dc = $&vtop
-alter Vt1 dc = $&vtop
-alter Vt2 dc = $&vtop
-alter Vt3 dc = $&vtop
-alter Vts dc = $&vtop
-dc Vdo -300m 300m 0.5m
-meas dc vosp when v(outo)=$halfv cross=1
-set top = "$&vosp"
-alter Vts dc = 0
-dc Vdo -300m 300m 0.5m
-meas dc vosm when v(outo)=$halfv cross=1
-let trim_step = (vosm - $top) / 30 * 1e3
-let trim_top = $top * 1e3
-let trim_bottom = vosm * 1e3
-echo "trim_top_mv = $&trim_top"
-echo "trim_bottom_mv = $&trim_bottom"
-echo "trim_step_mv = $&trim_step"
-alter Vt0 dc = 0
-alter Vt1 dc = 0
-alter Vt2 dc = 0
-alter Vt3 dc = 0
-
 * Input capacitance of inp with inn held
 ac lin 1 100meg 100meg
 let cin = real(imag(-i(vdo)) / (2 * pi * 100e6) * 1e15)

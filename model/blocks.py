@@ -21,6 +21,7 @@ ROOT = spice.ROOT
 UI_PS = 800.0
 DRIVER_CODE = 3
 TRIM_CODES = range(8)
+TRIM_LEVELS = range(1, 32)       # comparator trim from -15 to +15 steps, level 16 untrimmed
 LINE_CODES = range(32)
 CHANNELS = ("matched", "b_long", "ac_long", "b_long_2cm")
 
@@ -55,12 +56,17 @@ BENCHES = [
           + tuple(f"z_{level}_c{code}_ohm" for level in ("low", "high") for code in TRIM_CODES), cost=25),
     Bench("comparator", "comparator_tb.sp",
           ("delay_cm036_ps", "delay_cm060_ps", "delay_cm084_ps", "delay_od300_ps",
-           "delay_cm060_rise_ps", "delay_cm060_fall_ps", "offset_mv", "wake_ps",
+           "delay_cm060_rise_ps", "delay_cm060_fall_ps", "wake_ps",
            "delay_od020_ps", "delay_od040_ps", "delay_od160_ps",
            "single_inp_rise_ps", "single_inp_fall_ps", "single_inn_rise_ps", "single_inn_fall_ps",
-           "single_inp_split_ps", "single_inn_split_ps", "trim_step_mv")
+           "single_inp_split_ps", "single_inn_split_ps")
           + tuple(f"delay_cm{cm}_{case}_ps" for case in ("after630", "od630") for cm in ("036", "060", "084")),
-          cost=53, spread="offset_mv"),
+          cost=53),
+    # The comparator's offset and its move at every trim, at the level that the
+    # trim is searched at
+    Bench("comparator_trim", "comparator_offset_tb.sp",
+          ("offset_untrimmed_mv",) + tuple(f"offset_level{level}_mv" for level in TRIM_LEVELS), cost=5,
+          spread="offset_untrimmed_mv", settings=(("curve", 1),)),
     Bench("cdr", "cdr_tb.sp", ("delay_ps", "mask_ps", "setup_ps", "hold_ps", "clock_to_out_ps"), cost=75),
     Bench("deserializer", "deserializer_tb.sp", ("q_clk_to_out_ps",), cost=60),
     Bench("pd", "phase_detector_tb.sp",
@@ -247,6 +253,7 @@ def params_of(figures, corner, spreads=None, samples=0):
     delay = figures["delay"]
     driver = figures["driver"]
     comparator = figures["comparator"]
+    trim = figures["comparator_trim"]
     cdr = figures["cdr"]
     pd = figures["pd"]
     zq_cal = figures["zq_cal"]
@@ -273,8 +280,10 @@ def params_of(figures, corner, spreads=None, samples=0):
                          "cm084": comparator["delay_cm084_ps"], "od300": comparator["delay_od300_ps"]},
             "rise_fall_ps": round(comparator["delay_cm060_rise_ps"] - comparator["delay_cm060_fall_ps"], 6),
             "offset_mv_3sigma": COMPARATOR_OFFSET_STAND_IN[0],
-            "offset_mv": [comparator["offset_mv"]] * 3,
-            "trim_step_mv": comparator["trim_step_mv"],
+            "offset_mv": [trim["offset_untrimmed_mv"]] * 3,
+            "trim_step_mv": round((trim["offset_level1_mv"] - trim["offset_level31_mv"]) / 30, 6),
+            "trim_curve_mv": [round(trim[f"offset_level{level}_mv"] - trim["offset_level16_mv"], 6)
+                              for level in TRIM_LEVELS],
             "overdrive_ps": {"od020": comparator["delay_od020_ps"], "od040": comparator["delay_od040_ps"],
                              "od080": comparator["delay_cm060_ps"], "od160": comparator["delay_od160_ps"],
                              "od300": comparator["delay_od300_ps"]},
@@ -304,8 +313,8 @@ def params_of(figures, corner, spreads=None, samples=0):
     # Offset spreads
     spreads = spreads or {}
     measured, stand_ins = [], []
-    if "comparator" in spreads:
-        params["comparator"]["offset_mv_3sigma"] = spreads["comparator"]
+    if "comparator_trim" in spreads:
+        params["comparator"]["offset_mv_3sigma"] = spreads["comparator_trim"]
         measured.append("comparator")
     else:
         stand_ins.append(f"comparator offset_mv_3sigma: {COMPARATOR_OFFSET_STAND_IN[1]}")
@@ -322,10 +331,11 @@ def params_of(figures, corner, spreads=None, samples=0):
         source.append(f"mismatch sample {corner.seed}")
     source.append("serializer delay is the mean of its four slots; phase_detector half_shift_ps is the mean of "
                   "both arbiters; settle_ns is the slower of comparator wake_ps and driver enable_ps; comparator "
-                  "offset_mv is the comparator bench's offset without mismatch, the same for all three")
+                  "offset_mv is the offset bench's untrimmed offset without mismatch at half the supply, the same "
+                  "for all three, and trim_curve_mv its offset at each trim less the untrimmed one")
     if measured:
-        source.append(f"offset_mv_3sigma of {' and '.join(measured)} is 3 standard deviations of offset_mv over "
-                      f"{samples} mismatch samples (seeds 1 to {samples})")
+        source.append(f"offset_mv_3sigma of {' and '.join(measured)} is 3 standard deviations of the untrimmed "
+                      f"offset over {samples} mismatch samples (seeds 1 to {samples})")
     source += [f"stand-in, {line}" for line in stand_ins]
     params["source"] = "; ".join(source)
     return params

@@ -36,6 +36,7 @@ SINGLE_SPAN_PS = 100        # each side of a crossing, to tell which input moved
 SINGLE_SHARE   = 0.2        # the other input moves less than this share
 NOT_A_STATE    = (0, 0, 0)  # sample given while the receiver settles after wake
 TRIM_STEP_MV   = 4.0        # comparator trim step at the wire, a stand-in until the comparator bench has one
+TRIM_RANGE     = 15         # trim steps each way
 
 # Margin scan of the cdr delay
 MARGIN_JITTER_PS = 3.0      # rms of a data edge less its clocking edge
@@ -51,7 +52,8 @@ class LaneModel:
 
     comparator_offset_mv is each comparator's offset at the wire, the input
     difference at which its output changes. A trim set by set_trims moves it
-    by trim_step_mv a step.
+    by the params' comparator.trim_curve_mv where the params hold one, and
+    otherwise by trim_step_mv a step.
     """
 
     def __init__(self, params, channel="matched", b_skew_ps=0.0, zq_ohm=None, cal_offset_mv=0.0,
@@ -80,6 +82,8 @@ class LaneModel:
             raise ModelError("comparator_offset_mv takes three offsets (AB, BC, CA)")
         self.comparator_offsets = np.array(offsets) / 1000
         self.trim_step_mv = float(trim_step_mv)
+        curve = self.params["comparator"].get("trim_curve_mv")
+        self.trim_curve_mv = None if curve is None else np.array(curve)
         self.trims = (0, 0, 0)
         self.offsets = self.comparator_offsets.copy()
         if random_jitter_ps < 0:
@@ -152,16 +156,29 @@ class LaneModel:
     def set_trims(self, codes):
         """Trim codes of the AB, BC and CA comparators, sign and magnitude (see trim_steps).
 
-        Each comparator's offset becomes its own less its trim in steps times
-        trim_step_mv, wherever the model applies it.
+        Each comparator's offset becomes its own moved by trim_shift_mv of its
+        steps, wherever the model applies it.
         """
         steps = tuple(trim_steps(code) for code in codes)
         if len(steps) != 3:
             raise ModelError("set_trims takes three codes (AB, BC, CA)")
         if steps != self.trims:
             self.trims = steps
-            self.offsets = self.comparator_offsets - np.array(steps) * self.trim_step_mv / 1000
+            self.offsets = self.comparator_offsets + np.array([self.trim_shift_mv(step) for step in steps]) / 1000
             self._skews.clear()
+
+    def trim_shift_mv(self, steps):
+        """Move of a comparator's offset at the wire by a trim of steps (-15 to +15), mV.
+
+        The comparator bench's curve holds the move at every trim, measured
+        at the mid level that the trim is searched at, where the steps near
+        zero are up to a third larger than the mean step.
+        """
+        if not -TRIM_RANGE <= steps <= TRIM_RANGE:
+            raise ModelError(f"a trim of {steps} steps is outside -{TRIM_RANGE} to +{TRIM_RANGE}")
+        if self.trim_curve_mv is not None:
+            return float(self.trim_curve_mv[steps + TRIM_RANGE])
+        return -steps * self.trim_step_mv
 
     def mid_outputs(self):
         """Comparator outputs (ab, bc, ca) with all three wires held at mid, at the present trims.

@@ -27,8 +27,10 @@ from model import ModelError
 # mid, named by the moving input and the output edge, as on the training
 # pattern. phase_detector thresholds are the skew t_bc - t_ca at which an
 # arbiter's decision flips. comparator.offset_mv, the offsets of the AB, BC
-# and CA comparators at the wire, and comparator.trim_step_mv, the trim's
-# step at the wire, are the keys that may be left out.
+# and CA comparators at the wire, comparator.trim_step_mv, the trim's mean
+# step at the wire, and comparator.trim_curve_mv, the move of the offset at
+# each trim from -15 to +15 steps (0 at no trim), are the keys that may be
+# left out.
 
 TIME     = (0.0, 5000.0)
 EDGE     = (1.0, 1000.0)
@@ -63,6 +65,7 @@ SCHEMA = {
         "offset_mv_3sigma": (0.0, 200.0),
         "offset_mv":        ("list", 3, *SIGNED),
         "trim_step_mv":     (0.1, 50.0),
+        "trim_curve_mv":    ("list", 31, *SIGNED),
         "overdrive_ps":     {"od020": TIME, "od040": TIME, "od080": TIME, "od160": TIME, "od300": TIME},
         "after630_ps":      {"cm036": TIME, "cm060": TIME, "cm084": TIME},
         "od630_ps":         {"cm036": TIME, "cm060": TIME, "cm084": TIME},
@@ -96,7 +99,7 @@ SCHEMA = {
 }
 
 INTEGER_KEYS  = {"driver.codes.zq_p", "driver.codes.zq_n"}
-OPTIONAL_KEYS = {"comparator.offset_mv", "comparator.trim_step_mv"}
+OPTIONAL_KEYS = {"comparator.offset_mv", "comparator.trim_step_mv", "comparator.trim_curve_mv"}
 
 # ------------------------------------------------------------------------------
 # Checks
@@ -149,6 +152,9 @@ def check(figures):
         raise ModelError("driver.levels_mv must rise from low through mid to high")
     if levels["high"] > 1000 * checked["vdd"]:
         raise ModelError("driver.levels_mv.high is above vdd")
+    curve = checked["comparator"].get("trim_curve_mv")
+    if curve is not None and curve[15] != 0:
+        raise ModelError("comparator.trim_curve_mv must be 0 at no trim (its 16th entry)")
     return checked
 
 

@@ -544,7 +544,7 @@ def reference_trim(model):
     """
     codes, fail = [], 0
     for offset in model.comparator_offsets * 1000:
-        high = [steps for steps in range(-TRIM_RANGE, TRIM_RANGE + 1) if steps * model.trim_step_mv - offset > 0]
+        high = [steps for steps in range(-TRIM_RANGE, TRIM_RANGE + 1) if offset + model.trim_shift_mv(steps) < 0]
         steps = high[0] if high else TRIM_RANGE
         fail |= int(not high or steps == -TRIM_RANGE)
         codes.append(16 + steps if steps >= 0 else -steps)
@@ -553,7 +553,7 @@ def reference_trim(model):
 
 def residual_mv(model, code, index):
     """Offset left at the wire by one comparator's trim code."""
-    return model.comparator_offsets[index] * 1000 - lane.trim_steps(code) * model.trim_step_mv
+    return model.comparator_offsets[index] * 1000 + model.trim_shift_mv(lane.trim_steps(code))
 
 
 def trim_clocks(analog):

@@ -25,19 +25,24 @@ def bench_figures():
     delay |= {f"d1f_c{code:02d}_ps": 1001.0 + 10 * code for code in range(32)}
     comparator = {"delay_cm036_ps": 196.0, "delay_cm060_ps": 167.0, "delay_cm084_ps": 200.0,
                   "delay_od300_ps": 95.0, "delay_cm060_rise_ps": 167.0, "delay_cm060_fall_ps": 165.5,
-                  "offset_mv": -0.2, "wake_ps": 1400.0,
+                  "wake_ps": 1400.0,
                   "delay_od020_ps": 328.0, "delay_od040_ps": 235.0, "delay_od160_ps": 121.0,
                   "single_inp_rise_ps": 86.0, "single_inp_fall_ps": 93.0, "single_inn_rise_ps": 116.0,
                   "single_inn_fall_ps": 107.0, "single_inp_split_ps": -7.0, "single_inn_split_ps": 9.0,
                   "delay_cm036_after630_ps": 184.0, "delay_cm060_after630_ps": 199.0,
                   "delay_cm084_after630_ps": 220.0, "delay_cm036_od630_ps": 99.0,
-                  "delay_cm060_od630_ps": 92.0, "delay_cm084_od630_ps": 105.0, "trim_step_mv": 1.9}
+                  "delay_cm060_od630_ps": 92.0, "delay_cm084_od630_ps": 105.0}
+    # Steps of 3 mV near no trim and 2 mV further out, so a linear step would show
+    trim = {"offset_untrimmed_mv": -0.2}
+    trim |= {f"offset_level{level}_mv": -0.2 - 3.0 * max(-2, min(2, level - 16))
+             - 2.0 * (level - 16 - max(-2, min(2, level - 16))) for level in range(1, 32)}
     cdr = {"delay_ps": 362.0, "mask_ps": 353.0, "setup_ps": 61.0, "hold_ps": -47.0, "clock_to_out_ps": 163.0}
     pd = {"threshold_rise_ps": 0.3, "threshold_fall_ps": -0.1, "half_shift_rise_ps": 4.0, "half_shift_fall_ps": 5.0}
     zq_cal = {"zq_ohm": 100.5, "round_mv": 6.9, "offset_mv": 0.1, "settle_ns": 8.8}
     zq_cal |= {f"zp_ohm_c{code}": 116.0 - 5 * code for code in range(8)}
     zq_cal |= {f"zn_ohm_c{code}": 117.0 - 5 * code for code in range(8)}
-    return {"serializer": serializer, "delay": delay, "driver": driver, "comparator": comparator, "cdr": cdr,
+    return {"serializer": serializer, "delay": delay, "driver": driver, "comparator": comparator,
+            "comparator_trim": trim, "cdr": cdr,
             "deserializer": {"q_clk_to_out_ps": 58.0}, "pd": pd, "zq_cal": zq_cal}
 
 
@@ -71,7 +76,13 @@ def test_params_map_the_figures():
     assert comparator["single_ps"]["inp_rise"] == 86.0 and comparator["single_ps"]["inn_fall"] == 107.0
     assert comparator["after630_ps"] == {"cm036": 184.0, "cm060": 199.0, "cm084": 220.0}
     assert comparator["od630_ps"] == {"cm036": 99.0, "cm060": 92.0, "cm084": 105.0}
-    assert comparator["offset_mv"] == [-0.2, -0.2, -0.2] and comparator["trim_step_mv"] == 1.9
+    assert comparator["offset_mv"] == [-0.2, -0.2, -0.2]
+    assert comparator["trim_step_mv"] == pytest.approx((3 * 2 + 2 * 13) / 15)
+    assert comparator["trim_curve_mv"][15] == 0 and len(comparator["trim_curve_mv"]) == 31
+    assert comparator["trim_curve_mv"][14] == pytest.approx(3.0)
+    assert comparator["trim_curve_mv"][17] == pytest.approx(-6.0)
+    assert comparator["trim_curve_mv"][0] == pytest.approx(32.0)
+    assert comparator["trim_curve_mv"][30] == pytest.approx(-32.0)
     assert params["cdr"]["hold_ps"] == -47.0 and params["cdr"]["setup_ps"] == 61.0
     assert params["phase_detector"] == {"threshold_rise_ps": 0.3, "threshold_fall_ps": -0.1, "half_shift_ps": 4.5}
     assert params["deserializer"]["clock_to_out_ps"] == 58.0
@@ -176,11 +187,11 @@ def test_spread_is_three_standard_deviations():
 
 def test_spreads_replace_the_offset_stand_ins():
     figures = bench_figures()
-    params = blocks.params_of(figures, corner(), {"comparator": 12.5, "zq_cal": 1.5}, 20)
+    params = blocks.params_of(figures, corner(), {"comparator_trim": 12.5, "zq_cal": 1.5}, 20)
     assert params["comparator"]["offset_mv_3sigma"] == 12.5
     assert params["zq_cal"]["offset_mv_3sigma"] == 1.5
     assert "stand-in" not in params["source"]
-    assert "comparator and zq_cal is 3 standard deviations of offset_mv over 20 mismatch samples" in params["source"]
+    assert "comparator and zq_cal is 3 standard deviations of the untrimmed offset over 20 mismatch samples" in params["source"]
 
 
 def test_save_writes_through_the_model_schema(tmp_path):

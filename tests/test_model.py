@@ -356,6 +356,42 @@ def test_trim_cancels_the_comparator_offset(nominal, matched):
         lane.set_trims((0, 32, 0))
 
 
+def test_trim_curve_takes_the_place_of_the_step(nominal, matched):
+    # 3.3 mV for the first step either way and 2.7 mV for each one further, so
+    # that the curve and the mean step pick different codes
+    curve = [(-3.3 * steps if abs(steps) <= 1 else -(3.3 + 2.7 * (abs(steps) - 1)) * np.sign(steps))
+             for steps in range(-15, 16)]
+    figures = changed(nominal, "comparator.trim_curve_mv", [float(value) for value in curve])
+    lane = model(figures, matched, comparator_offset_mv=(-3.25, 0.0, 5.0), trim_step_mv=2.7)
+    assert lane.trim_shift_mv(0) == 0 and lane.trim_shift_mv(-1) == pytest.approx(3.3)
+    assert lane.trim_shift_mv(2) == pytest.approx(-6.0)
+
+    # -3.25 mV reads high untrimmed and low one step down, where 2.7 mV a
+    # step would still read high
+    lane.set_trims((1, 0, 0))
+    assert lane.mid_outputs()[0] == 0
+    assert lane.offsets[0] * 1000 == pytest.approx(0.05)
+    assert model(nominal, matched, comparator_offset_mv=(-3.25, 0.0, 0.0), trim_step_mv=2.7).trim_shift_mv(-1) \
+        == pytest.approx(2.7)
+    with pytest.raises(ModelError):
+        lane.trim_shift_mv(16)
+
+
+def test_trim_curve_is_zero_untrimmed(nominal, tmp_path):
+    figures = copy.deepcopy(nominal)
+    figures["comparator"]["trim_curve_mv"] = [float(15 - index) for index in range(31)]
+    params.save(figures, tmp_path / "p.json")
+    assert params.load(tmp_path / "p.json")["comparator"]["trim_curve_mv"][15] == 0
+    figures["comparator"]["trim_curve_mv"] = [float(16 - index) for index in range(31)]
+    (tmp_path / "q.json").write_text(json.dumps(figures))
+    with pytest.raises(ModelError, match="trim_curve_mv must be 0"):
+        params.load(tmp_path / "q.json")
+    figures["comparator"]["trim_curve_mv"] = [0.0] * 30
+    (tmp_path / "r.json").write_text(json.dumps(figures))
+    with pytest.raises(ModelError, match="trim_curve_mv"):
+        params.load(tmp_path / "r.json")
+
+
 def test_comparator_offsets_may_be_given_in_the_params(nominal, tmp_path):
     figures = copy.deepcopy(nominal)
     figures["comparator"]["offset_mv"] = [4.5, -3.0, 0.0]
