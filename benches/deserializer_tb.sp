@@ -63,9 +63,12 @@ XM7   rclk t2   vdd  vdd  sg13_lv_pmos w=8u   l=0.13u as=2.72p  ad=2.72p  ps=16.
 XM8   rclk t2   0    0    sg13_lv_nmos w=4u   l=0.13u as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
 XM9   ckb  rclk vdd  vdd  sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u  pd=5.48u
 XM10  ckb  rclk 0    0    sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u  pd=3.08u
+XM11  ckd  ckb  vdd  vdd  sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XM12  ckd  ckb  0    0    sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 XC1   t2   0    cparasitic c=1f
 XC2   ckb  0    cparasitic c=3f
 XC3   rclk 0    cparasitic c=6f
+XC4   ckd  0    cparasitic c=3f
 
 * ------------------------------------------------------------------------------
 * Sampled streams
@@ -76,9 +79,9 @@ XC3   rclk 0    cparasitic c=6f
 * holds zeros, word 2 ones and word 3 zeros, so every output moves both ways.
 * Words 4 to 6 come from PRBS7 seeded with 7F.
 
-.subckt deserializer_tb_sampler d ck ckb qn vdd vss
+.subckt deserializer_tb_sampler d ck ckb ckd qn vdd vss
 XM1   d    ckb  m1   vss  sg13_lv_nmos w=0.4u  l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XM2   d    ck   m1   vdd  sg13_lv_pmos w=0.4u  l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XM2   d    ckd  m1   vdd  sg13_lv_pmos w=0.8u  l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XM3   m2   m1   vdd  vdd  sg13_lv_pmos w=1.2u  l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XM4   m2   m1   vss  vss  sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XM5   m3   m2   vdd  vdd  sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -113,16 +116,16 @@ Rab   abs  ab   250
 Rbc   bcs  bc   250
 Rca   cas  ca   250
 
-.subckt deserializer_tb_stream x ck ckb s vdd vss
-XM1   xf   x    vdd  vdd  sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XM2   xf   x    vss  vss  sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-X1    xf   ck   ckb  s    vdd  vss  deserializer_tb_sampler
+.subckt deserializer_tb_stream x ck ckb ckd s vdd vss
+XM1   xf   x    vdd  vdd  sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XM2   xf   x    vss  vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+X1    xf   ck   ckb  ckd  s    vdd  vss  deserializer_tb_sampler
 XC1   s    vss  cparasitic c=2f
 .ends deserializer_tb_stream
 
-X2    ab   rclk ckb  sab  vdd  0    deserializer_tb_stream
-X3    bc   rclk ckb  sbc  vdd  0    deserializer_tb_stream
-X4    ca   rclk ckb  sca  vdd  0    deserializer_tb_stream
+X2    ab   rclk ckb  ckd  sab  vdd  0    deserializer_tb_stream
+X3    bc   rclk ckb  ckd  sbc  vdd  0    deserializer_tb_stream
+X4    ca   rclk ckb  ckd  sca  vdd  0    deserializer_tb_stream
 
 X1    sab  sbc  sca  rclk rst  q0   q1   q2   q3   q4   q5   q6   q7   q8   q9   q10  q11  clk312 vdd  0    deserializer
 

@@ -10,12 +10,17 @@
 * Positive-edge master-slave flop with transmission gates. It takes the
 * buffered, inverted comparator output, which keeps the comparator load within
 * its budget, and returns the complement.
+* The master's pmos gate closes on ckd, the inverse of ckb, so that it turns
+* off with its nmos gate rather than one inverter earlier. With ck on it, a
+* rising master node, which is a falling comparator edge, needed about 40 ps
+* more set-up at ss, -40 C, 1.14 V, and the comparators' slow falling edges
+* were missed there.
 
-.subckt cdr_flop d ck ckb qn vdd vss
+.subckt cdr_flop d ck ckb ckd qn vdd vss
 
 * Master, open while ck is low
 XM1   d    ckb  m1   vss  sg13_lv_nmos w=0.4u  l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u   $ 25 ps into the master node
-XM2   d    ck   m1   vdd  sg13_lv_pmos w=0.4u  l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XM2   d    ckd  m1   vdd  sg13_lv_pmos w=0.8u  l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u   $ twice the nmos, for the rising master node
 XM3   m2   m1   vdd  vdd  sg13_lv_pmos w=1.2u  l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u   $ drives the slave gate and the slave node through it
 XM4   m2   m1   vss  vss  sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XM5   m3   m2   vdd  vdd  sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ weak keeper, loses to the input gate
@@ -50,8 +55,8 @@ XM18  qn   s2   vss  vss  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u p
 * Input buffers
 XM1   xb   x    vdd  vdd  sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u   $ 1.6 fF of the 8 fF input budget
 XM2   xb   x    vss  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
-XM17  xf   x    vdd  vdd  sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u   $ own buffer for the sampling flop, 1.3 fF
-XM18  xf   x    vss  vss  sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XM17  xf   x    vdd  vdd  sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u   $ own buffer for the sampling flop, 1.4 fF
+XM18  xf   x    vss  vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ p/n 4 favours falling comparator edges, the later ones at cold ss
 
 * Reference latch, also open while en is low
 XM3   xb   mask  r1   vss  sg13_lv_nmos w=1.5u  l=0.13u as=0.51p  ad=0.51p  ps=3.68u pd=3.68u   $ follows within 40 ps of an edge in the mask
@@ -144,19 +149,22 @@ XM27  rclk t2    vdd  vdd  sg13_lv_pmos w=8u   l=0.13u as=2.72p  ad=2.72p  ps=16
 XM28  rclk t2    vss  vss  sg13_lv_nmos w=4u   l=0.13u as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
 XM19  ckb  rclk  vdd  vdd  sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u  pd=5.48u    $ 25 ps into three flops and the restore switch
 XM20  ckb  rclk  vss  vss  sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u  pd=3.08u
+XM29  ckd  ckb   vdd  vdd  sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u    $ three master pmos gates
+XM30  ckd  ckb   vss  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 
 * ------------------------------------------------------------------------------
 * Sampling flops
 * ------------------------------------------------------------------------------
 
-X4    xab  rclk ckb  sab  vdd  vss  cdr_flop
-X5    xbc  rclk ckb  sbc  vdd  vss  cdr_flop
-X6    xca  rclk ckb  sca  vdd  vss  cdr_flop
+X4    xab  rclk ckb  ckd  sab  vdd  vss  cdr_flop
+X5    xbc  rclk ckb  ckd  sbc  vdd  vss  cdr_flop
+X6    xca  rclk ckb  ckd  sca  vdd  vss  cdr_flop
 
 * Wire loads (estimated)
 XC1   mask vss  cparasitic c=3f   $ 40 um to the three latches
 XC2   go   vss  cparasitic c=3f   $ 40 um to the legs and timer
 XC3   ckb  vss  cparasitic c=3f   $ 40 um to the sampling flops
+XC6   ckd  vss  cparasitic c=3f   $ 40 um to the sampling flops
 XC5   t2   vss  cparasitic c=1f   $ 10 um to the clock driver
 XC4   rclk vss  cparasitic c=6f   $ 40 um to the sampling flops and 50 um to the block edge
 .ends cdr

@@ -11,7 +11,8 @@ of the plan and the specification added the cases R1 to R4. After the first
 lane had landed, the revised plan was read again and the lane was run at the
 other corners and at crossings of the corners, which added R5 to R11. A
 third reading, of the plan's new sections and of the landed lane's runs at
-its corners and at sf and fs, added R12 to R22. Each
+its corners and at sf and fs, added R12 to R22, and a fault found in the
+lane at ss, -40 C, 1.14 V added R32. Each
 finding is kept below with its failing case, its severity, the fix and the
 test or run that covers it. No limit of the specification was eased by a fix.
 
@@ -418,6 +419,15 @@ the runs named in README section 2.
        trio's at the same corner, before and after correction.
      - model.skew_jitter_before_ps and skew_jitter_after_ps on b_long_2cm,
        and the same on b_long, from the model bench at every corner.
+     - done
+
+   * - R32
+     - Trimmed at mid, the lane at ss, -40 C, 1.14 V missed falling
+       comparator edges 192 ps before rclk (6 errors).
+     - high
+     - Master pmos gate on a delayed clock; cdr set-up taken from
+       comparator edges.
+     - lane_cold_ss_errors; make lane-crossings.
      - done
 
 3 Checked and found to hold
