@@ -59,6 +59,17 @@ PINS = [
     ("rx_lane", "vdd, vss", "supply", "1.2 V and ground"),
 ]
 
+ZQ_CAL_PINS = [
+    ("zq", "analog", "100 ohm, 1 %, to vss off chip, through a pad like the driver's"),
+    ("zq_p0 .. zq_p2, zq_n0 .. zq_n2", "in", "replica trim codes, the drivers' zq_p and zq_n"),
+    ("sel", "in", "0 pull-up replica against the zq resistor, 1 pull-down replica against a pull-up replica"),
+    ("chop", "in", "comparator inputs swapped and hi inverted"),
+    ("round_up, round_down", "in", "reference moved half a trim step up or down"),
+    ("en", "in", "zq_cal enabled"),
+    ("hi", "out", "answer, 1 when the selected replica is too strong"),
+    ("vdd, vss", "supply", "1.2 V and ground"),
+]
+
 
 class DatasheetError(Exception):
     """A sign-off output that is missing or cannot be read."""
@@ -342,6 +353,13 @@ def write(folder, out, run, plot):
     add("| Level | Pin | Direction | Function |\n|---|---|---|---|")
     for level, pin, direction, function in PINS:
         add(f"| {level} | {pin} | {direction} | {function} |")
+    add("")
+    add("zq_cal calibrates the drivers' impedance against one resistor on the board, which its pins below "
+        "connect. The zq resistor stands for one driver half, so it is 100 ohm, twice the drivers' 50 ohm, and "
+        "the drivers' calibrated impedance scales with it within a trim step.\n")
+    add("| Pin | Direction | Function |\n|---|---|---|")
+    for pin, direction, function in ZQ_CAL_PINS:
+        add(f"| {pin} | {direction} | {function} |")
     add("")
 
     add("## 4 Logic ports and registers\n")

@@ -363,7 +363,9 @@ read.
 
 zq_cal is a leaf cell of the transmitter and is judged on its own bench. It is
 not instantiated in the lane deck, because it is idle during data and its codes
-reach the drivers as the trims that the logic found.
+reach the drivers as the trims that the logic found. Its pins, with the
+resistor that its zq pin needs on the board, are listed in section 3 of the
+datasheet.
 
 The search on the transistor lane itself (`make lane-search`) stays outside
 CI, to compare its codes with the logic's. A sign read with both lines at code
