@@ -248,13 +248,15 @@ sequencers leave calibration in the same clock.
 
 ## 6 Comparator offset trim
 
-With every wire at mid, each pair's difference is zero near 0.6 V of common
-mode, so a comparator's output is high when its trim (t steps) moves it
-further than its offset, the input difference at which it changes. No
+With every wire at mid, each pair's difference is zero at the drivers' mid
+level, within a few mV of half the supply at the calibrated codes, so a
+comparator's output is high when its trim (t steps) moves it further than its
+offset, the input difference at which it changes. No
 transition reaches the cdr, so the outputs come in on cmp_raw, which is taken
 into the word clock domain through a two-flop synchroniser. The trim searches
-the three codes at once, with signed trims t from -15 to +15 steps (about 4 mV
-a step at the wire, a figure of the comparator bench).
+the three codes at once, with signed trims t from -15 to +15 steps (a few mV
+a step at the wire, largest near t = 0; the offset bench gives the offset at
+every trim at half the supply).
 
 A read applies the three codes, waits SETTLE_TRIM word clocks plus three for
 the code register and the synchroniser, and counts the synchronised output of
@@ -411,9 +413,11 @@ rx_q words with a fixed latency of eight slots plus the divider's start-up
 phase. It drives late_rise and late_fall from LaneModel.arbiters at the present
 codes and pd_half, and zq_hi from LaneModel.zq_answer, each a clock cycle after
 the controls change. The model holds an offset for each comparator, and the
-bench hands it the trim codes (LaneModel.set_trims), which take t times the
-trim step (4 mV unless the runner's `--trim-step-mv` sets another) off each
-offset wherever the model applies it. While every wire is at mid the bench
+bench hands it the trim codes (LaneModel.set_trims), which move each offset
+by the params' trim curve at t steps (comparator.trim_curve_mv, from the
+offset bench at half the supply), or by t times a linear trim step where the
+params hold no curve (their comparator.trim_step_mv, or 4 mV without one),
+wherever the model applies it. While every wire is at mid the bench
 drives cmp_raw from LaneModel.mid_outputs, high when the trimmed offset is
 below zero, and otherwise from the comparator bits of the last wire state
 sent. An offset is the input difference at which the output changes, as the

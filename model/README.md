@@ -15,8 +15,8 @@ model is an estimate, given with the noise (none) and the jitter it assumes.
 | Transmitter | Each wire's source steps between its low, mid and high levels. A change starts at the slot plus the serializer, the delay line at its code and the driver delay of its direction (rising when the level rises), plus `b_skew_ps` on wire B. The source ramp is fitted so that the driver output's 20 to 80 % edge is the driver bench's `edge_ps`, and is placed so that the output crosses 50 % at the driver delay. |
 | Levels | The open-circuit level of each state follows from the bench's levels into 50 ohm at vdd/2 and its impedance. High and low stay at the rails at any code, and mid moves with both codes by the divider law. The settled receive levels are solved with each level's own impedance, and the sources of the superposition are chosen to reach them exactly while the edges see the mean impedance of the three levels. |
 | Channel | Pads, flex, Y termination and the comparator inputs form one linear network, taken from an ngspice S-parameter run of the netlists at the corner (ports at the driver outputs and at the receive nodes, biased at the +x levels), read into scikit-rf and turned into open-circuit impedances. The drivers close it through their impedance, and the step responses come from an inverse FFT of the transfer, 62.5 MHz to 16 GHz with a cosine taper over the top 40 %. |
-| Comparators | Output edges are the crossings of v_a - v_b, v_b - v_c and v_c - v_a less each comparator's offset, plus a delay that follows log overdrive (taken 250 ps after the crossing) through the bench's delays at 20 to 300 mV and scales with common mode by the 80 mV delays. The slower edge takes the bench's delay and the other is faster by the rise-to-fall split. A crossing made by one input alone (the other moves less than a fifth as much within 100 ps) is shifted by that input's own single-input delay against the 300 mV delay, which carries the split between the rising and falling pairs of the training pattern. Crossing pairs closer than 25 ps are dropped as glitches. |
-| Clock recovery | The first output edge after the mask starts a symbol, restarts the mask and samples all three outputs `delay_ps` later. An output that moves inside the set-up and hold window is sampled wrong. The flops take the outputs as they were when the window closed. A symbol without an edge gets no sample. |
+| Comparators | Output edges are the crossings of v_a - v_b, v_b - v_c and v_c - v_a less each comparator's offset, plus a delay that follows log overdrive (taken 250 ps after the crossing) through the bench's delays at 20 to 300 mV and scales with common mode by the 80 mV delays. The slower edge takes the bench's delay and the other is faster by the rise-to-fall split. A crossing made by one input alone (the other moves less than a fifth as much within 100 ps) is shifted by that input's own single-input delay against the 300 mV delay, which carries the split between the rising and falling pairs of the training pattern. Crossing pairs closer than 25 ps are dropped as glitches. The offset and its move by each trim are the offset bench's at half the supply, the level at which the logic trims (`offset_mv`, `trim_curve_mv`). |
+| Clock recovery | The first output edge after the mask starts a symbol, restarts the mask and samples all three outputs `delay_ps` later. An output that moves inside the set-up and hold window is sampled wrong. The window is the cdr bench's, taken with comparators as the source of the second edge, the worse of a rising and a falling edge. The flops take the outputs as they were when the window closed. A symbol without an edge gets no sample. |
 | Arbiters | Each arbiter is late when t_bc - t_ca, less half a delay step while half is set, exceeds its threshold, with the skews of the rising and falling pairs on the training pattern. |
 | Calibration comparator | The selected replica divides vdd against the resistor (pull-up) or against the pull-up replica (pull-down), and hi is 1 when the divider sits on the too-strong side of vdd/2. The rounding read moves the reference by `round_mv`, the offset adds to the margin, and chop turns its sign. |
 | Continuous stream | The stream of `receive` continues across calls. A step older than the 8 ns horizon is folded into settled source levels kept per driver codes, and these pass through the settled responses, so a long stream holds its levels. When the driver codes change, each wire is stepped off its old level on the old codes' response and onto its new level on the new codes' response. |
