@@ -9,6 +9,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -127,11 +128,20 @@ def metered_level(text):
 
 
 def meter_probes(folder):
-    """Writes the metered levels into folder; returns {probe: (side, block)}."""
+    """Writes the metered levels into folder; returns {probe: (side, block)}.
+
+    The read at codes 0 and the PRBS run start their decks side by side, so a
+    level is written only when it differs and then replaced whole, never left
+    half written for the other run's ngspice to read.
+    """
     probes = {}
     for side, (level, instance) in LEVELS.items():
         text, meters = metered_level((ROOT / "circuits" / f"{level}.sp").read_text())
-        (Path(folder) / f"{level}_metered.sp").write_text(text)
+        path = Path(folder) / f"{level}_metered.sp"
+        if not path.exists() or path.read_text() != text:
+            partial = path.with_name(f"{path.name}.{threading.get_ident()}")
+            partial.write_text(text)
+            os.replace(partial, path)
         probes |= {f"i(v.{instance.lower()}.{name})": (side, block) for name, block in meters}
     return probes
 

@@ -104,6 +104,21 @@ Xdrv  s a vdd vss driver
     assert "Xws   s vss cparasitic c=5f" in lines and ".subckt tx_lane d a vdd vss" in lines
 
 
+def test_metered_levels_are_written_once_and_whole(tmp_path):
+    probes = lane.meter_probes(tmp_path)
+    assert ("tx", "driver") in probes.values() and ("rx", "cdr") in probes.values()
+    written = {path.name: path.stat().st_mtime_ns for path in tmp_path.iterdir()}
+    assert sorted(written) == ["rx_lane_metered.sp", "tx_lane_metered.sp"]
+
+    # A second run's call leaves the files as they are; a stale one is replaced
+    assert lane.meter_probes(tmp_path) == probes
+    assert {path.name: path.stat().st_mtime_ns for path in tmp_path.iterdir()} == written
+    (tmp_path / "tx_lane_metered.sp").write_text("* stale\n")
+    lane.meter_probes(tmp_path)
+    assert ".subckt tx_lane" in (tmp_path / "tx_lane_metered.sp").read_text()
+    assert sorted(path.name for path in tmp_path.iterdir()) == sorted(written)
+
+
 def test_relative_run_folder_is_made_absolute(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
