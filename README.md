@@ -37,15 +37,17 @@ and the channel's S-parameters, and the logic is trained on it.
 ## 2 Results
 
 The figures below come from one run of `.ci/run` (the project's tests, then
-`signoff run` on every configuration) on a clean clone of commit 22d5c28
-beside a copy of the shared documents, with an empty HOME, on 8 cores with
-little else running (4,545 s; section 6 gives the times by bench of the
-last whole run). The
+`signoff run` on every configuration) on a clean clone of commit aef300c
+beside a copy of the shared documents, with an empty HOME, on 8 cores, with a
+`make lane-crossings` run at low priority beside it for its first 43
+minutes (4,994 s; section 6 gives the times by bench). The
 delay lines are simulated as extracted from their layout, and every other
 block from its schematic with estimated wire loads. The codes and trims are
 the ones that the logic found on the model of the same corner, built from
 that corner's block benches, and the comparators' offset trims are the codes
-that its search found there against the comparator bench's offset. The lane carried 127 PRBS symbols at each
+that its search found there against the offset bench's offset and trim curve
+at half the supply, the drivers' mid level at which the chip searches them.
+The lane carried 127 PRBS symbols at each
 corner, which proves no low error rate, and ngspice's devices are silent in
 transient. The full table of every row, with its limit and margin at each
 corner and crossing, is in the datasheet (doc/datasheet.md, `make
@@ -59,27 +61,37 @@ ss, -40 C and 1.14 V, which runs beside the locked lanes.
 |---|---|---|---|---|---|
 | Codes found by the logic (ac_code, b_code) | 10, 0 | 7, 0 | 14, 0 | 6, 0 | |
 | Trims found by the logic (zq_p, zq_n) | 3, 3 | 5, 5 | 0, 0 | 5, 5 | |
-| Comparator trims found by the logic (steps, each of ab, bc, ca) | 0 | -1 | 0 | -2 | |
+| Comparator trims found by the logic (steps, each of ab, bc, ca) | 0 | +1 | -1 | 0 | |
 | PRBS symbols compared | 127 | 127 | 127 | 127 | at least 127 |
 | Symbol errors | 0 | 0 | 0 | 0 | 0 |
-| Skew before training (worse pair) | 94.2 ps | 84.6 ps | 99.5 ps | 114.5 ps | |
-| Skew after training, rising and falling pair | -6.2, -6.4 ps | -5.9, -4.0 ps | -7.3, -5.6 ps | -0.5, -6.0 ps | 30 ps (stretch 15 ps) |
-| Pair split after training | 0.27 ps | 1.84 ps | 1.70 ps | 5.49 ps | 6 ps |
-| Model's skew less the transistors', worse pair | 2.92 ps | 6.95 ps | 1.92 ps | 1.34 ps | 3 ps |
-| Eye width at the comparator outputs | 593.8 ps | 546.0 ps | 624.7 ps | 511.2 ps | |
+| Skew before training (worse pair) | 94.4 ps | 85.7 ps | 98.6 ps | 114.0 ps | |
+| Skew after training, rising and falling pair | -6.1, -6.4 ps | -5.2, -5.1 ps | -8.1, -5.7 ps | -0.9, -6.6 ps | 30 ps (stretch 15 ps) |
+| Pair split after training | 0.33 ps | 0.06 ps | 2.37 ps | 5.72 ps | 6 ps |
+| Model's skew less the transistors', worse pair | 2.89 ps | 5.15 ps | 3.08 ps | 5.01 ps | 3 ps |
+| Eye width at the comparator outputs | 593.8 ps | 527.9 ps | 628.5 ps | 483.2 ps | |
 | Eye width of the model at the same codes | 611.5 ps | 554.2 ps | 638.1 ps | 409.6 ps | |
-| Model against transistors | 3.0 % | 1.5 % | 2.1 % | 19.9 % | within 20 % |
-| Energy per symbol, transmitter and receiver | 19.09 pJ | 16.50 pJ | 21.34 pJ | 16.38 pJ | 17.4 pJ (stretch) |
+| Model against transistors | 3.0 % | 5.0 % | 1.5 % | 15.2 % | within 20 % |
+| Energy per symbol, transmitter and receiver | 19.10 pJ | 16.51 pJ | 21.40 pJ | 16.36 pJ | 17.4 pJ (stretch) |
 
 On ac_long (10.6, 10 and 10.6 cm) the logic moved wire B's line (b_code 6 at
 tt and ss, 7 at ff), and the skew on the training pattern went from 65.9,
-81.7 and 58.1 ps to 4.2, 2.3 and 2.7 ps at tt, ss and ff (transistors), with
-the pairs split by 1.12, 4.08 and 3.37 ps. The 15 ps stretch row is met at
+80.2 and 60.1 ps to 4.3, 0.5 and 4.1 ps at tt, ss and ff (transistors), with
+the pairs split by 1.36, 0.81 and 4.71 ps. The 15 ps stretch row is met at
 every corner on both channels, since the drivers' full-swing edges were
 balanced (section 4.2). The model's skew differs from the transistors' by
-5.51, 6.85 and 2.25 ps on ac_long, so its rows stay open. At ss, -40 C,
-1.14 V the model's eye is 19.9 % narrower than the transistors', at the edge
-of the locked row's 20 % that the row of this crossing does not hold.
+5.63, 5.63 and 3.22 ps on ac_long and by up to 5.15 ps on b_long_2cm, so
+its rows stay open. At ss, -40 C, 1.14 V the model's eye is 15.2 %
+narrower than the transistors'.
+
+The comparators' trims moved with the trim level. The offset bench gives
+the untrimmed offset at half the supply as -0.20, +0.51 and -2.69 mV at tt,
+ss and ff and -3.25 mV at ss, -40 C, 1.14 V, and the first trim step either
+side is larger than the mean step (2.4 against 1.9 mV at tt, 2.9 against
+2.2 mV at ss, 3.3 against 2.7 mV at the cold slow crossing). At that
+crossing the model had found -2 steps from the offset at 0.60 V, and the
+lane made no error with them, but the chip's own search ends at 0 there.
+With 0 steps and the sampling flops of the cdr before commit e3c0a74, the
+same lane made 6 symbol errors in 127 (section 4.1, doc/failures.md).
 
 The model bench of the same run gave the figures below (model). The
 training, calibration and skew figures assume no noise and no random
@@ -90,15 +102,16 @@ rms of Gaussian jitter on a data edge against its clocking edge.
 |---|---|---|---|---|
 | Driver impedance at the calibrated codes, calibration offset +-2.3 mV | 49.98 to 50.43 ohm | 51.48 to 52.31 ohm | 51.75 to 52.69 ohm | 45 to 55 ohm |
 | Word clocks to converge, -140 to +140 ps of B skew | 730 | 730 | 730 | 4,096 |
-| Worst skew left over that sweep | 9.8 ps | 14.1 ps | 4.7 ps | 30 ps |
+| Worst skew left over that sweep | 9.8 ps | 13.9 ps | 4.4 ps | 30 ps |
 | Word clocks from wake to error-free symbols | 13 | 13 | 13 | 32 |
-| Comparator offset before the trim, mean and 3 sigma of 20 mismatch samples at 0.60 V | 0.66, 23.3 mV | -1.74, 21.7 mV | -0.49, 26.1 mV | |
-| Worst skew left after the trim and training, 20 draws of three offsets at that mean and spread | 6.9 ps | 9.7 ps | 5.0 ps | 30 ps |
+| Comparator offset before the trim, mean and 3 sigma of 20 mismatch samples at half the supply | 0.66, 23.3 mV | 1.66, 20.7 mV | -2.14, 25.9 mV | |
+| Worst skew left after the trim and training, 20 draws of three offsets at that mean and spread | 7.1 ps | 10.2 ps | 5.3 ps | 30 ps |
 | Edge spread before and after correction, b_long_2cm | 287.5, 189.2 ps | 345.8, 250.5 ps | 260.4, 162.4 ps | |
 | Skew-induced jitter before and after correction, b_long_2cm | 119.6, 21.4 ps | 132.7, 37.3 ps | 109.7, 11.6 ps | |
 | Skew-induced jitter before and after correction, b_long | 26.0, 19.2 ps | 24.5, 24.5 ps | 23.2, 13.2 ps | |
-| Sampling delay D of the cdr bench | 378.3 ps | 429.8 ps | 326.0 ps | |
-| Margin of D, earlier and later, at 1e-12 | 138.8, 374.3 ps | 106.2, 322.6 ps | 117.3, 421.0 ps | |
+| Sampling delay D of the cdr bench | 377.7 ps | 429.0 ps | 325.5 ps | |
+| Set-up and hold of the sampling flops for comparator edges, cdr bench | 109.2, -35.4 ps | 164.4, -64.8 ps | 76.1, -26.5 ps | |
+| Margin of D, earlier and later, at 1e-12 | 84.4, 365.1 ps | 24.8, 317.3 ps | 85.9, 412.8 ps | |
 
 The edge spread is the peak-to-peak spread of every comparator output edge of
 the PRBS about its ideal instant, so it holds the C-PHY crossing spread and
@@ -109,7 +122,11 @@ less the spread of a matched trio at codes 0 at the same corner, as the
 reference paper reports it. On b_long at ss the logic kept both lines at
 code 0, so the figure is the same before and after. The receiver samples a
 fixed delay D after the first edge of each symbol, so its margin is a scan of
-D, drawn for each corner in doc/margin_scan.png (model/README.md).
+D, drawn for each corner in doc/margin_scan.png (model/README.md). The
+earlier margins shrank by 31 to 81 ps from the run of 22d5c28, because the
+cdr bench now takes the flops' set-up from comparator edges (76 to 164 ps),
+and at ss the estimate leaves 24.8 ps. The transistor lanes carried their
+symbols with no error at every corner and crossing (section 4.1).
 
 ### 2.1 Energy
 
@@ -120,21 +137,21 @@ symbol).
 | Block | tt | ss | ff |
 |---|---|---|---|
 | Drivers (3), with the channel and termination current | 14.79 | 13.04 | 15.83 |
-| Comparators (3) | 1.91 | 1.33 | 2.80 |
+| Comparators (3) | 1.91 | 1.34 | 2.84 |
 | Delay lines (3) | 0.99 | 0.90 | 1.10 |
-| Clock recovery | 0.57 | 0.48 | 0.68 |
-| Deserializer | 0.43 | 0.39 | 0.49 |
+| Clock recovery | 0.58 | 0.49 | 0.70 |
+| Deserializer | 0.44 | 0.39 | 0.49 |
 | Serializers (6) | 0.28 | 0.25 | 0.30 |
 | Phase detector | 0.12 | 0.11 | 0.13 |
 | Pads (6) | 0.00 | 0.00 | 0.00 |
-| Total | 19.09 | 16.50 | 21.34 |
+| Total | 19.10 | 16.51 | 21.40 |
 
 The drivers take 78 % at tt. About 11.5 pJ of it is the static current of
 the source-series termination at 1.2 V, about 12 mA in all (design review),
 which flows in every symbol whatever the data, and the rest is the
 pre-drivers' switching. The 17.4 pJ stretch row would need the driver's swing
 from a lower supply, which the specification's single 1.2 V rail does not
-give, so the stretch row stays missed at tt and ff (16.50 pJ at ss). The
+give, so the stretch row stays missed at tt and ff (16.51 pJ at ss). The
 comparators take the next share, and their current sets their delay, which
 already misses its row. On their own bench three comparators take 1.93,
 1.27 and 2.96 pJ a symbol at tt, ss and ff against their 3 pJ row, and
@@ -162,20 +179,33 @@ is, reaches 3.15 ps of rise-to-fall there (signoff/pending).
 The comparator is the third attempt with an offset trim of four bits and a
 sign on its inp-side diodes. With every wire at mid, the logic searches the
 three codes at once before training (doc/logic.md, section 6), and the lane
-runs with the codes that the logic found on the model of its corner. One step
-is 1.91, 2.33 and 1.73 mV at the wire at tt, ss and ff. The comparator's
+runs with the codes that the logic found on the model of its corner. The
+offset bench gives the offset at every trim at half the supply, where the
+drivers' mid sits at the calibrated codes, and the model takes that curve:
+the mean step is 1.91, 2.25 and 1.73 mV at the wire at tt, ss and ff, and
+the first step either side of no trim 2.4, 2.9 and 2.2 mV. The comparator's
 single-input split, which sets the gap between the rising and falling pairs
 on the training pattern, is 1.3, 5.1 and 5.3 ps at tt, ss and ff. Its 80 mV
 delay is 159 to 207 ps at tt and up to 386 ps at ss, -40 C, 1.14 V, and after
 630 mV of the other sign 187 to 225 ps at tt, against 150 ps. The 630 mV
 step resolves 125 ps sooner than 80 mV at tt, against 30 ps. Its offset, the
 mean and 3 sigma of 20 mismatch samples on its own DC bench after the code
-search, is held within -3.9 to 1.1 mV at 0.60 V at tt, ss and ff, but runs
-to 34.9 mV at 0.36 V and -34.8 mV at 0.84 V. Three comparators take 1.93,
+search at half the supply, is held within -7.8 to 2.7 mV at 0.60 V at tt,
+ss and ff, but runs to 28.7 mV at 0.36 V and -40.9 mV at 0.84 V. Three comparators take 1.93,
 1.27 and 2.96 pJ a symbol at tt, ss and ff. The calibration comparator's
 offset runs from -2.15 to 2.32 mV (mean and 3 sigma of 20 mismatch samples
 at tt). The logic bench ran every case with no failure and found no output
 unknown after reset.
+
+The cdr bench takes its set-up and hold searches from two comparators
+driven as the receive pads are on b_long_2cm, with a falling and a rising
+edge searched on their own flops. The sampling flops need 86, 139 and 57 ps
+of set-up for a falling comparator edge and 109, 164 and 76 ps for a rising
+one at tt, ss and ff, and 141 and 173 ps at ss, -40 C, 1.14 V, where the
+master's pmos pass gate, closed one inverter before its nmos gate until
+commit e3c0a74, had left a falling edge 228 ps. The delay D and the mask
+stay within their rows at every corner and crossing (cdr_delay 326 to 429 ps,
+cdr_mask 293 to 414 ps).
 
 At the skewed process corners sf and fs (27 C, 1.2 V, signoff/skewed.toml)
 the serializer reaches 3.15 ps, the drawn line 5.83 ps and the driver
@@ -244,7 +274,7 @@ no step by hand.
 
 A new user starts with two commands. `make lane` runs the whole trio at tt
 (20 minutes in the clone of section 3.1), and `make check` runs the tests
-and every sign-off configuration (76 minutes on 8 cores in the run of
+and every sign-off configuration (83 minutes on 8 cores in the run of
 section 2).
 
 | Command | What it does |
@@ -376,26 +406,27 @@ is set to the midpoint of the rising and falling changes, as the logic does.
 ### 4.1 The lane at the crossings
 
 `make lane-crossings` runs the lane's PRBS on b_long_2cm at ss, -40 C and at
-ff, 105 C, each at 1.14 and 1.26 V, with the codes that the logic found on
-the model of each crossing. It ran on a clean clone of commit 81c261b, whose
-circuits, benches and scripts are those of commit a0dd656, four lanes at a
-time at low priority beside a whole CI run, in 108 minutes of wall time.
-Every crossing carried 127 PRBS symbols with no error (transistors,
-extracted delay lines).
+ff, 105 C, each at 1.14 and 1.26 V, with the codes and comparator trims that
+the logic found on the model of each crossing, the trims searched at the
+drivers' mid level as the chip searches them. It ran on a working copy whose
+circuits, benches and scripts are those of commit e3c0a74, four lanes at a
+time at low priority beside a stopped CI run and the run of section 2, in 130 minutes of wall time. Every
+crossing carried 127 PRBS symbols with no error (transistors, extracted delay
+lines).
 
-| Crossing | ac_code, b_code | zq_p, zq_n | Skew before, after | Symbol errors | Eye width | Model eye error | Energy |
-|---|---|---|---|---|---|---|---|
-| ss, -40 C, 1.14 V | 6, 0 | 5, 5 | 114.5, 5.96 ps | 0 of 127 | 511.2 ps | 19.88 % | 16.38 pJ |
-| ss, -40 C, 1.26 V | 8, 0 | 4, 4 | 98.0, 7.33 ps | 0 of 127 | 546.9 ps | 4.34 % | 20.19 pJ |
-| ff, 105 C, 1.14 V | 13, 0 | 1, 2 | 92.2, 10.05 ps | 0 of 127 | 629.1 ps | 1.13 % | 18.25 pJ |
-| ff, 105 C, 1.26 V | 15, 0 | 1, 2 | 96.3, 13.73 ps | 0 of 127 | 648.5 ps | 0.95 % | 23.22 pJ |
+| Crossing | ac_code, b_code | zq_p, zq_n | Comparator trims | Skew before, after | Symbol errors | Eye width | Model eye error | Energy |
+|---|---|---|---|---|---|---|---|---|
+| ss, -40 C, 1.14 V | 6, 0 | 5, 5 | 0 | 114.0, 6.60 ps | 0 of 127 | 483.2 ps | 15.22 % | 16.36 pJ |
+| ss, -40 C, 1.26 V | 8, 0 | 4, 4 | -1 | 97.9, 7.63 ps | 0 of 127 | 557.0 ps | 2.44 % | 20.23 pJ |
+| ff, 105 C, 1.14 V | 13, 0 | 1, 2 | -1 | 92.2, 10.12 ps | 0 of 127 | 628.6 ps | 1.20 % | 18.27 pJ |
+| ff, 105 C, 1.26 V | 15, 0 | 1, 2 | -1 | 96.4, 13.62 ps | 0 of 127 | 647.7 ps | 0.82 % | 23.24 pJ |
 
-The skew after training is 5.96 to 13.73 ps, where the run of commit 36f7211,
-before the drivers' first inverter was rebalanced for the pair split
-(section 4.2), left 13.1 to 18.3 ps. An earlier run of the same target with
-the comparators untrimmed (a clone of c74dbeb with the mirrored serializer)
-had made 6 symbol errors in 127 at ss, -40 C, 1.14 V, each a state read with
-one comparator still at the previous state.
+The trims are in steps, the same on all three comparators. At ss, -40 C,
+1.14 V the trim of 0 leaves the comparators' falling edges slower than with
+the -2 steps that the model had found from the offset at 0.60 V, and the
+last comparator edge of a symbol comes as little as 192 ps before the
+sampling clock, where the cdr bench, driven by comparators, asks 141 ps of
+set-up for a falling edge (section 2.2, doc/failures.md).
 
 ### 4.2 The pair split
 
@@ -413,12 +444,12 @@ of section 2.
 
 | Stage | tt, bae1b0b | ss, bae1b0b | tt | ss | ff |
 |---|---|---|---|---|---|
-| Serializers | 0.82 | -2.53 | 0.73 | -2.25 | 2.66 |
-| Delay lines | 1.37 | 1.17 | 1.87 | 1.63 | -0.29 |
-| Drivers | -10.31 | -18.72 | 0.92 | -2.92 | 0.09 |
-| Pads, channel and termination | 0.27 | 1.60 | 0.04 | 0.98 | 1.17 |
-| Comparators | -5.94 | -5.86 | -5.38 | -2.64 | -6.08 |
-| Split, rising pair less falling pair | -13.79 | -24.33 | -1.82 | -5.20 | -2.45 |
+| Serializers | 0.82 | -2.53 | 0.72 | -2.25 | 2.56 |
+| Delay lines | 1.37 | 1.17 | 1.85 | 1.62 | -0.60 |
+| Drivers | -10.31 | -18.72 | 0.95 | -2.93 | -0.75 |
+| Pads, channel and termination | 0.27 | 1.60 | 0.05 | 0.98 | 2.02 |
+| Comparators | -5.94 | -5.86 | -5.34 | -2.53 | -6.09 |
+| Split, rising pair less falling pair | -13.79 | -24.33 | -1.76 | -5.11 | -2.86 |
 
 The drivers made most of the split. Each driver's full-swing rise came 4.4
 to 9.4 ps before its fall, because the delay line's output falls more slowly
@@ -428,9 +459,9 @@ ideal 40 ps edges, where the same driver stayed within 1.7 ps. It now drives
 the driver from a delay line at code 0, as the lane does, and the first
 inverter's p/n went from 2 to 2.24. On the transistor lane the split after
 training on b_long_2cm fell from 10.7 to 20.7 ps (sign-off run of 50337df)
-to between 0.27 and 1.84 ps, and on ac_long it is between 1.12 and 4.08 ps
-(section 2). The worse pair is within 5.9 to 7.3 ps on b_long_2cm and 2.3 to
-4.2 ps on ac_long, inside the 15 ps stretch rows at every corner.
+to between 0.06 and 2.37 ps, and on ac_long it is between 0.81 and 4.71 ps
+(section 2). The worse pair is within 5.2 to 8.1 ps on b_long_2cm and 0.5 to
+4.3 ps on ac_long, inside the 15 ps stretch rows at every corner.
 
 The lane reads its pairs from the third unit interval after the held first
 state, and the first pairs after the hold still carry it. At ss on b_long_2cm
@@ -446,8 +477,9 @@ the whole window, hold included. At ss, -40 C, 1.14 V the whole window splits
 the pairs by 5.49 ps and the steady pairs by 1.37 ps.
 
 The model does not yet carry the split within 3 ps. At the lane's codes and
-trims its skew differs from the transistors' by up to 6.95 ps at ss on
-b_long_2cm (rows lane_model_skew and lane_ac_model_skew, in signoff/pending).
+trims its skew differs from the transistors' by up to 5.15 ps on b_long_2cm
+and 5.63 ps on ac_long (rows lane_model_skew and lane_ac_model_skew, in
+signoff/pending).
 The comparator bench's single-input cases, from which the model takes the
 comparators' terms, put +5.1 ps of split between the pairs at ss, while the
 split bench, with both wires moving at once on the aligned pattern, gives the
@@ -473,7 +505,7 @@ The comparator is the open block. After seven recorded attempts it misses
 163 to 224 ps at sf and fs), 150 ps after 630 mV (up to 457 ps at that
 crossing) and the 30 ps row on the change from 630 to 80 mV (90 to 332 ps).
 Its trim holds the offset at 0.60 V, but its offset moves with common mode,
-so the rows at 0.36 and 0.84 V stay missed (up to 34.9 and -34.8 mV). The
+so the rows at 0.36 and 0.84 V stay missed (up to 28.7 and -40.9 mV). The
 sixth and seventh attempts (6a and 6b in doc/failures.md), level-shifted
 resistor-loaded chains of one device type and of both, met the offset rows
 with a trim and 6b the single-input split, but took 290 to 546 ps at 80 mV,
@@ -495,7 +527,7 @@ restorer and the output restorer are recorded in doc/failures.md, and none
 met 3 ps at both skewed corners without losing tt or ss. The model does not
 yet carry the pair split within 3 ps (section 4.2). The energy per symbol
 misses its 17.4 pJ stretch row at tt and ff (section 2.1, transistors). The block measurement that each of the lane and lane_ac
-benches makes at its corner costs 560 to 577 CPU s in the sign-off run against
+benches makes at its corner costs about 680 CPU s in the sign-off run against
 the 200 CPU s of the plan's budget (section 6).
 
 The link of four trios is under way. A single trio now carries 16-bit words
@@ -531,74 +563,75 @@ review of the plan in doc/design_review.rst.
 Benches share no results. The model bench, the lane and lane_ac each
 measure every block at their own corner, and the plain block benches run
 again under their own rows. The times below come from the last whole run of
-`.ci/run`, on a clean clone of commit 0358de8 beside a copy of the shared
-documents, with an empty HOME, on 8 cores with little else running. They
-were printed by `make signoff` (bash's time for each configuration, and
-scripts/run_times.py for each bench from its run folders). A command bench
-prints its own CPU time and that of every process it waited for. A plain
-deck is one ngspice process of one thread, so its wall time stands for its
-CPU time. The figures of section 2 come from the earlier run of 22d5c28,
-whose circuits and analog benches commit 0358de8 keeps.
+`.ci/run`, on a clean clone of commit aef300c beside a copy of the shared
+documents, with an empty HOME, on 8 cores, the run of section 2. They were printed by `make signoff`
+(bash's time for each configuration, and scripts/run_times.py for each bench
+from its run folders). A command bench prints its own CPU time and that of
+every process it waited for. A plain deck is one ngspice process of one
+thread, so its wall time stands for its CPU time.
 
 The configurations ran one after another and took the times below (bash's
 time of each `signoff run`, the CPU time of every process under it).
 
 | Configuration | Wall time (s) | CPU time (s) |
 |---|---|---|
-| crossings | 321 | 2,422 |
-| delay_line | 20 | 54 |
-| lane | 3,974 | 27,062 |
-| skewed | 153 | 916 |
+| crossings | 354 | 2,558 |
+| delay_line | 24 | 61 |
+| lane | 4,342 | 29,151 |
+| skewed | 170 | 1,052 |
 
-The whole of `.ci/run`, set-up and tests included, took 4,571 s of wall
-time and 30,557 CPU s. Each bench took the times below, summed over its
+The whole of `.ci/run`, set-up and tests included, took 4,994 s of wall
+time and 32,924 CPU s. Each bench took the times below, summed over its
 corners, crossings and mismatch samples. The runs of the planted faults
 belong to the faults check and are not in this table.
 
 | Configuration | Bench | Runs | Wall time (s) | CPU time (s) |
 |---|---|---|---|---|
-| crossings | cdr | 4 | 180 | 180 (one thread) |
-| crossings | comparator | 4 | 416 | 416 (one thread) |
-| crossings | delay | 4 | 778 | 776 |
-| crossings | deserializer | 4 | 121 | 121 (one thread) |
-| crossings | driver | 4 | 611 | 611 (one thread) |
-| crossings | pd | 4 | 144 | 144 (one thread) |
-| crossings | rx_port | 4 | 3 | 3 (one thread) |
+| crossings | cdr | 4 | 393 | 393 (one thread) |
+| crossings | comparator | 4 | 357 | 357 (one thread) |
+| crossings | delay | 4 | 816 | 778 |
+| crossings | deserializer | 4 | 141 | 141 (one thread) |
+| crossings | driver | 4 | 644 | 644 (one thread) |
+| crossings | pd | 4 | 167 | 167 (one thread) |
+| crossings | rx_port | 4 | 4 | 4 (one thread) |
 | crossings | rx_term | 4 | 1 | 1 (one thread) |
-| crossings | serializer | 4 | 169 | 169 (one thread) |
-| delay_line | range | 3 | 13 | 13 |
-| lane | cdr | 15 | 759 | 759 (one thread) |
-| lane | comparator | 15 | 1,453 | 1,453 (one thread) |
+| crossings | serializer | 4 | 139 | 139 (one thread) |
+| delay_line | range | 3 | 15 | 14 |
+| lane | cdr | 15 | 1,478 | 1,478 (one thread) |
+| lane | comparator | 15 | 1,201 | 1,201 (one thread) |
 | lane | comparator_offset | 60 | 213 | 213 (one thread) |
-| lane | delay | 15 | 3,246 | 2,393 |
-| lane | deserializer | 15 | 501 | 501 (one thread) |
-| lane | driver | 15 | 2,182 | 2,182 (one thread) |
-| lane | flow | 1 | 1,823 | 2,624 |
-| lane | lane | 4 | 6,491 | 6,488 |
-| lane | lane_ac | 3 | 2,306 | 2,767 |
-| lane | logic | 1 | 270 | 156 |
-| lane | model | 3 | 1,560 | 2,363 |
-| lane | pd | 23 | 947 | 947 (one thread) |
+| lane | delay | 15 | 3,588 | 2,642 |
+| lane | deserializer | 15 | 483 | 483 (one thread) |
+| lane | driver | 15 | 2,220 | 2,220 (one thread) |
+| lane | flow | 1 | 1,911 | 2,699 |
+| lane | lane | 4 | 6,998 | 6,898 |
+| lane | lane_ac | 3 | 2,565 | 2,998 |
+| lane | logic | 1 | 287 | 151 |
+| lane | model | 3 | 1,581 | 2,412 |
+| lane | pd | 23 | 981 | 981 (one thread) |
 | lane | rx_port | 3 | 4 | 4 (one thread) |
 | lane | rx_term | 3 | 1 | 1 (one thread) |
-| lane | serializer | 15 | 481 | 481 (one thread) |
-| lane | split | 3 | 824 | 824 (one thread) |
-| lane | zq_cal | 3 | 238 | 238 (one thread) |
-| lane | zq_cal_offset | 20 | 108 | 108 (one thread) |
-| skewed | cdr | 2 | 81 | 81 (one thread) |
-| skewed | comparator | 2 | 181 | 181 (one thread) |
-| skewed | delay | 2 | 300 | 299 |
-| skewed | deserializer | 2 | 52 | 52 (one thread) |
-| skewed | driver | 2 | 242 | 242 (one thread) |
+| lane | serializer | 15 | 493 | 493 (one thread) |
+| lane | split | 3 | 850 | 850 (one thread) |
+| lane | zq_cal | 3 | 257 | 257 (one thread) |
+| lane | zq_cal_offset | 20 | 114 | 114 (one thread) |
+| skewed | cdr | 2 | 160 | 160 (one thread) |
+| skewed | comparator | 2 | 169 | 169 (one thread) |
+| skewed | delay | 2 | 334 | 333 |
+| skewed | deserializer | 2 | 54 | 54 (one thread) |
+| skewed | driver | 2 | 277 | 277 (one thread) |
 | skewed | serializer | 2 | 58 | 58 (one thread) |
 
-Each lane and lane_ac bench spends about 560 to 580 CPU s of its time
-measuring the blocks at its corner (delay bench 194, comparator 110, zq_cal
-77, cdr 56, driver 48, deserializer 42, pd 34 and serializer 7 CPU s at tt,
-from the lane bench's blocks log of the run of 22d5c28), against 200 CPU s
-in the plan's budget. The lane at ss, -40 C, 1.14 V is the longest single
-bench. The lane configuration took 2,965 s of rows and 1,008 s of planted
-faults. The flow of the logic with word mode took 2,624 CPU s on its two
-threads and 1,823 s of wall time beside the other benches, and the logic
-bench 156 CPU s with the link cases. The run took 4,571 s of the 7,200 s
-that CI allows one run.
+Each lane and lane_ac bench spends about 680 CPU s of its time measuring the
+blocks at its corner (delay bench 213, cdr 115, comparator 103, zq_cal 87,
+driver 57, deserializer 47, pd 44, serializer 7 and comparator_trim 4 CPU s
+at tt, from the lane bench's blocks log), against 200 CPU s in the plan's
+budget. The cdr bench doubled, from 56 to 115 CPU s at tt, with the two
+comparators that now drive its set-up and hold searches. The lane at ss,
+-40 C, 1.14 V is the longest single bench. The lane configuration took
+about 3,200 s of rows and 1,143 s of planted faults. The flow of the logic
+with word mode took 2,699 CPU s on its two threads and 1,911 s of wall time
+beside the other benches, and the logic bench 151 CPU s. The run took
+4,994 s of the 7,200 s that CI allows one run on 8 cores. At 32,924 CPU s
+it would not fit 7,200 s on two cores, where the plan's budget is
+12,000 CPU s (signoff/pending, block_measurement_cpu).
