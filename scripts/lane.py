@@ -9,7 +9,6 @@ import os
 import re
 import subprocess
 import sys
-import threading
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -128,20 +127,11 @@ def metered_level(text):
 
 
 def meter_probes(folder):
-    """Writes the metered levels into folder; returns {probe: (side, block)}.
-
-    The read at codes 0 and the PRBS run start their decks side by side, so a
-    level is written only when it differs and then replaced whole, never left
-    half written for the other run's ngspice to read.
-    """
+    """Writes the metered levels into folder; returns {probe: (side, block)}."""
     probes = {}
     for side, (level, instance) in LEVELS.items():
         text, meters = metered_level((ROOT / "circuits" / f"{level}.sp").read_text())
-        path = Path(folder) / f"{level}_metered.sp"
-        if not path.exists() or path.read_text() != text:
-            partial = path.with_name(f"{path.name}.{threading.get_ident()}")
-            partial.write_text(text)
-            os.replace(partial, path)
+        (Path(folder) / f"{level}_metered.sp").write_text(text)
         probes |= {f"i(v.{instance.lower()}.{name})": (side, block) for name, block in meters}
     return probes
 
@@ -239,6 +229,9 @@ class Lane:
         self.folder = Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / ".spiceinit").write_text(spice.spiceinit())
+        # Written once here, because the read at codes 0 and the PRBS run
+        # start their decks side by side and both include these levels
+        self.meters = meter_probes(self.folder)
         self.corner, self.channel = corner, channel
         if os.environ.get("SIGNOFF_HEADER"):
             if temp is not None or vdd is not None:
@@ -324,7 +317,6 @@ class Lane:
         path = self.folder / f"{name}.sp"
         if output.exists():
             output.unlink()
-        meter_probes(self.folder)
         path.write_text(deck(self.header, self.netlist, self.channel_path, self.channel_name,
                              states, codes, half, stop, self.vdd, output.name, probes, self.trim))
         log = self.folder / f"{name}.log"
@@ -415,7 +407,7 @@ class Lane:
             states, first = cphy.lane_stream(TRAINING, PREAMBLE, PRBS, TAIL)
         probes = ["v(ab)", "v(bc)", "v(ca)", "v(clk312)"] + [f"v(q{bit})" for bit in range(12)]
         probes += ["i(vtx)", "i(vrx)"]
-        meters = {} if training_only else meter_probes(self.folder)
+        meters = {} if training_only else self.meters
         probes += list(meters)
         data = self.simulate("training" if training_only else "prbs", states, codes, False, probes)
         time, level = data["time"], self.vdd / 2

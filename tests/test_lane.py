@@ -104,19 +104,21 @@ Xdrv  s a vdd vss driver
     assert "Xws   s vss cparasitic c=5f" in lines and ".subckt tx_lane d a vdd vss" in lines
 
 
-def test_metered_levels_are_written_once_and_whole(tmp_path):
-    probes = lane.meter_probes(tmp_path)
-    assert ("tx", "driver") in probes.values() and ("rx", "cdr") in probes.values()
-    written = {path.name: path.stat().st_mtime_ns for path in tmp_path.iterdir()}
-    assert sorted(written) == ["rx_lane_metered.sp", "tx_lane_metered.sp"]
+def test_metered_levels_are_written_before_any_run(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setattr(lane.spice, "cells_netlist", lambda: "* cells\n")
+    run = lane.Lane("tt", "b_long_2cm", tmp_path / "run")
+    assert ("tx", "driver") in run.meters.values() and ("rx", "cdr") in run.meters.values()
+    assert ".subckt tx_lane" in (tmp_path / "run" / "tx_lane_metered.sp").read_text()
+    assert ".subckt rx_lane" in (tmp_path / "run" / "rx_lane_metered.sp").read_text()
 
-    # A second run's call leaves the files as they are; a stale one is replaced
-    assert lane.meter_probes(tmp_path) == probes
-    assert {path.name: path.stat().st_mtime_ns for path in tmp_path.iterdir()} == written
-    (tmp_path / "tx_lane_metered.sp").write_text("* stale\n")
-    lane.meter_probes(tmp_path)
-    assert ".subckt tx_lane" in (tmp_path / "tx_lane_metered.sp").read_text()
-    assert sorted(path.name for path in tmp_path.iterdir()) == sorted(written)
+    # A run's deck only names them, so a run started beside another never
+    # rewrites a file that the other's ngspice may be reading
+    written = (tmp_path / "run" / "tx_lane_metered.sp").stat().st_mtime_ns
+    monkeypatch.setattr(lane.subprocess, "run", lambda *args, **kwargs: type("Done", (), {"returncode": 1})())
+    with pytest.raises(lane.LaneError):
+        run.simulate("read", cphy.training_states(4), (0, 0), False, ["v(bc)"])
+    assert (tmp_path / "run" / "tx_lane_metered.sp").stat().st_mtime_ns == written
 
 
 def test_relative_run_folder_is_made_absolute(tmp_path, monkeypatch):

@@ -127,4 +127,4 @@ was made. Figures name the bench and corner that showed them.
 | logic bench | the first whole logic bench run with the link cases stopped with a KeyError in tb/run_logic.py (logic bench run by hand) | a link record was named with the suffix _summary, which run_logic.py reads as the training summary of a case | the record renamed link_skew_range |
 | model | the logic found comparator trims of -2 steps on the model at ss, -40 C, 1.14 V, where the chip's own search, with every wire at the drivers' mid level (0.567 V there), ends at 0 | the model took the comparator's offset at 0.60 V of common mode (-6.65 mV) and one linear step over the whole range (2.7 mV), but at half the supply the offset is -3.25 mV and the first step either side is 3.3 mV (offset bench at every trim level, hand run at that crossing) | the offset bench takes the untrimmed offset, the search and the offset at every trim level at half the supply, and the model takes that curve (comparator.trim_curve_mv) in place of the linear step |
 | cdr | with the trims of the row above, the lane at ss, -40 C, 1.14 V made 6 symbol errors in 127 on b_long_2cm (codes 6, 0, zq 5, 5); each was a falling comparator edge that crossed vdd/2 192 to 207 ps before rclk, while every edge 219 ps or more before rclk was taken (lane deck run by hand; the receiver alone, driven by the recorded pad voltages, gave the same samples within 1 ps) | the comparators' falling edges there take about 320 ps from 1.1 to 0.1 V, and the sampling flop's master turned its pmos pass gate off on rclk, one inverter before its nmos gate on ckb, so a rising master node (a falling comparator edge) needed about 40 ps more set-up than a falling one; the cdr bench measured set-up with 40 ps edges through 250 ohm (80 ps at that crossing), where comparator edges ask 228 ps for a falling edge and 141 ps for a rising one | the master's pmos gate on ckd, an inverter of ckb, at 0.8 um, and the flop's input buffer at p/n 4 (1.2/0.3 um): with comparator edges 141 ps of set-up falling and 173 ps rising at that crossing, and the replayed receiver took every sample; the pmos gate alone gave 190 and 136 ps, and a buffer at 1.4/0.3 um the same samples as 1.2/0.3 um. The cdr bench takes set-up and hold from comparators since |
-| lane | in a clean-clone sign-off run of cff35b2 the lane bench at ss stopped with "unknown subckt ... tx_lane" in its read at codes 0 | the read at codes 0 and the PRBS run start side by side, and each rewrote tx_lane_metered.sp and rx_lane_metered.sp before its deck, so one ngspice could read a file that the other run had just truncated | a metered level is written only when it differs, through a file of its own that then replaces it whole (scripts/lane.py, tests/test_lane.py) |
+| lane | in a clean-clone sign-off run of cff35b2 the lane bench at ss stopped with "unknown subckt ... tx_lane" in its read at codes 0 | the read at codes 0 and the PRBS run start side by side, and each rewrote tx_lane_metered.sp and rx_lane_metered.sp before its deck, so one ngspice could read a file that the other run had just truncated | the metered levels are written once, when the lane's run folder is set up, before either run starts, and no run rewrites them (scripts/lane.py, tests/test_lane.py) |
