@@ -11,8 +11,10 @@ of the plan and the specification added the cases R1 to R4. After the first
 lane had landed, the revised plan was read again and the lane was run at the
 other corners and at crossings of the corners, which added R5 to R11. A
 third reading, of the plan's new sections and of the landed lane's runs at
-its corners and at sf and fs, added R12 to R22, and a fault found in the
-lane at ss, -40 C, 1.14 V added R32. Each
+its corners and at sf and fs, added R12 to R22. A fourth reading, of the
+plan's sections on two-core sign-off, a lower-power driver, the cdr's D and
+the link's flow, added R23 to R31, which stay open until those parts are
+built, and a fault found in the lane at ss, -40 C, 1.14 V added R32. Each
 finding is kept below with its failing case, its severity, the fix and the
 test or run that covers it. No limit of the specification was eased by a fix.
 
@@ -20,7 +22,10 @@ test or run that covers it. No limit of the specification was eased by a fix.
 ==========
 
 The status column says what exists in the project now. "Open" and "partly"
-findings are listed in signoff/pending with their reason. Figures come from
+findings on rows and parts of the specification are listed in
+signoff/pending with their reason. R23 to R27, R29 and R31 concern parts of
+the plan that are not started and are not rows of the specification, so
+their "Covered by" column says so instead. Figures come from
 the runs named in README section 2.
 
 .. list-table::
@@ -420,6 +425,83 @@ the runs named in README section 2.
      - model.skew_jitter_before_ps and skew_jitter_after_ps on b_long_2cm,
        and the same on b_long, from the model bench at every corner.
      - done
+
+   * - R23
+     - At ss, -40 C, 1.14 V a mid leg switched from a 0.57 V rail has no
+       gate drive, so no core switch reaches 50 ohm.
+     - high
+     - The mid leg is proven on the driver bench at that crossing before
+       the rail is built, or the two-half mid stays.
+     - Not built; the lower-power driver is not started.
+     - open
+
+   * - R24
+     - A rail tapped between a replica pull-up and pull-down tracks the old
+       mid, 3.6 mV off the receiver's centre.
+     - medium
+     - Two termination legs in series inside the replica, the rail tapped
+       between them.
+     - Not built; the lower-power driver is not started.
+     - open
+
+   * - R25
+     - A passive rail within 0.3 mA cannot serve a 4 mA calibration read or
+       settle after wake.
+     - medium
+     - A buffered rail, a mid-leg replica of its own, and rail settling
+       rows.
+     - Not built; the lower-power driver is not started.
+     - open
+
+   * - R26
+     - No row sees a mid leg's drain capacitance at the transmitter's pad.
+     - low
+     - Transmitter pad capacitance and return loss rows at every level.
+     - Not built; the lower-power driver is not started.
+     - open
+
+   * - R27
+     - Moving D about 100 ps later at tt takes it beyond the windows for D
+       and the mask at the slow end.
+     - high
+     - Mask and D on timers of their own, the windows derived again from
+       the lane at the cold slow crossing.
+     - Not built; D is where it was (cdr_delay 326 to 429 ps).
+     - open
+
+   * - R28
+     - The two-core CPU table sums to about 10,000 CPU s, but the block
+       sets alone cost more.
+     - medium
+     - Time one block set, one lane deck and the flow on two pinned cores
+       before any cut.
+     - Open: signoff/pending block_measurement_cpu; README section 6 gives
+       8-core times only.
+     - open
+
+   * - R29
+     - Nested pools, a busy host and a flow that starts last stretch a two-
+       core run past its time-outs.
+     - medium
+     - Pools from the usable cores, never nested, time-outs from CPU time,
+       the flow first, an idle acceptance run.
+     - Open: no two-core acceptance run has been made.
+     - open
+
+   * - R30
+     - The link's own logic never passes through the flow.
+     - medium
+     - The link modules through the flow in CI as a second small design.
+     - Open: signoff/pending mapper_four_trios.
+     - open
+
+   * - R31
+     - A short calibration bench for the model fault may not compute what
+       the model bench computes.
+     - low
+     - The short bench calls the model bench's own calibration code.
+     - Not built; the model fault still runs on the model bench.
+     - open
 
    * - R32
      - Trimmed at mid, the lane at ss, -40 C, 1.14 V missed falling

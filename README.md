@@ -91,7 +91,8 @@ side is larger than the mean step (2.4 against 1.9 mV at tt, 2.9 against
 crossing the model had found -2 steps from the offset at 0.60 V, and the
 lane made no error with them, but the chip's own search ends at 0 there.
 With 0 steps and the sampling flops of the cdr before commit e3c0a74, the
-same lane made 6 symbol errors in 127 (section 4.1, doc/failures.md).
+same lane made 6 symbol errors in 127 (lane deck run by hand at that
+crossing on the circuits of ee6f194; section 4.1, doc/failures.md).
 
 The model bench of the same run gave the figures below (model). The
 training, calibration and skew figures assume no noise and no random
@@ -425,8 +426,10 @@ The trims are in steps, the same on all three comparators. At ss, -40 C,
 1.14 V the trim of 0 leaves the comparators' falling edges slower than with
 the -2 steps that the model had found from the offset at 0.60 V, and the
 last comparator edge of a symbol comes as little as 192 ps before the
-sampling clock, where the cdr bench, driven by comparators, asks 141 ps of
-set-up for a falling edge (section 2.2, doc/failures.md).
+sampling clock (transistors, the lane deck run by hand on the circuits of
+ee6f194 and its receiver replayed on those of e3c0a74), where the cdr bench,
+driven by comparators, asks 141 ps of set-up for a falling edge (schematic,
+run of section 2; section 2.2, doc/failures.md).
 
 ### 4.2 The pair split
 
