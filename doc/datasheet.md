@@ -397,6 +397,7 @@ Every item below is on signoff/pending: a limit not yet met with its best figure
 | skewed:spec:comparator_overdrive_change | 141 ps at sf and 117 ps at fs against 30 ps |
 | skewed:spec:comparator_single_split | 18.4 ps at sf and 15.5 ps at fs against 6 ps; the third comparator's split rests on the balance of its nmos and pmos halves |
 | block_measurement_cpu | the block measurement that each of the lane and lane_ac benches makes at its corner costs 681 CPU s at tt in the sign-off run of .ci/run on a clean clone of aef300c (lane bench's blocks log: delay bench 213, cdr 115, comparator 103, zq_cal 87, driver 57, deserializer 47, pd 44, serializer 7, comparator_trim 4 CPU s), and the model bench adds 20 mismatch samples of the comparator offset bench (about 4 CPU s each) to the same measurement, against the 200 CPU s of the plan's budget; three cuts were tried and recorded (the line at fewer codes, a 20 ps step, faster operating points in zq_cal); the comparator bench grew from 32 CPU s with its 630 mV cases, the driver bench from 17 to 48 CPU s with the delay line that now drives it, and the cdr bench from 56 to 115 CPU s with the comparators that now drive its set-up and hold searches |
+| lane_crossings_outside_ci | the lane at ss, -40 C, 1.26 V and at ff, 105 C, 1.14 and 1.26 V runs in make lane-crossings, not in CI, because each lane costs about 2,000 CPU s and CI already misses its two-core budget (README section 6); its last run, on the circuits of e3c0a74 with the trims found at mid, carried 127 PRBS symbols with no error at all four crossings (README section 4.1); ss, -40 C, 1.14 V runs in CI (lane_cold_ss_*) |
 | link_deskew_fail_32ui | deskew_fail is raised for every skew of 39 UI or more and for none up to 17 UI, but for 428 of 512 cases at 32 UI and 511 of 512 at 38 UI, against a flag for every skew beyond 32 UI (test_link_deskew sweep over the receive phases and the place against the word clock); the first pair leaves at its receive word's end, 0 to 7 UI after its last symbol, and the word clock adds 8 UI of sampling; first attempt (doc/failures.md) |
 | pad_rparasitic | tool: signoff refuses the kit's Rparasitic wire resistor as an unknown subcircuit, so the pad's route is a plain resistor with Rparasitic's value and temperature coefficient; tests/test_pad.py checks that resistor against the kit's Rparasitic (TC1 3.53e-3, TC2 0, res_rpara 1.0 at every res corner) |
 | mapper_four_trios | four trios are built in the logic and the model but not through the flow or on transistors: trio_link with its link sequencer, word source, deskew FIFOs, deskew_fail, user ports, link registers and link checker runs in the logic bench (link cases on four channels, skew from -16 to +16 UI, trainings apart, wake, FIFO edge, overflow, code error; link fault link_early_release), but the flow on trio_link, make link on transistors, and the README and datasheet section on the link are not built |
